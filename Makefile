@@ -1,0 +1,27 @@
+# ROTAC
+
+PYTHON ?= python3
+CONFIG := signoff/rotac.toml
+BENCH ?= staircase
+CORNER ?= tt
+
+.PHONY: all triangle test pytest signoff bench setup
+
+all: triangle
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+triangle:
+	$(PYTHON) scripts/triangle.py build/triangle
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

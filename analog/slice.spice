@@ -1,0 +1,14 @@
+* ROTAC bit slice
+.include comparator.spice
+.include delay.spice
+.include cleanup.spice
+
+.subckt slice vp vf bup trim3 trim2 trim1 trim0 hold ibias_cmp ibias_dly pd b g gd c vdd vss
+xcompare vp vf b ibias_cmp pd vdd vss comparator
+xclean b bup gd hold g c pd vdd vss cleanup
+xdelay g gd trim3 trim2 trim1 trim0 ibias_dly pd vdd vss delay
+
+* local wiring inside the slice
+xwire_g g vss cparasitic c=2f
+xwire_gd gd vss cparasitic c=2f
+.ends slice

@@ -1,0 +1,1 @@
+"""ROTAC measurement code: waveforms to codes, linearity and the timing of the cleanup."""

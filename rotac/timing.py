@@ -1,0 +1,119 @@
+"""False codes, inter-bit delays and step settling."""
+
+import dataclasses
+
+import numpy as np
+
+from .codes import APPEARS_NS, CODES, Interval, edges, merge
+from .waves import MeasureError
+
+
+@dataclasses.dataclass
+class Tracking:
+    false_codes: list  # intervals taken out as false codes
+    shown: list  # the codes left, in order
+    missing: list
+
+
+def segments(shown, turns, first_rising, window=100e-9):
+    """Split the shown codes at the input's turning points.
+
+    Near each turn (within window) the interval with the extreme code ends its segment: the
+    highest at a peak, the lowest at a trough. So the split follows the output, whatever its latency.
+    """
+    parts, rest, rising = [], list(shown), first_rising
+    for turn in sorted(turns):
+        near = [index for index, interval in enumerate(rest) if interval.end > turn - window and interval.start < turn + window]
+        if not near:
+            split = next((index for index, interval in enumerate(rest) if interval.start > turn), len(rest))
+        else:
+            pick = max if rising else min
+            split = pick(near, key=lambda index: (rest[index].code, -index) if rising else (rest[index].code, index)) + 1
+        parts.append(rest[:split])
+        rest = rest[split:]
+        rising = not rising
+    return parts + [rest]
+
+
+def remove_false(part, rising):
+    """Take out, shortest first, every interval that breaks the monotonic order of a segment."""
+    part, taken = list(part), []
+
+    def breaks(index):
+        code = part[index].code
+        before = part[index - 1].code if index > 0 else None
+        after = part[index + 1].code if index + 1 < len(part) else None
+        if rising:
+            return (before is not None and code < before) or (after is not None and code > after)
+        return (before is not None and code > before) or (after is not None and code < after)
+
+    while True:
+        offenders = [index for index in range(len(part)) if breaks(index)]
+        if not offenders:
+            return part, taken
+        worst = min(offenders, key=lambda index: part[index].duration)
+        taken.append(part.pop(worst))
+        part = merge(part)
+
+
+def track(shown, turns, first_rising, start, end):
+    """False codes and missing codes of the output on a triangle between start and end."""
+    window = [Interval(max(i.start, start), min(i.end, end), i.code) for i in shown if i.end > start and i.start < end]
+    if not window:
+        raise MeasureError("no code is shown in the window")
+    false, kept, rising = [], [], first_rising
+    for part in segments(window, [turn for turn in turns if start < turn < end], first_rising):
+        good, taken = remove_false(part, rising)
+        false += taken
+        kept += good
+        rising = not rising
+    seen = {interval.code for interval in kept if interval.duration > APPEARS_NS * 1e-9}
+    return Tracking(false, kept, [code for code in range(CODES) if code not in seen])
+
+
+def longest(intervals):
+    return max((interval.duration for interval in intervals), default=0.0)
+
+
+def interbit_delays(time, bits, vdd, window):
+    """Delays from each edge of bit k to the next edge of bit k-1 within window (bits most significant first).
+
+    Returns a list of (delay, upper bit, edge time).
+    """
+    found = []
+    crossings = [edges(time, values, vdd / 2)[0] for values in bits]
+    for position in range(len(bits) - 1):
+        upper, lower = crossings[position], crossings[position + 1]
+        bit = len(bits) - 1 - position
+        for moment in upper:
+            later = lower[(lower > moment) & (lower <= moment + window)]
+            if later.size:
+                found.append((float(later[0] - moment), bit, float(moment)))
+    return found
+
+
+def hold_delays(time, before, after, vdd, window):
+    """For each edge of after, the time since the last edge of before, within window: the delay of a cell."""
+    cause, _, _ = edges(time, before, vdd / 2)
+    effect, _, _ = edges(time, after, vdd / 2)
+    delays = []
+    for moment in effect:
+        earlier = cause[(cause < moment) & (cause >= moment - window)]
+        if earlier.size:
+            delays.append(float(moment - earlier[-1]))
+    return delays
+
+
+def step_response(shown, step_time, end, start_code, final_code):
+    """Settling time after a step, and the codes shown outside the path from start_code to final_code.
+
+    Returns (settle seconds, or None where the final code is never reached and kept, list of out-of-path intervals).
+    """
+    after = [Interval(max(i.start, step_time), min(i.end, end), i.code) for i in shown if i.end > step_time and i.start < end]
+    if not after:
+        raise MeasureError("no code is shown after the step")
+    low, high = sorted((start_code, final_code))
+    outside = [interval for interval in after if not low <= interval.code <= high]
+    if after[-1].code != final_code:
+        return None, outside
+    return after[-1].start - step_time, outside

@@ -1,0 +1,164 @@
+"""Bench post-processing on written waveforms"""
+
+import numpy as np
+import pytest
+
+import benches.post as post
+from rotac.waves import MeasureError
+
+PARAMS = {"vdd": 1.2, "vinlo": 0.1, "vinhi": 0.9}
+LSB = 0.8 / 64
+
+
+def figures(out, name):
+    return [float(line.split("=")[1]) for line in out.splitlines() if line.startswith(f"{name} =")]
+
+
+def write(path, time, columns):
+    names = list(columns)
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{value:.9e}" for value in [moment, *(columns[name][k] for name in names)]) for k, moment in enumerate(time)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def staircase_file(path, misread=None):
+    centres = [0, 4, 8, 13, 17, 21, 25, 29, 34, 38, 42, 46, 50, 55, 59, 63]
+    time = np.arange(0, 3200e-9, 0.5e-9)
+    step = np.minimum((time // 200e-9).astype(int), 15)
+    source = np.array([0.1 + (centres[k] + 0.5) * LSB for k in step])
+    shown = np.array([centres[k] for k in step])
+    if misread is not None:
+        shown = np.where(step == misread[0], misread[1], shown)
+    columns = {"v(vsource)": source}
+    for bit in range(5, -1, -1):
+        columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
+    write(path, time, columns)
+
+
+def test_staircase_reads_every_centre(tmp_path, capsys):
+    staircase_file(tmp_path / "staircase.txt")
+    post.staircase(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out and "max_code_error = 0" in out
+
+
+def test_staircase_counts_a_misread_code(tmp_path, capsys):
+    staircase_file(tmp_path / "staircase.txt", misread=(10, 40))
+    post.staircase(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert "code_errors = 1" in out and "max_code_error = 2" in out
+
+
+def test_staircase_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.staircase(tmp_path, PARAMS)
+
+
+def test_ramp_of_an_ideal_converter(tmp_path, capsys):
+    time = np.arange(0, 6700e-9, 0.5e-9)
+    source = np.interp(time, [0, 200e-9, 6600e-9, 6700e-9], [0.1, 0.1, 0.9, 0.9])
+    shown = np.clip(np.floor((source - 0.1) / LSB), 0, 63).astype(int)
+    shown[(shown == 30)] = 29  # code 30 missing, 29 twice as wide
+    columns = {"v(vsource)": source}
+    for bit in range(5, -1, -1):
+        columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
+    write(tmp_path / "ramp.txt", time, columns)
+    post.ramp(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert "missing_codes = 1" in out
+    assert "dnl_lsb = 1" in out
+
+
+def hysteresis_files(folder, up=0.0021, down=-0.0009, tail_slope=-0.01):
+    """One sweep up and down across each transition, with ramps between, as the deck makes it."""
+    knots, moment = [], 0
+    for bit in range(6):
+        centre = 0.1 + LSB * 2**bit
+        knots += [(moment, centre - 0.012), (moment + 240, centre + 0.012), (moment + 480, centre - 0.012)]
+        moment += 480 + 25 * 2**bit
+    sweep = np.arange(0, knots[-1][0] + 1)
+    source = np.interp(sweep, *zip(*knots))
+    columns = {"v(vsource)": source}
+    rising = np.concatenate([[True], np.diff(source) > 0])
+    for bit in range(6):
+        centre = 0.1 + LSB * 2**bit
+        trip = np.where(rising, centre + up, centre + down)
+        state, level = [], False
+        for volts, threshold, going_up in zip(source, trip, rising):
+            # a comparator with hysteresis: it changes only past the trip of the way it goes
+            if going_up and volts > threshold and abs(volts - centre) < 0.0125:
+                level = True
+            if not going_up and volts < threshold and abs(volts - centre) < 0.0125:
+                level = False
+            state.append(level)
+        columns[f"v(xdut.b{bit})"] = 1.2 * np.array(state)
+    for bit in range(6):
+        columns[f"v(xdut.xslice{bit}.xcompare.tail)"] = np.full(sweep.shape, 1.0 + tail_slope * (bit - 2.5))
+    write(folder / "hysteresis.txt", sweep, columns)
+
+
+@pytest.mark.parametrize("tail_slope", [-0.01, 0.01])
+def test_hysteresis_is_up_trip_less_down_trip(tmp_path, capsys, tail_slope):
+    hysteresis_files(tmp_path, tail_slope=tail_slope)
+    post.hysteresis(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    # the 0.1 mV sweep step puts each trip up to half a step late
+    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.11)] * 6
+    assert figures(out, "tail_headroom_mv") == [pytest.approx(175, abs=1e-6)]
+
+
+def test_hysteresis_with_a_swapped_sweep_is_negative(tmp_path, capsys):
+    hysteresis_files(tmp_path, up=-0.0009, down=0.0021)
+    post.hysteresis(tmp_path, PARAMS)
+    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.11)]
+
+
+def test_hysteresis_with_no_trip_fails(tmp_path):
+    hysteresis_files(tmp_path, up=0.02)
+    with pytest.raises(MeasureError):
+        post.hysteresis(tmp_path, PARAMS)
+
+
+def pd_file(path, wake_ns=30.0, idd_off=0.4e-6):
+    time = np.arange(0, 1000e-9, 0.2e-9)
+    pd = np.where(time < 600e-9, 1.2, 0.0)
+    shown = np.where(time < 600e-9 + wake_ns * 1e-9, 0, 21)
+    columns = {"v(pd)": pd, "v(vsource)": np.full(time.shape, 0.1 + 21.5 * LSB), "idd": np.where(pd > 0, idd_off, 400e-6)}
+    for bit in range(5, -1, -1):
+        columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
+    write(path, time, columns)
+
+
+def test_power_down_current_and_wake_up(tmp_path, capsys):
+    pd_file(tmp_path / "pd.txt")
+    post.power_down(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert "idd_ua = 0.4" in out and "pd_code = 0" in out
+    assert "wake_ns = 30" in out
+
+
+def test_fast_triangle_counts_missing_codes(tmp_path, capsys):
+    time = np.arange(0, 2100e-9, 0.1e-9)
+    source = np.interp(time, [0, 100e-9, 1100e-9, 2100e-9], [0.1, 0.1, 0.9, 0.1])
+    shown = np.clip(np.floor((np.interp(time - 10e-9, time, source) - 0.1) / LSB), 0, 63).astype(int)
+    shown[shown == 17] = 16
+    columns = {"v(vsource)": source}
+    for bit in range(5, -1, -1):
+        columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
+    write(tmp_path / "fast.txt", time, columns)
+    post.fast(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert "codes_missing = 1" in out and "false_code_ns = 0" in out
+
+
+@pytest.mark.parametrize("tau", [0.8e-9, 1.6e-9])
+def test_time_constant_of_an_exponential(tau):
+    time = np.arange(0, 400e-9, 0.01e-9)
+    values = np.where(time < 100e-9, 0.3, 0.3 - 0.16 * (1 - np.exp(-(time - 100e-9) / tau)))
+    assert post.time_constant(time, values, 100e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_time_constant_of_a_node_that_does_not_move_fails():
+    time = np.arange(0, 400e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        post.time_constant(time, np.full(time.shape, 0.3), 100e-9)

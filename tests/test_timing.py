@@ -1,0 +1,118 @@
+"""False codes, inter-bit delays and steps"""
+
+import pytest
+
+from rotac import codes, timing
+from rotac.codes import Interval
+from tests.helpers import VDD, bit_waves, code_waves
+
+NS = 1e-9
+
+
+def sequence(pairs, start=0.0):
+    """Intervals from (code, duration in ns)."""
+    shown, moment = [], start
+    for code, duration in pairs:
+        shown.append(Interval(moment, moment + duration * NS, code))
+        moment += duration * NS
+    return shown
+
+
+def test_clean_rise_has_no_false_code():
+    kept, taken = timing.remove_false(sequence([(4, 39), (5, 39), (6, 39)]), rising=True)
+    assert taken == [] and [i.code for i in kept] == [4, 5, 6]
+
+
+def test_drop_back_is_a_false_code():
+    kept, taken = timing.remove_false(sequence([(5, 39), (4, 2), (6, 39)]), rising=True)
+    assert [i.code for i in taken] == [4]
+    assert taken[0].duration == pytest.approx(2 * NS)
+    assert [i.code for i in kept] == [5, 6]
+
+
+def test_jump_ahead_is_a_false_code():
+    kept, taken = timing.remove_false(sequence([(5, 39), (7, 1), (6, 39)]), rising=True)
+    assert [i.code for i in taken] == [7] and [i.code for i in kept] == [5, 6]
+
+
+def test_falling_segment_uses_the_other_order():
+    kept, taken = timing.remove_false(sequence([(6, 39), (7, 3), (5, 39)]), rising=False)
+    assert [i.code for i in taken] == [7]
+    kept, taken = timing.remove_false(sequence([(6, 39), (5, 39), (4, 39)]), rising=False)
+    assert taken == []
+
+
+def test_glitch_back_to_the_same_code_is_merged():
+    kept, taken = timing.remove_false(sequence([(5, 20), (4, 1), (5, 20), (6, 39)]), rising=True)
+    assert [i.code for i in kept] == [5, 6] and kept[0].duration == pytest.approx(41 * NS)
+
+
+@pytest.mark.parametrize("first,second", [(1.5, 4.0), (4.0, 1.5)])
+def test_longest_false_code_in_either_order(first, second):
+    shown = sequence([(5, 39), (4, first), (6, 39), (7, 39), (2, second), (8, 39)])
+    result = timing.track(shown, [], True, 0, shown[-1].end)
+    assert timing.longest(result.false_codes) == pytest.approx(4.0 * NS)
+
+
+def triangle_output(top, glitch=None):
+    """Codes of a triangle to code top and back, 39 ns a code and 78 ns at the top, 20 ns late.
+
+    glitch = (index, code, ns) puts a false code in after the interval at index. Returns (intervals, turn).
+    """
+    pairs = [(code, 39) for code in range(top)] + [(top, 78)] + [(code, 39) for code in range(top - 1, -1, -1)]
+    if glitch:
+        index, code, duration = glitch
+        pairs.insert(index + 1, (code, duration))
+    shown = sequence(pairs)
+    return shown, (top * 39 + 39 - 20) * NS
+
+
+def test_triangle_halves_and_missing_codes():
+    shown, turn = triangle_output(3)
+    result = timing.track(shown, [turn], True, 0, shown[-1].end)
+    assert result.false_codes == []
+    assert result.missing == list(range(4, 64))
+
+
+def test_false_code_on_the_way_down():
+    shown, turn = triangle_output(3, glitch=(4, 3, 2))
+    result = timing.track(shown, [turn], True, 0, shown[-1].end)
+    assert [i.code for i in result.false_codes] == [3]
+    assert result.false_codes[0].duration == pytest.approx(2 * NS)
+
+
+@pytest.mark.parametrize("gaps", [(3, 5), (5, 3)])
+def test_interbit_delay_largest_in_either_order(gaps):
+    # 31 -> 32 rising: bit 5 rises at 10 ns, bit 4 falls gaps[0] later, bit 3 gaps[1] after that
+    changes = [(10 * NS, 5, 1), ((10 + gaps[0]) * NS, 4, 0), ((10 + sum(gaps)) * NS, 3, 0),
+               ((20 + sum(gaps)) * NS, 2, 0), ((21 + sum(gaps)) * NS, 1, 0), ((22 + sum(gaps)) * NS, 0, 0)]
+    time, waves = bit_waves(changes, 31, 60 * NS)
+    delays = timing.interbit_delays(time, waves, VDD, 25 * NS)
+    assert max(delay for delay, _, _ in delays) == pytest.approx(10 * NS, abs=0.05 * NS)
+    first = [delay for delay, bit, _ in delays if bit == 5]
+    assert first == [pytest.approx(gaps[0] * NS, abs=0.05 * NS)]
+
+
+def test_interbit_ignores_edges_beyond_the_window():
+    time, waves = bit_waves([(10 * NS, 5, 1), (50 * NS, 4, 1)], 0, 60 * NS)
+    assert timing.interbit_delays(time, waves, VDD, 25 * NS) == []
+
+
+def test_cleanup_delay_skips_a_filtered_glitch():
+    time, waves = bit_waves([(10 * NS, 1, 1), (17 * NS, 0, 1), (30 * NS, 1, 0), (32 * NS, 1, 1)], 0, 50 * NS, bits=2)
+    gray, delayed = waves
+    assert timing.hold_delays(time, gray, delayed, VDD, 20 * NS) == [pytest.approx(7 * NS, abs=0.05 * NS)]
+
+
+def test_step_settling_and_out_of_path_codes():
+    time, waves = code_waves([(0, 0), (10 * NS, 32), (14 * NS, 48), (20 * NS, 40), (30 * NS, 21)], 100 * NS)
+    shown = codes.intervals(time, waves, VDD)
+    took, outside = timing.step_response(shown, 5 * NS, 90 * NS, 0, 21)
+    assert took == pytest.approx(25 * NS, abs=0.1 * NS)
+    assert sorted(i.code for i in outside) == [32, 40, 48]
+
+
+def test_step_that_never_reaches_its_final_code():
+    time, waves = code_waves([(0, 0), (10 * NS, 20)], 100 * NS)
+    took, outside = timing.step_response(codes.intervals(time, waves, VDD), 5 * NS, 90 * NS, 0, 21)
+    assert took is None and outside == []
