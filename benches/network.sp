@@ -27,7 +27,7 @@ vpd pd_level 0 0
 set wr_singlescale
 set wr_vecnames
 save v(b5) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0)
-tran 0.02n 500n
+tran 0.1n 500n
 wrdata network.txt v(b5) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0)
 .endc
 .end

@@ -12,6 +12,7 @@ from rotac import codes, linearity, timing  # noqa: E402
 from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
 DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
+SPAN = 0.008  # the hysteresis sweep's reach either side of a transition
 
 
 def parameters():
@@ -61,7 +62,7 @@ def ramp(folder, params):
 def hysteresis(folder, params):
     bits = [f"v(xdut.b{bit})" for bit in range(6)]
     tails = [f"v(xdut.xslice{bit}.xcompare.tail)" for bit in range(6)]
-    sweep, columns = read_wrdata(folder / "hysteresis.txt", ["v(vsource)", *bits, *tails])
+    _, columns = read_wrdata(folder / "hysteresis.txt", ["v(vsource)", *bits, *tails])
     source = columns["v(vsource)"]
     lsb = (params["vinhi"] - params["vinlo"]) / 64
     runs = monotonic_runs(source)
@@ -70,13 +71,13 @@ def hysteresis(folder, params):
         centre = params["vinlo"] + lsb * 2**bit
         trips = []
         for rising in (True, False):
-            # the sweep turns 12 mV above each transition
+            # the sweep turns SPAN above each transition
             inside = [part for part in runs if (source[part][-1] > source[part][0]) == rising
-                      and abs(source[part][-1 if rising else 0] - centre - 0.012) < 1e-4]
+                      and abs(source[part][-1 if rising else 0] - centre - SPAN) < 1e-4]
             if len(inside) != 1:
                 raise MeasureError(f"the sweep passes the transition of bit {bit} {len(inside)} times going {'up' if rising else 'down'}")
             part = inside[0]
-            window = np.abs(source[part] - centre) <= 0.012 + 1e-9
+            window = np.abs(source[part] - centre) <= SPAN + 1e-9
             times, _, _ = codes.edges(source[part][window], columns[bits[bit]][part][window], params["vdd"] / 2)
             if times.size != 1:
                 raise MeasureError(f"bit {bit} crosses {times.size} times going {'up' if rising else 'down'}, not once")

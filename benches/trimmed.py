@@ -24,7 +24,10 @@ def main():
     print(f"trim search at {trimming.vdd} V, {trimming.temp} C", flush=True)
 
     # search at the trim condition
-    kept, tried = search(lambda code: converter.triangle(trimming, folder / "search", code), report=lambda line: print(line, flush=True))
+    # The search runs the rising half of the triangle, which passes every transition once, and
+    # stops each code at its first false code.
+    kept, tried = search(lambda code: converter.triangle(trimming, folder / "search", code, halves=1),
+                         report=lambda line: print(line, flush=True))
     if kept is None:
         raise MeasureError("no trim code runs clean on the triangle at the trim condition")
     figure("trim_code", kept)

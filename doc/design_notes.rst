@@ -80,24 +80,58 @@ Hysteresis of 3.3 mV and offset of -4 mV at ss_hot
    gain fell from 9 to 3.7. The diode and the second-stage pair were widened (diode gate-source
    voltage 0.54 V at ss_hot).
 
+Inertial delay, cleanup and decoder
+-----------------------------------
+
+One DAC shared by both ramps
+   A glitch left the shared DAC node low, so the next delay was 60 % longer (2.0 to 3.2 ns).
+   Each ramp has its own DAC now, whose node recovers to VDD while its ramp is held in reset.
+
+Glitches of 0.9 T passed at code 0
+   Three input gates and a slow trip edge made the delay longer than the width it rejects, and a
+   0.5 um path switch limited the ramp current, leaving its node 0.8 V above the ramp. A one-gate
+   NAND input, 2-unit detector loads and 1.5 um path switches fix it at codes 8, 12 and 15. At
+   code 0 a 0.9 T glitch that starts 1.1 T after an edge still passes, because about 0.45 ns of
+   gate delay adds to T but not to the rejected width (about 80 % of T at code 0).
+
+A 50 ps runt on the delay output
+   A glitch that arrived exactly at the trip left the latch half flipped. A C-element behind the
+   latch moves the output only when both latch nodes agree.
+
+Decoder skew of 280 ps at tt
+   Two nodes drove three XOR inputs each and the PMOS stacks were slow. Dummy gate loads on the
+   lighter nodes and wider PMOS give 110 ps at tt and 200 ps at ss_hot.
+
+Slow wake-up from power-down
+   The delay's bias line carries about 0.6 pF of long-channel mirror gates, which the 5 uA sink
+   charges in about 30 ns. Not fixed; shorter channels in the DAC would trade current accuracy
+   for speed.
+
 Simulation set-up
 -----------------
 
 A full-converter transient ran at 180 CPU s per simulated microsecond
    The first whole-converter staircase took 9.8 minutes for 3.2 us. The kit's PSP models cost
    about 7 us of CPU for each device and Newton iteration, and the maximum time step of 0.2 ns
-   kept 1200 devices at a few iterations a point even where nothing moved. Benches now use a
-   1 ns maximum step, and the edges are still resolved by the truncation-error control.
+   kept 1200 devices at a few iterations a point even where nothing moved. Benches use a 0.5 ns
+   maximum step (see the next note), and the edges are resolved by the truncation-error control.
 
 The libngspice runs loaded no kit models
    The shared library does not read the start-up file that the ngspice program reads, so the
    OSDI device models were missing. The runner sends the start-up file's lines as commands.
 
-Timestep too small with the default tolerance
-   A triangle at trim code 2 stopped with "timestep too small" at node vref. The sign-off's runs
-   use method=gear with reltol=1e-4, as the kit's notes advise.
+Timestep too small in whole-converter transients
+   With a 1 ns maximum step, runs stopped with "timestep too small" at a code transition, the
+   node named being vref, pd or ibias from run to run (with reltol 1e-3 or 1e-4, abstol 1e-11,
+   chgtol 1e-16, gmin 1e-13, rshunt 1e12, itl4 up to 100, trap or gear). Plain capacitors in
+   place of the MIM devices did not help either. A 0.5 ns maximum step with method=gear and
+   reltol=1e-4 ran every failing case through, so every transient bench uses them. The cause
+   inside the circuit has not been found.
 
-DC sweeps from a fresh operating point failed
-   A hysteresis sweep that started on the high side of a transition found no operating point.
-   Each transition is now swept up and back down in one DC sweep of a helper source, so every
-   point starts from the last.
+DC sweeps failed at the comparator's fold
+   A hysteresis sweep that started on the high side of a transition found no operating point,
+   and a single DC sweep up and back down failed to converge where the comparator's positive
+   feedback folds its transfer. The hysteresis bench is a slow transient instead, 20 uV a
+   nanosecond within 8 mV of each transition, so a 10 ns decision moves each trip by 0.2 mV and
+   the hysteresis reads about 0.4 mV high. A 20 ns maximum step failed with "timestep too
+   small" at the first comparator flip, so the bench uses 0.5 ns like the others.

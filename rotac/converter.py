@@ -22,7 +22,7 @@ PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is anothe
 
 # step set in LSB: start, final (0 and 63 mean the range ends)
 STEPS = [(0, 21.25), (0, 33.25), (0, 42.75), (63, 21.25), (63, 30.75), (0, 63), (63, 0)]
-STEP_WINDOW = 200e-9
+STEP_WINDOW = 150e-9
 
 
 @dataclasses.dataclass
@@ -56,7 +56,7 @@ def _deck(condition, folder, name, trim, source, tstop, saves):
         f"vsource vsource 0 pwl({source})",
         "vpd pd_level 0 0",
         ".save " + " ".join(f"v({node})" for node in saves) + " i(vdd)",
-        f".tran 1n {tstop:.6g}",
+        f".tran 0.5n {tstop:.6g}",
         ".end", ""]))
     return deck
 

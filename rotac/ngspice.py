@@ -4,6 +4,7 @@ import ctypes
 import multiprocessing
 import os
 import re
+import signal
 import time as clock
 from pathlib import Path
 
@@ -48,6 +49,8 @@ def startup_commands():
 
 def _simulate(deck, stop, poll, result_path, log_path):
     """Run one deck in this process. Writes the saved vectors to result_path as .npz."""
+    # end with the parent, so a bench that is stopped leaves no simulation running
+    ctypes.CDLL(None).prctl(1, signal.SIGTERM)
     library = ctypes.CDLL("libngspice.so")
     library.ngSpice_Command.argtypes = [ctypes.c_char_p]
     library.ngSpice_running.restype = ctypes.c_bool

@@ -70,31 +70,35 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
 
 
 def hysteresis_files(folder, up=0.0021, down=-0.0009, tail_slope=-0.01):
-    """One sweep up and down across each transition, with ramps between, as the deck makes it."""
-    knots, moment = [], 0
+    """A slow sweep up and down across each transition, with holds and quick moves between, as the deck makes it."""
+    knots, moment = [(0.0, 0.1 + LSB - 0.008)], 0.0
     for bit in range(6):
         centre = 0.1 + LSB * 2**bit
-        knots += [(moment, centre - 0.012), (moment + 240, centre + 0.012), (moment + 480, centre - 0.012)]
-        moment += 480 + 25 * 2**bit
-    sweep = np.arange(0, knots[-1][0] + 1)
-    source = np.interp(sweep, *zip(*knots))
+        if bit:
+            knots.append((moment + 10e-9, centre - 0.008))
+        knots += [(moment + 60e-9, centre - 0.008), (moment + 860e-9, centre + 0.008), (moment + 1660e-9, centre - 0.008)]
+        moment += 1660e-9
+    time = np.arange(0, moment, 1e-9)
+    source = np.interp(time, *zip(*knots))
     columns = {"v(vsource)": source}
     rising = np.concatenate([[True], np.diff(source) > 0])
     for bit in range(6):
         centre = 0.1 + LSB * 2**bit
-        trip = np.where(rising, centre + up, centre + down)
         state, level = [], False
-        for volts, threshold, going_up in zip(source, trip, rising):
-            # a comparator with hysteresis: it changes only past the trip of the way it goes
-            if going_up and volts > threshold and abs(volts - centre) < 0.0125:
-                level = True
-            if not going_up and volts < threshold and abs(volts - centre) < 0.0125:
+        for volts, going_up in zip(source, rising):
+            # a comparator with hysteresis near its own transition, and low below it
+            if abs(volts - centre) < 0.0085:
+                if going_up and volts > centre + up:
+                    level = True
+                if not going_up and volts < centre + down:
+                    level = False
+            elif volts < centre:
                 level = False
             state.append(level)
         columns[f"v(xdut.b{bit})"] = 1.2 * np.array(state)
     for bit in range(6):
-        columns[f"v(xdut.xslice{bit}.xcompare.tail)"] = np.full(sweep.shape, 1.0 + tail_slope * (bit - 2.5))
-    write(folder / "hysteresis.txt", sweep, columns)
+        columns[f"v(xdut.xslice{bit}.xcompare.tail)"] = np.full(time.shape, 1.0 + tail_slope * (bit - 2.5))
+    write(folder / "hysteresis.txt", time, columns)
 
 
 @pytest.mark.parametrize("tail_slope", [-0.01, 0.01])
@@ -102,15 +106,15 @@ def test_hysteresis_is_up_trip_less_down_trip(tmp_path, capsys, tail_slope):
     hysteresis_files(tmp_path, tail_slope=tail_slope)
     post.hysteresis(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    # the 0.1 mV sweep step puts each trip up to half a step late
-    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.11)] * 6
+    # the 1 ns sample step puts each trip up to 20 uV late
+    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.06)] * 6
     assert figures(out, "tail_headroom_mv") == [pytest.approx(175, abs=1e-6)]
 
 
 def test_hysteresis_with_a_swapped_sweep_is_negative(tmp_path, capsys):
     hysteresis_files(tmp_path, up=-0.0009, down=0.0021)
     post.hysteresis(tmp_path, PARAMS)
-    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.11)]
+    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.06)]
 
 
 def test_hysteresis_with_no_trip_fails(tmp_path):

@@ -14,7 +14,10 @@ def search(run, codes=CODES, report=print):
     for code in codes:
         result = run(code)
         tried.append((code, result))
-        report(f"trim {code}: false code {result.false_ns:.2f} ns, {len(result.missing)} missing, {'clean' if result.clean else 'not clean'}")
+        if getattr(result, "halted", False):
+            report(f"trim {code}: stopped at a false code of {result.false_ns:.2f} ns")
+        else:
+            report(f"trim {code}: false code {result.false_ns:.2f} ns, {len(result.missing)} missing, {'clean' if result.clean else 'not clean'}")
         if result.clean:
             return min(code + 1, max(codes)), tried
     return None, tried
