@@ -127,6 +127,8 @@ def measure_triangle(time, vectors, vdd, trim, halted, turns, points):
     result = timing.track(shown, turns, True, SETTLE, end)
     raw_bits = [_vector(vectors, node) for node in RAW]
     delays = timing.interbit_delays(time, raw_bits, vdd, PAIR_WINDOW)
+    # The cleanup delay is the median time from a G edge to its GD edge. The minimum would be
+    # taken by any GD edge that a new G edge happens to precede by a hair.
     cleanup = []
     for gray, delayed in zip(GRAY, DELAYED):
         cleanup += timing.hold_delays(time, _vector(vectors, gray), _vector(vectors, delayed), vdd, 100e-9)
@@ -136,7 +138,7 @@ def measure_triangle(time, vectors, vdd, trim, halted, turns, points):
     up, down = raw_transitions(time, raw_bits, vdd, points)
     return Triangle(trim, halted, timing.longest(result.false_codes) * 1e9, result.missing,
                     max((delay for delay, _, _ in delays), default=0.0) * 1e9,
-                    min(cleanup, default=float("nan")) * 1e9, current * 1e6, up, down, result.shown, points)
+                    float(np.median(cleanup)) * 1e9 if cleanup else float("nan"), current * 1e6, up, down, result.shown, points)
 
 
 def source_at(points, moment):
