@@ -12,16 +12,17 @@ all: triangle
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-triangle:
+triangle: setup
 	$(PYTHON) scripts/triangle.py build/triangle
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest
+	signoff run $(CONFIG)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
