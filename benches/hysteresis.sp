@@ -5,35 +5,35 @@ ROTAC comparator hysteresis at the converter input
 .include fixture.spice
 
 * slow sweeps up and down across the transitions that bits 0 to 5 decide
-* The source moves 20 uV a nanosecond within 8 mV of each transition, so a comparator decision
-* of 10 ns moves each trip point by 0.2 mV the way it was going, and the hysteresis reads about
-* 0.4 mV high. DC sweeps would leave the delay out, but they fail to converge where the
+* The source moves 40 uV a nanosecond within 6 mV of each transition, so a comparator decision
+* of 10 ns moves each trip point by 0.4 mV the way it was going, and the hysteresis reads about
+* 0.8 mV high. DC sweeps would leave the delay out, but they fail to converge where the
 * comparator's positive feedback folds the transfer.
 vsource vsource 0 pwl(
-+ 0 {vinlo+lsb*1-0.008}
-+ 60n {vinlo+lsb*1-0.008}
-+ 860n {vinlo+lsb*1+0.008}
-+ 1660n {vinlo+lsb*1-0.008}
-+ 1670n {vinlo+lsb*2-0.008}
-+ 1720n {vinlo+lsb*2-0.008}
-+ 2520n {vinlo+lsb*2+0.008}
-+ 3320n {vinlo+lsb*2-0.008}
-+ 3330n {vinlo+lsb*4-0.008}
-+ 3380n {vinlo+lsb*4-0.008}
-+ 4180n {vinlo+lsb*4+0.008}
-+ 4980n {vinlo+lsb*4-0.008}
-+ 4990n {vinlo+lsb*8-0.008}
-+ 5040n {vinlo+lsb*8-0.008}
-+ 5840n {vinlo+lsb*8+0.008}
-+ 6640n {vinlo+lsb*8-0.008}
-+ 6650n {vinlo+lsb*16-0.008}
-+ 6700n {vinlo+lsb*16-0.008}
-+ 7500n {vinlo+lsb*16+0.008}
-+ 8300n {vinlo+lsb*16-0.008}
-+ 8310n {vinlo+lsb*32-0.008}
-+ 8360n {vinlo+lsb*32-0.008}
-+ 9160n {vinlo+lsb*32+0.008}
-+ 9960n {vinlo+lsb*32-0.008})
++ 0 {vinlo+lsb*1-0.006}
++ 60n {vinlo+lsb*1-0.006}
++ 360n {vinlo+lsb*1+0.006}
++ 660n {vinlo+lsb*1-0.006}
++ 670n {vinlo+lsb*2-0.006}
++ 720n {vinlo+lsb*2-0.006}
++ 1020n {vinlo+lsb*2+0.006}
++ 1320n {vinlo+lsb*2-0.006}
++ 1330n {vinlo+lsb*4-0.006}
++ 1380n {vinlo+lsb*4-0.006}
++ 1680n {vinlo+lsb*4+0.006}
++ 1980n {vinlo+lsb*4-0.006}
++ 1990n {vinlo+lsb*8-0.006}
++ 2040n {vinlo+lsb*8-0.006}
++ 2340n {vinlo+lsb*8+0.006}
++ 2640n {vinlo+lsb*8-0.006}
++ 2650n {vinlo+lsb*16-0.006}
++ 2700n {vinlo+lsb*16-0.006}
++ 3000n {vinlo+lsb*16+0.006}
++ 3300n {vinlo+lsb*16-0.006}
++ 3310n {vinlo+lsb*32-0.006}
++ 3360n {vinlo+lsb*32-0.006}
++ 3660n {vinlo+lsb*32+0.006}
++ 3960n {vinlo+lsb*32-0.006})
 vpd pd_level 0 0
 
 .control
@@ -42,7 +42,7 @@ set wr_vecnames
 save v(vsource) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
 + v(xdut.xslice0.xcompare.tail) v(xdut.xslice1.xcompare.tail) v(xdut.xslice2.xcompare.tail)
 + v(xdut.xslice3.xcompare.tail) v(xdut.xslice4.xcompare.tail) v(xdut.xslice5.xcompare.tail)
-tran 0.5n 9960n
+tran 0.5n 3960n
 wrdata hysteresis.txt v(vsource) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
 + v(xdut.xslice0.xcompare.tail) v(xdut.xslice1.xcompare.tail) v(xdut.xslice2.xcompare.tail)
 + v(xdut.xslice3.xcompare.tail) v(xdut.xslice4.xcompare.tail) v(xdut.xslice5.xcompare.tail)

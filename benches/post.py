@@ -12,7 +12,7 @@ from rotac import codes, linearity, timing  # noqa: E402
 from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
 DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
-SPAN = 0.008  # the hysteresis sweep's reach either side of a transition
+SPAN = 0.006  # the hysteresis sweep's reach either side of a transition
 
 
 def parameters():

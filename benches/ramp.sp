@@ -1,7 +1,7 @@
 ROTAC slow ramp
 .include ../analog/rotac.spice
 .param trimcode=8
-.param lsbtime=100n
+.param lsbtime=50n
 .include fixture.spice
 
 * full-range rise after a settling time, then a hold for the last codes to show
@@ -12,7 +12,7 @@ vpd pd_level 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vsource) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 6700n
+tran 0.5n 3500n
 wrdata ramp.txt v(vsource) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -110,6 +110,12 @@ Slow wake-up from power-down
 Simulation set-up
 -----------------
 
+The benches did not fit CI
+   At about 300 CPU s per simulated microsecond under full load, the plan's ramp at 100 ns a
+   code (9 runs of 6.7 us), hysteresis sweeps at 5 uV a nanosecond and the trimmed bench came
+   to about 120 minutes on 8 cores. The ramp runs at 50 ns a code, the hysteresis at 40 uV a
+   nanosecond, and the trimmed bench is stopped after 45 minutes.
+
 A full-converter transient ran at 180 CPU s per simulated microsecond
    The first whole-converter staircase took 9.8 minutes for 3.2 us. The kit's PSP models cost
    about 7 us of CPU for each device and Newton iteration, and the maximum time step of 0.2 ns
@@ -123,15 +129,17 @@ The libngspice runs loaded no kit models
 Timestep too small in whole-converter transients
    With a 1 ns maximum step, runs stopped with "timestep too small" at a code transition, the
    node named being vref, pd or ibias from run to run (with reltol 1e-3 or 1e-4, abstol 1e-11,
-   chgtol 1e-16, gmin 1e-13, rshunt 1e12, itl4 up to 100, trap or gear). Plain capacitors in
-   place of the MIM devices did not help either. A 0.5 ns maximum step with method=gear and
-   reltol=1e-4 ran every failing case through, so every transient bench uses them. The cause
-   inside the circuit has not been found.
+   chgtol 1e-16, gmin 1e-13, rshunt 1e12, cshunt 1e-16, itl4 up to 100, trap or gear). Plain
+   capacitors in place of the MIM devices did not help either. Any small change of a setting
+   moves the failure to another instant or removes it, so no setting was found that runs every
+   bench through. The benches use method=gear, reltol=1e-4 and a 0.5 ns maximum step, which ran
+   the most cases through. The cause inside the circuit has not been found, and every row whose
+   run stops this way stands in signoff/pending.
 
 DC sweeps failed at the comparator's fold
    A hysteresis sweep that started on the high side of a transition found no operating point,
    and a single DC sweep up and back down failed to converge where the comparator's positive
-   feedback folds its transfer. The hysteresis bench is a slow transient instead, 20 uV a
-   nanosecond within 8 mV of each transition, so a 10 ns decision moves each trip by 0.2 mV and
-   the hysteresis reads about 0.4 mV high. A 20 ns maximum step failed with "timestep too
+   feedback folds its transfer. The hysteresis bench is a slow transient instead, 40 uV a
+   nanosecond within 6 mV of each transition, so a 10 ns decision moves each trip by 0.4 mV and
+   the hysteresis reads about 0.8 mV high. A 20 ns maximum step failed with "timestep too
    small" at the first comparator flip, so the bench uses 0.5 ns like the others.

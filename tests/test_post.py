@@ -71,13 +71,13 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
 
 def hysteresis_files(folder, up=0.0021, down=-0.0009, tail_slope=-0.01):
     """A slow sweep up and down across each transition, with holds and quick moves between, as the deck makes it."""
-    knots, moment = [(0.0, 0.1 + LSB - 0.008)], 0.0
+    knots, moment = [(0.0, 0.1 + LSB - 0.006)], 0.0
     for bit in range(6):
         centre = 0.1 + LSB * 2**bit
         if bit:
-            knots.append((moment + 10e-9, centre - 0.008))
-        knots += [(moment + 60e-9, centre - 0.008), (moment + 860e-9, centre + 0.008), (moment + 1660e-9, centre - 0.008)]
-        moment += 1660e-9
+            knots.append((moment + 10e-9, centre - 0.006))
+        knots += [(moment + 60e-9, centre - 0.006), (moment + 360e-9, centre + 0.006), (moment + 660e-9, centre - 0.006)]
+        moment += 660e-9
     time = np.arange(0, moment, 1e-9)
     source = np.interp(time, *zip(*knots))
     columns = {"v(vsource)": source}
@@ -87,7 +87,7 @@ def hysteresis_files(folder, up=0.0021, down=-0.0009, tail_slope=-0.01):
         state, level = [], False
         for volts, going_up in zip(source, rising):
             # a comparator with hysteresis near its own transition, and low below it
-            if abs(volts - centre) < 0.0085:
+            if abs(volts - centre) < 0.0065:
                 if going_up and volts > centre + up:
                     level = True
                 if not going_up and volts < centre + down:
@@ -106,15 +106,15 @@ def test_hysteresis_is_up_trip_less_down_trip(tmp_path, capsys, tail_slope):
     hysteresis_files(tmp_path, tail_slope=tail_slope)
     post.hysteresis(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    # the 1 ns sample step puts each trip up to 20 uV late
-    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.06)] * 6
+    # the 1 ns sample step puts each trip up to 40 uV late
+    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.09)] * 6
     assert figures(out, "tail_headroom_mv") == [pytest.approx(175, abs=1e-6)]
 
 
 def test_hysteresis_with_a_swapped_sweep_is_negative(tmp_path, capsys):
     hysteresis_files(tmp_path, up=-0.0009, down=0.0021)
     post.hysteresis(tmp_path, PARAMS)
-    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.06)]
+    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.09)]
 
 
 def test_hysteresis_with_no_trip_fails(tmp_path):

@@ -57,8 +57,8 @@ RESULTS
 | Bench | Kind | What it does |
 |---|---|---|
 | staircase | deck | 16 code centres, 200 ns each; codes read at the end of each step |
-| ramp | deck | 0.1 to 0.9 V at 100 ns a code; code density gives DNL, endpoint INL and missing codes |
-| hysteresis | deck | one DC sweep up and down across the transitions that bits 0 to 5 decide, through the 1 kOhm source; also the comparators' tail headroom |
+| ramp | deck | 0.1 to 0.9 V at 50 ns a code; code density gives DNL, endpoint INL and missing codes |
+| hysteresis | deck | slow sweeps (40 uV a nanosecond) up and down across the transitions that bits 0 to 5 decide, through the 1 kOhm source; also the comparators' tail headroom |
 | trimmed | command | trim search at the corner's process, 27 C and 1.2 V, then one 200 kHz triangle period and the step set at the corner |
 | network | deck | one leg switched and an input step; the VP time constant of every network |
 | fast | deck | 500 kHz triangle at trim code 8 |
