@@ -50,7 +50,40 @@ Two commands do all the set-up they need on a fresh machine:
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
 
-RESULTS
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), in one whole `signoff run
+signoff/rotac.toml` on this machine (8 cores). The last line of that run is `SIGNOFF OPEN` at best
+until the rows in `signoff/pending` are met; it is not a sign-off.
+
+| Row | Limit | Figure | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| function_tt | 0 codes wrong | 0 of 16 | tt | staircase | met |
+| function | at most 1 LSB | 0 (tt), 1 (ss_hot, ss_cold, ff_cold) | all | staircase | met |
+| missing_codes | 0 | 0 | ss_hot | ramp | no figure at tt, ss_cold, ff_cold (ngspice stops) |
+| dnl | at most 0.5 LSB | 0.61 | ss_hot | ramp | not met; no figure elsewhere |
+| inl | at most 1 LSB, 5 samples | 0.64 and 0.59 (samples 2, 3) | tt | ramp | 3 samples stop in ngspice |
+| hysteresis | 2 to 6 mV | 3.9 to 4.4 (reads about 0.8 mV high) | tt | hysteresis | no figure at the other corners |
+| triangle_codes, false_codes, cleanup_delay | 0, 0.5 ns, 1.2 | none | all | trimmed | trim search unfinished |
+| step_settle | at most 80 ns | none | ss_hot, ss_cold | trimmed | 45-minute limit reached |
+| supply_current | at most 750 uA | none | tt | trimmed | ngspice stops |
+| power_down (stretch) | below 1 uA | 1.36 (tt), 0.38 (ss), 5.3 (ff_cold) | 125 C | pd | printed only |
+| triangle_500k (stretch) | 0 | none | tt | fast | ngspice stops |
+| model_delay, logic and flow rows | | | | | not built |
+
+Project figures from the same run: tail headroom 441 mV at tt (hysteresis bench), wake-up from
+power-down 336 ns at tt (pd bench). From `signoff sim` runs at tt: network time constants 1.46 to
+2.07 ns with comparator loads (network bench). On a 200 kHz triangle at tt every trim code up to
+12 shows a false code of about 8.6 ns, so the largest inter-bit delay is about 9 ns and the first
+clean code is 13 or above.
+
+Many whole-converter transients stop with ngspice's "timestep too small" at a comparator
+decision; `doc/design_notes.rst` lists what was tried. Each row that this leaves without a figure
+stands in `signoff/pending` with its reason.
+
+At tt ngspice takes about 300 CPU seconds per simulated microsecond of the whole converter with
+every core busy (a 400 ns triangle run took 130 s), about 1,200 transistors with the flip-flop
+loads. The whole CI run took 55 minutes on 8 cores.
 
 ## Benches
 
