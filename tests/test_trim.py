@@ -9,6 +9,7 @@ from trim.trim import search
 class Outcome:
     false_ns: float
     missing: list
+    halted: bool = False
 
     @property
     def clean(self):
