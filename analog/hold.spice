@@ -39,12 +39,56 @@ xlowern1 lower differ2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 xlowern2 lower differ1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 xlowern3 lower differ0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 
-* drive the hold net, low in power-down
-xdrivep1 drivemid upper vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ six latches and a long net
-xdrivep2 drivemid lower vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ six latches and a long net
-xdrivep3 hold pd drivemid vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ six latches and a long net
-xdriven1 hold upper drivestack vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
-xdriven2 drivestack lower vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
+* flag any difference, and its complement
+xdifferp1 differ upper vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xdifferp2 differ lower vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xdiffern1 differ upper differmid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
+xdiffern2 differmid lower vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
+xagreep agree differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xagreen agree differ vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
+* time the quiet after the last difference
+* The quiet node is cleared at once while any bit differs, then charges through an rppd resistor,
+* so the quiet time is a fixed fraction of an RC that moves with the networks' resistors.
+xquietclr quiet differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 150 fF within 0.2 ns
+xquietsw quietr differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
+xrquiet quietr quiet vss rppd w=0.5u l=63u $ 33 kOhm, with 150 fF about 4 ns to the inverter's trip at tt and 5 ns at ss_hot
+xcquiet quiet vss cap_cmim w=10u l=10u $ 150 fF
+xrequestp request quiet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
+xrequestn request quiet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
+xrequestbp requestb request vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xrequestbn requestb request vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
+* time the release limit while the hold is asserted
+xholdnp holdn hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xholdnn holdn hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlimitclr limit holdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 600 fF within 0.7 ns
+xlimitsw limitr holdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
+xrlimit limitr limit vss rppd w=0.5u l=371u $ 193 kOhm, with 600 fF about 66 ns at tt and 85 ns at ss_hot
+xclimit limit vss cap_cmim w=20u l=20u $ 600 fF
+xfreshp fresh limit vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
+xfreshn fresh limit vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
+xpassedp passed fresh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xpassedn passed fresh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
+* release past the limit until every bit agrees
+* The timeout latch is set once the limit passes and reset only by agreement, so on a fast ramp
+* the latches follow the delayed bits instead of freezing again at once.
+xtimeoutp1 timeoutmid agree vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+xtimeoutp2 timeout timeoutb timeoutmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+xtimeoutn1 timeout agree vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset wins over set
+xtimeoutn2 timeout timeoutb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xtimeoutbp1 timeoutbmid passed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+xtimeoutbp2 timeoutb timeout timeoutbmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+xtimeoutbn1 timeoutb passed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xtimeoutbn2 timeoutb timeout vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
+* drive the hold net: requested, not timed out, not powered down
+xdrivep1 drive1 requestb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
+xdrivep2 drive2 timeout drive1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
+xdrivep3 hold pd drive2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
+xdriven1 hold requestb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
+xdriven2 hold timeout vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
 xdriven3 hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
 
 * add wire loads
@@ -56,5 +100,14 @@ xcw1 differ1 vss cparasitic c=1f
 xcw0 differ0 vss cparasitic c=1f
 xcwu upper vss cparasitic c=1f
 xcwl lower vss cparasitic c=1f
+xcwd differ vss cparasitic c=2f
+xcwa agree vss cparasitic c=1f
+xcwr request vss cparasitic c=1f
+xcwrb requestb vss cparasitic c=1f
+xcwf fresh vss cparasitic c=1f
+xcwp passed vss cparasitic c=1f
+xcwt timeout vss cparasitic c=1f
+xcwtb timeoutb vss cparasitic c=1f
+xcwhn holdn vss cparasitic c=1f
 xcwh hold vss cparasitic c=10f
 .ends hold

@@ -1,33 +1,49 @@
-ROTAC network time constants
+ROTAC network time constants and carries
 .param trimcode=8
+.param lsb={(vinhi-vinlo)/64}
 .include fixture_supplies.spice
 
-* network under test, loaded by the comparators of six slices
+* networks loaded by the six comparators
 xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf 0 network
 xbias ibias pd icmp0 icmp1 icmp2 icmp3 icmp4 icmp5 idly0 idly1 idly2 idly3 idly4 idly5 vdd 0 bias
-xslice5 vp5 vf 0 0 0 0 0 0 icmp5 idly5 pd b5s g5 gd5 c5 vdd 0 slice
-xslice4 vp4 vf 0 0 0 0 0 0 icmp4 idly4 pd b4s g4 gd4 c4 vdd 0 slice
-xslice3 vp3 vf 0 0 0 0 0 0 icmp3 idly3 pd b3s g3 gd3 c3 vdd 0 slice
-xslice2 vp2 vf 0 0 0 0 0 0 icmp2 idly2 pd b2s g2 gd2 c2 vdd 0 slice
-xslice1 vp1 vf 0 0 0 0 0 0 icmp1 idly1 pd b1s g1 gd1 c1 vdd 0 slice
-xslice0 vp0 vf 0 0 0 0 0 0 icmp0 idly0 pd b0s g0 gd0 c0 vdd 0 slice
+xcompare5 vp5 vf raw5 icmp5 pd vdd 0 comparator
+xcompare4 vp4 vf raw4 icmp4 pd vdd 0 comparator
+xcompare3 vp3 vf raw3 icmp3 pd vdd 0 comparator
+xcompare2 vp2 vf raw2 icmp2 pd vdd 0 comparator
+xcompare1 vp1 vf raw1 icmp1 pd vdd 0 comparator
+xcompare0 vp0 vf raw0 icmp0 pd vdd 0 comparator
 
-* bit 5 leg switched through kit buffers at 100 ns, the input stepped by 2 LSB at 300 ns
-vb5_level b5_level 0 pwl(0 0 100n 0 101n {vdd})
+* drive the legs through kit buffers
+* Bit 5 switches alone at 100 ns and the input steps by 2 LSB at 300 ns, for the time constants.
+* From 500 ns the carries 16, 32 and 48 follow, rising then falling, 200 ns apart, each with the
+* upper bit first and the bits below 5 ns later, as their comparators answer in the converter.
 xb5 b5 b5_level vbench 0 sg13g2_buf_2
-vlow_level low_level 0 0
-xb4 b4 low_level vbench 0 sg13g2_buf_2
-xb3 b3 low_level vbench 0 sg13g2_buf_2
-xb2 b2 low_level vbench 0 sg13g2_buf_2
-xb1 b1 low_level vbench 0 sg13g2_buf_2
-vsource vsource 0 pwl(0 {vinlo+20*(vinhi-vinlo)/64} 300n {vinlo+20*(vinhi-vinlo)/64} 301n {vinlo+22*(vinhi-vinlo)/64})
+xb4 b4 b4_level vbench 0 sg13g2_buf_2
+xb3 b3 b3_level vbench 0 sg13g2_buf_2
+xb2 b2 b2_level vbench 0 sg13g2_buf_2
+xb1 b1 b1_level vbench 0 sg13g2_buf_2
+vb5_level b5_level 0 pwl(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0 900n 0 901n {vdd} 1100n {vdd} 1101n 0 1250n 0 1251n {vdd})
+vb4_level b4_level 0 pwl(0 0 500n 0 501n {vdd} 700n {vdd} 701n 0 850n 0 851n {vdd} 905n {vdd} 906n 0 1105n 0 1106n {vdd}
++ 1250n {vdd} 1251n 0 1300n 0 1301n {vdd} 1500n {vdd} 1501n 0)
+vb3_level b3_level 0 pwl(0 0 450n 0 451n {vdd} 505n {vdd} 506n 0 705n 0 706n {vdd} 905n {vdd} 906n 0 1105n 0 1106n {vdd}
++ 1305n {vdd} 1306n 0 1505n 0 1506n {vdd})
+vb2_level b2_level 0 pwl(0 0 450n 0 451n {vdd} 505n {vdd} 506n 0 705n 0 706n {vdd} 905n {vdd} 906n 0 1105n 0 1106n {vdd}
++ 1305n {vdd} 1306n 0 1505n 0 1506n {vdd})
+vb1_level b1_level 0 pwl(0 0 450n 0 451n {vdd} 505n {vdd} 506n 0 705n 0 706n {vdd} 905n {vdd} 906n 0 1105n 0 1106n {vdd}
++ 1305n {vdd} 1306n 0 1505n 0 1506n {vdd})
+
+* hold the input 0.35 LSB past each carry's transition
+vsource vsource 0 pwl(0 {vinlo+20*lsb} 300n {vinlo+20*lsb} 301n {vinlo+22*lsb} 450n {vinlo+22*lsb} 451n {vinlo+16.35*lsb}
++ 650n {vinlo+16.35*lsb} 651n {vinlo+15.65*lsb} 850n {vinlo+15.65*lsb} 851n {vinlo+32.35*lsb}
++ 1050n {vinlo+32.35*lsb} 1051n {vinlo+31.65*lsb} 1250n {vinlo+31.65*lsb} 1251n {vinlo+48.35*lsb}
++ 1450n {vinlo+48.35*lsb} 1451n {vinlo+47.65*lsb})
 vpd pd_level 0 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(b5) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0)
-tran 0.1n 500n
-wrdata network.txt v(b5) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0)
+save v(b5) v(b4) v(b3) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0) v(vf) v(vin)
+tran 0.1n 1700n
+wrdata network.txt v(b5) v(b4) v(b3) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0) v(vf) v(vin)
 .endc
 .end

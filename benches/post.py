@@ -12,6 +12,7 @@ from rotac import codes, linearity, timing  # noqa: E402
 from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
 DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
+RAW = [f"v(b{bit})" for bit in range(5, -1, -1)]
 SPAN = 0.006  # the hysteresis sweep's reach either side of a transition
 
 
@@ -43,14 +44,14 @@ def staircase(folder, params):
 
 
 def ramp(folder, params):
-    time, columns = read_wrdata(folder / "ramp.txt", ["v(vsource)", *DIGITS])
+    time, columns = read_wrdata(folder / "ramp.txt", ["v(vsource)", *RAW])
     source = columns["v(vsource)"]
     rising = np.nonzero(np.diff(source) > 0)[0]
     if rising.size == 0:
         raise MeasureError("the ramp's source never rises")
     start, stop = time[rising[0]], time[rising[-1] + 1]
     slope = (source[rising[-1] + 1] - source[rising[0]]) / (stop - start)
-    shown = codes.intervals(time, [columns[name] for name in DIGITS], params["vdd"])
+    shown = codes.intervals(time, [columns[name] for name in RAW], params["vdd"])
     result = linearity.ramp_linearity(shown, start, time[-1], source[rising[0]], slope)
     worst = int(np.argmax(np.abs(result.widths_lsb - 1))) + 1
     print(f"widest error at code {worst}: {result.widths_lsb[worst - 1]:.3f} LSB; missing {result.missing}", flush=True)
@@ -97,13 +98,14 @@ def monotonic_runs(values):
 
 
 def power_down(folder, params):
-    names = ["v(pd)", "v(vsource)", "idd", *DIGITS]
+    names = ["v(pd)", "v(vsource)", "idd", "iref", "ibias", *DIGITS]
     time, columns = read_wrdata(folder / "pd.txt", names)
     release = codes.edges(time, columns["v(pd)"], params["vdd"] / 2)[0]
     if release.size != 1:
         raise MeasureError(f"PD changes {release.size} times, not once")
     asserted = (time > release[0] - 200e-9) & (time < release[0] - 5e-9)
-    figure("idd_ua", float(np.mean(columns["idd"][asserted])) * 1e6)
+    for name in ("idd", "iref", "ibias"):
+        figure(f"{name}_ua", float(np.mean(columns[name][asserted])) * 1e6)
     shown = codes.intervals(time, [columns[name] for name in DIGITS], params["vdd"])
     figure("pd_code", codes.code_at(shown, release[0] - 5e-9))
     expected = int(codes.ideal_code(columns["v(vsource)"][-1], params["vinlo"], params["vinhi"]))
@@ -139,21 +141,69 @@ def time_constant(time, values, event, settle=150e-9):
     return float(crossings[0]) - event
 
 
+# carries of the network bench: the code, the time of its upper bit's edge, that bit, and whether it rises
+CARRIES = [(16, 500e-9, 4, True), (16, 700e-9, 4, False), (32, 900e-9, 5, True), (32, 1100e-9, 5, False),
+           (48, 1300e-9, 4, True), (48, 1500e-9, 4, False)]
+CARRY_WINDOW = 145e-9  # the input moves to the next carry's level 150 ns after each carry
+
+
+def overshoot(time, values, start, end):
+    """How far a node passes its settled value (its value at end) after its largest excursion from it after start, in volts."""
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"the run holds too few points after {start:g} s")
+    part, final = values[inside], values[inside][-1]
+    worst = int(np.argmax(np.abs(part - final)))
+    side = np.sign(part[worst] - final)
+    return max(0.0, float(np.max(-side * (part[worst:] - final))))
+
+
+def excursion(time, values, event, window=CARRY_WINDOW):
+    """Largest distance of a node from its value just before event, in volts."""
+    before = float(np.interp(event - 1e-9, time, values))
+    inside = (time >= event) & (time <= event + window)
+    if not np.any(inside):
+        raise MeasureError(f"the run holds no point after {event:g} s")
+    return float(np.max(np.abs(values[inside] - before)))
+
+
 def network(folder, params):
     nodes = [f"v(vp{bit})" for bit in range(6)]
-    time, columns = read_wrdata(folder / "network.txt", ["v(b5)", "v(vsource)", *nodes])
+    time, columns = read_wrdata(folder / "network.txt", ["v(b5)", "v(b4)", "v(b3)", "v(vsource)", "v(vf)", *nodes])
     switched = codes.edges(time, columns["v(b5)"], params["vdd"] / 2)[0]
     source = columns["v(vsource)"]
-    stepped = codes.edges(time, source, 0.5 * (source[0] + source[-1]))[0]
-    if switched.size != 1 or stepped.size != 1:
-        raise MeasureError("the bench needs one leg switch and one input step")
-    taus = [time_constant(time, columns[node], switched[0]) for node in nodes[:5]]
-    taus.append(time_constant(time, columns[nodes[5]], stepped[0]))
+    early = time < 400e-9
+    stepped = codes.edges(time[early], source[early], 0.5 * (source[0] + np.interp(350e-9, time, source)))[0]
+    if switched.size == 0 or switched[0] > 110e-9 or stepped.size != 1 or not 300e-9 <= stepped[0] <= 302e-9:
+        raise MeasureError("the bench needs bit 5 switched alone near 100 ns and the input stepped at 300 ns")
+    taus = [time_constant(time, columns[node], switched[0], settle=90e-9) for node in nodes[:5]]
+    taus.append(time_constant(time, columns[nodes[5]], stepped[0], settle=140e-9))
     for bit, tau in enumerate(taus):
         figure(f"tau_vp{bit}_ns", tau * 1e9)
     mean = float(np.mean(taus))
     figure("tau_max_ns", max(taus) * 1e9)
     figure("tau_spread_pct", max(abs(tau - mean) for tau in taus) / mean * 100)
+
+    # settle after the carries
+    worst_overshoot, worst_vf = 0.0, 0.0
+    for carry, moment, upper, rising in CARRIES:
+        edges, states, _ = codes.edges(time, columns[f"v(b{upper})"], params["vdd"] / 2)
+        near = np.abs(edges - moment) < 3e-9
+        if np.count_nonzero(near) != 1 or bool(states[near][0]) != rising:
+            raise MeasureError(f"bit {upper} does not {'rise' if rising else 'fall'} once near {moment * 1e9:.0f} ns")
+        event = float(edges[near][0])
+        # the approach is judged from the last leg edge, bit 3 being among the lower bits of every carry
+        lower = codes.edges(time, columns["v(b3)"], params["vdd"] / 2)[0]
+        last = lower[(lower > event) & (lower < event + 10e-9)]
+        if last.size != 1:
+            raise MeasureError(f"the bits below bit {upper} do not switch once within 10 ns of the carry at {moment * 1e9:.0f} ns")
+        passes = [overshoot(time, columns[f"v(vp{bit})"], float(last[0]), event + CARRY_WINDOW) for bit in range(upper)]
+        sag = excursion(time, columns["v(vf)"], event)
+        print(f"carry {carry} {'rising' if rising else 'falling'}: "
+              f"overshoot {max(passes) * 1e3:.2f} mV (network {int(np.argmax(passes))}), VF {sag * 1e3:.2f} mV", flush=True)
+        worst_overshoot, worst_vf = max(worst_overshoot, max(passes)), max(worst_vf, sag)
+    figure("overshoot_mv", worst_overshoot * 1e3)
+    figure("vf_excursion_mv", worst_vf * 1e3)
 
 
 def sorted_pair(scale, values):

@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,51 +13,75 @@ from rotac.waves import MeasureError, figure  # noqa: E402
 from trim.trim import search  # noqa: E402
 
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
+SEARCH_WORKERS = 2
+BENCH_OPTIONS = ""
+
+
+def conditions(environment):
+    """The corner, and the trim condition: the corner's process at the trim supply and temperature."""
+    params = {name: float(environment[f"SIGNOFF_{name.upper()}"]) for name in PARAMETERS}
+    corner = converter.Condition(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                 float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), params, BENCH_OPTIONS)
+    return corner, dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
+
+
+def print_triangle(label, result):
+    print(f"{label}: largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns, "
+          f"ratio {result.ratio:.2f}, missing {result.missing or 'none'}", flush=True)
+    for interval in result.false_codes:
+        print(f"  false code {interval.code} at {interval.start * 1e9:.1f} ns for {interval.duration * 1e9:.2f} ns", flush=True)
 
 
 def main():
-    environment = os.environ
-    folder = Path(environment["SIGNOFF_DIR"])
-    params = {name: float(environment[f"SIGNOFF_{name.upper()}"]) for name in PARAMETERS}
-    corner = converter.Condition(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                 float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), params)
-    trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
-    print(f"trim search at {trimming.vdd} V, {trimming.temp} C", flush=True)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner, trimming = conditions(os.environ)
 
     # search at the trim condition
-    # The search runs the rising half of the triangle, which passes every transition once, and
-    # stops each code at its first false code.
-    kept, tried = search(lambda code: converter.triangle(trimming, folder / "search", code, halves=1),
-                         report=lambda line: print(line, flush=True))
-    if kept is None:
+    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {SEARCH_WORKERS} codes at a time", flush=True)
+    outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
+                     report=lambda line: print(line, flush=True), workers=SEARCH_WORKERS)
+    if outcome.kept is None:
         raise MeasureError("no trim code runs clean on the triangle at the trim condition")
-    figure("trim_code", kept)
-    figure("first_clean_code", tried[-1][0])
+    kept = outcome.kept_result
+    if kept.halted:
+        raise MeasureError(f"the kept code {outcome.kept} shows a false code at the trim condition")
+    figure("first_clean_code", outcome.first_clean)
+    figure("trim_code", outcome.kept)
+    print_triangle(f"trim {outcome.kept} at the trim condition", kept)
+    figure("trim_interbit_ns", kept.interbit_ns)
+    figure("trim_ratio", kept.ratio)
 
-    # hold the code at the corner
-    print(f"triangle at the corner, {corner.vdd} V, {corner.temp} C, trim {kept}", flush=True)
-    result = converter.triangle(corner, folder / "corner", kept, early_stop=False)
+    # hold the code at the corner: its period, then the steps placed by its transitions, and the fast ramp
+    same = (trimming.vdd, trimming.temp) == (corner.vdd, corner.temp)
+    print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {outcome.kept}", flush=True)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ramp = pool.submit(converter.ramp, corner, folder / "ramp", outcome.kept)
+        result = kept if same else converter.triangle(corner, folder / "corner", outcome.kept, early_stop=False)
+        levels = converter.step_levels(corner, result.transitions_up, result.transitions_down)
+        steps = pool.submit(converter.steps, corner, folder / "steps", outcome.kept, levels).result()
+        ramp = ramp.result()
+
+    print_triangle("triangle at the corner", result)
     figure("codes_missing", len(result.missing))
     figure("false_code_ns", result.false_ns)
     figure("interbit_ns", result.interbit_ns)
     figure("cleanup_ns", result.cleanup_ns)
     figure("delay_ratio", result.ratio)
-    figure("idd_ua", result.idd_ua)
-    if (trimming.vdd, trimming.temp) == (corner.vdd, corner.temp):
-        figure("trim_ratio", result.ratio)
-    else:
-        figure("trim_ratio", converter.triangle(trimming, folder / "trim", kept, early_stop=False, halves=1).ratio)
+    for name, microamps in result.currents.items():
+        figure(f"{name}_ua", microamps)
 
-    # step set
-    print("step set", flush=True)
-    levels = converter.step_finals(result.transitions_up, result.transitions_down, params["vinlo"], params["vinhi"])
-    steps = converter.steps(corner, folder / "steps", kept, levels)
-    for (start, final), took in zip(converter.STEPS, steps.settle_ns):
-        print(f"step {start} -> {final} LSB: {took:.1f} ns", flush=True)
+    for (moment, start, final), took in zip(converter.step_points(corner, levels)[1], steps.settle_ns):
+        print(f"step {start} -> {final} LSB at {moment * 1e9:.0f} ns: {took:.1f} ns", flush=True)
     figure("step_ns", max(steps.settle_ns))
     figure("unsettled_steps", steps.unsettled)
     figure("out_of_path_codes", steps.outside)
     figure("out_of_path_ns", steps.outside_ns)
+    figure("rising_step_ahead_ns", steps.rising_outside_ns)
+
+    figure("ramp_longest_code_ns", ramp.longest_code_ns)
+    figure("ramp_false_ns", ramp.false_ns)
+    figure("ramp_ahead_ns", ramp.ahead_ns)
+    figure("ramp_codes_missing", len(ramp.missing))
 
 
 if __name__ == "__main__":

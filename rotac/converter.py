@@ -1,4 +1,4 @@
-"""Whole-converter transients for the trimmed bench: triangle and steps."""
+"""Whole-converter transients for the trimmed bench: triangle, steps and ramps."""
 
 import dataclasses
 import re
@@ -14,15 +14,22 @@ DIGITS = [f"d{bit}" for bit in range(5, -1, -1)]
 RAW = [f"xdut.b{bit}" for bit in range(5, -1, -1)]
 GRAY = [f"xdut.g{bit}" for bit in range(5, -1, -1)]
 DELAYED = [f"xdut.gd{bit}" for bit in range(5, -1, -1)]
+SUPPLIES = {"idd": "vdd#branch", "iref": "vref_source#branch", "ibias": "vbias_supply#branch"}
 
-SETTLE = 100e-9  # converter settling before the stimulus starts
+SETTLE = 150e-9  # converter settling before the stimulus starts
+EDGE = 1e-9
 TRIANGLE_HZ = 200e3
+START_LSB = 30.5  # the triangle starts at the centre of code 30, rising, so a short delay fails at the carry to 32
 FALSE_LIMIT_NS = 0.5
 PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is another transition
 
-# step set in LSB: start, final (0 and 63 mean the range ends)
-STEPS = [(0, 21.25), (0, 33.25), (0, 42.75), (63, 21.25), (63, 30.75), (0, 63), (63, 0)]
-STEP_WINDOW = 150e-9
+# step set in LSB, each level a step from the one before (0 and 63 mean the range ends)
+STEP_LEVELS = [0, 21.25, 0, 30.75, 0, 33.25, 0, 42.75, 63, 21.25, 63, 30.75, 63, 33.25, 63, 0, 63, 0]
+STEP_WINDOW = 100e-9
+# a step to just below 48 that keeps rising at the triangle's slope
+RISING_STEP = (47.75, 8)
+RAMP_TIME = 1e-6
+TRAILER = 200e-9
 
 
 @dataclasses.dataclass
@@ -34,53 +41,98 @@ class Condition:
     vdd: float
     temp: float
     params: dict
+    options: str = ""
 
     def header_text(self):
         text = Path(self.header).read_text()
         text = re.sub(r"(?m)^\.temp .*$", f".temp {self.temp}", text)
         return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={self.vdd}", text)
 
+    @property
+    def lsb(self):
+        return (self.params["vinhi"] - self.params["vinlo"]) / codes.CODES
 
-def _deck(condition, folder, name, trim, source, tstop, saves):
+    def level(self, value):
+        """Source volts of a level in LSB, where 0 and 63 are the range ends."""
+        if value <= 0:
+            return self.params["vinlo"]
+        if value >= codes.CODES - 1:
+            return self.params["vinhi"]
+        return self.params["vinlo"] + value * self.lsb
+
+
+def deck(condition, folder, name, trim, points, tstop, saves, step="0.5n"):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / f"{name}.header.spice"
     header.write_text(condition.header_text())
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
+    path = folder / f"{name}.sp"
+    source = " ".join(f"{t:.7g} {v:.7g}" for t, v in points)
+    path.write_text("\n".join([
         f"* ROTAC {name}",
         f'.include "{header}"',
+        *([f".options {condition.options}"] if condition.options else []),
         f'.include "{condition.netlist}"',
         f'.include "{ROOT / "analog" / "rotac.spice"}"',
         f".param trimcode={trim}",
         f'.include "{ROOT / "benches" / "fixture.spice"}"',
         f"vsource vsource 0 pwl({source})",
         "vpd pd_level 0 0",
-        ".save " + " ".join(f"v({node})" for node in saves) + " i(vdd)",
-        f".tran 0.5n {tstop:.6g}",
+        ".save " + " ".join(f"v({node})" for node in saves) + " " + " ".join(f"i({name.split('#')[0]})" for name in SUPPLIES.values()),
+        f".tran {step} {tstop:.7g}",
         ".end", ""]))
-    return deck
+    return path
 
 
-def _vector(vectors, node):
+def vector(vectors, node):
     for key in (f"v({node})", node):
         if key in vectors:
             return vectors[key]
     raise MeasureError(f"the run saved no vector {node}")
 
 
+def mean_currents(time, vectors, start):
+    """Mean current drawn from each supply after start, in uA."""
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("the run ends before its currents can be averaged")
+    span = time[window][-1] - time[window][0]
+    return {name: -float(np.trapezoid(vector(vectors, branch)[window], time[window])) / span * 1e6
+            for name, branch in SUPPLIES.items()}
+
+
+def source_at(points, moment):
+    times, levels = zip(*points)
+    return float(np.interp(moment, times, levels))
+
+
+def triangle_points(condition):
+    """One full-scale period from the centre of code 30, rising, after a step there from the low end.
+
+    Returns the source points and the turning points.
+    """
+    low, high = condition.params["vinlo"], condition.params["vinhi"]
+    half = 0.5 / TRIANGLE_HZ
+    start = condition.level(START_LSB)
+    peak = SETTLE + (high - start) / (high - low) * half
+    trough = peak + half
+    end = trough + (start - low) / (high - low) * half
+    points = [(0, low), (20e-9, low), (20e-9 + EDGE, start), (SETTLE, start), (peak, high), (trough, low), (end, start)]
+    return points, [peak, trough]
+
+
 class TriangleStop:
     """Halts a triangle run at its first false code longer than the limit."""
 
-    def __init__(self, vdd, turns, end):
-        self.vdd, self.turns, self.end = vdd, turns, end
+    def __init__(self, vdd, turns, rising=True):
+        self.vdd, self.turns, self.rising = vdd, turns, rising
 
     def __call__(self, time, vectors):
         if time[-1] < SETTLE + 50e-9:
             return False
-        shown = codes.intervals(time, [_vector(vectors, node) for node in DIGITS], self.vdd)[:-1]
+        shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], self.vdd)[:-1]
         if not shown:
             return False
-        result = timing.track(shown, self.turns, True, SETTLE, shown[-1].end)
+        result = timing.track(shown, self.turns, self.rising, SETTLE, shown[-1].end)
         return timing.longest(result.false_codes) > FALSE_LIMIT_NS * 1e-9
 
 
@@ -92,10 +144,11 @@ class Triangle:
     missing: list
     interbit_ns: float
     cleanup_ns: float
-    idd_ua: float
+    currents: dict
     transitions_up: dict
     transitions_down: dict
     shown: list = dataclasses.field(default_factory=list)
+    false_codes: list = dataclasses.field(default_factory=list)
     source: list = dataclasses.field(default_factory=list)
 
     @property
@@ -107,47 +160,54 @@ class Triangle:
         return self.cleanup_ns / self.interbit_ns if self.interbit_ns > 0 else float("nan")
 
 
-def triangle(condition, folder, trim, early_stop=True, halves=2):
-    """The full-scale 200 kHz triangle from the low end: one period, or its rising half."""
+def half_points(condition, rising):
+    """One half of the full-scale triangle, from a settled range end to the other, held briefly there."""
     low, high = condition.params["vinlo"], condition.params["vinhi"]
-    half = 0.5 / TRIANGLE_HZ
-    points = [(0, low), (SETTLE, low)] + [(SETTLE + (k + 1) * half, high if k % 2 == 0 else low) for k in range(halves)]
-    turns = [moment for moment, _ in points[2:-1]]
-    end = points[-1][0]
-    source = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    deck = _deck(condition, folder, f"triangle_trim{trim}", trim, source, end, DIGITS + RAW + GRAY + DELAYED)
-    stop = TriangleStop(condition.vdd, turns, end) if early_stop else None
-    time, vectors, halted = ngspice.transient(deck, end, stop)
-    return measure_triangle(time, vectors, condition.vdd, trim, halted, turns, points)
+    first, last = (low, high) if rising else (high, low)
+    end = SETTLE + 0.5 / TRIANGLE_HZ
+    return [(0, first), (SETTLE, first), (end, last), (end + TRAILER / 2, last)]
 
 
-def measure_triangle(time, vectors, vdd, trim, halted, turns, points):
-    end = time[-1]
-    shown = codes.intervals(time, [_vector(vectors, node) for node in DIGITS], vdd)
-    result = timing.track(shown, turns, True, SETTLE, end)
-    raw_bits = [_vector(vectors, node) for node in RAW]
+def shape(points):
+    """The turning points of a source, and whether it first rises after the settling time."""
+    turns = [moment for (moment, level), (_, before), (_, after) in zip(points[1:-1], points[:-2], points[2:])
+             if (level - before) * (after - level) < 0]
+    later = [level for moment, level in points if moment > SETTLE]
+    if not later:
+        raise MeasureError("the source does not move after the settling time")
+    return turns, later[0] > source_at(points, SETTLE)
+
+
+def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None, report=None):
+    """The 200 kHz full-scale triangle through the whole converter at one trim code: one period, or given points."""
+    name = f"triangle_trim{trim}" if points is None else f"half_trim{trim}_{'rising' if points[-1][1] > points[0][1] else 'falling'}"
+    if points is None:
+        points, _ = triangle_points(condition)
+    turns, rising = shape(points)
+    path = deck(condition, folder, name, trim, points, points[-1][0], DIGITS + RAW + GRAY + DELAYED)
+    stop = TriangleStop(condition.vdd, turns, rising) if early_stop else None
+    time, vectors, halted = ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report)
+    return measure_triangle(time, vectors, condition.vdd, trim, halted, turns, points, rising)
+
+
+def measure_triangle(time, vectors, vdd, trim, halted, turns, points, rising=True):
+    shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], vdd)
+    result = timing.track(shown, turns, rising, SETTLE, time[-1])
+    raw_bits = [vector(vectors, node) for node in RAW]
     delays = timing.interbit_delays(time, raw_bits, vdd, PAIR_WINDOW)
-    # The cleanup delay is the median time from a G edge to its GD edge. The minimum would be
-    # taken by any GD edge that a new G edge happens to precede by a hair.
-    cleanup = []
-    for gray, delayed in zip(GRAY, DELAYED):
-        cleanup += timing.hold_delays(time, _vector(vectors, gray), _vector(vectors, delayed), vdd, 100e-9)
-    window = time >= SETTLE
-    supply = _vector(vectors, "vdd#branch")
-    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    cleanup = timing.cleanup_delay(time, [vector(vectors, node) for node in GRAY],
+                                   [vector(vectors, node) for node in DELAYED], vdd, 100e-9)
     up, down = raw_transitions(time, raw_bits, vdd, points)
     return Triangle(trim, halted, timing.longest(result.false_codes) * 1e9, result.missing,
-                    max((delay for delay, _, _ in delays), default=0.0) * 1e9,
-                    float(np.median(cleanup)) * 1e9 if cleanup else float("nan"), current * 1e6, up, down, result.shown, points)
-
-
-def source_at(points, moment):
-    times, levels = zip(*points)
-    return float(np.interp(moment, times, levels))
+                    max((delay for delay, _, _ in delays), default=0.0) * 1e9, cleanup * 1e9,
+                    mean_currents(time, vectors, SETTLE), up, down, shown, result.false_codes, points)
 
 
 def raw_transitions(time, raw_bits, vdd, points):
-    """Source volts where the raw comparator code first reaches each code on the rise, and leaves it on the fall."""
+    """Source volts where the raw comparator code first reaches each code on the rise, and leaves it on the fall.
+
+    The rise is judged up to the source's peak, the fall after it.
+    """
     shown = codes.intervals(time, raw_bits, vdd)
     peak = max(points, key=lambda point: point[1])[0]
     up, down = {}, {}
@@ -162,25 +222,19 @@ def raw_transitions(time, raw_bits, vdd, points):
     return up, down
 
 
-def step_finals(up, down, low, high):
-    """Source volts of each step's start and final, 0.25 LSB from the corner's own transition levels."""
-    lsb = (high - low) / codes.CODES
+def step_levels(condition, up, down):
+    """Source volts of each step level, 0.25 LSB from the corner's own transition levels."""
     levels = {}
-    for start, final in STEPS:
-        for value in (start, final):
-            if value == 0:
-                levels[value] = low
-            elif value == 63:
-                levels[value] = high
-            else:
-                code = int(np.floor(value))
-                fraction = value - code
-                if fraction < 0.5:
-                    transition = code
-                    levels[value] = _transition(up, down, transition) + fraction * lsb
-                else:
-                    transition = code + 1
-                    levels[value] = _transition(up, down, transition) - (1 - fraction) * lsb
+    for value in {*STEP_LEVELS, RISING_STEP[0]}:
+        if value in (0, codes.CODES - 1):
+            levels[value] = condition.level(value)
+            continue
+        code = int(np.floor(value))
+        fraction = value - code
+        if fraction < 0.5:
+            levels[value] = _transition(up, down, code) + fraction * condition.lsb
+        else:
+            levels[value] = _transition(up, down, code + 1) - (1 - fraction) * condition.lsb
     return levels
 
 
@@ -196,34 +250,94 @@ class Steps:
     outside: int
     outside_ns: float
     unsettled: int
+    rising_outside_ns: float
 
 
-def steps(condition, folder, trim, levels):
-    """The step set, each step held for STEP_WINDOW, with 1 ns edges."""
-    points, moment, expected = [(0, levels[STEPS[0][0]])], SETTLE, []
-    current = levels[STEPS[0][0]]
-    for start, final in STEPS:
-        if levels[start] != current:
-            points += [(moment, current), (moment + 1e-9, levels[start])]
-            moment += STEP_WINDOW
-            current = levels[start]
-        points += [(moment, current), (moment + 1e-9, levels[final])]
-        expected.append((moment + 0.5e-9, start, final))
+def step_points(condition, levels):
+    """The step set, each level held for STEP_WINDOW, then the step that keeps rising.
+
+    Returns the points, the (time, start, final) of every step and the start of the rising step.
+    """
+    points, moment, expected = [(0, levels[STEP_LEVELS[0]])], SETTLE, []
+    for start, final in zip(STEP_LEVELS[:-1], STEP_LEVELS[1:]):
+        points += [(moment, levels[start]), (moment + EDGE, levels[final])]
+        expected.append((moment, start, final))
         moment += STEP_WINDOW
-        current = levels[final]
-    end = moment
-    source = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    deck = _deck(condition, folder, f"steps_trim{trim}", trim, source, end, DIGITS)
-    time, vectors, _ = ngspice.transient(deck, end)
-    shown = codes.intervals(time, [_vector(vectors, node) for node in DIGITS], condition.vdd)
+    target, rise = RISING_STEP
+    slope = 2 * (condition.params["vinhi"] - condition.params["vinlo"]) * TRIANGLE_HZ
+    points += [(moment, levels[STEP_LEVELS[-1]]), (moment + EDGE, levels[target]),
+               (moment + EDGE + rise * condition.lsb / slope, levels[target] + rise * condition.lsb),
+               (moment + EDGE + rise * condition.lsb / slope + STEP_WINDOW, levels[target] + rise * condition.lsb)]
+    return points, expected, moment
+
+
+def steps(condition, folder, trim, levels, cancel=None):
+    """The step set and the rising step through the whole converter."""
+    points, expected, rising = step_points(condition, levels)
+    path = deck(condition, folder, f"steps_trim{trim}", trim, points, points[-1][0], DIGITS)
+    time, vectors, _ = ngspice.transient(path, points[-1][0], cancel=cancel)
+    return measure_steps(time, vectors, condition, points, expected, rising)
+
+
+def measure_steps(time, vectors, condition, points, expected, rising):
+    shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], condition.vdd)
     settle, outside, unsettled = [], [], 0
     for moment, start, final in expected:
-        start_code, final_code = int(np.floor(start)) if start < 63 else 63, int(np.floor(final)) if final < 63 else 63
-        took, away = timing.step_response(shown, moment, moment + STEP_WINDOW - 1e-9, start_code, final_code)
+        start_code = min(int(np.floor(start)), codes.CODES - 1)
+        final_code = min(int(np.floor(final)), codes.CODES - 1)
+        took, away = timing.step_response(shown, moment, moment + STEP_WINDOW, start_code, final_code)
         outside += away
         if took is None:
             unsettled += 1
             settle.append(STEP_WINDOW * 1e9)
         else:
             settle.append(took * 1e9)
-    return Steps(settle, len(outside), timing.longest(outside) * 1e9, unsettled)
+    ahead = ahead_of_source(shown, points, condition, rising, points[-1][0])
+    return Steps(settle, len(outside), timing.longest(outside) * 1e9, unsettled, timing.longest(ahead) * 1e9)
+
+
+def ahead_of_source(shown, points, condition, start, end):
+    """Codes shown between start and end that lie more than one code above the source's ideal code at the time."""
+    ahead = []
+    for interval in shown:
+        first, last = max(interval.start, start), min(interval.end, end)
+        if last <= first:
+            continue
+        reached = max(codes.ideal_code(source_at(points, moment), condition.params["vinlo"], condition.params["vinhi"])
+                      for moment in np.linspace(first, last, 8))
+        if interval.code > reached + 1:
+            ahead.append(codes.Interval(first, last, interval.code))
+    return ahead
+
+
+@dataclasses.dataclass
+class Ramp:
+    longest_code_ns: float
+    false_ns: float
+    ahead_ns: float
+    missing: list
+
+
+def ramp_points(condition):
+    low, high = condition.params["vinlo"], condition.params["vinhi"]
+    return [(0, low), (SETTLE, low), (SETTLE + RAMP_TIME, high), (SETTLE + RAMP_TIME + TRAILER, high)]
+
+
+def ramp(condition, folder, trim, cancel=None):
+    """A 1 us full-scale rising ramp: how long the output may stand still and whether it leaves the path."""
+    points = ramp_points(condition)
+    path = deck(condition, folder, f"ramp_trim{trim}", trim, points, points[-1][0], DIGITS)
+    time, vectors, _ = ngspice.transient(path, points[-1][0], cancel=cancel)
+    return measure_ramp(time, vectors, condition, points)
+
+
+def measure_ramp(time, vectors, condition, points):
+    shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], condition.vdd)
+    start = points[1][0]
+    result = timing.track(shown, [], True, start, time[-1])
+    moving = [interval for interval in result.shown if interval.end > start and interval.code < codes.CODES - 1]
+    if not moving or result.shown[-1].code != codes.CODES - 1:
+        raise MeasureError(f"the ramp ends at code {result.shown[-1].code}, not {codes.CODES - 1}")
+    longest = max(min(interval.end, time[-1]) - max(interval.start, start) for interval in moving)
+    ahead = ahead_of_source(shown, points, condition, start, time[-1])
+    return Ramp(longest * 1e9, timing.longest(result.false_codes) * 1e9, timing.longest(ahead) * 1e9, result.missing)

@@ -16,6 +16,10 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
                     r"unable to open|undefined parameter|too (few|many) parameters", re.I)
 
 
+class Cancelled(Exception):
+    """A run that its caller no longer needs was stopped."""
+
+
 class _Value(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("creal", ctypes.c_double), ("cimag", ctypes.c_double),
                 ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
@@ -47,7 +51,7 @@ def startup_commands():
     return [line for line in lines if line and not line.startswith("*")]
 
 
-def _simulate(deck, stop, poll, result_path, log_path):
+def _simulate(deck, stop, poll, result_path, log_path, reached):
     """Run one deck in this process. Writes the saved vectors to result_path as .npz."""
     # end with the parent, so a bench that is stopped leaves no simulation running
     ctypes.CDLL(None).prctl(1, signal.SIGTERM)
@@ -81,6 +85,8 @@ def _simulate(deck, stop, poll, result_path, log_path):
     halted = False
     while library.ngSpice_running():
         clock.sleep(poll)
+        if rows and names:
+            reached.value = rows[-1][names.index("time")]
         if stop is not None and len(rows) > 2 and not halted:
             snapshot = np.array(rows[:-1])
             if stop(snapshot[:, names.index("time")], {name: snapshot[:, k] for k, name in enumerate(names)}):
@@ -91,19 +97,32 @@ def _simulate(deck, stop, poll, result_path, log_path):
     np.savez(result_path, names=np.array(names), table=table, halted=halted, errors="\n".join(l for l in lines if ERRORS.search(l)))
 
 
-def transient(deck, tstop, stop=None, poll=2.0):
+def transient(deck, tstop, stop=None, poll=2.0, cancel=None, report=None, every=60.0):
     """Run a deck whose analysis is a .tran to tstop. Returns (time, vectors, halted).
 
     The run is done in a child process, because the shared library keeps its state for the
-    life of a process. A stop function of (time, vectors) may halt it early.
+    life of a process. A stop function of (time, vectors) may halt it early, and setting the
+    threading.Event cancel ends it with Cancelled. report(seconds simulated) is called every
+    `every` seconds of wall time.
     """
     deck = Path(deck).resolve()
     startup_commands()
     result, log = deck.with_suffix(".npz"), deck.with_suffix(".log")
     result.unlink(missing_ok=True)
-    child = multiprocessing.get_context("spawn").Process(target=_simulate, args=(str(deck), stop, poll, str(result), str(log)))
+    context = multiprocessing.get_context("spawn")
+    reached = context.Value("d", 0.0)
+    child = context.Process(target=_simulate, args=(str(deck), stop, poll, str(result), str(log), reached))
     child.start()
-    child.join()
+    last = clock.monotonic()
+    while child.is_alive():
+        child.join(timeout=0.5)
+        if report is not None and clock.monotonic() - last >= every:
+            last = clock.monotonic()
+            report(reached.value)
+        if cancel is not None and cancel.is_set() and child.is_alive():
+            child.terminate()
+            child.join()
+            raise Cancelled(f"{deck.name}: stopped, no longer needed")
     if child.exitcode != 0 or not result.exists():
         raise MeasureError(f"{deck.name}: ngspice died (exit {child.exitcode}); see {log.name}")
     saved = np.load(result)

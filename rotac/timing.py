@@ -18,17 +18,27 @@ class Tracking:
 def segments(shown, turns, first_rising, window=100e-9):
     """Split the shown codes at the input's turning points.
 
-    Near each turn (within window) the interval with the extreme code ends its segment: the
-    highest at a peak, the lowest at a trough. So the split follows the output, whatever its latency.
+    Near each turn (within window) the split falls after an interval that shows the extreme code:
+    the highest at a peak, the lowest at a trough. Where that code shows more than once, the split
+    that leaves the shortest longest false code on either side is taken, so the split follows
+    the output whatever its latency, and a false extreme on either side of the true one stays false.
     """
     parts, rest, rising = [], list(shown), first_rising
-    for turn in sorted(turns):
+    ordered = sorted(turns)
+    for position, turn in enumerate(ordered):
         near = [index for index, interval in enumerate(rest) if interval.end > turn - window and interval.start < turn + window]
         if not near:
             split = next((index for index, interval in enumerate(rest) if interval.start > turn), len(rest))
         else:
-            pick = max if rising else min
-            split = pick(near, key=lambda index: (rest[index].code, -index) if rising else (rest[index].code, index)) + 1
+            extreme = (max if rising else min)(rest[index].code for index in near)
+            following = ordered[position + 1] if position + 1 < len(ordered) else float("inf")
+
+            def cost(split):
+                after = [interval for interval in rest[split:] if interval.start < following - window]
+                taken = remove_false(rest[:split], rising)[1] + remove_false(after, not rising)[1]
+                return (longest(taken), sum(interval.duration for interval in taken))
+
+            split = min((index + 1 for index in near if rest[index].code == extreme), key=cost)
         parts.append(rest[:split])
         rest = rest[split:]
         rising = not rising
@@ -76,9 +86,10 @@ def longest(intervals):
 
 
 def interbit_delays(time, bits, vdd, window):
-    """Delays from each edge of bit k to the next edge of bit k-1 within window (bits most significant first).
+    """Time between each edge of bit k and the nearest edge of bit k-1 within window, whichever comes first.
 
-    Returns a list of (delay, upper bit, edge time).
+    bits are most significant first. A Gray bit formed from the pair pulses for exactly this time.
+    Returns a list of (delay, upper bit, edge time of the upper bit).
     """
     found = []
     crossings = [edges(time, values, vdd / 2)[0] for values in bits]
@@ -86,9 +97,9 @@ def interbit_delays(time, bits, vdd, window):
         upper, lower = crossings[position], crossings[position + 1]
         bit = len(bits) - 1 - position
         for moment in upper:
-            later = lower[(lower > moment) & (lower <= moment + window)]
-            if later.size:
-                found.append((float(later[0] - moment), bit, float(moment)))
+            near = lower[np.abs(lower - moment) <= window]
+            if near.size:
+                found.append((float(np.min(np.abs(near - moment))), bit, float(moment)))
     return found
 
 
@@ -102,6 +113,22 @@ def hold_delays(time, before, after, vdd, window):
         if earlier.size:
             delays.append(float(moment - earlier[-1]))
     return delays
+
+
+def cleanup_delay(time, grays, delayed, vdd, window):
+    """The shortest of the bits' median G-to-GD delays: the delay that the worst bit gives.
+
+    A median within each bit keeps out a GD edge that a new G edge precedes by a hair. A bit
+    whose copy never moves in the run (a run stopped early) gives no delay.
+    """
+    medians = []
+    for gray, copy in zip(grays, delayed):
+        delays = hold_delays(time, gray, copy, vdd, window)
+        if delays:
+            medians.append(float(np.median(delays)))
+    if not medians:
+        raise MeasureError("no delayed Gray bit ever follows its Gray bit")
+    return min(medians)
 
 
 def step_response(shown, step_time, end, start_code, final_code):

@@ -2,6 +2,9 @@
 
 import os
 import sys
+import time as clock
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,46 +15,68 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from benches.trimmed import BENCH_OPTIONS  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TRIM = 8
+PARAMS = {"vref": 0.8, "ibias": 10e-6, "rsrc": 1000, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27, "trimvdd": 1.2}
 
 
 def prepare(folder):
-    """Write the models, the netlist and ngspice's start-up file for a typical run outside the sign-off."""
+    """Write the typical models, the netlist and ngspice's start-up file for a run outside the sign-off."""
     folder.mkdir(parents=True, exist_ok=True)
     models = KIT / "libs.tech" / "ngspice" / "models"
+    options = tomllib.loads((ROOT / "signoff" / "rotac.toml").read_text())["spice"]["options"]
     header = folder / "header.spice"
     header.write_text("\n".join([
         f".lib {models / 'cornerMOSlv.lib'} mos_tt",
         f".lib {models / 'cornerRES.lib'} res_typ",
         f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".option {options}",
         ".temp 27",
         ".param vdd=1.2",
-        ".param vref=0.8 ibias=10e-6 rsrc=1000 vinlo=0.1 vinhi=0.9 trimtemp=27 trimvdd=1.2", ""]))
+        ".param " + " ".join(f"{name}={value:g}" for name, value in PARAMS.items()), ""]))
     netlist = folder / "netlist.spice"
     netlist.write_text(f'.include "{ROOT / "analog" / "blocks.spice"}"\n'
                        f'.include "{KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"}"\n')
     osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise MeasureError(f"no compiled device models under {KIT}")
     startup = folder / "startup"
     startup.mkdir(exist_ok=True)
     (startup / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
     os.environ["SPICE_USERINIT_DIR"] = str(startup)
-    return converter.Condition(str(header), str(netlist), 1.2, 27.0, {"vinlo": 0.1, "vinhi": 0.9})
+    return converter.Condition(str(header), str(netlist), 1.2, 27.0, PARAMS, BENCH_OPTIONS)
 
 
-def plot(result, path):
+def describe(label, result):
+    """Print every code that D showed after the settling time, false codes marked, with its length."""
+    words = []
+    for interval in result.shown:
+        if interval.end <= converter.SETTLE:
+            continue
+        length = (interval.end - max(interval.start, converter.SETTLE)) * 1e9
+        false = any(taken.code == interval.code and taken.start < interval.end and interval.start < taken.end
+                    for taken in result.false_codes)
+        mark = "false " if false else ""
+        words.append(f"{mark}{interval.code} ({length:.1f} ns)")
+    print(f"{label}: " + ", ".join(words))
+
+
+def plot(results, path):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    times, levels = zip(*result.source)
-    axis.plot([t * 1e6 for t in times], [(v - 0.1) / 0.8 * 64 for v in levels], color="0.6", label="input (LSB)")
-    steps = [(interval.start * 1e6, interval.code) for interval in result.shown]
-    axis.step([t for t, _ in steps], [c for _, c in steps], where="post", color="C0", label="D[5:0]")
+    offset = 0.0
+    for result in results:
+        times, levels = zip(*result.source)
+        axis.plot([(t + offset) * 1e6 for t in times], [(v - 0.1) / 0.8 * 64 for v in levels], color="0.6")
+        edges = [((max(i.start, converter.SETTLE) + offset) * 1e6, i.code) for i in result.shown if i.end > converter.SETTLE]
+        axis.step([t for t, _ in edges], [c for _, c in edges], where="post", color="C0")
+        offset += times[-1] - converter.SETTLE
     axis.set_xlabel("time (us)")
     axis.set_ylabel("code")
-    axis.set_title(f"ROTAC, 200 kHz triangle, tt, trim {result.trim}")
-    axis.legend(loc="upper right", fontsize=8)
+    axis.set_title(f"ROTAC, 200 kHz triangle, tt, trim {TRIM} (grey: input in LSB)")
     figure.tight_layout()
     figure.savefig(path)
 
@@ -59,15 +84,25 @@ def plot(result, path):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/triangle").resolve()
     condition = prepare(folder)
-    print(f"running a 200 kHz triangle at tt, trim {TRIM}, in {folder}", flush=True)
-    result = converter.triangle(condition, folder, TRIM, early_stop=False)
-    print("codes shown:", " ".join(str(interval.code) for interval in result.shown))
-    print(f"missing codes: {result.missing or 'none'}")
-    print(f"longest false code: {result.false_ns:.2f} ns")
-    print(f"largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns")
-    print(f"supply current {result.idd_ua:.1f} uA")
-    plot(result, folder / "triangle.png")
-    print(f"wrote {folder / 'triangle.png'}")
+    started = clock.monotonic()
+    print(f"running the rising and the falling half of a 200 kHz triangle at tt, trim {TRIM}, side by side, in {folder}", flush=True)
+
+    def run(rising):
+        label = "rising" if rising else "falling"
+        report = lambda reached: print(f"  {label}: {reached * 1e6:.2f} us of {(converter.SETTLE + 2.6e-6) * 1e6:.2f} us "
+                                       f"after {clock.monotonic() - started:.0f} s", flush=True)
+        return converter.triangle(condition, folder, TRIM, early_stop=False, points=converter.half_points(condition, rising),
+                                  report=report)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(run, [True, False]))
+    for label, result in zip(["rising", "falling"], results):
+        describe(label, result)
+        print(f"{label}: missing codes {result.missing or 'none'}, longest false code {result.false_ns:.2f} ns, "
+              f"largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns, "
+              f"VDD {result.currents['idd']:.1f} uA, VREF {result.currents['iref']:.1f} uA, IBIAS {result.currents['ibias']:.2f} uA")
+    plot(results, folder / "triangle.png")
+    print(f"wrote {folder / 'triangle.png'} after {clock.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":

@@ -1,30 +1,42 @@
-"""Triangle and step measurements of the trimmed bench"""
+"""Triangle, step and ramp measurements of the trimmed bench"""
 
 import numpy as np
 import pytest
 
 from rotac import converter
 from rotac.waves import MeasureError
-from tests.helpers import VDD, code_waves
+from tests.helpers import VDD, bit_waves, code_waves
 
 NS = 1e-9
 LOW, HIGH = 0.1, 0.9
 LSB = (HIGH - LOW) / 64
+CONDITION = converter.Condition("header", "netlist", VDD, 27.0, {"vinlo": LOW, "vinhi": HIGH})
 
 
 def test_step_levels_sit_a_quarter_lsb_from_the_transitions():
-    up = {21: 0.3700, 31: 0.4900, 33: 0.5150, 43: 0.6400}
-    down = {21: 0.3600, 31: 0.4800, 33: 0.5050, 43: 0.6300}
-    levels = converter.step_finals(up, down, LOW, HIGH)
+    up = {21: 0.3700, 31: 0.4900, 33: 0.5150, 43: 0.6400, 48: 0.7000}
+    down = {21: 0.3600, 31: 0.4800, 33: 0.5050, 43: 0.6300, 48: 0.6900}
+    levels = converter.step_levels(CONDITION, up, down)
     assert levels[21.25] == pytest.approx(0.3650 + 0.25 * LSB)
     assert levels[42.75] == pytest.approx(0.6350 - 0.25 * LSB)
     assert levels[30.75] == pytest.approx(0.4850 - 0.25 * LSB)
+    assert levels[47.75] == pytest.approx(0.6950 - 0.25 * LSB)
     assert levels[0] == LOW and levels[63] == HIGH
 
 
 def test_step_levels_need_every_transition():
     with pytest.raises(MeasureError):
-        converter.step_finals({21: 0.37}, {21: 0.36}, LOW, HIGH)
+        converter.step_levels(CONDITION, {21: 0.37}, {21: 0.36})
+
+
+def test_triangle_starts_at_code_30_rising_and_lasts_one_period():
+    points, turns = converter.triangle_points(CONDITION)
+    assert points[0] == (0, LOW)
+    assert converter.source_at(points, converter.SETTLE) == pytest.approx(LOW + 30.5 * LSB)
+    assert converter.source_at(points, turns[0]) == pytest.approx(HIGH)
+    assert converter.source_at(points, turns[1]) == pytest.approx(LOW)
+    assert points[-1][0] - converter.SETTLE == pytest.approx(5e-6)
+    assert points[-1][1] == pytest.approx(LOW + 30.5 * LSB)
 
 
 def test_raw_transitions_on_rise_and_fall():
@@ -39,24 +51,116 @@ def test_raw_transitions_on_rise_and_fall():
     assert 4 not in up
 
 
+def result(false_ns=0.2, missing=(), halted=False):
+    return converter.Triangle(3, halted, false_ns, list(missing), 5.0, 8.0, {}, {}, {})
+
+
 def test_triangle_result_is_clean_only_without_false_or_missing_codes():
-    result = converter.Triangle(3, False, 0.2, [], 5.0, 8.0, 300.0, {}, {})
-    assert result.clean and result.ratio == pytest.approx(1.6)
-    assert not converter.Triangle(3, False, 0.7, [], 5.0, 8.0, 300.0, {}, {}).clean
-    assert not converter.Triangle(3, False, 0.0, [12], 5.0, 8.0, 300.0, {}, {}).clean
-    assert not converter.Triangle(3, True, 0.0, [], 5.0, 8.0, 300.0, {}, {}).clean
+    assert result().clean and result().ratio == pytest.approx(1.6)
+    assert not result(false_ns=0.7).clean
+    assert not result(missing=[12]).clean
+    assert not result(halted=True).clean
 
 
 def test_stop_halts_on_a_long_false_code_only():
-    stop = converter.TriangleStop(VDD, [], 1e-6)
+    stop = converter.TriangleStop(VDD, [])
 
     def vectors(sequence):
         time, waves = code_waves(sequence, 400 * NS)
         return time, {f"v({node})": wave for node, wave in zip(converter.DIGITS, waves)}
 
-    clean = [(0, 0), (150 * NS, 1), (190 * NS, 2), (230 * NS, 3), (270 * NS, 4)]
+    clean = [(0, 0), (160 * NS, 1), (200 * NS, 2), (240 * NS, 3), (280 * NS, 4)]
     assert not stop(*vectors(clean))
-    glitch = clean[:3] + [(200 * NS, 1), (202 * NS, 2)] + clean[3:]
+    glitch = clean[:3] + [(210 * NS, 1), (212 * NS, 2)] + clean[3:]
     assert stop(*vectors(glitch))
-    short = clean[:3] + [(200 * NS, 1), (200.3 * NS, 2)] + clean[3:]
+    short = clean[:3] + [(210 * NS, 1), (210.3 * NS, 2)] + clean[3:]
     assert not stop(*vectors(short))
+
+
+def triangle_vectors(carry_gaps, hold_delays, end=600 * NS):
+    """Whole-converter vectors of a short rise through 31 -> 32 after the settling time.
+
+    carry_gaps are the delays of bit 4 after bit 5 and of bit 3 after bit 4 at the carry;
+    hold_delays are the G-to-GD delays of Gray bits 5 and 4.
+    """
+    carry = 300 * NS
+    raw = [(carry, 5, 1), (carry + carry_gaps[0] * NS, 4, 0), (carry + sum(carry_gaps) * NS, 3, 0),
+           (carry + (sum(carry_gaps) + 1) * NS, 2, 0), (carry + (sum(carry_gaps) + 2) * NS, 1, 0),
+           (carry + (sum(carry_gaps) + 3) * NS, 0, 0)]
+    time, raw_waves = bit_waves(raw, 31, end)
+    gray = [(200 * NS, 5, 1), (400 * NS, 4, 1)]
+    delayed = [(200 * NS + hold_delays[0] * NS, 5, 1), (400 * NS + hold_delays[1] * NS, 4, 1)]
+    _, gray_waves = bit_waves(gray, 0, end)
+    _, delayed_waves = bit_waves(delayed, 0, end)
+    _, digit_waves = code_waves([(0, 31), (carry + 20 * NS, 32)], end)
+    vectors = {}
+    for position in range(6):
+        vectors[f"v({converter.RAW[position]})"] = raw_waves[position]
+        vectors[f"v({converter.GRAY[position]})"] = gray_waves[position]
+        vectors[f"v({converter.DELAYED[position]})"] = delayed_waves[position]
+        vectors[f"v({converter.DIGITS[position]})"] = digit_waves[position]
+    vectors["vdd#branch"] = np.full(time.shape, -400e-6)
+    vectors["vref_source#branch"] = np.full(time.shape, -120e-6)
+    vectors["vbias_supply#branch"] = np.full(time.shape, -10e-6)
+    return time, vectors
+
+
+@pytest.mark.parametrize("gaps", [(3, 6), (6, 3)])
+def test_measured_triangle_takes_the_largest_interbit_and_the_shortest_cleanup(gaps):
+    time, vectors = triangle_vectors(gaps, (gaps[1] + 5, gaps[0] + 5))
+    points = [(0, LOW), (converter.SETTLE, LOW), (600 * NS, HIGH)]
+    measured = converter.measure_triangle(time, vectors, VDD, 5, False, [], points)
+    assert measured.interbit_ns == pytest.approx(6.0, abs=0.05)
+    assert measured.cleanup_ns == pytest.approx(8.0, abs=0.05)
+    assert measured.currents == {"idd": pytest.approx(400.0), "iref": pytest.approx(120.0), "ibias": pytest.approx(10.0)}
+
+
+def test_measured_triangle_without_a_supply_fails():
+    time, vectors = triangle_vectors((3, 6), (8, 8))
+    del vectors["vref_source#branch"]
+    with pytest.raises(MeasureError):
+        converter.measure_triangle(time, vectors, VDD, 5, False, [], [(0, LOW), (600 * NS, HIGH)])
+
+
+def test_step_points_judge_every_level_change():
+    levels = {value: CONDITION.level(value) for value in {*converter.STEP_LEVELS, converter.RISING_STEP[0]}}
+    points, expected, rising = converter.step_points(CONDITION, levels)
+    assert [(start, final) for _, start, final in expected][:3] == [(0, 21.25), (21.25, 0), (0, 30.75)]
+    assert len(expected) == len(converter.STEP_LEVELS) - 1
+    assert {(0, 63), (63, 0), (63, 33.25), (0, 42.75)} <= {(start, final) for _, start, final in expected}
+    assert converter.source_at(points, rising + 2 * NS) == pytest.approx(CONDITION.level(47.75), abs=0.1 * LSB)
+    assert points[-1][1] == pytest.approx(CONDITION.level(55.75))
+
+
+def digit_vectors(sequence, end):
+    time, waves = code_waves(sequence, end)
+    return time, {f"v({node})": wave for node, wave in zip(converter.DIGITS, waves)}
+
+
+def test_ramp_reports_the_longest_code_and_a_code_ahead_of_the_input():
+    points = converter.ramp_points(CONDITION)
+    start = points[1][0]
+    sequence = [(0, 0)] + [(start + (code * 15.625 + 20) * NS, code) for code in range(1, 64)]
+    sequence[30] = (sequence[30][0], 30)
+    stalled = [(moment + (60 * NS if code >= 40 else 0), code) for moment, code in sequence]
+    stalled.insert(20, (sequence[20][0] + 2 * NS, 60))
+    stalled.insert(21, (sequence[20][0] + 4 * NS, 20))
+    time, vectors = digit_vectors(stalled, points[-1][0])
+    measured = converter.measure_ramp(time, vectors, CONDITION, points)
+    assert measured.longest_code_ns == pytest.approx(15.625 + 60, abs=0.1)
+    assert measured.ahead_ns == pytest.approx(2.0, abs=0.05)
+    assert measured.missing == []
+
+
+def test_ramp_that_never_reaches_the_top_fails():
+    points = converter.ramp_points(CONDITION)
+    time, vectors = digit_vectors([(0, 0), (points[1][0] + 100 * NS, 5)], points[-1][0])
+    with pytest.raises(MeasureError):
+        converter.measure_ramp(time, vectors, CONDITION, points)
+
+
+def test_shape_of_the_period_and_of_a_falling_half():
+    points, turns = converter.triangle_points(CONDITION)
+    assert converter.shape(points) == (pytest.approx(turns), True)
+    assert converter.shape(converter.half_points(CONDITION, rising=False)) == ([], False)
+    assert converter.shape(converter.half_points(CONDITION, rising=True)) == ([], True)

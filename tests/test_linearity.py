@@ -75,3 +75,18 @@ def test_durations_are_clipped_to_the_window():
     shown = [Interval(0, 10, 1), Interval(10, 20, 2)]
     durations = linearity.code_durations(shown, 5, 15)
     assert durations[1] == 5 and durations[2] == 5 and np.sum(durations) == 10
+
+
+@pytest.mark.parametrize("pair", [(1.6, 0.8), (0.8, 1.6)])
+def test_a_wide_code_sets_the_dnl_when_it_is_the_worst(pair):
+    widths = [1.0] * 62
+    widths[9], widths[30] = pair
+    widths[40] = 0.6
+    result = measure(widths)
+    lsb = sum(widths) / 62
+    assert result.dnl_lsb == pytest.approx(1.6 / lsb - 1, abs=1e-6)
+
+
+def test_endpoint_inl_of_a_negative_bow():
+    widths = [0.95] * 31 + [1.05] * 31
+    assert measure(widths).inl_lsb == pytest.approx(1.55, abs=1e-6)

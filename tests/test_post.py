@@ -23,8 +23,8 @@ def write(path, time, columns):
 
 def staircase_file(path, misread=None):
     centres = [0, 4, 8, 13, 17, 21, 25, 29, 34, 38, 42, 46, 50, 55, 59, 63]
-    time = np.arange(0, 3200e-9, 0.5e-9)
-    step = np.minimum((time // 200e-9).astype(int), 15)
+    time = np.arange(0, 1600e-9, 0.5e-9)
+    step = np.minimum((time // 100e-9).astype(int), 15)
     source = np.array([0.1 + (centres[k] + 0.5) * LSB for k in step])
     shown = np.array([centres[k] for k in step])
     if misread is not None:
@@ -39,14 +39,14 @@ def test_staircase_reads_every_centre(tmp_path, capsys):
     staircase_file(tmp_path / "staircase.txt")
     post.staircase(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    assert "code_errors = 0" in out and "max_code_error = 0" in out
+    assert figures(out, "code_errors") == [0] and figures(out, "max_code_error") == [0]
 
 
 def test_staircase_counts_a_misread_code(tmp_path, capsys):
     staircase_file(tmp_path / "staircase.txt", misread=(10, 40))
     post.staircase(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    assert "code_errors = 1" in out and "max_code_error = 2" in out
+    assert figures(out, "code_errors") == [1] and figures(out, "max_code_error") == [2]
 
 
 def test_staircase_without_its_file_fails(tmp_path):
@@ -61,12 +61,12 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
     shown[(shown == 30)] = 29  # code 30 missing, 29 twice as wide
     columns = {"v(vsource)": source}
     for bit in range(5, -1, -1):
-        columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
+        columns[f"v(b{bit})"] = 1.2 * ((shown >> bit) & 1)
     write(tmp_path / "ramp.txt", time, columns)
     post.ramp(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    assert "missing_codes = 1" in out
-    assert "dnl_lsb = 1" in out
+    assert figures(out, "missing_codes") == [1]
+    assert figures(out, "dnl_lsb") == [pytest.approx(1.0, abs=0.01)]
 
 
 def hysteresis_files(folder, up=0.0021, down=-0.0009, tail_slope=-0.01):
@@ -127,7 +127,8 @@ def pd_file(path, wake_ns=30.0, idd_off=0.4e-6):
     time = np.arange(0, 1000e-9, 0.2e-9)
     pd = np.where(time < 600e-9, 1.2, 0.0)
     shown = np.where(time < 600e-9 + wake_ns * 1e-9, 0, 21)
-    columns = {"v(pd)": pd, "v(vsource)": np.full(time.shape, 0.1 + 21.5 * LSB), "idd": np.where(pd > 0, idd_off, 400e-6)}
+    columns = {"v(pd)": pd, "v(vsource)": np.full(time.shape, 0.1 + 21.5 * LSB), "idd": np.where(pd > 0, idd_off, 400e-6),
+               "iref": np.where(pd > 0, 110e-6, 120e-6), "ibias": np.full(time.shape, 10e-6)}
     for bit in range(5, -1, -1):
         columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
     write(path, time, columns)
@@ -137,8 +138,9 @@ def test_power_down_current_and_wake_up(tmp_path, capsys):
     pd_file(tmp_path / "pd.txt")
     post.power_down(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    assert "idd_ua = 0.4" in out and "pd_code = 0" in out
-    assert "wake_ns = 30" in out
+    assert figures(out, "idd_ua") == [pytest.approx(0.4, abs=1e-6)] and figures(out, "pd_code") == [0]
+    assert figures(out, "iref_ua") == [pytest.approx(110, abs=1e-6)] and figures(out, "ibias_ua") == [pytest.approx(10, abs=1e-6)]
+    assert figures(out, "wake_ns") == [pytest.approx(30.0, abs=0.3)]
 
 
 def test_fast_triangle_counts_missing_codes(tmp_path, capsys):
@@ -152,7 +154,7 @@ def test_fast_triangle_counts_missing_codes(tmp_path, capsys):
     write(tmp_path / "fast.txt", time, columns)
     post.fast(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    assert "codes_missing = 1" in out and "false_code_ns = 0" in out
+    assert figures(out, "codes_missing") == [1] and figures(out, "false_code_ns") == [0]
 
 
 @pytest.mark.parametrize("tau", [0.8e-9, 1.6e-9])

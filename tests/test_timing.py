@@ -4,6 +4,7 @@ import pytest
 
 from rotac import codes, timing
 from rotac.codes import Interval
+from rotac.waves import MeasureError
 from tests.helpers import VDD, bit_waves, code_waves
 
 NS = 1e-9
@@ -116,3 +117,48 @@ def test_step_that_never_reaches_its_final_code():
     time, waves = code_waves([(0, 0), (10 * NS, 20)], 100 * NS)
     took, outside = timing.step_response(codes.intervals(time, waves, VDD), 5 * NS, 90 * NS, 0, 21)
     assert took is None and outside == []
+
+
+def test_interbit_delay_where_the_lower_bit_moves_first():
+    # bit 0 flips 4 ns before bit 1: the Gray bit of the pair pulses for 4 ns all the same
+    time, waves = bit_waves([(10 * NS, 0, 1), (14 * NS, 1, 1)], 0, 40 * NS)
+    delays = timing.interbit_delays(time, waves, VDD, 25 * NS)
+    assert [(round(delay / NS, 2), bit) for delay, bit, _ in delays] == [(4.0, 1)]
+
+
+@pytest.mark.parametrize("delays", [(7, 4), (4, 7)])
+def test_cleanup_delay_is_the_worst_bit(delays):
+    changes = [(10 * NS, 3, 1), ((10 + delays[0]) * NS, 2, 1), (30 * NS, 1, 1), ((30 + delays[1]) * NS, 0, 1),
+               (50 * NS, 3, 0), ((50 + delays[0]) * NS, 2, 0), (70 * NS, 1, 0), ((70 + delays[1]) * NS, 0, 0)]
+    time, waves = bit_waves(changes, 0, 100 * NS, bits=4)
+    assert timing.cleanup_delay(time, [waves[0], waves[2]], [waves[1], waves[3]], VDD, 20 * NS) == pytest.approx(4 * NS, abs=0.05 * NS)
+
+
+def test_cleanup_delay_skips_a_bit_that_never_follows():
+    time, waves = bit_waves([(10 * NS, 3, 1), (16 * NS, 2, 1), (20 * NS, 1, 1)], 0, 40 * NS, bits=4)
+    assert timing.cleanup_delay(time, [waves[0], waves[2]], [waves[1], waves[3]], VDD, 20 * NS) == pytest.approx(6 * NS, abs=0.05 * NS)
+
+
+def test_cleanup_delay_where_no_bit_follows_fails():
+    time, waves = bit_waves([(10 * NS, 1, 1)], 0, 40 * NS, bits=2)
+    with pytest.raises(MeasureError):
+        timing.cleanup_delay(time, [waves[0]], [waves[1]], VDD, 20 * NS)
+
+
+def test_a_short_false_top_code_before_the_true_one_is_found():
+    # 62, then 63 for 1 ns too early, back to 62, then the true 63 and the fall
+    shown = sequence([(61, 39), (62, 20), (63, 1), (62, 18), (63, 78), (62, 39), (61, 39)])
+    result = timing.track(shown, [(39 + 20 + 1 + 18 + 39) * NS], True, 0, shown[-1].end)
+    assert [(i.code, round(i.duration / NS)) for i in result.false_codes] == [(63, 1)]
+
+
+def test_a_short_false_top_code_after_the_true_one_is_found():
+    shown = sequence([(61, 39), (62, 39), (63, 78), (62, 20), (63, 1), (62, 18), (61, 39)])
+    result = timing.track(shown, [(39 + 39 + 39) * NS], True, 0, shown[-1].end)
+    assert [(i.code, round(i.duration / NS)) for i in result.false_codes] == [(63, 1)]
+
+
+def test_a_short_false_bottom_code_is_found_at_a_trough():
+    shown = sequence([(2, 39), (1, 39), (0, 78), (1, 20), (0, 1), (1, 18), (2, 39)])
+    result = timing.track(shown, [(39 + 39 + 39) * NS], False, 0, shown[-1].end)
+    assert [(i.code, round(i.duration / NS)) for i in result.false_codes] == [(0, 1)]

@@ -1,12 +1,16 @@
 """Trim search"""
 
 import dataclasses
+import time
 
-from trim.trim import search
+import pytest
+
+from trim.trim import Cancelled, search
 
 
 @dataclasses.dataclass
-class Outcome:
+class Result:
+    code: int
     false_ns: float
     missing: list
     halted: bool = False
@@ -16,26 +20,70 @@ class Outcome:
         return self.false_ns <= 0.5 and not self.missing
 
 
-def fake(first_clean):
-    return lambda code: Outcome(0.0 if code >= first_clean else 3.0, [])
+def fake(first_clean, ran=None):
+    def run(code, cancel):
+        if ran is not None:
+            ran.append(code)
+        return Result(code, 0.0 if code >= first_clean else 3.0, [])
+    return run
+
+
+def quiet(line):
+    pass
 
 
 def test_keeps_first_clean_plus_one_and_stops_there():
-    kept, tried = search(fake(5), report=lambda line: None)
-    assert kept == 6
-    assert [code for code, _ in tried] == [0, 1, 2, 3, 4, 5]
+    ran = []
+    outcome = search(fake(5, ran), report=quiet)
+    assert (outcome.kept, outcome.first_clean) == (6, 5)
+    assert [code for code, _ in outcome.tried] == [0, 1, 2, 3, 4, 5]
+    assert outcome.kept_result.code == 6 and ran[:7] == [0, 1, 2, 3, 4, 5, 6]
 
 
 def test_missing_code_is_not_clean():
-    kept, tried = search(lambda code: Outcome(0.0, [] if code >= 3 else [17]), report=lambda line: None)
-    assert kept == 4
+    outcome = search(lambda code, cancel: Result(code, 0.0, [] if code >= 3 else [17]), report=quiet)
+    assert outcome.kept == 4
 
 
 def test_clean_only_at_the_last_code_keeps_it():
-    kept, _ = search(fake(15), report=lambda line: None)
-    assert kept == 15
+    outcome = search(fake(15), report=quiet)
+    assert outcome.kept == 15 and outcome.first_clean == 15 and outcome.kept_result.code == 15
 
 
 def test_never_clean_gives_none():
-    kept, tried = search(fake(99), report=lambda line: None)
-    assert kept is None and len(tried) == 16
+    outcome = search(fake(99), report=quiet)
+    assert outcome.kept is None and len(outcome.tried) == 16
+
+
+@pytest.mark.parametrize("workers", [2, 4])
+def test_parallel_search_gives_the_serial_answer_when_a_higher_code_finishes_first(workers):
+    # code 4 is clean but slow; 5 and 6 are clean and finish at once; 3 fails late
+    def run(code, cancel):
+        if code in (3, 4):
+            time.sleep(0.2 if code == 4 else 0.1)
+        return Result(code, 0.0 if code >= 4 else 2.0, [])
+    outcome = search(run, report=quiet, workers=workers)
+    assert (outcome.kept, outcome.first_clean) == (5, 4)
+
+
+def test_runs_above_the_kept_code_are_cancelled():
+    stopped = []
+
+    def run(code, cancel):
+        if code > 3:
+            if not cancel.wait(2.0):
+                return Result(code, 0.0, [])
+            stopped.append(code)
+            raise Cancelled(str(code))
+        return Result(code, 0.0 if code >= 2 else 2.0, [])
+    outcome = search(run, report=quiet, workers=3)
+    assert outcome.kept == 3 and all(code > 3 for code in stopped)
+
+
+def test_a_failing_run_fails_the_search():
+    def run(code, cancel):
+        if code == 2:
+            raise RuntimeError("ngspice died")
+        return Result(code, 3.0, [])
+    with pytest.raises(RuntimeError):
+        search(run, report=quiet, workers=2)

@@ -1,0 +1,112 @@
+"""Hold bench post-processing"""
+
+import numpy as np
+import pytest
+
+import benches.hold_post as post
+from rotac.waves import MeasureError
+from tests.test_post import figures, write
+
+VDD = 1.2
+NS = 1e-9
+RAMP_STEP = 15.625
+
+# bit: edge times in ns of G and of GD, as the bench makes them before its ramp
+GRAY = {0: [100, 200, 318.8, 360, 400, 462], 1: [300, 301.5, 431, 540], 2: [301.5, 303, 493, 540],
+        3: [303, 305.6, 570, 700], 4: [305.6, 360], 5: []}
+DELAYED = {0: [105, 205, 330.8, 372, 424, 486], 1: [455, 552], 2: [517, 552], 3: [650, 712], 4: [317.6, 372], 5: []}
+
+
+def ramp_edges(bit, delay=0.0):
+    first, period = 800 + 2**bit * RAMP_STEP, 2 ** (bit + 1) * RAMP_STEP
+    return [first + delay + k * period for k in range(int((1850 - first - delay) // period) + 1)]
+
+
+def toggles(time, moments):
+    return VDD * (np.searchsorted(np.sort(moments), time / NS, side="right") % 2)
+
+
+def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0):
+    """A hold bench record whose hold is high over intervals (ns) and over the fast ramp as the limit sets it."""
+    time = np.arange(0, 1850e-9, 0.05e-9)
+    columns = {}
+    for bit in range(6):
+        columns[f"v(g{bit})"] = toggles(time, GRAY[bit] + ramp_edges(bit))
+        columns[f"v(gd{bit})"] = toggles(time, DELAYED[bit] + ramp_edges(bit, 12.0))
+    ramp_start = 800 + RAMP_STEP
+    intervals = list(intervals) + [(ramp_start + 1, ramp_start + limit_ns)]
+    moment = ramp_start + limit_ns + 2
+    while moment < 1840:
+        intervals.append((moment, moment + quiet_ns))
+        moment += RAMP_STEP
+    hold = np.zeros(time.shape)
+    for rise, fall in intervals:
+        hold[(time >= rise * NS) & (time < fall * NS)] = VDD
+    pd = ((time > 560 * NS) & (time < 600 * NS)) * VDD
+    hold[pd > 0] = pd_level
+    columns.update({"v(hold)": hold, "v(pd)": pd, "idd": np.full(time.shape, 2e-8)})
+    write(folder / "hold.txt", time, columns)
+
+
+def good_intervals(assert_ns=1.0, quiet_ns=5.0, step_gap=None):
+    intervals = [(100 + assert_ns, 105 + quiet_ns), (200 + assert_ns, 205 + quiet_ns)]
+    if step_gap is None:
+        intervals.append((300 + assert_ns, 330.8 + quiet_ns))
+    else:
+        intervals += [(300 + assert_ns, step_gap[0]), (step_gap[1], 330.8 + quiet_ns)]
+    intervals += [(360 + assert_ns, 372 + quiet_ns)]
+    for edge, copy in [(400, 424), (431, 455), (462, 486), (493, 517)]:
+        intervals.append((edge + assert_ns, copy + quiet_ns))
+    intervals += [(540 + assert_ns, 552 + quiet_ns), (600 + assert_ns, 650 + quiet_ns), (700 + assert_ns, 712 + quiet_ns)]
+    return intervals
+
+
+def test_hold_figures_of_a_good_hold(tmp_path, capsys):
+    hold_file(tmp_path, good_intervals(assert_ns=1.5, quiet_ns=4.0))
+    post.measure(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert figures(out, "assert_ns") == [pytest.approx(1.5, abs=0.1)]
+    assert figures(out, "quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+    assert figures(out, "step_releases") == [0]
+    assert figures(out, "step_quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+    assert figures(out, "triangle_unreleased") == [0]
+    assert figures(out, "pd_hold_mv") == [pytest.approx(0, abs=1e-6)]
+    assert figures(out, "release_limit_ns") == [pytest.approx(80.0, abs=0.1)]
+    assert figures(out, "ramp_frozen_ns") == [pytest.approx(80.0, abs=0.1)]
+    assert figures(out, "idle_ua") == [pytest.approx(0.02, abs=1e-6)]
+
+
+def test_a_release_inside_the_step_is_counted(tmp_path, capsys):
+    hold_file(tmp_path, good_intervals(step_gap=(318.0, 319.5)))
+    post.measure(tmp_path, VDD)
+    assert figures(capsys.readouterr().out, "step_releases") == [1]
+
+
+def test_a_quiet_time_that_outlasts_a_triangle_code_is_caught(tmp_path, capsys):
+    hold_file(tmp_path, good_intervals(quiet_ns=8.0))
+    post.measure(tmp_path, VDD)
+    assert figures(capsys.readouterr().out, "triangle_unreleased") == [3]
+
+
+@pytest.mark.parametrize("limits", [(60.0, 90.0), (90.0, 60.0)])
+def test_release_limit_is_the_first_fall_of_the_ramp(tmp_path, capsys, limits):
+    hold_file(tmp_path, good_intervals(), limit_ns=limits[0])
+    post.measure(tmp_path, VDD)
+    assert figures(capsys.readouterr().out, "release_limit_ns") == [pytest.approx(limits[0], abs=0.1)]
+
+
+def test_a_hold_left_high_in_power_down_shows(tmp_path, capsys):
+    hold_file(tmp_path, good_intervals(), pd_level=VDD)
+    post.measure(tmp_path, VDD)
+    assert figures(capsys.readouterr().out, "pd_hold_mv") == [pytest.approx(1200, abs=1e-3)]
+
+
+def test_a_hold_that_never_rises_fails(tmp_path):
+    hold_file(tmp_path, [])
+    with pytest.raises(MeasureError):
+        post.measure(tmp_path, VDD)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.measure(tmp_path, VDD)
