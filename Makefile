@@ -5,7 +5,7 @@ CONFIG := signoff/rotac.toml
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all triangle test pytest signoff bench setup
+.PHONY: all triangle test pytest signoff bench setup mutations
 
 all: triangle
 
@@ -26,3 +26,6 @@ test: pytest
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+mutations: setup
+	$(PYTHON) scripts/mutations.py

@@ -13,7 +13,8 @@ from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
 DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
 RAW = [f"v(b{bit})" for bit in range(5, -1, -1)]
-SPAN = 0.006  # the hysteresis sweep's reach either side of a transition
+SPAN = 0.008  # the hysteresis sweep's reach either side of a transition
+HYSTERESIS_CODES = {5: 32, 0: 33, 1: 34, 2: 36, 3: 40, 4: 48}  # the transition each bit's comparator decides
 
 
 def parameters():
@@ -61,33 +62,43 @@ def ramp(folder, params):
 
 
 def hysteresis(folder, params):
-    bits = [f"v(xdut.b{bit})" for bit in range(6)]
-    tails = [f"v(xdut.xslice{bit}.xcompare.tail)" for bit in range(6)]
-    _, columns = read_wrdata(folder / "hysteresis.txt", ["v(vsource)", *bits, *tails])
+    bits = [f"v(b{bit})" for bit in range(6)]
+    tails = [f"v(xcompare{bit}.tail)" for bit in range(6)]
+    time, columns = read_wrdata(folder / "hysteresis.txt", ["v(vsource)", *bits, *tails])
     source = columns["v(vsource)"]
     lsb = (params["vinhi"] - params["vinlo"]) / 64
     runs = monotonic_runs(source)
     headrooms = []
-    for bit in range(6):
-        centre = params["vinlo"] + lsb * 2**bit
-        trips = []
-        for rising in (True, False):
-            # the sweep turns SPAN above each transition
-            inside = [part for part in runs if (source[part][-1] > source[part][0]) == rising
-                      and abs(source[part][-1 if rising else 0] - centre - SPAN) < 1e-4]
-            if len(inside) != 1:
-                raise MeasureError(f"the sweep passes the transition of bit {bit} {len(inside)} times going {'up' if rising else 'down'}")
-            part = inside[0]
-            window = np.abs(source[part] - centre) <= SPAN + 1e-9
-            times, _, _ = codes.edges(source[part][window], columns[bits[bit]][part][window], params["vdd"] / 2)
-            if times.size != 1:
-                raise MeasureError(f"bit {bit} crosses {times.size} times going {'up' if rising else 'down'}, not once")
-            trips.append(float(times[0]))
-            headrooms.append(params["vdd"] - float(np.interp(times[0], *sorted_pair(source[part], columns[tails[bit]][part]))))
-        print(f"bit {bit}: trips up {trips[0]:.5f} V, down {trips[1]:.5f} V", flush=True)
-        figure("hysteresis_mv", (trips[0] - trips[1]) * 1e3)
-        figure(f"hysteresis_bit{bit}_mv", (trips[0] - trips[1]) * 1e3)
+    for bit, code in HYSTERESIS_CODES.items():
+        centre = params["vinlo"] + lsb * code
+        sweeps = [part for part in runs if abs(np.min(source[part]) - (centre - SPAN)) < 1e-4
+                  and abs(np.max(source[part]) - (centre + SPAN)) < 1e-4]
+        trips = {True: [], False: []}
+        for part in sweeps:
+            rising = source[part][-1] > source[part][0]
+            rate = abs(source[part][-1] - source[part][0]) / (time[part][-1] - time[part][0])
+            crossings, _, _ = codes.edges(source[part], columns[bits[bit]][part], params["vdd"] / 2)
+            if crossings.size != 1:
+                raise MeasureError(f"bit {bit} crosses {crossings.size} times on a sweep {'up' if rising else 'down'} near code {code}, not once")
+            trips[rising].append((rate, float(crossings[0])))
+            headrooms.append(params["vdd"] - float(np.interp(crossings[0], *sorted_pair(source[part], columns[tails[bit]][part]))))
+        if any(len(trips[rising]) != 2 for rising in trips):
+            raise MeasureError(f"the transition to code {code} needs two sweeps each way, has {len(trips[True])} up and {len(trips[False])} down")
+        settled = {rising: zero_rate(*sorted(trips[rising])) for rising in trips}
+        slow = {rising: min(trips[rising])[1] for rising in trips}
+        print(f"bit {bit} at code {code}: trips up {settled[True]:.5f} V, down {settled[False]:.5f} V at zero rate; "
+              f"{(slow[True] - slow[False]) * 1e3:.2f} mV at the slower sweep", flush=True)
+        figure("hysteresis_mv", (settled[True] - settled[False]) * 1e3)
+        figure(f"hysteresis_bit{bit}_mv", (settled[True] - settled[False]) * 1e3)
     figure("tail_headroom_mv", min(headrooms) * 1e3)
+
+
+def zero_rate(first, second):
+    """The trip point taken back to zero sweep rate along the line through two (rate, trip) pairs."""
+    (rate_a, trip_a), (rate_b, trip_b) = first, second
+    if not rate_b > rate_a > 0:
+        raise MeasureError("the sweeps need two different rates")
+    return trip_a - rate_a * (trip_b - trip_a) / (rate_b - rate_a)
 
 
 def monotonic_runs(values):

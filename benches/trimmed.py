@@ -75,12 +75,14 @@ def main():
     figure("step_ns", max(steps.settle_ns))
     figure("unsettled_steps", steps.unsettled)
     figure("out_of_path_codes", steps.outside)
-    figure("out_of_path_ns", steps.outside_ns)
+    figure("step_set_outside_ns", steps.outside_ns)
     figure("rising_step_ahead_ns", steps.rising_outside_ns)
+    figure("out_of_path_ns", max(steps.outside_ns, steps.rising_outside_ns))
 
     figure("ramp_longest_code_ns", ramp.longest_code_ns)
     figure("ramp_false_ns", ramp.false_ns)
     figure("ramp_ahead_ns", ramp.ahead_ns)
+    figure("ramp_outside_ns", max(ramp.false_ns, ramp.ahead_ns))
     figure("ramp_codes_missing", len(ramp.missing))
 
 

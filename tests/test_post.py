@@ -69,58 +69,68 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
     assert figures(out, "dnl_lsb") == [pytest.approx(1.0, abs=0.01)]
 
 
-def hysteresis_files(folder, up=0.0021, down=-0.0009, tail_slope=-0.01):
-    """A slow sweep up and down across each transition, with holds and quick moves between, as the deck makes it."""
-    knots, moment = [(0.0, 0.1 + LSB - 0.006)], 0.0
-    for bit in range(6):
-        centre = 0.1 + LSB * 2**bit
-        if bit:
-            knots.append((moment + 10e-9, centre - 0.006))
-        knots += [(moment + 60e-9, centre - 0.006), (moment + 360e-9, centre + 0.006), (moment + 660e-9, centre - 0.006)]
-        moment += 660e-9
-    time = np.arange(0, moment, 1e-9)
+def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0.01):
+    """Sweeps up and down across each bit's transition at two rates, as the deck makes them.
+
+    Each comparator trips at its transition plus up (rising) or plus down (falling), late by
+    delay times the sweep rate, and is low below its transition.
+    """
+    knots, moment = [(0.0, 0.1), (100e-9, 0.1)], 100e-9
+    sweeps = []
+    for bit, code in post.HYSTERESIS_CODES.items():
+        centre = 0.1 + LSB * code
+        knots += [(moment + 2e-9, centre - 0.008), (moment + 62e-9, centre - 0.008)]
+        moment += 62e-9
+        for duration in (200e-9, 100e-9):
+            for target in (centre + 0.008, centre - 0.008):
+                sweeps.append((bit, centre, moment, moment + duration, target > centre, 0.016 / duration))
+                moment += duration
+                knots.append((moment, target))
+    time = np.arange(0, moment, 0.5e-9)
     source = np.interp(time, *zip(*knots))
     columns = {"v(vsource)": source}
-    rising = np.concatenate([[True], np.diff(source) > 0])
     for bit in range(6):
-        centre = 0.1 + LSB * 2**bit
-        state, level = [], False
-        for volts, going_up in zip(source, rising):
-            # a comparator with hysteresis near its own transition, and low below it
-            if abs(volts - centre) < 0.0065:
-                if going_up and volts > centre + up:
-                    level = True
-                if not going_up and volts < centre + down:
-                    level = False
-            elif volts < centre:
-                level = False
-            state.append(level)
-        columns[f"v(xdut.b{bit})"] = 1.2 * np.array(state)
+        level, state = np.zeros(time.shape), False
+        for which, centre, start, end, rising, rate in sweeps:
+            if which != bit:
+                continue
+            trip = centre + (up + rate * delay if rising else down - rate * delay)
+            for index in np.nonzero((time >= start) & (time <= end))[0]:
+                state = (state or source[index] > trip) if rising else (state and source[index] > trip)
+                level[index] = state
+            level[time > end] = state
+        columns[f"v(b{bit})"] = 1.2 * level
     for bit in range(6):
-        columns[f"v(xdut.xslice{bit}.xcompare.tail)"] = np.full(time.shape, 1.0 + tail_slope * (bit - 2.5))
+        columns[f"v(xcompare{bit}.tail)"] = np.full(time.shape, 1.0 + tail_slope * (bit - 2.5))
     write(folder / "hysteresis.txt", time, columns)
 
 
 @pytest.mark.parametrize("tail_slope", [-0.01, 0.01])
-def test_hysteresis_is_up_trip_less_down_trip(tmp_path, capsys, tail_slope):
+def test_hysteresis_is_up_trip_less_down_trip_at_zero_rate(tmp_path, capsys, tail_slope):
     hysteresis_files(tmp_path, tail_slope=tail_slope)
     post.hysteresis(tmp_path, PARAMS)
     out = capsys.readouterr().out
-    # the 1 ns sample step puts each trip up to 40 uV late
-    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.09)] * 6
+    # the 0.5 ns sample step puts each trip up to 80 uV late
+    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.2)] * 6
     assert figures(out, "tail_headroom_mv") == [pytest.approx(175, abs=1e-6)]
 
 
 def test_hysteresis_with_a_swapped_sweep_is_negative(tmp_path, capsys):
     hysteresis_files(tmp_path, up=-0.0009, down=0.0021)
     post.hysteresis(tmp_path, PARAMS)
-    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.09)]
+    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.2)]
 
 
 def test_hysteresis_with_no_trip_fails(tmp_path):
     hysteresis_files(tmp_path, up=0.02)
     with pytest.raises(MeasureError):
         post.hysteresis(tmp_path, PARAMS)
+
+
+@pytest.mark.parametrize("pairs", [((80e3, 0.5), (160e3, 0.6)), ((160e3, 0.6), (80e3, 0.5))])
+def test_zero_rate_takes_the_trip_back_along_the_line(pairs):
+    first, second = sorted(pairs)
+    assert post.zero_rate(first, second) == pytest.approx(0.4)
 
 
 def pd_file(path, wake_ns=30.0, idd_off=0.4e-6):

@@ -162,3 +162,10 @@ def test_a_short_false_bottom_code_is_found_at_a_trough():
     shown = sequence([(2, 39), (1, 39), (0, 78), (1, 20), (0, 1), (1, 18), (2, 39)])
     result = timing.track(shown, [(39 + 39 + 39) * NS], False, 0, shown[-1].end)
     assert [(i.code, round(i.duration / NS)) for i in result.false_codes] == [(0, 1)]
+
+
+def test_cleanup_delay_of_a_bit_is_its_median():
+    # three G edges of one bit, the last copy late by 19 ns: the bit's delay is still 7 ns
+    changes = [(10 * NS, 1, 1), (17 * NS, 0, 1), (30 * NS, 1, 0), (37 * NS, 0, 0), (50 * NS, 1, 1), (69 * NS, 0, 1)]
+    time, waves = bit_waves(changes, 0, 90 * NS, bits=2)
+    assert timing.cleanup_delay(time, [waves[0]], [waves[1]], VDD, 25 * NS) == pytest.approx(7 * NS, abs=0.05 * NS)
