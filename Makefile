@@ -4,8 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/rotac.toml
 BENCH ?= staircase
 CORNER ?= tt
+JOBS ?= 4
 
-.PHONY: all triangle test pytest signoff bench setup mutations
+.PHONY: all triangle test pytest signoff bench setup mutations blocks crossings
 
 all: triangle
 
@@ -21,11 +22,16 @@ pytest: setup
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest
-	signoff run $(CONFIG)
+test: pytest signoff
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 mutations: setup
 	$(PYTHON) scripts/mutations.py
+
+blocks:
+	signoff sim $(CONFIG) comparator delay hold network -j $(JOBS)
+
+crossings:
+	signoff sim benches/crossings.toml comparator delay hold network -j $(JOBS)
