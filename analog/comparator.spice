@@ -3,81 +3,80 @@
 .subckt comparator inp inn out ibias pd vdd vss
 
 * invert power-down
-xpdp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u $ static line
-xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=0.98u pd=0.98u $ static line
+xpdp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static line
+xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static line
 
 * receive bias
-xbias ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.04p ad=2.04p ps=8.04u pd=8.04u $ five 1 uA units
-xbiasoff ibias pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u $ pulls every PMOS source off
+xbias ibias ibias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ five 1 uA units, line near vdd - 0.5 V
+xbiasoff ibias pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ only holds the line at vdd
 xcwb ibias vss cparasitic c=3f
 
-* feed the input pair
-xtail tail ibias vdd vdd sg13_lv_pmos w=44u l=1u ng=22 as=8.16p ad=7.48p ps=32.16u pd=29.48u $ 22 units, 22 uA
-xcwt tail vss cparasitic c=3f
+* mirror the NMOS bias line
+xrefsrc refgate ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units, 2 uA
+xrefdiode refgate refgate vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel keeps sink mismatch low
+xrefoff refgate pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ only holds the line at vss
+xcwr refgate vss cparasitic c=3f
 
-* amplify with the input pair
-* The steered current enters one source node below its resistor, so the trip moves by that current times the resistor.
-xrp tail sourcep vss rppd w=2u l=2.6u $ about 370 ohm, 0.75 mV trip shift with 2 uA
-xrn tail sourcen vss rppd w=2u l=2.6u $ matched to xrp
-xinp loadp inp sourcep tail sg13_lv_pmos w=40u l=0.4u ng=10 as=8.16p ad=6.8p ps=28.08u pd=23.4u $ 16 um2 for offset, weak inversion for gm
-xinn loadn inn sourcen tail sg13_lv_pmos w=40u l=0.4u ng=10 as=8.16p ad=6.8p ps=28.08u pd=23.4u $ matched to xinp
+* feed the input pair
+xtail tail ibias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u $ 32 units, 30 uA pair plus 2 uA hysteresis
+xcwt tail vss cparasitic c=5f
+
+* amplify with degenerated pair
+* The hysteresis current leaves one source node below its resistor, so the trip moves by that current times the resistor.
+xrp tail sourcep vss rppd w=2u l=1.4u $ about 220 ohm, sets the hysteresis with the 2 uA steered current
+xrn tail sourcen vss rppd w=2u l=1.4u $ matched to xrp
+xinp loadp inp sourcep tail sg13_lv_pmos w=40u l=0.33u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 13 um2 for offset, short and wide for gm and low Cgs
+xinn loadn inn sourcen tail sg13_lv_pmos w=40u l=0.33u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ matched to xinp
+* cancel the Miller charge of the pair
+* Each dummy puts the overlap capacitance of its input device onto the opposite load, so the load swing nets out at the input.
+xneutp loadn inp loadn loadn sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ two overlaps of 20 um match one of 40 um
+xneutn loadp inn loadp loadp sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matched to xneutp
 xcwsp sourcep vss cparasitic c=2f
 xcwsn sourcen vss cparasitic c=2f
 
-* steer the hysteresis current
-xhyst hsrc ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u $ two units, 2 uA
-xsteerp sourcep out hsrc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u $ rail-driven switch, on while out is low
-xsteern sourcen gated hsrc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u $ rail-driven switch, on while out is high
-xcwh hsrc vss cparasitic c=1f
-
-* load with degenerated diodes
-* A small current into each diode keeps both load nodes and both mirrors conducting at full overload.
-xkeepp loadp ibias vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.08u pd=1.08u $ 0.2 uA keep-alive
-xkeepn loadn ibias vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.08u pd=1.08u $ matched to xkeepp
-xrdp dsp vss vss rppd w=1u l=26u $ about 7 kohm, gain near 2.7 within the drain headroom of the pair
-xrdn dsn vss vss rppd w=1u l=26u $ matched to xrdp
-xdiodep loadp loadp dsp vss sg13_lv_nmos w=12u l=1.2u ng=2 as=4.08p ad=2.04p ps=13.36u pd=6.68u $ 14 um2 for offset, wide for a low load voltage
-xdioden loadn loadn dsn vss sg13_lv_nmos w=12u l=1.2u ng=2 as=4.08p ad=2.04p ps=13.36u pd=6.68u $ matched to xdiodep
+* load with diodes and sinks
+* The sinks take most of the pair current, so the small diodes set a high gain without loading the node.
+xdiodep loadp loadp vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA at low gm, under 0.55 V at ss_hot
+xdioden loadn loadn vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xdiodep
+xsinkp loadp refgate vss vss sg13_lv_nmos w=5u l=4u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 10 uA, 20 um2 for mismatch
+xsinkn loadn refgate vss vss sg13_lv_nmos w=5u l=4u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matched to xsinkp
 xcwlp loadp vss cparasitic c=2f
 xcwln loadn vss cparasitic c=2f
 
-* copy the load currents into the decision stage
-xrmp msp vss vss rppd w=1u l=26u $ same degeneration as the diodes
-xrmn msn vss vss rppd w=1u l=26u $ matched to xrmp
-xmirp decn loadp msp vss sg13_lv_nmos w=12u l=1.2u ng=2 as=4.08p ad=2.04p ps=13.36u pd=6.68u $ unity copy of xdiodep
-xmirn decp loadn msn vss sg13_lv_nmos w=12u l=1.2u ng=2 as=4.08p ad=2.04p ps=13.36u pd=6.68u $ unity copy of xdioden
-xcwmp msp vss cparasitic c=1f
-xcwmn msn vss cparasitic c=1f
+* steer the hysteresis current
+xhystsink hysttail refgate vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 uA copy of the line
+xsteerp sourcep fullb hysttail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rail-driven switch
+xsteern sourcen steern hysttail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rail-driven switch
+xcwht hysttail vss cparasitic c=2f
 
-* decide with diodes and a cross-coupled pair
-* The cross-coupled pair is half the diode, so the stage boosts the gain without latching and its swing stays small.
-xdecdp decp decp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=3.68u pd=3.68u $ short for speed
-xdecdn decn decn vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=3.68u pd=3.68u $ matched to xdecdp
-xdecxp decp decn vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=2.18u pd=2.18u $ ratio 0.5 to the diode
-xdecxn decn decp vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=2.18u pd=2.18u $ matched to xdecxp
-xcwdp decp vss cparasitic c=2f
-xcwdn decn vss cparasitic c=2f
+* compare into the full-swing node
+xdecp mirror loadp dectail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ wide for tail headroom at ss_cold
+xdecn full loadn dectail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matched to xdecp
+xdectail dectail refgate vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 16 uA copy of the line
+xmirrorp mirror mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ narrow for low drain load
+xfullp full mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matched to xmirrorp
+xfulloff full pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the node low
+xcwdt dectail vss cparasitic c=2f
+xcwm mirror vss cparasitic c=2f
+xcwf full vss cparasitic c=2f
 
-* compare the diode currents into the full-swing node
-xbufn bufref decn vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=3.68u pd=3.68u $ copy of the decn diode
-xbufp full decp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=3.68u pd=3.68u $ copy of the decp diode
-xbufrefn bufref bufref vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=2.18u pd=2.18u $ mirror for the pull-down
-xbufoutn full bufref vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=2.18u pd=2.18u $ matched to xbufrefn
-xfulloff full pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=0.98u pd=0.98u $ parks the node low
-xcwbr bufref vss cparasitic c=1f
-xcwf full vss cparasitic c=1f
+* buffer the full-swing node
+xinvp fullb full vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ threshold near the node's balance level
+xinvn fullb full vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ light load on the full-swing node
+xsteerinvp steern fullb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
+xsteerinvn steern fullb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xcwfb fullb vss cparasitic c=1f
+xcwsn2 steern vss cparasitic c=1f
 
 * gate with power-down
-* The input from the full-swing node is skewed towards its NMOS, so the gate trips near the
-* balance level of that node (the mirror diode voltage) and the finite buffer gain adds less offset.
-xnandpa gated full vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u $ weak, sets the low threshold
-xnandpb gated pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u $ holds gated high in power-down
-xnandna gated full nandmid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u $ strong, sets the low threshold
-xnandnb nandmid pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u $ stacked with xnandna
+xnandpa gated fullb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the output inverter
+xnandpb gated pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the output inverter
+xnandna gated fullb nandmid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair
+xnandnb nandmid pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair
 xcwg gated vss cparasitic c=1f
 
 * drive the output
-xoutp out gated vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=4.36u pd=2.18u $ 120 fF of leg drivers
-xoutn out gated vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=2.18u pd=2.18u $ balances the pull-up
+xoutp out gated vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ 60 fF edges near 200 ps
+xoutn out gated vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ balances the pull-up
 
 .ends comparator

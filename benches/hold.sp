@@ -50,19 +50,20 @@ vgd0_steps gd0_steps 0 pwl(0 0 105n 0 105.1n {vdd} 205n {vdd} 205.1n 0 330.8n 0 
 + 424n 0 424.1n {vdd} 486n {vdd} 486.1n 0)
 vpd pd_level 0 pwl(0 0 560n 0 561n {vdd} 600n {vdd} 601n 0)
 
-* a 1 us full-scale ramp from 800 ns: a Gray count every 15.625 ns, each copy 12 ns later
+* a 1 us full-scale ramp from 800 ns: a Gray count every 15.625 ns, each copy 20 ns later, so some
+* bit always differs and only the release limit lets the latches follow
 vg0_ramp g0_level g0_steps pulse(0 {vdd} 815.625n 0.1n 0.1n 31.15n 62.5n)
 vg1_ramp g1_level g1_steps pulse(0 {vdd} 831.25n 0.1n 0.1n 62.4n 125n)
 vg2_ramp g2_level g2_steps pulse(0 {vdd} 862.5n 0.1n 0.1n 124.9n 250n)
 vg3_ramp g3_level g3_steps pulse(0 {vdd} 925n 0.1n 0.1n 249.9n 500n)
 vg4_ramp g4_level g4_steps pulse(0 {vdd} 1050n 0.1n 0.1n 499.9n 1000n)
 vg5_ramp g5_level g5_steps pulse(0 {vdd} 1300n 0.1n 0.1n 999.9n 2000n)
-vgd0_ramp gd0_level gd0_steps pulse(0 {vdd} 827.625n 0.1n 0.1n 31.15n 62.5n)
-vgd1_ramp gd1_level gd1_steps pulse(0 {vdd} 843.25n 0.1n 0.1n 62.4n 125n)
-vgd2_ramp gd2_level gd2_steps pulse(0 {vdd} 874.5n 0.1n 0.1n 124.9n 250n)
-vgd3_ramp gd3_level gd3_steps pulse(0 {vdd} 937n 0.1n 0.1n 249.9n 500n)
-vgd4_ramp gd4_level gd4_steps pulse(0 {vdd} 1062n 0.1n 0.1n 499.9n 1000n)
-vgd5_ramp gd5_level gd5_steps pulse(0 {vdd} 1312n 0.1n 0.1n 999.9n 2000n)
+vgd0_ramp gd0_level gd0_steps pulse(0 {vdd} 835.625n 0.1n 0.1n 31.15n 62.5n)
+vgd1_ramp gd1_level gd1_steps pulse(0 {vdd} 851.25n 0.1n 0.1n 62.4n 125n)
+vgd2_ramp gd2_level gd2_steps pulse(0 {vdd} 882.5n 0.1n 0.1n 124.9n 250n)
+vgd3_ramp gd3_level gd3_steps pulse(0 {vdd} 945n 0.1n 0.1n 249.9n 500n)
+vgd4_ramp gd4_level gd4_steps pulse(0 {vdd} 1070n 0.1n 0.1n 499.9n 1000n)
+vgd5_ramp gd5_level gd5_steps pulse(0 {vdd} 1320n 0.1n 0.1n 999.9n 2000n)
 
 .control
 set wr_singlescale

@@ -32,7 +32,7 @@ def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0):
     columns = {}
     for bit in range(6):
         columns[f"v(g{bit})"] = toggles(time, GRAY[bit] + ramp_edges(bit))
-        columns[f"v(gd{bit})"] = toggles(time, DELAYED[bit] + ramp_edges(bit, 12.0))
+        columns[f"v(gd{bit})"] = toggles(time, DELAYED[bit] + ramp_edges(bit, 20.0))
     ramp_start = 800 + RAMP_STEP
     intervals = list(intervals) + [(ramp_start + 1, ramp_start + limit_ns)]
     moment = ramp_start + limit_ns + 2
