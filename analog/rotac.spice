@@ -3,15 +3,15 @@
 
 * bias and weighting
 xbias IBIAS PD icmp0 icmp1 icmp2 icmp3 icmp4 icmp5 idly0 idly1 idly2 idly3 idly4 idly5 VDD VSS bias
-xnetwork VIN VREF b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf VSS network
+xnetwork VIN VREF b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf5 vf4 vf3 vf2 vf1 vf0 VSS network
 
 * bit slices, most significant first
-xslice5 vp5 vf VSS TRIM3 TRIM2 TRIM1 TRIM0 hold icmp5 idly5 PD b5 g5 gd5 c5 VDD VSS slice
-xslice4 vp4 vf b5 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp4 idly4 PD b4 g4 gd4 c4 VDD VSS slice
-xslice3 vp3 vf b4 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp3 idly3 PD b3 g3 gd3 c3 VDD VSS slice
-xslice2 vp2 vf b3 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp2 idly2 PD b2 g2 gd2 c2 VDD VSS slice
-xslice1 vp1 vf b2 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp1 idly1 PD b1 g1 gd1 c1 VDD VSS slice
-xslice0 vp0 vf b1 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp0 idly0 PD b0 g0 gd0 c0 VDD VSS slice
+xslice5 vp5 vf5 VSS TRIM3 TRIM2 TRIM1 TRIM0 hold icmp5 idly5 PD b5 g5 gd5 c5 VDD VSS slice
+xslice4 vp4 vf4 b5 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp4 idly4 PD b4 g4 gd4 c4 VDD VSS slice
+xslice3 vp3 vf3 b4 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp3 idly3 PD b3 g3 gd3 c3 VDD VSS slice
+xslice2 vp2 vf2 b3 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp2 idly2 PD b2 g2 gd2 c2 VDD VSS slice
+xslice1 vp1 vf1 b2 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp1 idly1 PD b1 g1 gd1 c1 VDD VSS slice
+xslice0 vp0 vf0 b1 TRIM3 TRIM2 TRIM1 TRIM0 hold icmp0 idly0 PD b0 g0 gd0 c0 VDD VSS slice
 
 * common hold and decoder
 xhold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold PD VDD VSS hold

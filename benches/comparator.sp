@@ -19,7 +19,7 @@ rbias_source vbias_supply ibias 10meg
 vpd pd 0 0
 
 * network with bit 5 set, so comparator 0 decides the 32 to 33 transition
-xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf 0 network
+xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf5 vf4 vf3 vf2 vf1 vf0 0 network
 vhigh high 0 {vdd}
 vlow low 0 0
 xb5 b5 high vbench 0 sg13g2_buf_2
@@ -37,15 +37,15 @@ rdly5 vdd idly5 100k
 
 * comparator under test on its own supply, with meters in both inputs
 vmeter_inp vp0 dutinp 0
-vmeter_inn vf dutinn 0
+vmeter_inn vf0 dutinn 0
 xdut dutinp dutinn out icmp0 pd vdut 0 comparator
 
 * the other five comparators, each with a gate as its load
-xcompare5 vp5 vf out5 icmp5 pd vdd 0 comparator
-xcompare4 vp4 vf out4 icmp4 pd vdd 0 comparator
-xcompare3 vp3 vf out3 icmp3 pd vdd 0 comparator
-xcompare2 vp2 vf out2 icmp2 pd vdd 0 comparator
-xcompare1 vp1 vf out1 icmp1 pd vdd 0 comparator
+xcompare5 vp5 vf5 out5 icmp5 pd vdd 0 comparator
+xcompare4 vp4 vf4 out4 icmp4 pd vdd 0 comparator
+xcompare3 vp3 vf3 out3 icmp3 pd vdd 0 comparator
+xcompare2 vp2 vf2 out2 icmp2 pd vdd 0 comparator
+xcompare1 vp1 vf1 out1 icmp1 pd vdd 0 comparator
 xload5 load5 out5 vbench 0 sg13g2_inv_1
 xload4 load4 out4 vbench 0 sg13g2_inv_1
 xload3 load3 out3 vbench 0 sg13g2_inv_1
@@ -109,9 +109,9 @@ let cin = imag(i(vmeter_inp)/v(dutinp))/(2*pi*frequency)
 wrdata comparator_cin.txt cin
 
 * slow sweeps at two rates
-save v(vsource) v(vp0) v(vf) v(out) v(vdut)
+save v(vsource) v(vp0) v(vf0) v(out) v(vdut)
 tran 0.1n 3290n
-wrdata comparator_sweep.txt v(vsource) v(vp0) v(vf) v(out)
+wrdata comparator_sweep.txt v(vsource) v(vp0) v(vf0) v(out)
 let half = 0.5*v(vdut)[0]
 meas tran uptrip find v(vsource) when v(out)=$&half rise=2
 meas tran downtrip find v(vsource) when v(out)=$&half fall=2
@@ -121,8 +121,8 @@ alterparam phase = 1
 reset
 
 * steps around the measured centre
-save v(vsource) v(vf) v(out) i(vdut) i(vmeter_inn) v(xdut.tail) v(vdut)
+save v(vsource) v(vf0) v(out) i(vdut) i(vmeter_inn) v(xdut.tail) v(vdut)
 tran 0.05n 500n
-wrdata comparator_steps.txt v(vsource) v(vf) v(out) i(vdut) i(vmeter_inn) v(xdut.tail) v(vdut)
+wrdata comparator_steps.txt v(vsource) v(vf0) v(out) i(vdut) i(vmeter_inn) v(xdut.tail) v(vdut)
 .endc
 .end

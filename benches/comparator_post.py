@@ -159,8 +159,8 @@ def main():
     vdd, lsb = params["vdd"], (params["vinhi"] - params["vinlo"]) / 64
 
     # read the sweep
-    time, columns = read_wrdata(folder / "comparator_sweep.txt", ["v(vsource)", "v(vp0)", "v(vf)", "v(out)"])
-    trips, chatter = sweep_trips(time, columns["v(vsource)"], columns["v(vp0)"], columns["v(vf)"], columns["v(out)"], vdd)
+    time, columns = read_wrdata(folder / "comparator_sweep.txt", ["v(vsource)", "v(vp0)", "v(vf0)", "v(out)"])
+    trips, chatter = sweep_trips(time, columns["v(vsource)"], columns["v(vp0)"], columns["v(vf0)"], columns["v(out)"], vdd)
     figure("sweep_chatter", chatter)
     print(f"trips at zero rate: up {trips['up'][0]:.6f} V, down {trips['down'][0]:.6f} V", flush=True)
     figure("hysteresis_mv", (trips["up"][0] - trips["down"][0]) * 1e3)
@@ -168,7 +168,7 @@ def main():
     figure("offset_mv", (trips["up"][1] + trips["down"][1]) / 2 * 1e3)
 
     # read the steps
-    names = ["v(vsource)", "v(vf)", "v(out)", "i(vdut)", "i(vmeter_inn)", "v(xdut.tail)", "v(vdut)"]
+    names = ["v(vsource)", "v(vf0)", "v(out)", "i(vdut)", "i(vmeter_inn)", "v(xdut.tail)", "v(vdut)"]
     time, columns = read_wrdata(folder / "comparator_steps.txt", names)
     delays, levels = decision_delays(time, columns["v(vsource)"], columns["v(out)"], vdd, lsb)
     for name in ("lsb", "quarter", "overload"):
@@ -191,7 +191,7 @@ def main():
     figure("idd_ua", max(low, high) * 1e6)
 
     figure("tail_headroom_mv", float(np.min(columns["v(vdut)"] - columns["v(xdut.tail)"])) * 1e3)
-    excursion, charge = kickback(time, levels, columns["v(vf)"], columns["i(vmeter_inn)"])
+    excursion, charge = kickback(time, levels, columns["v(vf0)"], columns["i(vmeter_inn)"])
     figure("vf_kick_mv", excursion * 1e3)
     figure("kick_charge_fc", charge * 1e15)
     figure("cin_ff", input_capacitance(folder) * 1e15)

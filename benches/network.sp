@@ -4,14 +4,14 @@ ROTAC network time constants and carries
 .include fixture_supplies.spice
 
 * networks loaded by the six comparators
-xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf 0 network
+xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf5 vf4 vf3 vf2 vf1 vf0 0 network
 xbias ibias pd icmp0 icmp1 icmp2 icmp3 icmp4 icmp5 idly0 idly1 idly2 idly3 idly4 idly5 vdd 0 bias
-xcompare5 vp5 vf raw5 icmp5 pd vdd 0 comparator
-xcompare4 vp4 vf raw4 icmp4 pd vdd 0 comparator
-xcompare3 vp3 vf raw3 icmp3 pd vdd 0 comparator
-xcompare2 vp2 vf raw2 icmp2 pd vdd 0 comparator
-xcompare1 vp1 vf raw1 icmp1 pd vdd 0 comparator
-xcompare0 vp0 vf raw0 icmp0 pd vdd 0 comparator
+xcompare5 vp5 vf5 raw5 icmp5 pd vdd 0 comparator
+xcompare4 vp4 vf4 raw4 icmp4 pd vdd 0 comparator
+xcompare3 vp3 vf3 raw3 icmp3 pd vdd 0 comparator
+xcompare2 vp2 vf2 raw2 icmp2 pd vdd 0 comparator
+xcompare1 vp1 vf1 raw1 icmp1 pd vdd 0 comparator
+xcompare0 vp0 vf0 raw0 icmp0 pd vdd 0 comparator
 
 * drive the legs through kit buffers
 * Bit 5 switches alone at 100 ns and the input steps by 2 LSB at 300 ns, for the time constants.
@@ -42,8 +42,10 @@ vpd pd_level 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(b5) v(b4) v(b3) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0) v(vf) v(vin)
+save v(b5) v(b4) v(b3) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0)
++ v(vf5) v(vf4) v(vf3) v(vf2) v(vf1) v(vf0) v(vin)
 tran 0.1n 1700n
-wrdata network.txt v(b5) v(b4) v(b3) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0) v(vf) v(vin)
+wrdata network.txt v(b5) v(b4) v(b3) v(vsource) v(vp5) v(vp4) v(vp3) v(vp2) v(vp1) v(vp0)
++ v(vf5) v(vf4) v(vf3) v(vf2) v(vf1) v(vf0) v(vin)
 .endc
 .end

@@ -180,7 +180,8 @@ def excursion(time, values, event, window=CARRY_WINDOW):
 
 def network(folder, params):
     nodes = [f"v(vp{bit})" for bit in range(6)]
-    time, columns = read_wrdata(folder / "network.txt", ["v(b5)", "v(b4)", "v(b3)", "v(vsource)", "v(vf)", *nodes])
+    thresholds = [f"v(vf{bit})" for bit in range(6)]
+    time, columns = read_wrdata(folder / "network.txt", ["v(b5)", "v(b4)", "v(b3)", "v(vsource)", *nodes, *thresholds])
     switched = codes.edges(time, columns["v(b5)"], params["vdd"] / 2)[0]
     source = columns["v(vsource)"]
     early = time < 400e-9
@@ -208,8 +209,10 @@ def network(folder, params):
         last = lower[(lower > event) & (lower < event + 10e-9)]
         if last.size != 1:
             raise MeasureError(f"the bits below bit {upper} do not switch once within 10 ns of the carry at {moment * 1e9:.0f} ns")
-        passes = [overshoot(time, columns[f"v(vp{bit})"], float(last[0]), event + CARRY_WINDOW) for bit in range(upper)]
-        sag = excursion(time, columns["v(vf)"], event)
+        # a comparator sees its node against its own threshold
+        passes = [overshoot(time, columns[f"v(vp{bit})"] - columns[f"v(vf{bit})"], float(last[0]), event + CARRY_WINDOW)
+                  for bit in range(upper)]
+        sag = max(excursion(time, columns[f"v(vf{bit})"], event) for bit in range(6))
         print(f"carry {carry} {'rising' if rising else 'falling'}: "
               f"overshoot {max(passes) * 1e3:.2f} mV (network {int(np.argmax(passes))}), VF {sag * 1e3:.2f} mV", flush=True)
         worst_overshoot, worst_vf = max(worst_overshoot, max(passes)), max(worst_vf, sag)

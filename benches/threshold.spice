@@ -4,13 +4,13 @@
 
 * networks, bias tree and comparators, wired as in the converter top
 xbias ibias pd icmp0 icmp1 icmp2 icmp3 icmp4 icmp5 idly0 idly1 idly2 idly3 idly4 idly5 vdd 0 bias
-xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf 0 network
-xcompare5 vp5 vf b5 icmp5 pd vdd 0 comparator
-xcompare4 vp4 vf b4 icmp4 pd vdd 0 comparator
-xcompare3 vp3 vf b3 icmp3 pd vdd 0 comparator
-xcompare2 vp2 vf b2 icmp2 pd vdd 0 comparator
-xcompare1 vp1 vf b1 icmp1 pd vdd 0 comparator
-xcompare0 vp0 vf b0 icmp0 pd vdd 0 comparator
+xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf5 vf4 vf3 vf2 vf1 vf0 0 network
+xcompare5 vp5 vf5 b5 icmp5 pd vdd 0 comparator
+xcompare4 vp4 vf4 b4 icmp4 pd vdd 0 comparator
+xcompare3 vp3 vf3 b3 icmp3 pd vdd 0 comparator
+xcompare2 vp2 vf2 b2 icmp2 pd vdd 0 comparator
+xcompare1 vp1 vf1 b1 icmp1 pd vdd 0 comparator
+xcompare0 vp0 vf0 b0 icmp0 pd vdd 0 comparator
 
 * cleanup gates as the comparators' loads, their latches closed on low delayed bits
 xclean5 b5 0 0 0 g5 c5 pd vdd 0 cleanup

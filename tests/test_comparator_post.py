@@ -174,10 +174,10 @@ def test_garbled_file_fails():
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     time, source, out = sweep(CENTRE + 0.002, CENTRE - 0.001)
     write(tmp_path / "comparator_sweep.txt", time,
-          {"v(vsource)": source, "v(vp0)": 0.36 + 0.4 * (source - CENTRE), "v(vf)": np.full_like(time, 0.36), "v(out)": out})
+          {"v(vsource)": source, "v(vp0)": 0.36 + 0.4 * (source - CENTRE), "v(vf0)": np.full_like(time, 0.36), "v(out)": out})
     time, source, out = step_waves()
     write(tmp_path / "comparator_steps.txt", time,
-          {"v(vsource)": source, "v(vf)": np.full_like(time, 0.36), "v(out)": out,
+          {"v(vsource)": source, "v(vf0)": np.full_like(time, 0.36), "v(out)": out,
            "i(vdut)": np.full_like(time, -55e-6), "i(vmeter_inn)": np.zeros_like(time),
            "v(xdut.tail)": np.full_like(time, 0.9), "v(vdut)": np.full_like(time, VDD)})
     frequency = np.array([5e6, 12.5e6, 20e6])
@@ -199,11 +199,11 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 def test_main_fails_on_a_missed_step(tmp_path, monkeypatch, capsys):
     time, source, out = sweep(CENTRE + 0.002, CENTRE - 0.001)
     write(tmp_path / "comparator_sweep.txt", time,
-          {"v(vsource)": source, "v(vp0)": 0.36 + 0.4 * (source - CENTRE), "v(vf)": np.full_like(time, 0.36), "v(out)": out})
+          {"v(vsource)": source, "v(vp0)": 0.36 + 0.4 * (source - CENTRE), "v(vf0)": np.full_like(time, 0.36), "v(out)": out})
     time, source, out = step_waves()
     out = np.where((time > 140e-9) & (time < 205e-9), 0.0, out)
     write(tmp_path / "comparator_steps.txt", time,
-          {"v(vsource)": source, "v(vf)": np.full_like(time, 0.36), "v(out)": out,
+          {"v(vsource)": source, "v(vf0)": np.full_like(time, 0.36), "v(out)": out,
            "i(vdut)": np.full_like(time, -55e-6), "i(vmeter_inn)": np.zeros_like(time),
            "v(xdut.tail)": np.full_like(time, 0.9), "v(vdut)": np.full_like(time, VDD)})
     write(tmp_path / "comparator_cin.txt", np.array([5e6, 12.5e6, 20e6]), {"cin": np.full(3, 30e-15)}, scale="frequency")

@@ -178,3 +178,30 @@ def test_time_constant_of_a_node_that_does_not_move_fails():
     time = np.arange(0, 400e-9, 0.1e-9)
     with pytest.raises(MeasureError):
         post.time_constant(time, np.full(time.shape, 0.3), 100e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_past_the_settled_value_after_the_largest_excursion(sign):
+    time = np.arange(0, 200e-9, 0.05e-9)
+    swing = np.where(time < 10e-9, 0.0, -0.11 * np.exp(-(time - 10e-9) / 2e-9))
+    ring = np.where(time < 10e-9, 0.0, 0.003 * np.exp(-(time - 30e-9) ** 2 / 8e-18))
+    values = 0.36 + sign * (swing + ring)
+    assert post.overshoot(time, values, 10e-9, 190e-9) == pytest.approx(0.003, rel=0.05)
+
+
+def test_no_overshoot_on_a_plain_settling():
+    time = np.arange(0, 200e-9, 0.05e-9)
+    values = 0.36 - 0.11 * np.exp(-np.maximum(time - 10e-9, 0) / 2e-9)
+    assert post.overshoot(time, values, 10e-9, 190e-9) == pytest.approx(0, abs=1e-6)
+
+
+def test_excursion_from_the_value_before_an_event():
+    time = np.arange(0, 200e-9, 0.05e-9)
+    values = 0.36 - 0.006 * np.exp(-((time - 30e-9) / 5e-9) ** 2) + 0.002 * (time > 150e-9)
+    assert post.excursion(time, values, 20e-9) == pytest.approx(0.006, rel=0.01)
+
+
+def test_overshoot_of_a_run_too_short_fails():
+    time = np.arange(0, 20e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        post.overshoot(time, np.zeros(time.shape), 15e-9, 150e-9)
