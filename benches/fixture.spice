@@ -15,11 +15,24 @@ xtrim0 trim0 trim0_level vbench 0 sg13g2_buf_1
 * converter
 xdut vdd 0 vin vref ibias trim3 trim2 trim1 trim0 pd d5 d4 d3 d2 d1 d0 rotac
 
-* output loads: the D pins of kit flip-flops, clock low, out of reset
-vclock clock 0 0
-xload5 q5 qn5 clock d5 vbench vbench 0 sg13g2_dfrbp_1
-xload4 q4 qn4 clock d4 vbench vbench 0 sg13g2_dfrbp_1
-xload3 q3 qn3 clock d3 vbench vbench 0 sg13g2_dfrbp_1
-xload2 q2 qn2 clock d2 vbench vbench 0 sg13g2_dfrbp_1
-xload1 q1 qn1 clock d1 vbench vbench 0 sg13g2_dfrbp_1
-xload0 q0 qn0 clock d0 vbench vbench 0 sg13g2_dfrbp_1
+* output loads: the D pin of a kit flip-flop on each bit
+* With the clock held low and reset released, D sees only the first stage of sg13g2_dfrbp_1: its
+* input gate and the transparent pass pair into the master's inverter. Those eight devices are
+* placed here with the kit cell's sizes, in place of the 34 of the whole cell, to save CPU time.
+.subckt dpin_load d vdd vss
+xn0 db d mid vss sg13_lv_nmos w=420n l=130n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn1 mid vdd vss vss sg13_lv_nmos w=420n l=130n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp1 db d vdd vdd sg13_lv_pmos w=420n l=130n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp0 db vdd vdd vdd sg13_lv_pmos w=420n l=130n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn4 db vdd master vss sg13_lv_nmos w=420n l=130n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xp4 db vss master vdd sg13_lv_pmos w=420n l=130n ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xn8 masterb master vss vss sg13_lv_nmos w=740n l=130n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06
+xp8 masterb master vdd vdd sg13_lv_pmos w=1u l=130n ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
+.ends dpin_load
+
+xload5 d5 vbench 0 dpin_load
+xload4 d4 vbench 0 dpin_load
+xload3 d3 vbench 0 dpin_load
+xload2 d2 vbench 0 dpin_load
+xload1 d1 vbench 0 dpin_load
+xload0 d0 vbench 0 dpin_load

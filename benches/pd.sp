@@ -12,7 +12,7 @@ vpd pd_level 0 pwl(0 {vdd} 600n {vdd} 601n 0)
 set wr_singlescale
 set wr_vecnames
 save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pd) v(vsource) vdd#branch vref_source#branch vbias_supply#branch
-tran 0.5n 1000n
+tran 0.2n 1000n
 let idd = 0 - i(vdd)
 let iref = 0 - i(vref_source)
 let ibias = 0 - i(vbias_supply)

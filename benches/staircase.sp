@@ -21,7 +21,7 @@ vpd pd_level 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vsource) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 1600n
+tran 0.2n 1600n
 wrdata staircase.txt v(vsource) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -14,6 +14,7 @@ from trim.trim import search  # noqa: E402
 
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
+KEPT_WINDOW = 600e-9  # the kept code's run at the trim condition away from the corner: through the carry to 32 and on
 BENCH_OPTIONS = ""
 
 
@@ -35,31 +36,41 @@ def print_triangle(label, result):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, trimming = conditions(os.environ)
+    same = (trimming.vdd, trimming.temp) == (corner.vdd, corner.temp)
 
     # search at the trim condition
-    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {SEARCH_WORKERS} codes at a time", flush=True)
+    # Where the corner is the trim condition, the kept code's period there is the corner's own, so
+    # the search runs two codes at a time and keeps that run. Elsewhere it runs one at a time.
+    workers = SEARCH_WORKERS if same else 1
+    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
     outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
-                     report=lambda line: print(line, flush=True), workers=SEARCH_WORKERS)
+                     report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
     if outcome.kept is None:
         raise MeasureError("no trim code runs clean on the triangle at the trim condition")
-    kept = outcome.kept_result
-    if kept.halted:
-        raise MeasureError(f"the kept code {outcome.kept} shows a false code at the trim condition")
+    first = dict(outcome.tried)[outcome.first_clean]
     figure("first_clean_code", outcome.first_clean)
     figure("trim_code", outcome.kept)
-    print_triangle(f"trim {outcome.kept} at the trim condition", kept)
-    figure("trim_interbit_ns", kept.interbit_ns)
-    figure("trim_ratio", kept.ratio)
+    figure("trim_interbit_ns", first.interbit_ns)
 
-    # hold the code at the corner: its period, then the steps placed by its transitions, and the fast ramp
-    same = (trimming.vdd, trimming.temp) == (corner.vdd, corner.temp)
+    # hold the code at the corner: its period, the fast ramp, then the steps placed by its transitions
     print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {outcome.kept}", flush=True)
     with ThreadPoolExecutor(max_workers=3) as pool:
         ramp = pool.submit(converter.ramp, corner, folder / "ramp", outcome.kept)
-        result = kept if same else converter.triangle(corner, folder / "corner", outcome.kept, early_stop=False)
+        if same:
+            kept, result = outcome.kept_result, outcome.kept_result
+        else:
+            points, _ = converter.triangle_points(trimming)
+            kept = pool.submit(converter.triangle, trimming, folder / "kept", outcome.kept, False,
+                               points=converter.truncate(points, converter.SETTLE + KEPT_WINDOW))
+            result = converter.triangle(corner, folder / "corner", outcome.kept, early_stop=False)
+            kept = kept.result()
         levels = converter.step_levels(corner, result.transitions_up, result.transitions_down)
         steps = pool.submit(converter.steps, corner, folder / "steps", outcome.kept, levels).result()
         ramp = ramp.result()
+    if kept.halted or kept.false_ns > converter.FALSE_LIMIT_NS:
+        raise MeasureError(f"the kept code {outcome.kept} shows a false code at the trim condition")
+    print(f"trim {outcome.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
+    figure("trim_ratio", kept.cleanup_ns / first.interbit_ns)
 
     print_triangle("triangle at the corner", result)
     figure("codes_missing", len(result.missing))

@@ -61,7 +61,7 @@ class Condition:
         return self.params["vinlo"] + value * self.lsb
 
 
-def deck(condition, folder, name, trim, points, tstop, saves, step="0.5n"):
+def deck(condition, folder, name, trim, points, tstop, saves, step="0.2n"):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / f"{name}.header.spice"
     header.write_text(condition.header_text())
@@ -161,11 +161,15 @@ class Triangle:
 
 
 def half_points(condition, rising):
-    """One half of the full-scale triangle, from a settled range end to the other, held briefly there."""
+    """One half of the full-scale triangle, from a settled range end to the other, held briefly there.
+
+    Every run starts at the low end, because the operating point fails with the input held
+    anywhere else, so the falling half first steps to the top and settles there.
+    """
     low, high = condition.params["vinlo"], condition.params["vinhi"]
     first, last = (low, high) if rising else (high, low)
     end = SETTLE + 0.5 / TRIANGLE_HZ
-    return [(0, first), (SETTLE, first), (end, last), (end + TRAILER / 2, last)]
+    return [(0, low), (20e-9, low), (20e-9 + EDGE, first), (SETTLE, first), (end, last), (end + TRAILER / 2, last)]
 
 
 def shape(points):
@@ -178,12 +182,18 @@ def shape(points):
     return turns, later[0] > source_at(points, SETTLE)
 
 
+def truncate(points, end):
+    """The source points up to end, the last one interpolated there."""
+    kept = [(moment, level) for moment, level in points if moment < end]
+    return kept + [(end, source_at(points, end))]
+
+
 def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None, report=None):
     """The 200 kHz full-scale triangle through the whole converter at one trim code: one period, or given points."""
-    name = f"triangle_trim{trim}" if points is None else f"half_trim{trim}_{'rising' if points[-1][1] > points[0][1] else 'falling'}"
     if points is None:
         points, _ = triangle_points(condition)
     turns, rising = shape(points)
+    name = f"triangle_trim{trim}" if len(turns) == 2 else f"part_trim{trim}_{'rising' if rising else 'falling'}"
     path = deck(condition, folder, name, trim, points, points[-1][0], DIGITS + RAW + GRAY + DELAYED)
     stop = TriangleStop(condition.vdd, turns, rising) if early_stop else None
     time, vectors, halted = ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report)

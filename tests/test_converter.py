@@ -164,3 +164,11 @@ def test_shape_of_the_period_and_of_a_falling_half():
     assert converter.shape(points) == (pytest.approx(turns), True)
     assert converter.shape(converter.half_points(CONDITION, rising=False)) == ([], False)
     assert converter.shape(converter.half_points(CONDITION, rising=True)) == ([], True)
+
+
+def test_truncated_period_ends_on_the_source():
+    points, turns = converter.triangle_points(CONDITION)
+    part = converter.truncate(points, converter.SETTLE + 600 * NS)
+    assert part[-1][0] == pytest.approx(converter.SETTLE + 600 * NS)
+    assert part[-1][1] == pytest.approx(converter.source_at(points, converter.SETTLE + 600 * NS))
+    assert converter.shape(part) == ([], True)

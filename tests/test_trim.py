@@ -87,3 +87,10 @@ def test_a_failing_run_fails_the_search():
         return Result(code, 3.0, [])
     with pytest.raises(RuntimeError):
         search(run, report=quiet, workers=2)
+
+
+def test_without_the_kept_run_the_search_stops_at_the_first_clean_code():
+    ran = []
+    outcome = search(fake(5, ran), report=quiet, workers=1, run_kept=False)
+    assert (outcome.kept, outcome.first_clean, outcome.kept_result) == (6, 5, None)
+    assert [code for code, _ in outcome.tried] == [0, 1, 2, 3, 4, 5]

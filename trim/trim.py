@@ -17,15 +17,15 @@ class Outcome:
     kept_result: object  # the run of the kept code at the trim condition
 
 
-def search(run, codes=CODES, report=print, workers=1):
+def search(run, codes=CODES, report=print, workers=1, run_kept=True):
     """Step the trim code up from the shortest delay and keep the first clean code plus one.
 
     run(code, cancel) returns a result with .clean, .halted, .false_ns and .missing, and may
     raise Cancelled once the threading.Event cancel is set. Codes start in rising order,
     workers at a time, and are judged in that order, so the answer is the serial one.
     The first clean code plus one is kept, because a code that only just runs clean at the
-    trim condition has no margin once supply and temperature move. The kept code's own run is
-    waited for, so its figures at the trim condition are known.
+    trim condition has no margin once supply and temperature move. With run_kept, the kept
+    code's own run is waited for, so its figures at the trim condition are known.
     """
     codes = list(codes)
     cancels = {code: threading.Event() for code in codes}
@@ -43,10 +43,11 @@ def search(run, codes=CODES, report=print, workers=1):
                            f"{'clean' if result.clean else 'not clean'}")
                 if result.clean:
                     kept = codes[min(position + 1, len(codes) - 1)]
-                    for later in codes[codes.index(kept) + 1:]:
-                        futures[later].cancel()
-                        cancels[later].set()
-                    kept_result = result if kept == code else futures[kept].result()
+                    for later in codes[codes.index(kept) + (1 if run_kept else 0):]:
+                        if later != code:
+                            futures[later].cancel()
+                            cancels[later].set()
+                    kept_result = result if kept == code else futures[kept].result() if run_kept else None
                     return Outcome(kept, code, tried, kept_result)
             return Outcome(None, None, tried, None)
         finally:
