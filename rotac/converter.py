@@ -214,20 +214,25 @@ def measure_triangle(time, vectors, vdd, trim, halted, turns, points, rising=Tru
 
 
 def raw_transitions(time, raw_bits, vdd, points):
-    """Source volts where the raw comparator code first reaches each code on the rise, and leaves it on the fall.
+    """Source volts where the raw comparator code first rises into each code while the source rises,
+    and first falls out of it while the source falls, after the settling time.
 
-    The rise is judged up to the source's peak, the fall after it.
+    The raw code's own false codes (a lower bit that answers late) are taken out first.
     """
-    shown = codes.intervals(time, raw_bits, vdd)
-    peak = max(points, key=lambda point: point[1])[0]
+    turns, rising = shape(points)
+    shown = timing.track(codes.intervals(time, raw_bits, vdd), turns, rising, SETTLE, time[-1]).shown
     up, down = {}, {}
-    for interval in shown:
-        volts = source_at(points, interval.start)
-        if interval.start <= peak:
-            for code in range(1, interval.code + 1):
+    for before, after in zip(shown[:-1], shown[1:]):
+        moment = after.start
+        if moment <= SETTLE:
+            continue
+        volts = source_at(points, moment)
+        slope = source_at(points, moment + 1e-9) - source_at(points, moment - 1e-9)
+        if after.code > before.code and slope > 0:
+            for code in range(before.code + 1, after.code + 1):
                 up.setdefault(code, volts)
-        else:
-            for code in range(interval.code + 1, codes.CODES):
+        elif after.code < before.code and slope < 0:
+            for code in range(after.code + 1, before.code + 1):
                 down.setdefault(code, volts)
     return up, down
 

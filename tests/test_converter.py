@@ -40,14 +40,16 @@ def test_triangle_starts_at_code_30_rising_and_lasts_one_period():
 
 
 def test_raw_transitions_on_rise_and_fall():
-    # raw code climbs 0..3 and falls back, each change 40 ns apart; the source peaks at 160 ns
-    points = [(0, LOW), (160 * NS, LOW + 4 * LSB), (320 * NS, LOW)]
-    sequence = [(0, 0), (40 * NS, 1), (80 * NS, 2), (120 * NS, 3), (200 * NS, 2), (240 * NS, 1), (280 * NS, 0)]
-    time, waves = code_waves(sequence, 320 * NS)
+    # raw code climbs 0..3 and falls back, each change 40 ns apart; the source peaks 160 ns after settling
+    start = converter.SETTLE
+    points = [(0, LOW), (start, LOW), (start + 160 * NS, LOW + 4 * LSB), (start + 320 * NS, LOW)]
+    sequence = [(0, 0)] + [(start + moment * NS, code) for moment, code in
+                           [(40, 1), (80, 2), (120, 3), (200, 2), (240, 1), (280, 0)]]
+    time, waves = code_waves(sequence, start + 320 * NS)
     up, down = converter.raw_transitions(time, waves, VDD, points)
-    assert up[2] == pytest.approx(converter.source_at(points, 80 * NS), abs=1e-5)
-    assert down[2] == pytest.approx(converter.source_at(points, 240 * NS), abs=1e-5)
-    assert down[3] == pytest.approx(converter.source_at(points, 200 * NS), abs=1e-5)
+    assert up[2] == pytest.approx(converter.source_at(points, start + 80 * NS), abs=1e-5)
+    assert down[2] == pytest.approx(converter.source_at(points, start + 240 * NS), abs=1e-5)
+    assert down[3] == pytest.approx(converter.source_at(points, start + 200 * NS), abs=1e-5)
     assert 4 not in up
 
 
@@ -172,3 +174,19 @@ def test_truncated_period_ends_on_the_source():
     assert part[-1][0] == pytest.approx(converter.SETTLE + 600 * NS)
     assert part[-1][1] == pytest.approx(converter.source_at(points, converter.SETTLE + 600 * NS))
     assert converter.shape(part) == ([], True)
+
+
+def test_raw_transitions_of_a_period_that_starts_mid_range():
+    # the source steps to code 2.5 before the settling time, rises to 4, falls to 0 and rises back
+    points = [(0, LOW), (20 * NS, LOW), (21 * NS, LOW + 2.5 * LSB), (converter.SETTLE, LOW + 2.5 * LSB),
+              (converter.SETTLE + 60 * NS, LOW + 4 * LSB), (converter.SETTLE + 220 * NS, LOW),
+              (converter.SETTLE + 320 * NS, LOW + 2.5 * LSB)]
+    start = converter.SETTLE
+    sequence = [(0, 0), (25 * NS, 2), (start + 20 * NS, 3), (start + 100 * NS, 2), (start + 140 * NS, 1),
+                (start + 180 * NS, 0), (start + 260 * NS, 1), (start + 300 * NS, 2)]
+    time, waves = code_waves(sequence, start + 320 * NS)
+    up, down = converter.raw_transitions(time, waves, VDD, points)
+    assert sorted(up) == [1, 2, 3] and sorted(down) == [1, 2, 3]
+    assert up[1] == pytest.approx(converter.source_at(points, start + 260 * NS), abs=1e-5)
+    assert up[3] == pytest.approx(converter.source_at(points, start + 20 * NS), abs=1e-5)
+    assert down[2] == pytest.approx(converter.source_at(points, start + 140 * NS), abs=1e-5)
