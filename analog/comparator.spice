@@ -36,10 +36,10 @@ xcwsn sourcen vss cparasitic c=2f
 
 * load with diodes and sinks
 * The sinks take most of the pair current, so the small diodes set a high gain without loading the node.
-xdiodep loadp loadp vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA at low gm, under 0.55 V at ss_hot
-xdioden loadn loadn vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xdiodep
-xsinkp loadp refgate vss vss sg13_lv_nmos w=5u l=4u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 10 uA, 20 um2 for mismatch
-xsinkn loadn refgate vss vss sg13_lv_nmos w=5u l=4u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matched to xsinkp
+xdiodep loadp loadp vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 10 uA, gain near 3, 3 um2 for offset
+xdioden loadn loadn vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to xdiodep
+xsinkp loadp refgate vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5 uA, 10 um2 for mismatch
+xsinkn loadn refgate vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ matched to xsinkp
 xcwlp loadp vss cparasitic c=2f
 xcwln loadn vss cparasitic c=2f
 
@@ -50,9 +50,9 @@ xsteern sourcen steern hysttail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad
 xcwht hysttail vss cparasitic c=2f
 
 * compare into the full-swing node
-xdecp mirror loadp dectail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ wide for tail headroom at ss_cold
-xdecn full loadn dectail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matched to xdecp
-xdectail dectail refgate vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 16 uA copy of the line
+xdecp mirror loadp dectail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.04p ps=18.72u pd=13.6u $ weak inversion, gm and tail headroom on the low load level
+xdecn full loadn dectail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.04p ps=18.72u pd=13.6u $ matched to xdecp
+xdectail dectail refgate vss vss sg13_lv_nmos w=12u l=4u ng=3 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ 24 uA copy of the line
 xmirrorp mirror mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ narrow for low drain load
 xfullp full mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matched to xmirrorp
 xfulloff full pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the node low
