@@ -6,7 +6,7 @@ BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks crossings
+.PHONY: all triangle test pytest signoff bench setup mutations blocks crossings settings
 
 all: triangle
 
@@ -35,3 +35,6 @@ blocks:
 
 crossings:
 	signoff sim benches/crossings.toml comparator delay hold network -j $(JOBS)
+
+settings: setup
+	$(PYTHON) scripts/settings.py build/settings

@@ -31,9 +31,9 @@ Input legs at 0.5 um matched too poorly
    Their mismatch gave 0.147 LSB. At 1 um width it is 0.074 LSB.
 
 Balance legs spiked the pin
-   The balance legs switched about 1 ns before the network nodes settled, and the pin jumped
-   15 mV (bit 5) and 6.5 mV (bit 4), which the lower comparators saw. An RC of about 1 ns in the
-   bit 5 to 3 balance legs (a MIM capacitor in the middle of each leg) keeps the spike under 1.1 mV.
+   The balance legs switched about 1 ns before the network nodes settled, and the pin jumped 15 mV
+   (bit 5) and 6.5 mV (bit 4), which the lower comparators saw. An RC of about 1 ns in the bit 5 to
+   3 balance legs (a MIM capacitor in the middle of each leg) keeps the spike under 1.1 mV.
 
 Network 5 settled 23 % faster than the mean
    Its ground leg was widened to 1 um, which adds the kit's resistor capacitance.
@@ -41,6 +41,22 @@ Network 5 settled 23 % faster than the mean
 Mismatch runs did not repeat
    setseed in a .control block does not seed the mismatch libraries, so repeated runs differed.
    Seeds are given by .option seed, which the sign-off sets.
+
+One threshold for six comparators
+   At the carries 16, 32 and 48 the input pairs of the comparators whose nodes swing pushed charge
+   into the shared VF node, which moved by up to 7.8 mV (network bench at commit ef9fec7, tt) and
+   took about 25 ns to recover, while the comparator below was still deciding. Each comparator now
+   has its own divider and 1 pF capacitor. Its own kick returns as its input comes back, and the
+   others no longer reach it: 3.8 mV at most, all of it the comparator's own (network bench at
+   commit 0985cb5, tt).
+
+Network nodes pass their settled value after a carry (open)
+   With 37 fF capacitors in place of the comparators the nodes pass their final value by at
+   most 0.09 mV after every carry and each threshold stays within 0.11 mV (network_bare bench,
+   tt). With the comparators they pass it by 9 mV (network bench at commit 0985cb5, tt): the input
+   pair's gate charge is released into the 14 kOhm node as the pair comes back into balance. Not
+   fixed. A smaller or degenerated input pair and a stiffer node are the levers, each costing
+   offset, speed or pin load.
 
 Comparator and bias
 -------------------
@@ -80,8 +96,56 @@ Hysteresis of 3.3 mV and offset of -4 mV at ss_hot
    gain fell from 9 to 3.7. The diode and the second-stage pair were widened (diode gate-source
    voltage 0.54 V at ss_hot).
 
+A cross-coupled decision stage was slower
+   The specified three stages (diode-loaded PMOS preamplifier, a decision stage whose PMOS diodes
+   have a cross-coupled pair beside them, an inverter) were built at commit a71d654. At 67 to 80 uA
+   they reached 11.9 ns at 1 LSB and 42 ns after overload at ss_hot, with 2.8 mV of offset sigma
+   and 71 fF at the input (comparator bench, every corner). With the pair at the diode's size the
+   stage latched 160 mV off balance and slewed for 10 ns; at half the diode's size it stays linear
+   but adds little. A latch at a ratio of 1.2 never flipped at 1 LSB, because the preamplifier's
+   differential current (about 1.2 uA) was below the latch's flip current. The comparator with
+   steered hysteresis was kept.
+
+Preamplifier load nodes slewed for 4 ns
+   The 1u/3u diodes carried 4 uA beside 10 uA sinks, a gain near 9 into about 250 fF of load. The
+   diodes now carry 10 uA (3u/1u) beside 5 uA sinks, a gain near 3, and the decision pair is
+   8u/0.5u on 24 uA so that it works from the lower load level. The delay at 1 LSB fell from
+   6.4 to 5.7 ns and after overload from 11.9 to 9.8 ns (comparator bench, tt), while the input
+   capacitance rose from 45 to 62 fF and the systematic offset from -0.3 to -0.9 mV.
+
 Inertial delay, cleanup and decoder
 -----------------------------------
+
+Trim bit 0 had no effect
+   Its NMOS switch sat on a bias line about 0.7 V high and was nearly off (ratio 1.03 a code in
+   place of 1.37). The bit moved to the NMOS mirror diode, where the line sits near 0.35 V.
+
+Current steps fell 15 to 20 % short of the unit ratios
+   Ratioed devices of different width or length did not scale with width. Every ratioed mirror
+   now uses equal unit fingers.
+
+Two trim bits on one mirror added instead of multiplying
+   Widths on one diode add. An extra leg of their product, switched in only when both bits are
+   set, makes them multiply.
+
+Delays depended on the time since the last edge
+   Precharging the idle ramp kicked the sink gate line through its Cgd, and a 500 fF line
+   capacitor stretched the recovery to about 10 ns (skew moved from +8 to -16 %). The capacitor
+   was removed. The kick is still there.
+
+The step from code 7 to 8 was 1.46 to 1.55
+   The trim 3 capacitor was 143 fF. It is 131 fF now, sized for 1.37 by calculation from the
+   measured step; not yet simulated.
+
+The delay shrinks when the comparators slow down (open)
+   The detector is a PMOS in weak inversion whose trip swing falls with temperature, so at a fixed
+   code the delay is 0.80 to 1.03 of its trim-condition value at ss_hot and 1.13 to 1.28 at
+   ss_cold (delay bench), where the inter-bit delay moves the other way. Not fixed.
+
+Glitches of 0.9 of the delay pass at code 0 (open)
+   About 0.3 to 0.5 ns of detector and latch delay adds to the delay but not to the width that is
+   rejected. Codes 8 and 15 reject every glitch of the bench.
+
 
 One DAC shared by both ramps
    A glitch left the shared DAC node low, so the next delay was 60 % longer (2.0 to 3.2 ns).
@@ -107,39 +171,76 @@ Slow wake-up from power-down
    charges in about 30 ns. Not fixed; shorter channels in the DAC would trade current accuracy
    for speed.
 
+Common hold
+-----------
+
+A hold with no quiet time showed codes off the path
+   The hold was released as soon as every Gray bit agreed with its delayed copy, which can happen
+   while the last stage of a step is still deciding. The quiet node is now cleared while any bit
+   differs and charges through 33 kOhm of rppd into 150 fF afterwards, so the hold lasts about
+   4 ns (tt) to 5.3 ns (ss_hot) beyond the last agreement (hold bench).
+
+The release limit never fired on a fast ramp
+   The limit capacitor was cleared by the slow quiet node, which dipped enough on every code of
+   the ramp to reset the limit. The limit now runs while the hold is asserted, and a latch keeps
+   the hold released from the limit until every bit agrees. It fires after 65 ns at tt and 82 ns at
+   ss_hot (hold bench).
+
+The release limit is shorter than a slow step (open)
+   On the step from 63 to 21.25 the last bit decided 58 ns after the step at tt, and with the
+   12.4 ns delay the last copy followed at 70.6 ns, after the 65 ns limit, so code 20 showed for
+   2.9 ns (trimmed bench steps, tt). A longer limit would break the 100 ns update of a 1 us ramp
+   at ss_hot. The ripple after a step is the lever, which waits on a faster comparator.
+
 Simulation set-up
 -----------------
 
+Transients that stop with "timestep too small"
+   The kit's PSP models are compiled (OSDI), and ngspice evaluates them at the last Newton iterate
+   with none of the state prediction that its own devices make on a retried step, while the
+   transient loop cuts the step without restoring the last accepted solution. Once the first
+   attempt at a step diverges, every retry starts from the diverged point. The first attempt
+   diverges where a long step lands at the start of a comparator flip. On the rising half of the
+   200 kHz triangle at tt (1.6 us, design of commit 0985cb5) the old setting (gear, reltol 1e-4,
+   0.5 ns) stopped at 1.50 us; a 1 ns or a 0.5 ns maximum step with reltol 1e-3, abstol 1e-10 and
+   vntol 1e-5 stopped at 0.37 and 1.27 us; 0.3 ns and 0.2 ns ran through, as did 0.1 ns with reltol
+   1e-3 (`make settings`, which prints where each setting stops). The whole converter now runs with
+   gear, reltol 1e-3, abstol 1e-10, vntol 1e-5 and a 0.2 ns maximum step, the cheapest setting that
+   ran through (270 CPU s for 1.6 us). The threshold-setting part runs with 0.5 ns.
+
+The operating point fails away from the low end
+   It is NaN with the input held mid-range and also at the top end. Every run starts at the low
+   end, and the falling half of the triangle first steps to the top and settles there.
+
 The benches did not fit CI
-   At about 300 CPU s per simulated microsecond under full load, the plan's ramp at 100 ns a
-   code (9 runs of 6.7 us), hysteresis sweeps at 5 uV a nanosecond and the trimmed bench came
-   to about 120 minutes on 8 cores. The ramp runs at 50 ns a code, the hysteresis at 40 uV a
-   nanosecond, and the trimmed bench is stopped after 45 minutes.
+   The whole converter costs about 170 CPU s per simulated microsecond with the setting above. The
+   ramp, the hysteresis sweeps and the mismatch samples run on the threshold-setting part alone
+   (network, bias tree, comparators, cleanup gates as loads), at about 50 CPU s per microsecond.
+   The kit flip-flops on D were replaced by the eight devices of their D-pin input stage. The
+   trim search runs one code at a time away from the trim condition and times the kept code on a
+   600 ns window there.
 
-A full-converter transient ran at 180 CPU s per simulated microsecond
-   The first whole-converter staircase took 9.8 minutes for 3.2 us. The kit's PSP models cost
-   about 7 us of CPU for each device and Newton iteration, and the maximum time step of 0.2 ns
-   kept 1200 devices at a few iterations a point even where nothing moved. Benches use a 0.5 ns
-   maximum step (see the next note), and the edges are resolved by the truncation-error control.
-
-The libngspice runs loaded no kit models
-   The shared library does not read the start-up file that the ngspice program reads, so the
-   OSDI device models were missing. The runner sends the start-up file's lines as commands.
-
-Timestep too small in whole-converter transients
-   With a 1 ns maximum step, runs stopped with "timestep too small" at a code transition, the
-   node named being vref, pd or ibias from run to run (with reltol 1e-3 or 1e-4, abstol 1e-11,
-   chgtol 1e-16, gmin 1e-13, rshunt 1e12, cshunt 1e-16, itl4 up to 100, trap or gear). Plain
-   capacitors in place of the MIM devices did not help either. Any small change of a setting
-   moves the failure to another instant or removes it, so no setting was found that runs every
-   bench through. The benches use method=gear, reltol=1e-4 and a 0.5 ns maximum step, which ran
-   the most cases through. The cause inside the circuit has not been found, and every row whose
-   run stops this way stands in signoff/pending.
+Step levels placed by a false code
+   The step levels came from the first time the raw code reached each code, and the period starts
+   with a step to code 30, so every transition below 31 was read at that step, and the lower bit
+   that answers late read each transition a code early. The raw code's false codes are now taken
+   out first, and transitions are read only where the source moves the same way.
 
 DC sweeps failed at the comparator's fold
    A hysteresis sweep that started on the high side of a transition found no operating point,
    and a single DC sweep up and back down failed to converge where the comparator's positive
-   feedback folds its transfer. The hysteresis bench is a slow transient instead, 40 uV a
-   nanosecond within 6 mV of each transition, so a 10 ns decision moves each trip by 0.4 mV and
-   the hysteresis reads about 0.8 mV high. A 20 ns maximum step failed with "timestep too
-   small" at the first comparator flip, so the bench uses 0.5 ns like the others.
+   feedback folds its transfer. The hysteresis bench is a transient that sweeps each transition
+   up and down at 80 and 160 uV/ns and takes the trip points back to zero rate.
+
+Measurement code
+----------------
+
+Nine planted bugs against the tests
+   `make mutations` applies each patch under tests/mutations to a copy of the measurement code and
+   runs the tests there. Six of them are changes that passed every test of the first version: DNL
+   as the largest narrowing only, INL without its absolute value, the smallest inter-bit delay,
+   the longest G-to-GD delay, the wake-up time ten times too long and 0.4 ns added to the false
+   code (the last two because the tests matched the printed line as a substring). The other three
+   are the weak spots fixed here: a lower bit that moves first, the longest bit's cleanup delay and
+   the split at a turn. The longest within-bit delay still passed until its own test was added.
+   All nine are caught now; the script prints the test that catches each.
