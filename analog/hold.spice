@@ -64,7 +64,7 @@ xholdnp holdn hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xholdnn holdn hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 xlimitclr limit holdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 600 fF within 0.7 ns
 xlimitsw limitr holdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
-xrlimit limitr limit vss rppd w=0.5u l=430u $ 224 kOhm, with 600 fF about 75 ns at tt and 95 ns at ss_hot, above the slowest step
+xrlimit limitr limit vss rppd w=0.5u l=410u $ 214 kOhm, with 600 fF about 71 ns at tt and 97 ns at ss_cold, between the slowest step and a 100 ns update
 xclimit limit vss cap_cmim w=20u l=20u $ 600 fF
 xfreshp fresh limit vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
 xfreshn fresh limit vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
