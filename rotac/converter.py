@@ -130,7 +130,7 @@ class TriangleStop:
         if time[-1] < SETTLE + 50e-9:
             return False
         shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], self.vdd)[:-1]
-        if not shown:
+        if not shown or shown[-1].end <= SETTLE:
             return False
         result = timing.track(shown, self.turns, self.rising, SETTLE, shown[-1].end)
         return timing.longest(result.false_codes) > FALSE_LIMIT_NS * 1e-9

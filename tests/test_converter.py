@@ -77,6 +77,8 @@ def test_stop_halts_on_a_long_false_code_only():
     assert stop(*vectors(glitch))
     short = clean[:3] + [(210 * NS, 1), (210.3 * NS, 2)] + clean[3:]
     assert not stop(*vectors(short))
+    settling = [(0, 0), (25 * NS, 30)]
+    assert not stop(*vectors(settling))
 
 
 def triangle_vectors(carry_gaps, hold_delays, end=600 * NS):
