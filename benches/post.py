@@ -13,7 +13,7 @@ from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
 DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
 RAW = [f"v(b{bit})" for bit in range(5, -1, -1)]
-SPAN = 0.008  # the hysteresis sweep's reach either side of a transition
+SPAN = 0.014  # the hysteresis sweep's reach either side of a transition; the transitions move by 8 mV over corners
 HYSTERESIS_CODES = {5: 32, 0: 33, 1: 34, 2: 36, 3: 40, 4: 48}  # the transition each bit's comparator decides
 
 

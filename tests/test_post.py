@@ -79,11 +79,11 @@ def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0
     sweeps = []
     for bit, code in post.HYSTERESIS_CODES.items():
         centre = 0.1 + LSB * code
-        knots += [(moment + 2e-9, centre - 0.008), (moment + 62e-9, centre - 0.008)]
+        knots += [(moment + 2e-9, centre - post.SPAN), (moment + 62e-9, centre - post.SPAN)]
         moment += 62e-9
-        for duration in (200e-9, 100e-9):
-            for target in (centre + 0.008, centre - 0.008):
-                sweeps.append((bit, centre, moment, moment + duration, target > centre, 0.016 / duration))
+        for duration in (350e-9, 175e-9):
+            for target in (centre + post.SPAN, centre - post.SPAN):
+                sweeps.append((bit, centre, moment, moment + duration, target > centre, 2 * post.SPAN / duration))
                 moment += duration
                 knots.append((moment, target))
     time = np.arange(0, moment, 0.5e-9)
