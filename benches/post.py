@@ -77,7 +77,10 @@ def hysteresis(folder, params):
         for part in sweeps:
             rising = source[part][-1] > source[part][0]
             rate = abs(source[part][-1] - source[part][0]) / (time[part][-1] - time[part][0])
-            crossings, _, _ = codes.edges(source[part], columns[bits[bit]][part], params["vdd"] / 2)
+            # the bit's own edge for this transition: up on a rising sweep, down on a falling one,
+            # as the neighbouring transitions move it the other way
+            crossings, states, _ = codes.edges(source[part], columns[bits[bit]][part], params["vdd"] / 2)
+            crossings = crossings[states == rising]
             if crossings.size != 1:
                 raise MeasureError(f"bit {bit} crosses {crossings.size} times on a sweep {'up' if rising else 'down'} near code {code}, not once")
             trips[rising].append((rate, float(crossings[0])))
@@ -119,10 +122,13 @@ def power_down(folder, params):
         figure(f"{name}_ua", float(np.mean(columns[name][asserted])) * 1e6)
     shown = codes.intervals(time, [columns[name] for name in DIGITS], params["vdd"])
     figure("pd_code", codes.code_at(shown, release[0] - 5e-9))
-    expected = int(codes.ideal_code(columns["v(vsource)"][-1], params["vinlo"], params["vinhi"]))
-    took, _ = timing.step_response(shown, release[0], time[-1], 0, expected)
-    if took is None:
-        raise MeasureError(f"the code after release is {shown[-1].code}, not {expected}")
+    # wake-up is timed to the code the converter settles on, which the corner's transfer sets
+    ideal = int(codes.ideal_code(columns["v(vsource)"][-1], params["vinlo"], params["vinhi"]))
+    settled = shown[-1].code
+    if abs(settled - ideal) > 1:
+        raise MeasureError(f"the code after release is {settled}, more than one code from {ideal}")
+    took, _ = timing.step_response(shown, release[0], time[-1], 0, settled)
+    figure("wake_code_error", settled - ideal)
     figure("wake_ns", took * 1e9)
 
 

@@ -69,7 +69,7 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
     assert figures(out, "dnl_lsb") == [pytest.approx(1.0, abs=0.01)]
 
 
-def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0.01):
+def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0.01, neighbour=False):
     """Sweeps up and down across each bit's transition at two rates, as the deck makes them.
 
     Each comparator trips at its transition plus up (rising) or plus down (falling), late by
@@ -97,7 +97,9 @@ def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0
             trip = centre + (up + rate * delay if rising else down - rate * delay)
             for index in np.nonzero((time >= start) & (time <= end))[0]:
                 state = (state or source[index] > trip) if rising else (state and source[index] > trip)
-                level[index] = state
+                # the next transition, 12 mV up, turns bit 0 off again
+                above = neighbour and bit == 0 and source[index] > centre + 0.012
+                level[index] = state and not above
             level[time > end] = state
         columns[f"v(b{bit})"] = 1.2 * level
     for bit in range(6):
@@ -119,6 +121,12 @@ def test_hysteresis_with_a_swapped_sweep_is_negative(tmp_path, capsys):
     hysteresis_files(tmp_path, up=-0.0009, down=0.0021)
     post.hysteresis(tmp_path, PARAMS)
     assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.2)]
+
+
+def test_hysteresis_ignores_a_neighbouring_transition_inside_the_sweep(tmp_path, capsys):
+    hysteresis_files(tmp_path, neighbour=True)
+    post.hysteresis(tmp_path, PARAMS)
+    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(3.0, abs=0.2)]
 
 
 def test_hysteresis_with_no_trip_fails(tmp_path):
