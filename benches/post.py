@@ -13,7 +13,7 @@ from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
 DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
 RAW = [f"v(b{bit})" for bit in range(5, -1, -1)]
-SPAN = 0.014  # the hysteresis sweep's reach either side of a transition; the transitions move by 8 mV over corners
+BELOW, ABOVE = 0.020, 0.014  # the hysteresis sweep's reach below and above a nominal transition
 HYSTERESIS_CODES = {5: 32, 0: 33, 1: 34, 2: 36, 3: 40, 4: 48}  # the transition each bit's comparator decides
 
 
@@ -62,29 +62,26 @@ def ramp(folder, params):
 
 
 def hysteresis(folder, params):
-    bits = [f"v(b{bit})" for bit in range(6)]
+    bits = [f"v(b{bit})" for bit in range(5, -1, -1)]
     tails = [f"v(xcompare{bit}.tail)" for bit in range(6)]
     time, columns = read_wrdata(folder / "hysteresis.txt", ["v(vsource)", *bits, *tails])
     source = columns["v(vsource)"]
     lsb = (params["vinhi"] - params["vinlo"]) / 64
+    shown = codes.intervals(time, [columns[name] for name in bits], params["vdd"])
     runs = monotonic_runs(source)
     headrooms = []
     for bit, code in HYSTERESIS_CODES.items():
         centre = params["vinlo"] + lsb * code
-        sweeps = [part for part in runs if abs(np.min(source[part]) - (centre - SPAN)) < 1e-4
-                  and abs(np.max(source[part]) - (centre + SPAN)) < 1e-4]
+        sweeps = [part for part in runs if abs(np.min(source[part]) - (centre - BELOW)) < 1e-4
+                  and abs(np.max(source[part]) - (centre + ABOVE)) < 1e-4]
         trips = {True: [], False: []}
         for part in sweeps:
-            rising = source[part][-1] > source[part][0]
+            rising = bool(source[part][-1] > source[part][0])
             rate = abs(source[part][-1] - source[part][0]) / (time[part][-1] - time[part][0])
-            # the bit's own edge for this transition: up on a rising sweep, down on a falling one,
-            # as the neighbouring transitions move it the other way
-            crossings, states, _ = codes.edges(source[part], columns[bits[bit]][part], params["vdd"] / 2)
-            crossings = crossings[states == rising]
-            if crossings.size != 1:
-                raise MeasureError(f"bit {bit} crosses {crossings.size} times on a sweep {'up' if rising else 'down'} near code {code}, not once")
-            trips[rising].append((rate, float(crossings[0])))
-            headrooms.append(params["vdd"] - float(np.interp(crossings[0], *sorted_pair(source[part], columns[tails[bit]][part]))))
+            moment = code_crossing(shown, time[part][0], time[part][-1], code, rising)
+            volts = float(np.interp(moment, time, source))
+            trips[rising].append((rate, volts))
+            headrooms.append(params["vdd"] - float(np.interp(moment, time, columns[tails[bit]])))
         if any(len(trips[rising]) != 2 for rising in trips):
             raise MeasureError(f"the transition to code {code} needs two sweeps each way, has {len(trips[True])} up and {len(trips[False])} down")
         settled = {rising: zero_rate(*sorted(trips[rising])) for rising in trips}
@@ -94,6 +91,21 @@ def hysteresis(folder, params):
         figure("hysteresis_mv", (settled[True] - settled[False]) * 1e3)
         figure(f"hysteresis_bit{bit}_mv", (settled[True] - settled[False]) * 1e3)
     figure("tail_headroom_mv", min(headrooms) * 1e3)
+
+
+def code_crossing(shown, start, end, code, rising):
+    """When the code first reaches code (rising) or first falls below it (falling) between start and end.
+
+    A carry may pass a false code on the way, but the first change across the transition is the
+    decision of the bit that the transition belongs to.
+    """
+    inside = [interval for interval in shown if interval.end > start and interval.start < end]
+    if not inside or (inside[0].code >= code) == rising:
+        raise MeasureError(f"the sweep {'up' if rising else 'down'} near code {code} starts past its transition")
+    for interval in inside[1:]:
+        if (interval.code >= code) == rising:
+            return interval.start
+    raise MeasureError(f"the code never crosses transition {code} on a sweep {'up' if rising else 'down'}")
 
 
 def zero_rate(first, second):
@@ -224,11 +236,6 @@ def network(folder, params):
         worst_overshoot, worst_vf = max(worst_overshoot, max(passes)), max(worst_vf, sag)
     figure("overshoot_mv", worst_overshoot * 1e3)
     figure("vf_excursion_mv", worst_vf * 1e3)
-
-
-def sorted_pair(scale, values):
-    order = np.argsort(scale)
-    return scale[order], values[order]
 
 
 def main():

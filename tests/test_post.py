@@ -69,39 +69,35 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
     assert figures(out, "dnl_lsb") == [pytest.approx(1.0, abs=0.01)]
 
 
-def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0.01, neighbour=False):
+def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0.01, shift=0.0):
     """Sweeps up and down across each bit's transition at two rates, as the deck makes them.
 
-    Each comparator trips at its transition plus up (rising) or plus down (falling), late by
-    delay times the sweep rate, and is low below its transition.
+    Every transition c of the converter trips at its level plus shift plus up (rising) or plus down
+    (falling), late by delay times the sweep rate, so the code carries its neighbours' transitions.
     """
     knots, moment = [(0.0, 0.1), (100e-9, 0.1)], 100e-9
-    sweeps = []
     for bit, code in post.HYSTERESIS_CODES.items():
         centre = 0.1 + LSB * code
-        knots += [(moment + 2e-9, centre - post.SPAN), (moment + 62e-9, centre - post.SPAN)]
+        knots += [(moment + 2e-9, centre - post.BELOW), (moment + 62e-9, centre - post.BELOW)]
         moment += 62e-9
-        for duration in (350e-9, 175e-9):
-            for target in (centre + post.SPAN, centre - post.SPAN):
-                sweeps.append((bit, centre, moment, moment + duration, target > centre, 2 * post.SPAN / duration))
+        for duration in (425e-9, 212.5e-9):
+            for target in (centre + post.ABOVE, centre - post.BELOW):
                 moment += duration
                 knots.append((moment, target))
     time = np.arange(0, moment, 0.5e-9)
     source = np.interp(time, *zip(*knots))
+    rate = np.abs(np.gradient(source, time))
+    shown, code = [], 0
+    for volts, speed in zip(source, rate):
+        while code < 63 and volts > 0.1 + (code + 1) * LSB + shift + up + speed * delay:
+            code += 1
+        while code > 0 and volts < 0.1 + code * LSB + shift + down - speed * delay:
+            code -= 1
+        shown.append(code)
+    shown = np.array(shown)
     columns = {"v(vsource)": source}
     for bit in range(6):
-        level, state = np.zeros(time.shape), False
-        for which, centre, start, end, rising, rate in sweeps:
-            if which != bit:
-                continue
-            trip = centre + (up + rate * delay if rising else down - rate * delay)
-            for index in np.nonzero((time >= start) & (time <= end))[0]:
-                state = (state or source[index] > trip) if rising else (state and source[index] > trip)
-                # the next transition, 12 mV up, turns bit 0 off again
-                above = neighbour and bit == 0 and source[index] > centre + 0.012
-                level[index] = state and not above
-            level[time > end] = state
-        columns[f"v(b{bit})"] = 1.2 * level
+        columns[f"v(b{bit})"] = 1.2 * ((shown >> bit) & 1)
     for bit in range(6):
         columns[f"v(xcompare{bit}.tail)"] = np.full(time.shape, 1.0 + tail_slope * (bit - 2.5))
     write(folder / "hysteresis.txt", time, columns)
@@ -117,16 +113,19 @@ def test_hysteresis_is_up_trip_less_down_trip_at_zero_rate(tmp_path, capsys, tai
     assert figures(out, "tail_headroom_mv") == [pytest.approx(175, abs=1e-6)]
 
 
-def test_hysteresis_with_a_swapped_sweep_is_negative(tmp_path, capsys):
-    hysteresis_files(tmp_path, up=-0.0009, down=0.0021)
+@pytest.mark.parametrize("trips", [(0.0041, 0.0011, 0.0), (0.0011, -0.0039, 20e-9)])
+def test_hysteresis_of_unequal_trips_and_delays(tmp_path, capsys, trips):
+    up, down, delay = trips
+    hysteresis_files(tmp_path, up=up, down=down, delay=delay)
     post.hysteresis(tmp_path, PARAMS)
-    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(-3.0, abs=0.2)]
+    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx((up - down) * 1e3, abs=0.2)]
 
 
-def test_hysteresis_ignores_a_neighbouring_transition_inside_the_sweep(tmp_path, capsys):
-    hysteresis_files(tmp_path, neighbour=True)
+@pytest.mark.parametrize("shift", [-0.014, 0.008])
+def test_hysteresis_where_the_transfer_has_moved(tmp_path, capsys, shift):
+    hysteresis_files(tmp_path, shift=shift)
     post.hysteresis(tmp_path, PARAMS)
-    assert figures(capsys.readouterr().out, "hysteresis_bit0_mv") == [pytest.approx(3.0, abs=0.2)]
+    assert figures(capsys.readouterr().out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.2)] * 6
 
 
 def test_hysteresis_with_no_trip_fails(tmp_path):
