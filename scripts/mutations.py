@@ -17,7 +17,7 @@ def run(patch):
         for name in COPIED:
             source = ROOT / name
             if source.is_dir():
-                shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__", "mutations"))
+                shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__", "mutations", "test_mutations.py"))
             else:
                 shutil.copy(source, copy / name)
         applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
