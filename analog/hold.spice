@@ -52,7 +52,7 @@ xagreen agree differ vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * so the quiet time is a fixed fraction of an RC that moves with the networks' resistors.
 xquietclr quiet differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 150 fF within 0.2 ns
 xquietsw quietr differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
-xrquiet quietr quiet vss rppd w=0.5u l=63u $ 33 kOhm, with 150 fF about 4 ns to the inverter's trip at tt and 5 ns at ss_hot
+xrquiet quietr quiet vss rppd w=0.5u l=157u $ 82 kOhm, with 150 fF about 10 ns to the inverter's trip at tt, which covers a step's last stage beyond the cleanup delay
 xcquiet quiet vss cap_cmim w=10u l=10u $ 150 fF
 xrequestp request quiet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
 xrequestn request quiet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd

@@ -83,6 +83,26 @@ def deck(condition, folder, name, trim, points, tstop, saves, step="0.2n"):
     return path
 
 
+STEPS_TRIED = ("0.2n", "0.1n", "0.05n")  # maximum steps, tried in turn where a run stops with a time step too small
+
+
+def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None):
+    """Run one whole-converter transient, at a shorter maximum step where the first one stops.
+
+    The kit's compiled models retry a failed step from the diverged point, so a run that stops
+    with "timestep too small" is repeated with a shorter maximum step, which keeps the first
+    attempt at every flip converging. Returns (time, vectors, halted).
+    """
+    for attempt, step in enumerate(STEPS_TRIED):
+        path = deck(condition, folder, name if attempt == 0 else f"{name}_step{step}", trim, points, points[-1][0], saves, step)
+        try:
+            return ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report)
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS_TRIED[-1]:
+                raise
+            print(f"{path.name}: {str(error).split('; see')[0]}; again at a {STEPS_TRIED[attempt + 1]} maximum step", flush=True)
+
+
 def vector(vectors, node):
     for key in (f"v({node})", node):
         if key in vectors:
@@ -129,7 +149,11 @@ class TriangleStop:
     def __call__(self, time, vectors):
         if time[-1] < SETTLE + 50e-9:
             return False
-        shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], self.vdd)[:-1]
+        return any(self.false(time, bits) for bits in
+                   ([vector(vectors, node) for node in DIGITS], codes.binary_from_gray([vector(vectors, node) for node in DELAYED], self.vdd)))
+
+    def false(self, time, bits):
+        shown = codes.intervals(time, bits, self.vdd)[:-1]
         if not shown or shown[-1].end <= SETTLE:
             return False
         result = timing.track(shown, self.turns, self.rising, SETTLE, shown[-1].end)
@@ -147,13 +171,20 @@ class Triangle:
     currents: dict
     transitions_up: dict
     transitions_down: dict
+    delayed_false_ns: float = 0.0  # false codes of the delayed Gray bits, which the hold may hide from D
     shown: list = dataclasses.field(default_factory=list)
     false_codes: list = dataclasses.field(default_factory=list)
     source: list = dataclasses.field(default_factory=list)
 
     @property
     def clean(self):
-        return not self.halted and self.false_ns <= FALSE_LIMIT_NS and not self.missing
+        """No false code on D or on the delayed Gray bits, and every code on D.
+
+        The trim search judges the delayed Gray bits too, because the hold's quiet time can hide a
+        glitch that the delay lets through, and the delay must filter the glitches on its own.
+        """
+        return (not self.halted and max(self.false_ns, self.delayed_false_ns) <= FALSE_LIMIT_NS
+                and not self.missing)
 
     @property
     def ratio(self):
@@ -194,9 +225,8 @@ def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None,
         points, _ = triangle_points(condition)
     turns, rising = shape(points)
     name = f"triangle_trim{trim}" if len(turns) == 2 else f"part_trim{trim}_{'rising' if rising else 'falling'}"
-    path = deck(condition, folder, name, trim, points, points[-1][0], DIGITS + RAW + GRAY + DELAYED)
     stop = TriangleStop(condition.vdd, turns, rising) if early_stop else None
-    time, vectors, halted = ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report)
+    time, vectors, halted = simulate(condition, folder, name, trim, points, DIGITS + RAW + GRAY + DELAYED, stop, cancel, report)
     return measure_triangle(time, vectors, condition.vdd, trim, halted, turns, points, rising)
 
 
@@ -208,9 +238,12 @@ def measure_triangle(time, vectors, vdd, trim, halted, turns, points, rising=Tru
     cleanup = timing.cleanup_delay(time, [vector(vectors, node) for node in GRAY],
                                    [vector(vectors, node) for node in DELAYED], vdd, 100e-9)
     up, down = raw_transitions(time, raw_bits, vdd, points)
+    delayed = codes.intervals(time, codes.binary_from_gray([vector(vectors, node) for node in DELAYED], vdd), vdd)
+    delayed_false = timing.track(delayed, turns, rising, SETTLE, time[-1]).false_codes
     return Triangle(trim, halted, timing.longest(result.false_codes) * 1e9, result.missing,
                     max((delay for delay, _, _ in delays), default=0.0) * 1e9, cleanup * 1e9,
-                    mean_currents(time, vectors, SETTLE), up, down, shown, result.false_codes, points)
+                    mean_currents(time, vectors, SETTLE), up, down, timing.longest(delayed_false) * 1e9,
+                    shown, result.false_codes, points)
 
 
 def raw_transitions(time, raw_bits, vdd, points):
@@ -289,8 +322,7 @@ def step_points(condition, levels):
 def steps(condition, folder, trim, levels, cancel=None):
     """The step set and the rising step through the whole converter."""
     points, expected, rising = step_points(condition, levels)
-    path = deck(condition, folder, f"steps_trim{trim}", trim, points, points[-1][0], DIGITS)
-    time, vectors, _ = ngspice.transient(path, points[-1][0], cancel=cancel)
+    time, vectors, _ = simulate(condition, folder, f"steps_trim{trim}", trim, points, DIGITS, cancel=cancel)
     return measure_steps(time, vectors, condition, points, expected, rising)
 
 
@@ -341,8 +373,7 @@ def ramp_points(condition):
 def ramp(condition, folder, trim, cancel=None):
     """A 1 us full-scale rising ramp: how long the output may stand still and whether it leaves the path."""
     points = ramp_points(condition)
-    path = deck(condition, folder, f"ramp_trim{trim}", trim, points, points[-1][0], DIGITS)
-    time, vectors, _ = ngspice.transient(path, points[-1][0], cancel=cancel)
+    time, vectors, _ = simulate(condition, folder, f"ramp_trim{trim}", trim, points, DIGITS, cancel=cancel)
     return measure_ramp(time, vectors, condition, points)
 
 

@@ -53,8 +53,8 @@ def test_raw_transitions_on_rise_and_fall():
     assert 4 not in up
 
 
-def result(false_ns=0.2, missing=(), halted=False):
-    return converter.Triangle(3, halted, false_ns, list(missing), 5.0, 8.0, {}, {}, {})
+def result(false_ns=0.2, missing=(), halted=False, delayed=0.0):
+    return converter.Triangle(3, halted, false_ns, list(missing), 5.0, 8.0, {}, {}, {}, delayed)
 
 
 def test_triangle_result_is_clean_only_without_false_or_missing_codes():
@@ -62,14 +62,21 @@ def test_triangle_result_is_clean_only_without_false_or_missing_codes():
     assert not result(false_ns=0.7).clean
     assert not result(missing=[12]).clean
     assert not result(halted=True).clean
+    assert not result(delayed=3.0).clean
 
 
 def test_stop_halts_on_a_long_false_code_only():
     stop = converter.TriangleStop(VDD, [])
 
-    def vectors(sequence):
+    def vectors(sequence, delayed_glitch=False):
         time, waves = code_waves(sequence, 400 * NS)
-        return time, {f"v({node})": wave for node, wave in zip(converter.DIGITS, waves)}
+        gray = [(moment, code ^ (code >> 1)) for moment, code in sequence]
+        if delayed_glitch:
+            gray = gray[:3] + [(215 * NS, 1 ^ 0), (218 * NS, 2 ^ 1)] + gray[3:]
+        _, delayed = code_waves(gray, 400 * NS)
+        found = {f"v({node})": wave for node, wave in zip(converter.DIGITS, waves)}
+        found.update({f"v({node})": wave for node, wave in zip(converter.DELAYED, delayed)})
+        return time, found
 
     clean = [(0, 0), (160 * NS, 1), (200 * NS, 2), (240 * NS, 3), (280 * NS, 4)]
     assert not stop(*vectors(clean))
@@ -79,6 +86,7 @@ def test_stop_halts_on_a_long_false_code_only():
     assert not stop(*vectors(short))
     settling = [(0, 0), (25 * NS, 30)]
     assert not stop(*vectors(settling))
+    assert stop(*vectors(clean, delayed_glitch=True))
 
 
 def triangle_vectors(carry_gaps, hold_delays, end=600 * NS):
@@ -192,3 +200,32 @@ def test_raw_transitions_of_a_period_that_starts_mid_range():
     assert up[1] == pytest.approx(converter.source_at(points, start + 260 * NS), abs=1e-5)
     assert up[3] == pytest.approx(converter.source_at(points, start + 20 * NS), abs=1e-5)
     assert down[2] == pytest.approx(converter.source_at(points, start + 140 * NS), abs=1e-5)
+
+
+def test_a_run_that_stops_is_repeated_at_a_shorter_step(tmp_path, monkeypatch):
+    steps = []
+
+    def transient(path, tstop, stop=None, cancel=None, report=None):
+        steps.append(next(line.split()[1] for line in path.read_text().splitlines() if line.startswith(".tran")))
+        if len(steps) == 1:
+            raise converter.MeasureError("run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 3e-07")
+        return "time", "vectors", False
+
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    condition = converter.Condition(str(header), "netlist", VDD, 27.0, {"vinlo": LOW, "vinhi": HIGH})
+    monkeypatch.setattr(converter.ngspice, "transient", transient)
+    assert converter.simulate(condition, tmp_path, "run", 8, [(0, LOW), (1e-6, HIGH)], ["d0"]) == ("time", "vectors", False)
+    assert steps == ["0.2n", "0.1n"]
+
+
+def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    def transient(path, tstop, stop=None, cancel=None, report=None):
+        raise converter.MeasureError("run.sp: ngspice died (exit 1)")
+
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    condition = converter.Condition(str(header), "netlist", VDD, 27.0, {"vinlo": LOW, "vinhi": HIGH})
+    monkeypatch.setattr(converter.ngspice, "transient", transient)
+    with pytest.raises(converter.MeasureError):
+        converter.simulate(condition, tmp_path, "run", 8, [(0, LOW), (1e-6, HIGH)], ["d0"])
