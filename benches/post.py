@@ -96,10 +96,11 @@ def hysteresis(folder, params):
 def code_crossing(shown, start, end, code, rising):
     """When the code first reaches code (rising) or first falls below it (falling) between start and end.
 
-    A carry may pass a false code on the way, but the first change across the transition is the
-    decision of the bit that the transition belongs to.
+    The false codes that a carry passes through are taken out first, so the time is that of the
+    settled code; its constant lag goes with the zero-rate extrapolation.
     """
-    inside = [interval for interval in shown if interval.end > start and interval.start < end]
+    window = [codes.Interval(max(i.start, start), min(i.end, end), i.code) for i in shown if i.end > start and i.start < end]
+    inside = timing.remove_false(window, rising)[0]
     if not inside or (inside[0].code >= code) == rising:
         raise MeasureError(f"the sweep {'up' if rising else 'down'} near code {code} starts past its transition")
     for interval in inside[1:]:

@@ -212,3 +212,20 @@ def test_overshoot_of_a_run_too_short_fails():
     time = np.arange(0, 20e-9, 1e-9)
     with pytest.raises(MeasureError):
         post.overshoot(time, np.zeros(time.shape), 15e-9, 150e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_code_crossing_passes_over_a_false_code_of_a_carry(rising):
+    from rotac.codes import Interval
+    NS = 1e-9
+    if rising:
+        shown = [Interval(0, 10 * NS, 31), Interval(10 * NS, 11 * NS, 63), Interval(11 * NS, 50 * NS, 32), Interval(50 * NS, 90 * NS, 33)]
+    else:
+        shown = [Interval(0, 10 * NS, 34), Interval(10 * NS, 11 * NS, 32), Interval(11 * NS, 50 * NS, 33), Interval(50 * NS, 90 * NS, 32)]
+    assert post.code_crossing(shown, 0, 90 * NS, 33, rising) == pytest.approx(50 * NS)
+
+
+def test_code_crossing_of_a_sweep_that_starts_past_it_fails():
+    from rotac.codes import Interval
+    with pytest.raises(MeasureError):
+        post.code_crossing([Interval(0, 1e-7, 40)], 0, 1e-7, 33, True)
