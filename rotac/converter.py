@@ -187,6 +187,10 @@ class Triangle:
                 and not self.missing)
 
     @property
+    def worst_false_ns(self):
+        return max(self.false_ns, self.delayed_false_ns)
+
+    @property
     def ratio(self):
         return self.cleanup_ns / self.interbit_ns if self.interbit_ns > 0 else float("nan")
 

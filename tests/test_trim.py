@@ -16,6 +16,10 @@ class Result:
     halted: bool = False
 
     @property
+    def worst_false_ns(self):
+        return self.false_ns
+
+    @property
     def clean(self):
         return self.false_ns <= 0.5 and not self.missing
 

@@ -20,7 +20,7 @@ class Outcome:
 def search(run, codes=CODES, report=print, workers=1, run_kept=True):
     """Step the trim code up from the shortest delay and keep the first clean code plus one.
 
-    run(code, cancel) returns a result with .clean, .halted, .false_ns and .missing, and may
+    run(code, cancel) returns a result with .clean, .halted, .worst_false_ns and .missing, and may
     raise Cancelled once the threading.Event cancel is set. Codes start in rising order,
     workers at a time, and are judged in that order, so the answer is the serial one.
     The first clean code plus one is kept, because a code that only just runs clean at the
@@ -37,9 +37,9 @@ def search(run, codes=CODES, report=print, workers=1, run_kept=True):
                 result = futures[code].result()
                 tried.append((code, result))
                 if result.halted:
-                    report(f"trim {code}: stopped at a false code of {result.false_ns:.2f} ns")
+                    report(f"trim {code}: stopped at a false code of {result.worst_false_ns:.2f} ns")
                 else:
-                    report(f"trim {code}: false code {result.false_ns:.2f} ns, {len(result.missing)} missing, "
+                    report(f"trim {code}: false code {result.worst_false_ns:.2f} ns, {len(result.missing)} missing, "
                            f"{'clean' if result.clean else 'not clean'}")
                 if result.clean:
                     kept = codes[min(position + 1, len(codes) - 1)]
