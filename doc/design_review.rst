@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and a second reading of
-the plan later added findings R11 to R15. Each row gives the failing case, its severity, the fix
-carried by the design and the test or run that covers it, with that run's result so far.
-Figures come from the schematic, at the corner named, in the runs listed in the README's table
-of results.
+The plan was reviewed before design work by reading and arithmetic (R1 to R10), read again
+after the first circuit (R11 to R20), and checked against the first circuit in simulation (R21).
+Each row gives the failing case, its severity, the fix that the design carries and the test or
+run that covers it, with that run's result. Figures are from the schematic. "CI" is the whole
+`signoff run signoff/rotac.toml` recorded in the README; a bench named alone was run with
+`signoff sim` at the corners given (`make blocks` for the block benches).
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 27 30
+   :widths: 5 28 8 27 32
 
    * - #
      - Failing case
@@ -20,74 +21,104 @@ of results.
      - Binary-weighted legs make the network nodes hundreds of times too slow, so codes go missing on the slow ramp.
      - Serious
      - R-2R ladder in every network, Thevenin 14.2 kOhm, rppd 0.5 and 1 um wide.
-     - network bench: VP time constants at tt 1.46 to 2.07 ns (t63 from the leg edge, comparator loads), spread 26 % against the plan's 20 %, the network bench runs under signoff sim only, because no locked row uses it; missing_codes, dnl and function_tt on the ramp and staircase, function_tt met (0 of 16 wrong) and function within 1 LSB at every corner; on the ramp only ss_hot gave figures (0 missing codes, DNL 0.61 LSB), the other corners stop in ngspice.
+     - network bench: time constants @NETWORK_TAU@. missing_codes on the ramp: @MISSING@.
    * - R2
-     - The step ripple is a chain of six network crossings and decisions; with slow nodes a step from 0 to 42.75 takes over 100 ns at ss_hot.
+     - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
-     - Fast networks and comparators, ripple budget 45 ns, the whole step set in the trimmed bench.
-     - trimmed bench, step_settle at ss_hot and ss_cold, no figure yet: the trimmed bench reaches its 45-minute limit at both slow corners. The comparator is slower than its budget (6 ns at 3.5 mV at tt, 7 ns at ss_hot against 2.5 ns), see the design notes.
+     - Fast networks and comparators, the whole step set in the trimmed bench.
+     - step_settle in CI: @STEP@. The comparator is slower than its budget (R20).
    * - R3
-     - First clean code plus one with a linear current DAC gives too little margin over the largest inter-bit delay.
+     - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
-     - Adjacent delay ratio of 1.4 wanted over the landing codes.
-     - The delay's binary DAC gives ratios of 1.16 to 1.45 between codes 9 and 14 at tt, only 13 to 14 reaches 1.4. The trimmed bench prints trim_code and trim_ratio, no figure yet: at tt every code up to 12 shows a false code of about 8.6 ns. Open.
+     - A multiplicative trim DAC: three bits scale the ramp current and one adds a capacitor.
+     - delay bench: adjacent ratios @DELAY_RATIO@. cleanup_delay in CI: @CLEANUP@.
    * - R4
-     - A starved delay that scales with VDD does not track the comparators' inter-bit delay over temperature.
+     - A starved delay does not track the comparators' inter-bit delay over temperature.
      - Serious
-     - Delay swing set by an NMOS threshold, current from the comparators' mirror.
-     - Delay at code 12 moves by -4 % (ss_hot) to +9 % (ss_cold) against its trim condition (block bench). cleanup_delay at every corner with the code trimmed at 27 C and 1.2 V, no figure yet.
+     - None that works yet: the ramp current comes from the bias tree, the trip is a PMOS threshold.
+     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in CI: @CLEANUP@. Open.
    * - R5
      - Hysteresis set by the thermal voltage falls under 2 mV cold.
      - Serious
      - Hysteresis is a steered 2 uA times a 220 Ohm rppd source resistor; balance legs hold the pin.
-     - hysteresis bench through the 1 kOhm source at every corner, 3.9 to 4.4 mV at tt (the sweep overstates it by about 0.8 mV); the other corners stop in ngspice. Comparator alone: 2.94 to 3.47 mV referred to VIN over the corners.
+     - hysteresis in CI, through the 1 kOhm source, two sweep rates taken to zero rate: @HYST@.
    * - R6
      - A C-element fed by a plain delayed copy is not an inertial filter; a glitch one delay after an edge passes.
      - Serious
      - Inertial delay with two ramps that restart on every edge and a latch.
-     - Block bench: 0.5 T and 0.9 T glitches, alone and 1.0 T and 1.1 T after an edge, are rejected at codes 8, 12 and 15; at code 0 a 0.9 T glitch 1.1 T after an edge passes. triangle_codes and false_codes, no figure yet.
+     - delay bench: glitches of 0.5 and 0.9 of the delay, alone and 1.0 and 1.1 delays after an edge, are rejected at codes 8 and 15 at every corner; at code 0 two to four pass. triangle_codes and false_codes in CI: @TRIANGLE@.
    * - R7
      - Independent delays release Gray bits in a mismatched order on a step, showing codes outside the input's path.
      - Serious
-     - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy, and releases them together.
-     - trimmed bench: out_of_path_codes and out_of_path_ns on the step set, no figure yet. Not yet a row (see R13).
+     - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy.
+     - project row step_out_of_path in CI: @PATH@.
    * - R8
      - VF of 0.35 V needs a negative offset leg for bit 0.
      - Minor
      - VF = 0.360 V (0.45 VREF).
-     - hysteresis bench prints tail_headroom_mv, 441 mV at tt; ss_cold gave no figure (the comparator alone: 241 mV at ss_cold).
+     - hysteresis bench prints tail_headroom_mv: 243 mV at ss_cold, 352 at ss_hot, 443 at tt, 571 at ff_cold.
    * - R9
      - The verification plan does not fit CI at the estimated simulation rate.
      - Serious
-     - Measured rate, trim search on the rising half stopped at the first false code, ramp at 100 ns a code.
-     - About 300 CPU s per simulated microsecond at tt under full load; the whole CI run took 55 minutes on 8 cores, with the trimmed bench cut at 45 minutes. Not solved: the trimmed bench needs more.
+     - Ramp, hysteresis and mismatch on the threshold-setting part; trim search one code at a time away from the trim condition; D-pin input stages as the output loads.
+     - CI time in the README: @CI@.
    * - R10
-     - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the end transitions move.
+     - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
      - Load folded into the weights at typical, pivoted near mid-scale.
-     - Network block bench: the last transition moves by -0.72 LSB (ss_hot), -0.53 (ss_cold) and +0.80 (ff_cold), against 0.5 LSB. triangle_codes and function at every corner, function met at every corner (at most 1 code off at the slow and fast corners); triangle_codes has no figure yet. Open.
+     - The transitions near mid-scale move by -8 to +8 mV over corners (hysteresis bench). function in CI: at most 1 LSB at every corner (6 to 12 code centres one off at the slow and fast corners). Open.
    * - R11
      - A change of input while the hold is released mixes old and new Gray bits (a step to just below 48 that keeps rising shows 63).
      - Serious
-     - Each cleaned bit is a transparent latch of the delayed copy GD, open while the hold is low; GD cannot change within a delay of a new edge, so a release is consistent.
-     - Block chain bench (ramp, ripple and step with an overshoot) shows only codes of the input's path. No converter bench has a step followed by a ramp yet.
+     - Each cleaned bit is a transparent latch of its delayed copy, open while the hold is low.
+     - trimmed bench: the step to 47.75 LSB that keeps rising at the triangle's slope, rising_step_ahead_ns @R11@.
    * - R12
-     - The common hold freezes the output through a moderately fast ramp (16 ns a code at ss_hot).
+     - The common hold freezes the output through a fast ramp.
      - Serious
-     - None yet.
-     - Not built: a 1 us full-scale ramp at ss_hot with a lag limit is listed in signoff/pending.
+     - A release limit: past it the hold drops whenever a bit differs, until all agree.
+     - hold bench: the limit is 71 ns at tt, 91 at ss_hot, 97 at ss_cold, 55 at ff_cold. Project rows ramp_1us_update and ramp_1us_path in CI: @RAMP@.
    * - R13
      - After a step the last decision can outlast the cleanup delay, and a code outside the path is shown.
      - Serious
-     - None yet.
-     - trimmed bench prints out_of_path_ns on the step set; a 0.5 ns row at every corner is listed in signoff/pending.
+     - A quiet time after the last disagreement (R17).
+     - project row step_out_of_path in CI: @PATH@.
    * - R14
      - With the budgeted offsets many parts lose a narrow code on the 200 kHz triangle.
      - Serious
      - None yet.
-     - Not built: the triangle over fixed-seed mismatch needs the fitted model; listed in signoff/pending.
+     - Not built: the triangle over fixed-seed mismatch needs the fitted model (listed in signoff/pending).
    * - R15
-     - A binary current DAC cannot give delay steps of 1.4 at four or five landing codes.
+     - A binary current DAC cannot give delay steps of 1.4 at the landing codes.
      - Serious
-     - None yet.
-     - Confirmed by the block bench (R3). Open.
+     - The multiplicative DAC of R3.
+     - As R3.
+   * - R16
+     - A ratio of 1.3 a code with 10 % tracking gives 1.17, not 1.2.
+     - Serious
+     - Ratio 1.35 to 1.4 a code.
+     - As R3. The tracking part of this finding is open (R4).
+   * - R17
+     - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
+     - Serious
+     - The quiet node is cleared while any bit differs and lasts about 8 ns (tt) after the last agreement, so the hold covers the cleanup delay plus the quiet time after the last regular edge. The plan's quiet time from every G edge would need an edge detector on every Gray bit.
+     - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in CI: @PATH@.
+   * - R18
+     - A 70 ns release limit has about 6 % margin over ripple plus delay.
+     - Serious
+     - The limit is an rppd and MIM ramp that tracks the networks, set between the slowest step at tt and a 100 ns update at ss_cold; it does not follow the trim code.
+     - hold bench as R12; step_out_of_path and ramp_1us_update in CI: @PATH@; @RAMP@.
+   * - R19
+     - CI exceeds 4 CPU hours.
+     - Serious
+     - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, the later simulations side by side, D-pin loads, a 30-transistor delay.
+     - CI time in the README: @CI@.
+   * - R20
+     - The offset and delay budgets of the comparator cannot both be met at 60 uA.
+     - Serious
+     - Offset sigma held at 0.2 LSB, delay worked on (preamplifier gain near 3).
+     - comparator bench: @COMPARATOR@. Inter-bit delay in CI: @INTERBIT@.
+   * - R21
+     - After a carry the network node overshoots and the shared threshold sags, so bit 0 flips falsely and code 32 narrows.
+     - Serious
+     - A threshold divider for every comparator.
+     - network bench: @R21@. dnl in CI: @DNL@.
