@@ -100,7 +100,7 @@ def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=Non
         except MeasureError as error:
             if "timestep too small" not in str(error).lower() or step == STEPS_TRIED[-1]:
                 raise
-            print(f"{path.name}: {str(error).split('; see')[0]}; again at a {STEPS_TRIED[attempt + 1]} maximum step", flush=True)
+            print(f"{str(error).split('; see')[0]}; again at a {STEPS_TRIED[attempt + 1]} maximum step", flush=True)
 
 
 def vector(vectors, node):
@@ -195,16 +195,18 @@ class Triangle:
         return self.cleanup_ns / self.interbit_ns if self.interbit_ns > 0 else float("nan")
 
 
-def half_points(condition, rising):
-    """One half of the full-scale triangle, from a settled range end to the other, held briefly there.
+def segment_points(condition, first, last):
+    """A stretch of the full-scale triangle from level first to level last (in LSB, 0 and 63 the
+    range ends), after a step there from the low end and the settling time, held briefly at the end.
 
     Every run starts at the low end, because the operating point fails with the input held
-    anywhere else, so the falling half first steps to the top and settles there.
+    anywhere else.
     """
-    low, high = condition.params["vinlo"], condition.params["vinhi"]
-    first, last = (low, high) if rising else (high, low)
-    end = SETTLE + 0.5 / TRIANGLE_HZ
-    return [(0, low), (20e-9, low), (20e-9 + EDGE, first), (SETTLE, first), (end, last), (end + TRAILER / 2, last)]
+    low = condition.params["vinlo"]
+    start, end = condition.level(first), condition.level(last)
+    duration = abs(end - start) / (condition.params["vinhi"] - low) * 0.5 / TRIANGLE_HZ
+    return [(0, low), (20e-9, low), (20e-9 + EDGE, start), (SETTLE, start), (SETTLE + duration, end),
+            (SETTLE + duration + TRAILER / 2, end)]
 
 
 def shape(points):
@@ -228,7 +230,7 @@ def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None,
     if points is None:
         points, _ = triangle_points(condition)
     turns, rising = shape(points)
-    name = f"triangle_trim{trim}" if len(turns) == 2 else f"part_trim{trim}_{'rising' if rising else 'falling'}"
+    name = f"triangle_trim{trim}" if len(turns) == 2 else f"part_trim{trim}_{'rising' if rising else 'falling'}_{points[-1][1]:.4f}"
     stop = TriangleStop(condition.vdd, turns, rising) if early_stop else None
     time, vectors, halted = simulate(condition, folder, name, trim, points, DIGITS + RAW + GRAY + DELAYED, stop, cancel, report)
     return measure_triangle(time, vectors, condition.vdd, trim, halted, turns, points, rising)

@@ -29,7 +29,7 @@ SETTINGS = {
 def attempt(condition, folder, name):
     options, step = SETTINGS[name]
     trial = converter.Condition(condition.header, condition.netlist, condition.vdd, condition.temp, condition.params, options)
-    points = converter.truncate(converter.half_points(trial, rising=True), END)
+    points = converter.truncate(converter.segment_points(trial, 0, 63), END)
     path = converter.deck(trial, folder / name, "rising", TRIM, points, END, converter.DIGITS, step=step)
     started = clock.monotonic()
     try:

@@ -21,6 +21,7 @@ from rotac.waves import MeasureError  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TRIM = 8
+QUARTERS = [(0, 31.5), (31.5, 63), (63, 31.5), (31.5, 0)]  # each starts settled, so four run side by side
 PARAMS = {"vref": 0.8, "ibias": 10e-6, "rsrc": 1000, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27, "trimvdd": 1.2}
 
 
@@ -69,11 +70,13 @@ def plot(results, path):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     offset = 0.0
     for result in results:
-        times, levels = zip(*result.source)
-        axis.plot([(t + offset) * 1e6 for t in times], [(v - 0.1) / 0.8 * 64 for v in levels], color="0.6")
-        edges = [((max(i.start, converter.SETTLE) + offset) * 1e6, i.code) for i in result.shown if i.end > converter.SETTLE]
+        settle = converter.SETTLE
+        times = [t for t, _ in result.source if t >= settle]
+        axis.plot([(t - settle + offset) * 1e6 for t in times],
+                  [(converter.source_at(result.source, t) - PARAMS["vinlo"]) / 0.0125 for t in times], color="0.6")
+        edges = [((max(i.start, settle) - settle + offset) * 1e6, i.code) for i in result.shown if i.end > settle]
         axis.step([t for t, _ in edges], [c for _, c in edges], where="post", color="C0")
-        offset += times[-1] - converter.SETTLE
+        offset += result.source[-2][0] - settle
     axis.set_xlabel("time (us)")
     axis.set_ylabel("code")
     axis.set_title(f"ROTAC, 200 kHz triangle, tt, trim {TRIM} (grey: input in LSB)")
@@ -85,18 +88,19 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/triangle").resolve()
     condition = prepare(folder)
     started = clock.monotonic()
-    print(f"running the rising and the falling half of a 200 kHz triangle at tt, trim {TRIM}, side by side, in {folder}", flush=True)
+    print(f"running a 200 kHz triangle at tt, trim {TRIM}, as four quarters side by side, in {folder}", flush=True)
 
-    def run(rising):
-        label = "rising" if rising else "falling"
-        report = lambda reached: print(f"  {label}: {reached * 1e6:.2f} us of {(converter.SETTLE + 2.6e-6) * 1e6:.2f} us "
+    def run(quarter):
+        first, last = quarter
+        label = f"{first} to {last} LSB"
+        points = converter.segment_points(condition, first, last)
+        report = lambda reached: print(f"  {label}: {reached * 1e6:.2f} us of {points[-1][0] * 1e6:.2f} us "
                                        f"after {clock.monotonic() - started:.0f} s", flush=True)
-        return converter.triangle(condition, folder, TRIM, early_stop=False, points=converter.half_points(condition, rising),
-                                  report=report)
+        return converter.triangle(condition, folder, TRIM, early_stop=False, points=points, report=report)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(run, [True, False]))
-    for label, result in zip(["rising", "falling"], results):
+    with ThreadPoolExecutor(max_workers=len(QUARTERS)) as pool:
+        results = list(pool.map(run, QUARTERS))
+    for label, result in zip([f"{first} to {last} LSB" for first, last in QUARTERS], results):
         describe(label, result)
         print(f"{label}: missing codes {result.missing or 'none'}, longest false code {result.false_ns:.2f} ns, "
               f"largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns, "

@@ -174,8 +174,15 @@ def test_ramp_that_never_reaches_the_top_fails():
 def test_shape_of_the_period_and_of_a_falling_half():
     points, turns = converter.triangle_points(CONDITION)
     assert converter.shape(points) == (pytest.approx(turns), True)
-    assert converter.shape(converter.half_points(CONDITION, rising=False)) == ([], False)
-    assert converter.shape(converter.half_points(CONDITION, rising=True)) == ([], True)
+    assert converter.shape(converter.segment_points(CONDITION, 63, 31.5)) == ([], False)
+    assert converter.shape(converter.segment_points(CONDITION, 0, 31.5)) == ([], True)
+
+
+def test_segment_of_the_triangle_keeps_its_slope():
+    points = converter.segment_points(CONDITION, 31.5, 63)
+    assert points[0] == (0, LOW)
+    assert converter.source_at(points, converter.SETTLE) == pytest.approx(CONDITION.level(31.5))
+    assert points[4][0] - converter.SETTLE == pytest.approx((64 - 31.5) / 64 * 2.5e-6, rel=0.02)
 
 
 def test_truncated_period_ends_on_the_source():

@@ -37,81 +37,123 @@ VIN ─1k─ pin ──────┼──► R-2R net k ◄─┘ (supplied f
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its shared library, and the
-project's sign-off command `signoff`, which judges every figure against the specification. Only
-a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending` with its reason.
+project's sign-off command `signoff`, which judges every figure against the specification and is
+installed on the build machine. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 Two commands do all the set-up they need on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8; prints the codes shown and writes `build/triangle/triangle.png` |
+| `make triangle` | the main job: the rising and the falling half of a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, side by side (about 8 minutes); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
 | `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, then `signoff run signoff/rotac.toml`, whole |
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
+`make blocks` runs the block benches (comparator, delay, hold, network) at every corner,
+`make mutations` the planted bugs of the measurement code, `make settings` the simulator
+settings trial, and `make crossings` the block benches at the crossings of the ranges.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), in one whole `signoff run
-signoff/rotac.toml` on this machine (8 cores). The last line of that run is `SIGNOFF OPEN` at best
-until the rows in `signoff/pending` are met; it is not a sign-off.
+Every figure below is from the schematic (no layout is drawn yet). The converter rows come from
+`signoff sim signoff/rotac.toml BENCH --corner CORNER` at each corner on the design of this
+commit, the same benches that `make test` runs; the whole CI run is recorded below the table.
+None of this is a sign-off.
 
-| Row | Limit | Figure | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| function_tt | 0 codes wrong | 0 of 16 | tt | staircase | met |
-| function | at most 1 LSB | 0 (tt), 1 (ss_hot, ss_cold, ff_cold) | all | staircase | met |
-| missing_codes | 0 | 0 | ss_hot | ramp | no figure at tt, ss_cold, ff_cold (ngspice stops) |
-| dnl | at most 0.5 LSB | 0.61 | ss_hot | ramp | not met; no figure elsewhere |
-| inl | at most 1 LSB, 5 samples | 0.64 and 0.59 (samples 2, 3) | tt | ramp | 3 samples stop in ngspice |
-| hysteresis | 2 to 6 mV | 3.9 to 4.4 (reads about 0.8 mV high) | tt | hysteresis | no figure at the other corners |
-| triangle_codes, false_codes, cleanup_delay | 0, 0.5 ns, 1.2 | none | all | trimmed | trim search unfinished |
-| step_settle | at most 80 ns | none | ss_hot, ss_cold | trimmed | 45-minute limit reached |
-| supply_current | at most 750 uA | none | tt | trimmed | ngspice stops |
-| power_down (stretch) | below 1 uA | 1.36 (tt), 0.38 (ss), 5.3 (ff_cold) | 125 C | pd | printed only |
-| triangle_500k (stretch) | 0 | none | tt | fast | ngspice stops |
-| model_delay, logic and flow rows | | | | | not built |
+| Row | Limit | Figure | Bench | Status |
+|---|---|---|---|---|
+| function_tt | 0 codes wrong | 0 of 16 (tt) | staircase | met |
+| function | at most 1 LSB | 0 (tt), 1 (ss_hot, ss_cold, ff_cold) | staircase | met |
+| missing_codes | 0 | 0 at every corner | ramp | met |
+| dnl | at most 0.5 LSB | 0.35 (tt), 0.44 (ss_hot), 0.46 (ss_cold), 0.31 (ff_cold) | ramp | met |
+| inl | at most 1 LSB, 5 samples at tt | 0.57 to 1.27 | ramp | not met (pending) |
+| hysteresis | 2 to 6 mV | 2.8 to 3.1 (tt), 3.0 to 3.8 (ss_hot), 3.4 to 3.7 (ss_cold), 2.6 to 3.0 (ff_cold) | hysteresis | met |
+| triangle_codes | 0 | 0 (tt, ss_hot, ss_cold), @FF_TRI@ (ff_cold) | trimmed | @TRI_STATUS@ |
+| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), @FF_FALSE@ (ff_cold) | trimmed | @FALSE_STATUS@ |
+| cleanup_delay | at least 1.2 | 1.38 (tt), 1.21 (ss_hot), 1.16 (ss_cold), @FF_RATIO@ (ff_cold) | trimmed | not met at ss_cold (pending) |
+| step_settle | at most 80 ns | 82.9 (ss_hot), over 100 (ss_cold) | trimmed | not met (pending) |
+| supply_current | at most 750 uA | 466 (tt) | trimmed | met |
+| power_down (stretch) | below 1 uA at 125 C | 2.2 (tt), 0.64 (ss_hot, ss_cold), 7.7 (ff_cold) | pd | printed only |
+| triangle_500k (stretch) | 0 | 29 codes missing (tt, schematic, trim 8) | fast | printed only |
+| model_delay, logic and flow rows | | | | not built (pending) |
 
-Project figures from the same run: tail headroom 441 mV at tt (hysteresis bench), wake-up from
-power-down 336 ns at tt (pd bench). From `signoff sim` runs at tt: network time constants 1.46 to
-2.07 ns with comparator loads (network bench). On a 200 kHz triangle at tt every trim code up to
-12 shows a false code of about 8.6 ns, so the largest inter-bit delay is about 9 ns and the first
-clean code is 13 or above.
+Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
-Many whole-converter transients stop with ngspice's "timestep too small" at a comparator
-decision; `doc/design_notes.rst` lists what was tried. Each row that this leaves without a figure
-stands in `signoff/pending` with its reason.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 36.6 (ss_cold), @FF_PATH@ (ff_cold) | not met at ss_cold (pending) |
+| ramp_1us_update | at most 100 ns | 63.6 (tt), 62.2 (ss_hot), 95.8 (ss_cold), @FF_UPDATE@ (ff_cold) | @UPDATE_STATUS@ |
+| ramp_1us_path | at most 0.5 ns | 0.24 (tt), 0.14 (ss_hot), 0.13 (ss_cold), @FF_RAMPPATH@ (ff_cold) | @RAMPPATH_STATUS@ |
 
-At tt ngspice takes about 300 CPU seconds per simulated microsecond of the whole converter with
-every core busy (a 400 ns triangle run took 130 s), about 1,200 transistors with the flip-flop
-loads. The whole CI run took 55 minutes on 8 cores.
+The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and
+@FF_TRIM@ at ff_cold. At the trim condition the kept code's delay is 1.39 times the largest
+inter-bit delay at tt and 1.51 at the ss process; the largest inter-bit delay is 8.2 ns at tt,
+11.2 ns at ss_hot and 15.1 ns at ss_cold. VREF draws 206 uA and IBIAS 10.1 uA beside the supply
+current at tt. Steps settle in 69 ns at tt.
+
+Block figures from `make blocks` on the same design (schematic, every corner):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| comparator delay at 1 LSB, rise / fall (ns) | 5.7 / 5.8 | 6.7 / 7.0 | 7.2 / 7.6 | 5.0 / 5.1 |
+| comparator delay at 0.25 LSB (ns) | 12.1 | 16.3 | 19.4 | 10.3 |
+| comparator delay after 16 LSB of overload (ns) | 9.8 | 11.2 | 12.3 | 9.1 |
+| comparator hysteresis at VIN (mV) | 2.45 | 2.47 | 2.69 | 2.43 |
+| comparator systematic offset at its inputs (mV) | -0.90 | -3.17 | -1.92 | 0.59 |
+| comparator current (uA) | 56 | 54 | 50 | 60 |
+| comparator input capacitance (fF) | 62 | 59 | 61 | 65 |
+| delay adjacent ratio, codes 2 to 13 | 1.31 to 1.39 | 1.27 to 1.44 | 1.29 to 1.41 | 1.26 to 1.40 |
+| delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
+| delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
+| hold quiet time after agreement (ns) | 8.4 | 10.9 | 11.6 | 6.4 |
+| hold release limit (ns) | 71 | 91 | 97 | 55 |
+| network time constant, largest (ns) | 1.85 | 1.92 | 2.41 | 1.85 |
+| network node overshoot after a carry (mV) | 10.7 | 3.6 | 20.8 | 15.0 |
+| threshold excursion after a carry (mV) | 5.9 | 4.2 | 6.6 | 7.1 |
+
+`doc/design_review.rst` maps each finding of the design review to these runs, and
+`doc/design_notes.rst` records the design failures met on the way.
+
+### CI time
+
+@CI_TIME@
 
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
-| staircase | deck | 16 code centres, 200 ns each; codes read at the end of each step |
-| ramp | deck | 0.1 to 0.9 V at 50 ns a code; code density gives DNL, endpoint INL and missing codes |
-| hysteresis | deck | slow sweeps (40 uV a nanosecond) up and down across the transitions that bits 0 to 5 decide, through the 1 kOhm source; also the comparators' tail headroom |
-| trimmed | command | trim search at the corner's process, 27 C and 1.2 V, then one 200 kHz triangle period and the step set at the corner |
-| network | deck | one leg switched and an input step; the VP time constant of every network |
-| fast | deck | 500 kHz triangle at trim code 8 |
-| pd | deck | power-down held, then released; current, code and wake-up time |
+| staircase | deck, whole converter | 16 code centres, 100 ns each; codes read at the end of each step |
+| ramp | deck, threshold-setting part | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL and missing codes |
+| hysteresis | deck, threshold-setting part | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
+| trimmed | command, whole converter | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
+| fast | deck, whole converter | 500 kHz triangle at trim code 8 |
+| pd | deck, whole converter | power-down held, then released; supply, VREF and IBIAS currents, and the wake-up time |
+| comparator | deck | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
+| delay | deck | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
+| hold | deck | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down |
+| network, network_bare | deck | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
 
-Every bench drives VIN through `{rsrc}` with 1 ns edges, VREF through 10 Ohm, IBIAS from a
-current source with 10 MOhm across it, and loads each D with the D pin of a kit `sg13g2_dfrbp_1`.
-The measurement code is in `rotac/`, with its tests in `tests/`.
+The threshold-setting part (`benches/threshold.spice`) is the networks, the bias tree and the six
+comparators with their cleanup gates as loads, wired as in the top; its comparators are the
+schematic's. Every bench drives VIN through `{rsrc}` with 1 ns edges, VREF through 10 Ohm, IBIAS
+from a current source with 10 MOhm across it, and loads each D with the D-pin input stage of the
+kit's `sg13g2_dfrbp_1` (its eight devices on the D side, with the kit cell's sizes). The
+whole-converter runs use gear, reltol 1e-3, abstol 1e-10 and vntol 1e-5 with a 0.2 ns maximum
+step, and the trimmed bench repeats a run that stops with "timestep too small" at 0.1 and then
+0.05 ns. The measurement code is in `rotac/`, with its tests in `tests/`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `analog/` | one block a file; `rotac.spice` is the top wiring, `blocks.spice` includes every block for runs outside the sign-off |
-| `benches/` | the decks, their post-processing and the trimmed bench |
-| `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps |
+| `benches/` | the decks, their post-processing, the threshold-setting part, the trimmed bench and the crossing corners |
+| `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner |
 | `trim/trim.py` | the trim procedure |
+| `scripts/` | the main job, the settings trial and the planted-bug runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the design notes |
-| `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted faults |
+| `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit fault, `mutations/` the planted bugs of the measurement code |
 
 `analog/network.spice` was first typed out by a sizing script and has been edited by hand since;
 the other netlists are hand-written.
