@@ -186,6 +186,22 @@ The release limit never fired on a fast ramp
    the hold released from the limit until every bit agrees. It fires after 65 ns at tt and 82 ns at
    ss_hot (hold bench).
 
+The quiet time was shorter than a step's last stage
+   With a 4 ns quiet time the step from 0 to 30.75 showed 31 for 15.8 ns and the step from 63 to
+   21.25 showed 20 for 12.8 ns at tt (trimmed bench at commit 5d25ec9): the last bit decided about
+   19 ns after the other bits, more than the cleanup delay plus the quiet time. The quiet resistor
+   is 82 kOhm now, 8.4 ns at tt and 10.9 ns at ss_hot (hold bench), and both steps stay on their
+   path at tt and ss_hot. Note that the cleanup delay plus the quiet time must stay under the
+   triangle's shortest code (31 ns), which the hold bench's case with a 24 ns delay no longer
+   meets.
+
+The hold hid glitches from the trim search
+   The trim search landed on a code whose delay was 1.03 times the largest inter-bit delay at tt: a
+   Gray glitch that the delay let through arrived while the hold was still asserted by its quiet
+   time, so D showed nothing (trimmed bench at commit 5d25ec9). The search now also counts the
+   false codes of the delayed Gray bits, so the delay must filter the glitches on its own, and the
+   kept code's ratio became 1.38 at tt.
+
 The release limit is shorter than a slow step (open)
    On the step from 63 to 21.25 the last bit decided 58 ns after the step at tt, and with the
    12.4 ns delay the last copy followed at 70.6 ns, after the 65 ns limit, so code 20 showed for
@@ -226,6 +242,18 @@ Step levels placed by a false code
    that answers late read each transition a code early. The raw code's false codes are now taken
    out first, and transitions are read only where the source moves the same way.
 
+A run stopped by "timestep too small" at ff_cold
+   The corner's triangle period at ff_cold stopped at 2.6 us even with the setting above. Every
+   whole-converter run of the trimmed bench and of the main job is now repeated at a 0.1 ns and
+   then a 0.05 ns maximum step where it stops this way, which ran it through. The repeat costs
+   CPU time, so the trimmed bench is given 90 minutes.
+
+The hysteresis sweeps missed transitions that moved
+   At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,
+   out of a window of 8 mV either side. The window is now 20 mV below to 14 mV above, and the trip
+   is read where the code crosses the transition, with the carry's false codes taken out, because
+   a bit's own edge could not be told from the neighbouring transitions' edges in a wider window.
+
 DC sweeps failed at the comparator's fold
    A hysteresis sweep that started on the high side of a transition found no operating point,
    and a single DC sweep up and back down failed to converge where the comparator's positive
@@ -244,3 +272,4 @@ Nine planted bugs against the tests
    are the weak spots fixed here: a lower bit that moves first, the longest bit's cleanup delay and
    the split at a turn. The longest within-bit delay still passed until its own test was added.
    All nine are caught now; the script prints the test that catches each.
+

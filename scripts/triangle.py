@@ -102,9 +102,11 @@ def main():
         results = list(pool.map(run, QUARTERS))
     for label, result in zip([f"{first} to {last} LSB" for first, last in QUARTERS], results):
         describe(label, result)
-        print(f"{label}: missing codes {result.missing or 'none'}, longest false code {result.false_ns:.2f} ns, "
-              f"largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns, "
-              f"VDD {result.currents['idd']:.1f} uA, VREF {result.currents['iref']:.1f} uA, IBIAS {result.currents['ibias']:.2f} uA")
+        print(f"{label}: longest false code {result.false_ns:.2f} ns, largest inter-bit delay {result.interbit_ns:.2f} ns, "
+              f"cleanup delay {result.cleanup_ns:.2f} ns, VDD {result.currents['idd']:.1f} uA, "
+              f"VREF {result.currents['iref']:.1f} uA, IBIAS {result.currents['ibias']:.2f} uA")
+    seen = set.intersection(*(set(result.missing) for result in results))
+    print(f"codes missing over the whole period: {sorted(seen) or 'none'}")
     plot(results, folder / "triangle.png")
     print(f"wrote {folder / 'triangle.png'} after {clock.monotonic() - started:.0f} s")
 

@@ -45,7 +45,7 @@ Two commands do all the set-up they need on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make triangle` | the main job: the rising and the falling half of a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, side by side (about 8 minutes); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
+| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, run as four quarters side by side, each starting settled (@TRI_MIN@); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
 | `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, then `signoff run signoff/rotac.toml`, whole |
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
