@@ -60,6 +60,11 @@ def ramp(folder, params):
     figure("dnl_lsb", result.dnl_lsb)
     figure("inl_lsb", result.inl_lsb)
 
+    # end transitions in ideal LSB, as read on the ramp (latency included)
+    lsb = (params["vinhi"] - params["vinlo"]) / codes.CODES
+    figure("first_transition_lsb", (result.transitions[0] - params["vinlo"]) / lsb)
+    figure("last_transition_lsb", (result.transitions[-1] - params["vinlo"]) / lsb)
+
 
 def hysteresis(folder, params):
     bits = [f"v(b{bit})" for bit in range(5, -1, -1)]

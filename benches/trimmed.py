@@ -16,6 +16,9 @@ PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
 KEPT_WINDOW = 600e-9  # the kept code's run at the trim condition away from the corner: through the carry to 32 and on
 BENCH_OPTIONS = ""
+# The fast corner's own runs start at a 0.1 ns maximum step. Its period stopped at 2.6 us with a
+# time step too small at 0.2 ns (trim 9), and the same deck ran through at 0.1 ns.
+FAST_CORNER_STEP = "0.1n"
 
 
 def conditions(environment):
@@ -23,7 +26,10 @@ def conditions(environment):
     params = {name: float(environment[f"SIGNOFF_{name.upper()}"]) for name in PARAMETERS}
     corner = converter.Condition(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), params, BENCH_OPTIONS)
-    return corner, dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
+    trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
+    if environment["SIGNOFF_PROCESS"] == "ff":
+        corner = dataclasses.replace(corner, step=FAST_CORNER_STEP)
+    return corner, trimming
 
 
 def print_triangle(label, result):

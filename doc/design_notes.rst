@@ -208,6 +208,20 @@ The release limit is shorter than a slow step (open)
    2.9 ns (trimmed bench steps, tt). A longer limit would break the 100 ns update of a 1 us ramp
    at ss_hot. The ripple after a step is the lever, which waits on a faster comparator.
 
+Code 63 missing on the triangle at ff_cold (open)
+   The 200 kHz triangle at ff_cold never showed code 63 (trimmed bench in the whole CI run at
+   commit 49e3cfe). Bit 1 rose at 63.1 LSB, bit 0 then fell to give 62, and the input turned at
+   64 LSB before bit 0 rose again. On the ramp bench of the same run the transition to 63 reads
+   64.0 LSB at ff_cold, 63.0 at tt, 61.9 at ss_hot and 62.3 at ss_cold, and the span from the
+   first transition to the last is 1.5 % longer at ff_cold and 1.5 % shorter at ss_hot than at tt.
+   The networks load the pin through the 1 kOhm source, and their input resistance, an rppd value
+   against a fixed source, follows the 10 % resistor corners; the comparators' systematic offset
+   (-3.2 mV at ss_hot to +0.6 mV at ff_cold at their inputs, 0.2 LSB a millivolt) moves every
+   transition on top of that. Not fixed. The ramp bench now prints the end transitions
+   (first_transition_lsb, last_transition_lsb) so the spread is tracked. A pin-load share that
+   follows the source over corners, or a smaller share, and a comparator offset held within
+   0.3 mV are the levers.
+
 Simulation set-up
 -----------------
 
@@ -246,7 +260,10 @@ A run stopped by "timestep too small" at ff_cold
    The corner's triangle period at ff_cold stopped at 2.6 us even with the setting above. Every
    whole-converter run of the trimmed bench and of the main job is now repeated at a 0.1 ns and
    then a 0.05 ns maximum step where it stops this way, which ran it through. The repeat costs
-   CPU time, so the trimmed bench is given 90 minutes.
+   CPU time, so the trimmed bench is given 90 minutes. The sign-off still counts a bench that
+   printed a stop as a run that gave no value (whole CI run at commit 49e3cfe), so a repeat only
+   gives figures to read. The runs at the fast corner itself now start at a 0.1 ns maximum step,
+   at which that period ran through; the trim search there, at 1.2 V and 27 C, keeps 0.2 ns.
 
 The hysteresis sweeps missed transitions that moved
    At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,
@@ -264,12 +281,32 @@ Measurement code
 ----------------
 
 Nine planted bugs against the tests
-   `make mutations` applies each patch under tests/mutations to a copy of the measurement code and
-   runs the tests there. Six of them are changes that passed every test of the first version: DNL
-   as the largest narrowing only, INL without its absolute value, the smallest inter-bit delay,
-   the longest G-to-GD delay, the wake-up time ten times too long and 0.4 ns added to the false
-   code (the last two because the tests matched the printed line as a substring). The other three
-   are the weak spots fixed here: a lower bit that moves first, the longest bit's cleanup delay and
-   the split at a turn. The longest within-bit delay still passed until its own test was added.
-   All nine are caught now; the script prints the test that catches each.
+   Each patch under tests/mutations is applied to a copy of the measurement code and the tests are
+   run there, by `make mutations` and by the test suite itself. Six of them are changes that passed
+   every test of the first version (the last two because the tests matched the printed line as a
+   substring); the other three are the weak spots fixed here. The longest within-bit delay still
+   passed until its own test was added. Every one is caught now (`make mutations`):
 
+   .. list-table::
+      :header-rows: 1
+
+      * - Planted bug
+        - First test that fails on it
+      * - DNL as the largest narrowing only
+        - test_linearity.py::test_a_wide_code_sets_the_dnl_when_it_is_the_worst
+      * - INL without its absolute value
+        - test_linearity.py::test_endpoint_inl_of_a_negative_bow
+      * - smallest inter-bit delay in place of the largest
+        - test_converter.py::test_measured_triangle_takes_the_largest_interbit_and_the_shortest_cleanup
+      * - longest G-to-GD delay of a bit in place of its median
+        - test_timing.py::test_cleanup_delay_of_a_bit_is_its_median
+      * - wake-up time ten times too long
+        - test_post.py::test_power_down_current_and_wake_up
+      * - 0.4 ns added to the false code of the fast triangle
+        - test_post.py::test_fast_triangle_counts_missing_codes
+      * - longest bit's cleanup delay in place of the shortest
+        - test_converter.py::test_measured_triangle_takes_the_largest_interbit_and_the_shortest_cleanup
+      * - a lower bit that moves first gives no inter-bit delay
+        - test_timing.py::test_interbit_delay_where_the_lower_bit_moves_first
+      * - the split at a turn always after the first extreme code
+        - test_timing.py::test_a_short_false_top_code_before_the_true_one_is_found

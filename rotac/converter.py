@@ -42,6 +42,7 @@ class Condition:
     temp: float
     params: dict
     options: str = ""
+    step: str = "0.2n"  # the first maximum step of every run
 
     def header_text(self):
         text = Path(self.header).read_text()
@@ -93,14 +94,15 @@ def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=Non
     with "timestep too small" is repeated with a shorter maximum step, which keeps the first
     attempt at every flip converging. Returns (time, vectors, halted).
     """
-    for attempt, step in enumerate(STEPS_TRIED):
+    tried = STEPS_TRIED[STEPS_TRIED.index(condition.step):]
+    for attempt, step in enumerate(tried):
         path = deck(condition, folder, name if attempt == 0 else f"{name}_step{step}", trim, points, points[-1][0], saves, step)
         try:
             return ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report)
         except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS_TRIED[-1]:
+            if "timestep too small" not in str(error).lower() or step == tried[-1]:
                 raise
-            print(f"{str(error).split('; see')[0]}; again at a {STEPS_TRIED[attempt + 1]} maximum step", flush=True)
+            print(f"{str(error).split('; see')[0]}; again at a {tried[attempt + 1]} maximum step", flush=True)
 
 
 def vector(vectors, node):

@@ -226,6 +226,22 @@ def test_a_run_that_stops_is_repeated_at_a_shorter_step(tmp_path, monkeypatch):
     assert steps == ["0.2n", "0.1n"]
 
 
+def test_a_run_starts_at_its_condition_step(tmp_path, monkeypatch):
+    steps = []
+
+    def transient(path, tstop, stop=None, cancel=None, report=None):
+        steps.append(next(line.split()[1] for line in path.read_text().splitlines() if line.startswith(".tran")))
+        raise converter.MeasureError("run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 3e-07")
+
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    condition = converter.Condition(str(header), "netlist", VDD, 27.0, {"vinlo": LOW, "vinhi": HIGH}, step="0.1n")
+    monkeypatch.setattr(converter.ngspice, "transient", transient)
+    with pytest.raises(converter.MeasureError):
+        converter.simulate(condition, tmp_path, "run", 8, [(0, LOW), (1e-6, HIGH)], ["d0"])
+    assert steps == ["0.1n", "0.05n"]
+
+
 def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
     def transient(path, tstop, stop=None, cancel=None, report=None):
         raise converter.MeasureError("run.sp: ngspice died (exit 1)")

@@ -69,6 +69,20 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
     assert figures(out, "dnl_lsb") == [pytest.approx(1.0, abs=0.01)]
 
 
+def test_ramp_end_transitions_of_a_stretched_converter(tmp_path, capsys):
+    time = np.arange(0, 6700e-9, 0.5e-9)
+    source = np.interp(time, [0, 200e-9, 6600e-9, 6700e-9], [0.1, 0.1, 0.9, 0.9])
+    shown = np.clip(np.floor((source - 0.1) / LSB / 1.005 - 0.2), 0, 63).astype(int)
+    columns = {"v(vsource)": source}
+    for bit in range(5, -1, -1):
+        columns[f"v(b{bit})"] = 1.2 * ((shown >> bit) & 1)
+    write(tmp_path / "ramp.txt", time, columns)
+    post.ramp(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert figures(out, "first_transition_lsb") == [pytest.approx(1.2 * 1.005, abs=0.01)]
+    assert figures(out, "last_transition_lsb") == [pytest.approx(63.2 * 1.005, abs=0.01)]
+
+
 def hysteresis_files(folder, up=0.0021, down=-0.0009, delay=10e-9, tail_slope=-0.01, shift=0.0):
     """Sweeps up and down across each bit's transition at two rates, as the deck makes them.
 
