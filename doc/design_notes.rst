@@ -222,6 +222,100 @@ Code 63 missing on the triangle at ff_cold (open)
    follows the source over corners, or a smaller share, and a comparator offset held within
    0.3 mV are the levers.
 
+Block benches at the crossings of the ranges
+--------------------------------------------
+
+The block benches were run once at the four crossings that the main corners do not reach, with
+`make crossings` on the design of commit a5d716d (schematic). Each corner takes the process and
+resistor corner shown, and the figures beside them are those of `make blocks` at the main corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss, wcs, 1.32 V, -40 C
+     - ff, bcs, 1.08 V, 125 C
+     - ss, bcs, 1.08 V, 125 C
+     - ff, wcs, 1.32 V, -40 C
+     - main corners
+   * - comparator delay at 1 LSB (ns)
+     - 6.1
+     - 5.7
+     - 6.5
+     - 5.5
+     - 5.1 to 7.6
+   * - comparator delay at 0.25 LSB (ns)
+     - 13.2
+     - 11.5
+     - 14.6
+     - 11.6
+     - 10.3 to 19.4
+   * - comparator delay after overload (ns)
+     - 11.1
+     - 9.6
+     - 10.3
+     - 10.2
+     - 9.1 to 12.3
+   * - comparator hysteresis at VIN (mV)
+     - 2.72
+     - 2.18
+     - 2.09
+     - 2.85
+     - 2.43 to 2.69
+   * - comparator systematic offset (mV)
+     - -0.34
+     - -1.19
+     - -3.09
+     - 0.61
+     - -3.17 to 0.59
+   * - delay adjacent ratio, codes 2 to 13
+     - 1.31 to 1.45
+     - 1.22 to 1.55
+     - 1.23 to 1.38
+     - 1.28 to 1.46
+     - 1.26 to 1.44
+   * - delay at code 8, rise (ns)
+     - 15.3
+     - 7.1
+     - 11.2
+     - 10.0
+     - 8.4 to 17.3
+   * - hold quiet time (ns)
+     - 10.3
+     - 6.7
+     - 8.0
+     - 9.0
+     - 6.4 to 11.6
+   * - hold release limit (ns)
+     - 91
+     - 56
+     - 63
+     - 81
+     - 55 to 97
+   * - network time constant, largest (ns)
+     - 2.47
+     - 1.57
+     - 1.59
+     - 2.33
+     - 1.85 to 2.41
+   * - network overshoot after a carry (mV)
+     - 21.7
+     - 2.3
+     - 4.2
+     - 15.7
+     - 3.6 to 20.8
+
+Every block worked at every crossing. Two cases are listed here and not mended. At fast
+transistors, 125 C and 1.08 V the delay's adjacent ratios spread to 1.22 to 1.55 and its code 8
+shrinks to 7.1 ns while the comparator slows to 5.7 ns at 1 LSB, so that is where the cleanup
+delay has the least margin over the inter-bit delay (see "The delay shrinks when the comparators
+slow down"). At slow transistors with fast passives, 125 C, the comparator's hysteresis falls to
+2.09 mV, near the specification's 2 mV. The hold bench counts two or three triangle codes after
+which the hold stays asserted at three of the crossings, as it does at tt, because its stimulus
+follows each code with its delayed copy 24 ns later, the plan's longest delay, and 24 ns plus the
+quiet time exceeds the 31 ns code. The converter has not been run at the crossings.
+
 Simulation set-up
 -----------------
 

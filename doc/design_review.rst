@@ -61,7 +61,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The verification plan does not fit CI at the estimated simulation rate.
      - Serious
      - Ramp, hysteresis and mismatch on the threshold-setting part; trim search one code at a time away from the trim condition; D-pin input stages as the output loads.
-     - CI time in the README: @CI@.
+     - CI time in the README: 18648 CPU s (user) for the run of 49e3cfe, over the 4 h budget. Open.
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
@@ -111,7 +111,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - CI exceeds 4 CPU hours.
      - Serious
      - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, the later simulations side by side, D-pin loads, a 30-transistor delay.
-     - CI time in the README: @CI@.
+     - CI time in the README: 18648 CPU s (user) for the run of 49e3cfe, over the 4 h budget. Open.
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious

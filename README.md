@@ -45,13 +45,14 @@ Two commands do all the set-up they need on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, run as four quarters side by side, each starting settled (@TRI_MIN@); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
+| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, run as four quarters side by side, each starting settled (about 5 minutes and 1,100 CPU seconds on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
 | `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, then `signoff run signoff/rotac.toml`, whole |
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
 `make blocks` runs the block benches (comparator, delay, hold, network) at every corner,
 `make mutations` the planted bugs of the measurement code, `make settings` the simulator
-settings trial, and `make crossings` the block benches at the crossings of the ranges.
+settings trial, and `make crossings` the block benches at the crossings of the ranges, whose
+figures are tabled in `doc/design_notes.rst`.
 
 ## Results
 
@@ -68,9 +69,9 @@ None of this is a sign-off.
 | dnl | at most 0.5 LSB | 0.35 (tt), 0.44 (ss_hot), 0.46 (ss_cold), 0.31 (ff_cold) | ramp | met |
 | inl | at most 1 LSB, 5 samples at tt | 0.57 to 1.27 | ramp | not met (pending) |
 | hysteresis | 2 to 6 mV | 2.8 to 3.1 (tt), 3.0 to 3.8 (ss_hot), 3.4 to 3.7 (ss_cold), 2.6 to 3.0 (ff_cold) | hysteresis | met |
-| triangle_codes | 0 | 0 (tt, ss_hot, ss_cold), @FF_TRI@ (ff_cold) | trimmed | @TRI_STATUS@ |
-| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), @FF_FALSE@ (ff_cold) | trimmed | @FALSE_STATUS@ |
-| cleanup_delay | at least 1.2 | 1.38 (tt), 1.21 (ss_hot), 1.16 (ss_cold), @FF_RATIO@ (ff_cold) | trimmed | not met at ss_cold (pending) |
+| triangle_codes | 0 | 0 (tt, ss_hot, ss_cold), 1, code 63 (ff_cold) | trimmed | not met at ff_cold (pending) |
+| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.38 (tt), 1.21 (ss_hot), 1.16 (ss_cold), 1.64 (ff_cold) | trimmed | not met at ss_cold (pending) |
 | step_settle | at most 80 ns | 82.9 (ss_hot), over 100 (ss_cold) | trimmed | not met (pending) |
 | supply_current | at most 750 uA | 466 (tt) | trimmed | met |
 | power_down (stretch) | below 1 uA at 125 C | 2.2 (tt), 0.64 (ss_hot, ss_cold), 7.7 (ff_cold) | pd | printed only |
@@ -81,12 +82,12 @@ Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 36.6 (ss_cold), @FF_PATH@ (ff_cold) | not met at ss_cold (pending) |
-| ramp_1us_update | at most 100 ns | 63.6 (tt), 62.2 (ss_hot), 95.8 (ss_cold), @FF_UPDATE@ (ff_cold) | @UPDATE_STATUS@ |
-| ramp_1us_path | at most 0.5 ns | 0.24 (tt), 0.14 (ss_hot), 0.13 (ss_cold), @FF_RAMPPATH@ (ff_cold) | @RAMPPATH_STATUS@ |
+| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 36.6 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
+| ramp_1us_update | at most 100 ns | 63.6 (tt), 62.2 (ss_hot), 95.8 (ss_cold), 65.0 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.24 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
 
 The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and
-@FF_TRIM@ at ff_cold. At the trim condition the kept code's delay is 1.39 times the largest
+trim code 9 (first clean code 8) at ff_cold. At the trim condition the kept code's delay is 1.39 times the largest
 inter-bit delay at tt and 1.51 at the ss process; the largest inter-bit delay is 8.2 ns at tt,
 11.2 ns at ss_hot and 15.1 ns at ss_cold. VREF draws 206 uA and IBIAS 10.1 uA beside the supply
 current at tt. Steps settle in 69 ns at tt.
@@ -116,14 +117,14 @@ Block figures from `make blocks` on the same design (schematic, every corner):
 
 ### CI time
 
-@CI_TIME@
+The last whole run of `.ci/run` that finished, in a clean clone of commit 49e3cfe on 8 cores: 5052 s wall, 18648 s CPU (user), over the 4 CPU hour budget; the `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
 | staircase | deck, whole converter | 16 code centres, 100 ns each; codes read at the end of each step |
-| ramp | deck, threshold-setting part | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL and missing codes |
+| ramp | deck, threshold-setting part | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
 | hysteresis | deck, threshold-setting part | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
 | trimmed | command, whole converter | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
 | fast | deck, whole converter | 500 kHz triangle at trim code 8 |
@@ -139,8 +140,9 @@ schematic's. Every bench drives VIN through `{rsrc}` with 1 ns edges, VREF throu
 from a current source with 10 MOhm across it, and loads each D with the D-pin input stage of the
 kit's `sg13g2_dfrbp_1` (its eight devices on the D side, with the kit cell's sizes). The
 whole-converter runs use gear, reltol 1e-3, abstol 1e-10 and vntol 1e-5 with a 0.2 ns maximum
-step, and the trimmed bench repeats a run that stops with "timestep too small" at 0.1 and then
-0.05 ns. The measurement code is in `rotac/`, with its tests in `tests/`.
+step, 0.1 ns at the fast corner itself. The trimmed bench repeats a run that stops with
+"timestep too small" at the next shorter step, down to 0.05 ns, but the sign-off counts a bench
+that printed such a stop as a run without figures. The measurement code is in `rotac/`, with its tests in `tests/`.
 
 ## Files
 
