@@ -37,13 +37,13 @@ xrvfbot0b vf0 vss vss rppd w=1.0u l=157.565u $ as for bit 5
 xcvf0 vf0 vss cap_cmim w=26u l=26u $ as for bit 5
 
 * weight bit 5
-xrvin5 vin vp5 vss rppd w=1.0u l=123.719u $ 0.44 at the pin less 1.5 % to centre the end transitions over corners; 1 um for matching
+xrvin5 vin vp5 vss rppd w=1.0u l=125.575u $ 0.44 at the pin, 0.4 from the source; 1 um for matching
 xrpg5 vp5 vss vss rppd w=1.0u l=149.070u $ ground share; 1 um adds the kit capacitance that evens vp5 with the others
 xrtr5 vp5 vref vss rppd w=0.5u l=145.390u $ offset leg, bit 5 trips at 0.5 V
 xcwvp5 vp5 vss cparasitic c=3f $ route to the comparator
 
 * weight bit 4 against bit 5
-xrvin4 vin vp4 vss rppd w=1.0u l=123.719u $ 0.44 at the pin less 1.5 % to centre the end transitions over corners; 1 um for matching
+xrvin4 vin vp4 vss rppd w=1.0u l=125.575u $ 0.44 at the pin, 0.4 from the source; 1 um for matching
 xrpg4 vp4 vss vss rppd w=0.5u l=152.200u $ ground share, 14.2 kohm at vp
 xrs4_5 vp4 n4_5 vss rppd w=0.5u l=36.645u $ ladder R
 xrl4_5 n4_5 d4_5 vss rppd w=0.5u l=72.860u $ 2R less the mean switch resistance
@@ -56,7 +56,7 @@ xrtg4 n4_5 vss vss rppd w=0.5u l=151.695u $ termination to ground, 2R with the v
 xcwvp4 vp4 vss cparasitic c=3f $ route to the comparator
 
 * weight bit 3 against bits 5 and 4
-xrvin3 vin vp3 vss rppd w=1.0u l=123.719u $ 0.44 at the pin less 1.5 % to centre the end transitions over corners; 1 um for matching
+xrvin3 vin vp3 vss rppd w=1.0u l=125.575u $ 0.44 at the pin, 0.4 from the source; 1 um for matching
 xrpg3 vp3 vss vss rppd w=0.5u l=152.200u $ ground share, 14.2 kohm at vp
 xrs3_5 vp3 n3_5 vss rppd w=0.5u l=36.645u $ ladder R
 xrl3_5 n3_5 d3_5 vss rppd w=0.5u l=72.860u $ 2R less the mean switch resistance
@@ -75,7 +75,7 @@ xrtg3 n3_4 vss vss rppd w=0.5u l=156.265u $ termination to ground, 2R with the v
 xcwvp3 vp3 vss cparasitic c=3f $ route to the comparator
 
 * weight bit 2 against bits 5 to 3
-xrvin2 vin vp2 vss rppd w=1.0u l=123.719u $ 0.44 at the pin less 1.5 % to centre the end transitions over corners; 1 um for matching
+xrvin2 vin vp2 vss rppd w=1.0u l=125.575u $ 0.44 at the pin, 0.4 from the source; 1 um for matching
 xrpg2 vp2 vss vss rppd w=0.5u l=152.200u $ ground share, 14.2 kohm at vp
 xrs2_5 vp2 n2_5 vss rppd w=0.5u l=36.645u $ ladder R
 xrl2_5 n2_5 d2_5 vss rppd w=0.5u l=72.860u $ 2R less the mean switch resistance
@@ -100,7 +100,7 @@ xrtg2 n2_3 vss vss rppd w=0.5u l=166.305u $ termination to ground, 2R with the v
 xcwvp2 vp2 vss cparasitic c=3f $ route to the comparator
 
 * weight bit 1 against bits 5 to 2
-xrvin1 vin vp1 vss rppd w=1.0u l=123.719u $ 0.44 at the pin less 1.5 % to centre the end transitions over corners; 1 um for matching
+xrvin1 vin vp1 vss rppd w=1.0u l=125.575u $ 0.44 at the pin, 0.4 from the source; 1 um for matching
 xrpg1 vp1 vss vss rppd w=0.5u l=152.200u $ ground share, 14.2 kohm at vp
 xrs1_5 vp1 n1_5 vss rppd w=0.5u l=36.645u $ ladder R
 xrl1_5 n1_5 d1_5 vss rppd w=0.5u l=72.860u $ 2R less the mean switch resistance
@@ -131,7 +131,7 @@ xrtg1 n1_2 vss vss rppd w=0.5u l=190.890u $ termination to ground, 2R with the v
 xcwvp1 vp1 vss cparasitic c=3f $ route to the comparator
 
 * weight bit 0 against bits 5 to 1
-xrvin0 vin vp0 vss rppd w=1.0u l=123.719u $ 0.44 at the pin less 1.5 % to centre the end transitions over corners; 1 um for matching
+xrvin0 vin vp0 vss rppd w=1.0u l=125.575u $ 0.44 at the pin, 0.4 from the source; 1 um for matching
 xrpg0 vp0 vss vss rppd w=0.5u l=152.200u $ ground share, 14.2 kohm at vp
 xrs0_5 vp0 n0_5 vss rppd w=0.5u l=36.645u $ ladder R
 xrl0_5 n0_5 d0_5 vss rppd w=0.5u l=72.860u $ 2R less the mean switch resistance
@@ -172,38 +172,38 @@ xcwvp0 vp0 vss cparasitic c=3f $ route to the comparator
 * Bits 5 to 3 ramp their balance current through an RC of about 1 ns, close to the network nodes. A stepped balance lifts the pin by 15 mV for a nanosecond after bit 5 rises.
 xmpb5 bd5 d4_5 vref vref sg13_lv_pmos w=10.3u l=0.13u ng=4 as=3.5020p ad=3.5020p ps=23.320u pd=23.320u $ sized with the leg it drives
 xmnb5 bd5 d4_5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.3600p ad=1.3600p ps=9.360u pd=9.360u $ equal to the pmos at 0.8 V drive
-xrb5a bd5 bx5 vss rppd w=0.5u l=28.794u $ with b5b, the bit 5 step in network pin current
-xrb5b bx5 vin vss rppd w=0.5u l=36.703u $ sets the 1 ns ramp with cb5
+xrb5a bd5 bx5 vss rppd w=0.5u l=29.035u $ with b5b, the bit 5 step in network pin current
+xrb5b bx5 vin vss rppd w=0.5u l=37.010u $ sets the 1 ns ramp with cb5
 xcb5 bx5 vss cap_cmim w=8.9u l=8.9u $ 120 fF, 1 ns ramp
 xcwbx5 bx5 vss cparasitic c=1f $ short local net
 xcwbd5 bd5 vss cparasitic c=1f $ short local net
 xmpb4 bd4 d3_4 vref vref sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7000p ad=1.7000p ps=11.360u pd=11.360u $ sized with the leg it drives
 xmnb4 bd4 d3_4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6800p ad=0.6800p ps=4.680u pd=4.680u $ equal to the pmos at 0.8 V drive
-xrb4a bd4 bx4 vss rppd w=0.5u l=32.349u $ with b4b, the bit 4 step in network pin current
-xrb4b bx4 vin vss rppd w=0.5u l=132.213u $ sets the 1 ns ramp with cb4
+xrb4a bd4 bx4 vss rppd w=0.5u l=32.620u $ with b4b, the bit 4 step in network pin current
+xrb4b bx4 vin vss rppd w=0.5u l=133.320u $ sets the 1 ns ramp with cb4
 xcb4 bx4 vss cap_cmim w=7.0u l=7.0u $ 75 fF, 1 ns ramp
 xcwbx4 bx4 vss cparasitic c=1f $ short local net
 xcwbd4 bd4 vss cparasitic c=1f $ short local net
 xmpb3 bd3 d2_3 vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.8500p ad=0.8500p ps=5.680u pd=5.680u $ sized with the leg it drives
 xmnb3 bd3 d2_3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ equal to the pmos at 0.8 V drive
-xrb3a bd3 bx3 vss rppd w=0.5u l=27.678u $ with b3b, the bit 3 step in network pin current
-xrb3b bx3 vin vss rppd w=0.5u l=411.843u $ sets the 1 ns ramp with cb3
+xrb3a bd3 bx3 vss rppd w=0.5u l=27.910u $ with b3b, the bit 3 step in network pin current
+xrb3b bx3 vin vss rppd w=0.5u l=415.290u $ sets the 1 ns ramp with cb3
 xcb3 bx3 vss cap_cmim w=7.0u l=7.0u $ 75 fF, 1 ns ramp
 xcwbx3 bx3 vss cparasitic c=1f $ short local net
 xcwbd3 bd3 vss cparasitic c=1f $ short local net
 * Tees stand in for the 0.68 and 2.6 Mohm single legs that bits 2 and 1 would need.
 xmpb2 bd2 d1_2 vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.8500p ad=0.8500p ps=5.680u pd=5.680u $ sized with the leg it drives
 xmnb2 bd2 d1_2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ equal to the pmos at 0.8 V drive
-xrta2 bd2 t2 vss rppd w=0.5u l=292.661u $ tee arm
-xrtb2 t2 vss vss rppd w=0.5u l=118.230u $ tee shunt sets the transfer
-xrtc2 t2 vin vss rppd w=0.5u l=292.661u $ tee arm
+xrta2 bd2 t2 vss rppd w=0.5u l=295.110u $ tee arm
+xrtb2 t2 vss vss rppd w=0.5u l=119.220u $ tee shunt sets the transfer
+xrtc2 t2 vin vss rppd w=0.5u l=295.110u $ tee arm
 xcwt2 t2 vss cparasitic c=1f $ short local net
 xcwbd2 bd2 vss cparasitic c=1f $ short local net
 xmpb1 bd1 d0_1 vref vref sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.8500p ad=0.8500p ps=5.680u pd=5.680u $ sized with the leg it drives
 xmnb1 bd1 d0_1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3400p ad=0.3400p ps=2.680u pd=2.680u $ equal to the pmos at 0.8 V drive
-xrta1 bd1 t1 vss rppd w=0.5u l=292.661u $ tee arm
-xrtb1 t1 vss vss rppd w=0.5u l=18.579u $ tee shunt sets the transfer
-xrtc1 t1 vin vss rppd w=0.5u l=292.661u $ tee arm
+xrta1 bd1 t1 vss rppd w=0.5u l=295.110u $ tee arm
+xrtb1 t1 vss vss rppd w=0.5u l=18.735u $ tee shunt sets the transfer
+xrtc1 t1 vin vss rppd w=0.5u l=295.110u $ tee arm
 xcwt1 t1 vss cparasitic c=1f $ short local net
 xcwbd1 bd1 vss cparasitic c=1f $ short local net
 

@@ -208,7 +208,7 @@ The release limit is shorter than a slow step (open)
    2.9 ns (trimmed bench steps, tt). A longer limit would break the 100 ns update of a 1 us ramp
    at ss_hot. The ripple after a step is the lever, which waits on a faster comparator.
 
-Code 63 missing on the triangle at ff_cold
+Code 63 missing on the triangle at ff_cold (open)
    The 200 kHz triangle at ff_cold never showed code 63 (trimmed bench in the whole CI run at
    commit 49e3cfe). Bit 1 rose at 63.1 LSB, bit 0 then fell to give 62, and the input turned at
    64 LSB before bit 0 rose again. On the ramp bench of the same run the transition to 63 reads
@@ -217,19 +217,24 @@ Code 63 missing on the triangle at ff_cold
    The networks load the pin through the 1 kOhm source, and their input resistance, an rppd value
    against a fixed source, follows the 10 % resistor corners; the comparators' systematic offset
    (-3.2 mV at ss_hot to +0.6 mV at ff_cold at their inputs, 0.2 LSB a millivolt) moves every
-   transition on top of that.
+   transition on top of that. The ramp bench prints the end transitions (first_transition_lsb,
+   last_transition_lsb) so the spread is tracked.
 
-   Fix: every input leg is 1.5 % shorter (123.719 um), which raises the gain from the pin and
-   moves the whole range in from the top, and the balance legs are 0.83 % shorter so the pin
-   still moves by at most 0.013 mV after a code change (operating points of the network alone at
-   tt, from 0.175 mV for bit 5 with the old balance legs). Ramp bench (`signoff sim` at each
-   corner on the changed network, before the balance legs were scaled): first and last
-   transitions 1.35 and 62.08 LSB at tt, 1.13 and 60.84 at ss_hot, 1.42 and 61.29 at ss_cold,
-   1.42 and 63.21 at ff_cold; DNL 0.36, 0.45, 0.47 and 0.31 LSB; no missing code. The trimmed
-   bench at ff_cold (`signoff sim`, balance legs scaled) kept trim 9 and its triangle showed every
-   code, 63 first at 63.56 LSB of the rising input. The spread of the last transition over
-   corners is still 2.4 LSB against the plan's 0.5 LSB; the centring leaves about 0.8 LSB of
-   code 63 at ff_cold and 1.1 LSB of code 0 at ss_hot on the triangle.
+   Attempt 1, failed (commit b44cd99, reverted): every input leg 1.5 % shorter (123.719 um) to
+   raise the gain from the pin and bring the top of the range in at every corner, with the balance
+   legs 0.83 % shorter so that the pin still moves by at most 0.013 mV after a code change
+   (operating points of the network alone at tt; 0.175 mV for bit 5 without it). The whole CI run
+   of that commit, stopped after its ramp and staircase benches: last transition 62.09 LSB at tt,
+   60.84 at ss_hot, 61.29 at ss_cold and 63.21 at ff_cold (first 1.36, 1.13, 1.42, 1.42); DNL
+   0.36, 0.45, 0.47 and 0.32 LSB. The trimmed bench at ff_cold (`signoff sim`) kept trim 9, and
+   its triangle showed every code, 63 first at 63.56 LSB of the rising input. But the staircase
+   read 6 of 16 code centres one code high at tt (function_tt fails) and one centre two codes high
+   at ss_hot (function fails). The shift is about the same at every corner (-0.8 to -1.0 LSB at
+   the top), so centring cannot serve both: ff_cold needs the top moved down by at least 0.7 LSB,
+   while tt keeps every centre only with its top within about 0.5 LSB. What the spread needs is a
+   smaller one: a pin-load share that follows the source over corners, or a smaller share (longer
+   input legs, which the network's time constant does not allow at present), and a comparator
+   offset held within 0.3 mV.
 
 Block benches at the crossings of the ranges
 --------------------------------------------

@@ -65,8 +65,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
-     - Load folded into the weights at typical, pivoted near mid-scale.
-     - The transitions near mid-scale move by -8 to +8 mV over corners (hysteresis bench). function in CI: at most 1 LSB at every corner (6 to 12 code centres one off at the slow and fast corners). Open.
+     - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1).
+     - The transitions near mid-scale move by -8 to +8 mV over corners (hysteresis bench). Ramp bench in the CI run of 49e3cfe: last transition 63.0 LSB at tt, 61.9 at ss_hot, 62.3 at ss_cold, 64.0 at ff_cold, against the plan's 0.5 LSB; code 63 missing on the ff_cold triangle (triangle_codes pending). Open.
    * - R11
      - A change of input while the hold is released mixes old and new Gray bits (a step to just below 48 that keeps rising shows 63).
      - Serious
