@@ -209,32 +209,32 @@ The release limit is shorter than a slow step (open)
    at ss_hot. The ripple after a step is the lever, which waits on a faster comparator.
 
 Code 63 missing on the triangle at ff_cold (open)
-   The 200 kHz triangle at ff_cold never showed code 63 (trimmed bench in the whole CI run at
-   commit 49e3cfe). Bit 1 rose at 63.1 LSB, bit 0 then fell to give 62, and the input turned at
-   64 LSB before bit 0 rose again. On the ramp bench of the same run the transition to 63 reads
-   64.0 LSB at ff_cold, 63.0 at tt, 61.9 at ss_hot and 62.3 at ss_cold, and the span from the
-   first transition to the last is 1.5 % longer at ff_cold and 1.5 % shorter at ss_hot than at tt.
-   The networks load the pin through the 1 kOhm source, and their input resistance, an rppd value
-   against a fixed source, follows the 10 % resistor corners; the comparators' systematic offset
-   (-3.2 mV at ss_hot to +0.6 mV at ff_cold at their inputs, 0.2 LSB a millivolt) moves every
-   transition on top of that. The ramp bench prints the end transitions (first_transition_lsb,
-   last_transition_lsb) so the spread is tracked.
+   The 200 kHz triangle at ff_cold never shows code 63 (trimmed bench in the whole CI runs of
+   commits 49e3cfe and 2d7f79a). In the first, bit 1 rose at 63.1 LSB, bit 0 then fell to give
+   62, and the input turned at 64 LSB before bit 0 rose again. On the ramp bench of the run of 2d7f79a (transitions
+   read on the ramp at 50 ns a code, the threshold-setting part's latency included) the last
+   transition reads 63.79 LSB at ff_cold, 62.64 at tt, 61.40 at ss_hot and 61.85 at ss_cold, and the
+   span from the first transition to the last is 1.8 % longer at ff_cold and 1.7 % shorter at
+   ss_hot than at tt. The networks load the pin through the 1 kOhm source, and their input
+   resistance, an rppd value against a fixed source, follows the 10 % resistor corners; the
+   comparators' systematic offset (-3.2 mV at ss_hot to +0.6 mV at ff_cold at their inputs, 0.2 LSB
+   a millivolt) moves every transition on top of that.
 
-   Attempt 1, failed (commit b44cd99, reverted): every input leg 1.5 % shorter (123.719 um) to
-   raise the gain from the pin and bring the top of the range in at every corner, with the balance
-   legs 0.83 % shorter so that the pin still moves by at most 0.013 mV after a code change
-   (operating points of the network alone at tt; 0.175 mV for bit 5 without it). The whole CI run
-   of that commit, stopped after its ramp and staircase benches: last transition 62.09 LSB at tt,
-   60.84 at ss_hot, 61.29 at ss_cold and 63.21 at ff_cold (first 1.36, 1.13, 1.42, 1.42); DNL
-   0.36, 0.45, 0.47 and 0.32 LSB. The trimmed bench at ff_cold (`signoff sim`) kept trim 9, and
-   its triangle showed every code, 63 first at 63.56 LSB of the rising input. But the staircase
-   read 6 of 16 code centres one code high at tt (function_tt fails) and one centre two codes high
-   at ss_hot (function fails). The shift is about the same at every corner (-0.8 to -1.0 LSB at
-   the top), so centring cannot serve both: ff_cold needs the top moved down by at least 0.7 LSB,
-   while tt keeps every centre only with its top within about 0.5 LSB. What the spread needs is a
-   smaller one: a pin-load share that follows the source over corners, or a smaller share (longer
-   input legs, which the network's time constant does not allow at present), and a comparator
-   offset held within 0.3 mV.
+   Attempt 1, failed (commit b44cd99, reverted in 2d7f79a): every input leg 1.5 % shorter
+   (123.719 um) to raise the gain from the pin and bring the top of the range in at every corner,
+   with the balance legs 0.83 % shorter so that the pin still moves by at most 0.013 mV after a
+   code change (operating points of the network alone at tt; 0.175 mV for bit 5 without it). The
+   whole CI run of that commit, stopped after its ramp and staircase benches: last transition 62.09
+   LSB at tt, 60.84 at ss_hot, 61.29 at ss_cold and 63.21 at ff_cold (0.56 LSB lower than the run of
+   2d7f79a at every corner; the first transitions 0.29 LSB higher); DNL 0.36, 0.45, 0.47 and 0.32
+   LSB. The trimmed bench at ff_cold (`signoff sim`) kept trim 9, and its triangle showed every code,
+   63 first at 63.56 LSB of the rising input. But the staircase read 6 of 16 code centres one code
+   high at tt (function_tt fails) and one centre two codes high at ss_hot (function fails). The
+   change moves every corner alike, so it cannot serve both rows: ff_cold needs its top about 0.5
+   LSB lower, which already moves the centres at tt by more than their margin. What the spread needs
+   is a smaller one: a pin-load share that follows the source over corners, or a smaller share
+   (longer input legs, which the network's time constant does not allow at present), and a
+   comparator offset held within 0.3 mV.
 
 Block benches at the crossings of the ranges
 --------------------------------------------

@@ -61,12 +61,12 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The verification plan does not fit CI at the estimated simulation rate.
      - Serious
      - Ramp, hysteresis and mismatch on the threshold-setting part; trim search one code at a time away from the trim condition; D-pin input stages as the output loads.
-     - CI time in the README: 18648 CPU s (user) for the run of 49e3cfe, over the 4 h budget. Open.
+     - CI time in the README: 13667 CPU s (user and system) and 3279 s wall on 8 cores for the run of 2d7f79a, within the 4 h budget but over the 30 minutes aimed at. Open (ci_time pending).
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
      - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1).
-     - The transitions near mid-scale move by -8 to +8 mV over corners (hysteresis bench). Ramp bench in the CI run of 49e3cfe: last transition 63.0 LSB at tt, 61.9 at ss_hot, 62.3 at ss_cold, 64.0 at ff_cold, against the plan's 0.5 LSB; code 63 missing on the ff_cold triangle (triangle_codes pending). Open.
+     - The transitions near mid-scale move by -8 to +8 mV over corners (hysteresis bench). Ramp bench in the CI run of 2d7f79a: last transition 62.6 LSB at tt, 61.4 at ss_hot, 61.9 at ss_cold, 63.8 at ff_cold, a spread of 2.4 LSB against the plan's 0.5 LSB; code 63 missing on the ff_cold triangle (triangle_codes pending). Open.
    * - R11
      - A change of input while the hold is released mixes old and new Gray bits (a step to just below 48 that keeps rising shows 63).
      - Serious
@@ -111,7 +111,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - CI exceeds 4 CPU hours.
      - Serious
      - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, the later simulations side by side, D-pin loads, a 30-transistor delay.
-     - CI time in the README: 18648 CPU s (user) for the run of 49e3cfe, over the 4 h budget. Open.
+     - CI time in the README: 13667 CPU s (user and system) and 3279 s wall on 8 cores for the run of 2d7f79a, within the 4 h budget but over the 30 minutes aimed at. Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious

@@ -57,9 +57,8 @@ figures are tabled in `doc/design_notes.rst`.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). The converter rows come from
-`signoff sim signoff/rotac.toml BENCH --corner CORNER` at each corner on the design of this
-commit, the same benches that `make test` runs; the whole CI run is recorded below the table.
-None of this is a sign-off.
+the whole `.ci/run` in a clean clone of commit 2d7f79a (`signoff run signoff/rotac.toml`, the
+benches that `make test` runs), recorded below the table. None of this is a sign-off.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -75,7 +74,7 @@ None of this is a sign-off.
 | step_settle | at most 80 ns | 82.9 (ss_hot), over 100 (ss_cold) | trimmed | not met (pending) |
 | supply_current | at most 750 uA | 466 (tt) | trimmed | met |
 | power_down (stretch) | below 1 uA at 125 C | 2.2 (tt), 0.64 (ss_hot, ss_cold), 7.7 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 29 codes missing (tt, schematic, trim 8) | fast | printed only |
+| triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8) | fast | printed only |
 | model_delay, logic and flow rows | | | | not built (pending) |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
@@ -90,9 +89,12 @@ The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 
 trim code 9 (first clean code 8) at ff_cold. At the trim condition the kept code's delay is 1.39 times the largest
 inter-bit delay at tt and 1.51 at the ss process; the largest inter-bit delay is 8.2 ns at tt,
 11.2 ns at ss_hot and 15.1 ns at ss_cold. VREF draws 206 uA and IBIAS 10.1 uA beside the supply
-current at tt. Steps settle in 69 ns at tt.
+current at tt. Steps settle in 69 ns at tt. On the ramp bench the first and last transitions read 1.07 and
+62.64 LSB at tt, 0.84 and 61.40 at ss_hot, 1.14 and 61.85 at ss_cold, 1.13 and 63.79 at ff_cold
+(read on the ramp, latency included); the spread of the last one is why code 63 is missing on the
+ff_cold triangle.
 
-Block figures from `make blocks` on the same design (schematic, every corner):
+Block figures from `make blocks` at commit 2d7f79a (schematic, every corner):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -117,7 +119,12 @@ Block figures from `make blocks` on the same design (schematic, every corner):
 
 ### CI time
 
-The last whole run of `.ci/run` that finished, in a clean clone of commit 49e3cfe on 8 cores: 5052 s wall, 18648 s CPU (user), over the 4 CPU hour budget; the `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 2d7f79a with an empty HOME, on 8 cores: 3279 s wall,
+13608 s CPU user and 59 s system (3.8 CPU hours, within the 4 hour budget). It ends with
+`SIGNOFF OPEN` (every failing row is in `signoff/pending`). `make blocks` ran beside it at the
+lowest priority for its first 20 minutes. The wall time is 55 minutes against the 30 that CI aims
+at, because the trimmed bench's four corners, each a serial trim search and then its corner's runs,
+ran side by side for 48 of its minutes (ff_cold, the last, alone for 11), and a 2-core machine would need at least 114 minutes; the `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
