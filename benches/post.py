@@ -21,6 +21,10 @@ def parameters():
     return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vinlo", "vinhi")}
 
 
+def lsb_volts(params):
+    return (params["vinhi"] - params["vinlo"]) / codes.CODES
+
+
 def plateaus(time, source, tolerance=1e-4):
     """End times and levels of the flat parts of a source, sampled 5 ns before each change and at the end."""
     moving = np.abs(np.diff(source)) > tolerance
@@ -61,7 +65,7 @@ def ramp(folder, params):
     figure("inl_lsb", result.inl_lsb)
 
     # end transitions in ideal LSB, as read on the ramp (latency included)
-    lsb = (params["vinhi"] - params["vinlo"]) / codes.CODES
+    lsb = lsb_volts(params)
     figure("first_transition_lsb", (result.transitions[0] - params["vinlo"]) / lsb)
     figure("last_transition_lsb", (result.transitions[-1] - params["vinlo"]) / lsb)
 
@@ -71,7 +75,7 @@ def hysteresis(folder, params):
     tails = [f"v(xcompare{bit}.tail)" for bit in range(6)]
     time, columns = read_wrdata(folder / "hysteresis.txt", ["v(vsource)", *bits, *tails])
     source = columns["v(vsource)"]
-    lsb = (params["vinhi"] - params["vinlo"]) / 64
+    lsb = lsb_volts(params)
     shown = codes.intervals(time, [columns[name] for name in bits], params["vdd"])
     runs = monotonic_runs(source)
     headrooms = []

@@ -54,15 +54,24 @@ def test_staircase_without_its_file_fails(tmp_path):
         post.staircase(tmp_path, PARAMS)
 
 
-def test_ramp_of_an_ideal_converter(tmp_path, capsys):
+def ramp_file(path, transfer):
+    """The ramp bench's waveforms, with B read as transfer(source volts), an array of codes."""
     time = np.arange(0, 6700e-9, 0.5e-9)
     source = np.interp(time, [0, 200e-9, 6600e-9, 6700e-9], [0.1, 0.1, 0.9, 0.9])
-    shown = np.clip(np.floor((source - 0.1) / LSB), 0, 63).astype(int)
-    shown[(shown == 30)] = 29  # code 30 missing, 29 twice as wide
+    shown = transfer(source)
     columns = {"v(vsource)": source}
     for bit in range(5, -1, -1):
         columns[f"v(b{bit})"] = 1.2 * ((shown >> bit) & 1)
-    write(tmp_path / "ramp.txt", time, columns)
+    write(path, time, columns)
+
+
+def test_ramp_of_an_ideal_converter(tmp_path, capsys):
+    def transfer(source):
+        shown = np.clip(np.floor((source - 0.1) / LSB), 0, 63).astype(int)
+        shown[(shown == 30)] = 29  # code 30 missing, 29 twice as wide
+        return shown
+
+    ramp_file(tmp_path / "ramp.txt", transfer)
     post.ramp(tmp_path, PARAMS)
     out = capsys.readouterr().out
     assert figures(out, "missing_codes") == [1]
@@ -70,13 +79,7 @@ def test_ramp_of_an_ideal_converter(tmp_path, capsys):
 
 
 def test_ramp_end_transitions_of_a_stretched_converter(tmp_path, capsys):
-    time = np.arange(0, 6700e-9, 0.5e-9)
-    source = np.interp(time, [0, 200e-9, 6600e-9, 6700e-9], [0.1, 0.1, 0.9, 0.9])
-    shown = np.clip(np.floor((source - 0.1) / LSB / 1.005 - 0.2), 0, 63).astype(int)
-    columns = {"v(vsource)": source}
-    for bit in range(5, -1, -1):
-        columns[f"v(b{bit})"] = 1.2 * ((shown >> bit) & 1)
-    write(tmp_path / "ramp.txt", time, columns)
+    ramp_file(tmp_path / "ramp.txt", lambda source: np.clip(np.floor((source - 0.1) / LSB / 1.005 - 0.2), 0, 63).astype(int))
     post.ramp(tmp_path, PARAMS)
     out = capsys.readouterr().out
     assert figures(out, "first_transition_lsb") == [pytest.approx(1.2 * 1.005, abs=0.01)]
