@@ -61,7 +61,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The verification plan does not fit CI at the estimated simulation rate.
      - Serious
      - Ramp, hysteresis and mismatch on the threshold-setting part; trim search one code at a time away from the trim condition; D-pin input stages as the output loads.
-     - CI time in the README: 13667 CPU s (user and system) and 3279 s wall on 8 cores for the run of 2d7f79a, within the 4 h budget but over the 30 minutes aimed at. Open (ci_time pending).
+     - CI time in the README: 14157 CPU s (user and system) and 3310 s wall on 8 cores for the run of 2c3e43a, within the 4 h budget by 4 minutes but over the 30 minutes aimed at. Open (ci_time pending).
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
@@ -111,7 +111,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - CI exceeds 4 CPU hours.
      - Serious
      - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, the later simulations side by side, D-pin loads, a 30-transistor delay.
-     - CI time in the README: 13667 CPU s (user and system) and 3279 s wall on 8 cores for the run of 2d7f79a, within the 4 h budget but over the 30 minutes aimed at. Open (ci_time pending).
+     - CI time in the README: 14157 CPU s (user and system) and 3310 s wall on 8 cores for the run of 2c3e43a, within the 4 h budget by 4 minutes but over the 30 minutes aimed at. Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious

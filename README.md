@@ -119,12 +119,13 @@ Block figures from `make blocks` at commit 2d7f79a (schematic, every corner):
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 2d7f79a with an empty HOME, on 8 cores: 3279 s wall,
-13608 s CPU user and 59 s system (3.8 CPU hours, within the 4 hour budget). It ends with
-`SIGNOFF OPEN` (every failing row is in `signoff/pending`). `make blocks` ran beside it at the
-lowest priority for its first 20 minutes. The wall time is 55 minutes against the 30 that CI aims
-at, because the trimmed bench's four corners, each a serial trim search and then its corner's runs,
-ran side by side for 48 of its minutes (ff_cold, the last, alone for 11), and a 2-core machine would need at least 114 minutes; the `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 2c3e43a with an empty HOME, on 8 cores: 3310 s wall,
+14096 s CPU user and 61 s system (14157 s, 3.9 CPU hours, within the 4 hour budget with 4 minutes
+to spare). It ends with `SIGNOFF OPEN` (every failing row is in `signoff/pending`), and its figures
+are the same as those of the run of 2d7f79a in the table above. The wall time is 55 minutes
+against the 30 that CI aims at, because the trimmed bench's four corners, each a serial trim
+search and then its corner's runs, run side by side for most of it, and a 2-core machine would
+need at least 118 minutes; the `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
