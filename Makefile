@@ -6,7 +6,7 @@ BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks crossings settings
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings
 
 all: triangle
 
@@ -32,6 +32,9 @@ mutations: setup
 
 blocks:
 	signoff sim $(CONFIG) comparator delay hold network -j $(JOBS)
+
+comparator-samples:
+	signoff sim $(CONFIG) comparator --corner tt --samples 10 -j $(JOBS)
 
 crossings:
 	signoff sim benches/crossings.toml comparator delay hold network -j $(JOBS)

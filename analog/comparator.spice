@@ -60,9 +60,15 @@ xcwdt dectail vss cparasitic c=2f
 xcwm mirror vss cparasitic c=2f
 xcwf full vss cparasitic c=2f
 
-* buffer the full-swing node
-xinvp fullb full vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ threshold near the node's balance level
-xinvn fullb full vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ light load on the full-swing node
+* buffer the full-swing node at the mirror node's level
+* A plain inverter tripped up to 100 mV away from the mirror node, which moved the offset over the
+* corners. The copy branch sinks what xinvp carries with its gate at the mirror node, whatever the
+* decision tail gives, so the stage trips where full meets the mirror node at every corner.
+xinvp fullb full vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short for a light load on full; matched to xcopyp
+xinvn fullb copygate vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matched to xcopydiode
+xcopyp copygate mirror vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the current of xinvp at the balance level
+xcopydiode copygate copygate vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long enough that the pull-down follows the copy
+xcwcg copygate vss cparasitic c=1f
 xsteerinvp steern fullb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 xsteerinvn steern fullb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xcwfb fullb vss cparasitic c=1f

@@ -5,35 +5,35 @@
 * Every comparator has its own divider and capacitor. On a shared node the input pairs of the
 * comparators that swing at a carry kicked the threshold of the one still deciding by 6 to 8 mV.
 * Each half is two resistors in parallel, which halves the ratio error at the same resistance.
-xrvftop5a vref vf5 vss rppd w=1.0u l=192.200u $ vf = 0.45 vref, 18 uA with the pair
-xrvftop5b vref vf5 vss rppd w=1.0u l=192.200u $ vf = 0.45 vref, 18 uA with the pair
-xrvfbot5a vf5 vss vss rppd w=1.0u l=157.565u $ vf = 0.45 vref, 18 uA with the pair
-xrvfbot5b vf5 vss vss rppd w=1.0u l=157.565u $ vf = 0.45 vref, 18 uA with the pair
+xrvftop5a vref vf5 vss rppd w=1.0u l=192.200u $ vf = 0.448 vref, 18 uA with the pair
+xrvftop5b vref vf5 vss rppd w=1.0u l=192.200u $ vf = 0.448 vref, 18 uA with the pair
+xrvfbot5a vf5 vss vss rppd w=1.0u l=156.440u $ vf = 0.448 vref, 18 uA with the pair
+xrvfbot5b vf5 vss vss rppd w=1.0u l=156.440u $ vf = 0.448 vref, 18 uA with the pair
 xcvf5 vf5 vss cap_cmim w=26u l=26u $ 1 pF, 5 fC of kickback moves vf by 5 mV and returns with it
 xrvftop4a vref vf4 vss rppd w=1.0u l=192.200u $ as for bit 5
 xrvftop4b vref vf4 vss rppd w=1.0u l=192.200u $ as for bit 5
-xrvfbot4a vf4 vss vss rppd w=1.0u l=157.565u $ as for bit 5
-xrvfbot4b vf4 vss vss rppd w=1.0u l=157.565u $ as for bit 5
+xrvfbot4a vf4 vss vss rppd w=1.0u l=156.440u $ as for bit 5
+xrvfbot4b vf4 vss vss rppd w=1.0u l=156.440u $ as for bit 5
 xcvf4 vf4 vss cap_cmim w=26u l=26u $ as for bit 5
 xrvftop3a vref vf3 vss rppd w=1.0u l=192.200u $ as for bit 5
 xrvftop3b vref vf3 vss rppd w=1.0u l=192.200u $ as for bit 5
-xrvfbot3a vf3 vss vss rppd w=1.0u l=157.565u $ as for bit 5
-xrvfbot3b vf3 vss vss rppd w=1.0u l=157.565u $ as for bit 5
+xrvfbot3a vf3 vss vss rppd w=1.0u l=156.440u $ as for bit 5
+xrvfbot3b vf3 vss vss rppd w=1.0u l=156.440u $ as for bit 5
 xcvf3 vf3 vss cap_cmim w=26u l=26u $ as for bit 5
 xrvftop2a vref vf2 vss rppd w=1.0u l=192.200u $ as for bit 5
 xrvftop2b vref vf2 vss rppd w=1.0u l=192.200u $ as for bit 5
-xrvfbot2a vf2 vss vss rppd w=1.0u l=157.565u $ as for bit 5
-xrvfbot2b vf2 vss vss rppd w=1.0u l=157.565u $ as for bit 5
+xrvfbot2a vf2 vss vss rppd w=1.0u l=156.440u $ as for bit 5
+xrvfbot2b vf2 vss vss rppd w=1.0u l=156.440u $ as for bit 5
 xcvf2 vf2 vss cap_cmim w=26u l=26u $ as for bit 5
 xrvftop1a vref vf1 vss rppd w=1.0u l=192.200u $ as for bit 5
 xrvftop1b vref vf1 vss rppd w=1.0u l=192.200u $ as for bit 5
-xrvfbot1a vf1 vss vss rppd w=1.0u l=157.565u $ as for bit 5
-xrvfbot1b vf1 vss vss rppd w=1.0u l=157.565u $ as for bit 5
+xrvfbot1a vf1 vss vss rppd w=1.0u l=156.440u $ as for bit 5
+xrvfbot1b vf1 vss vss rppd w=1.0u l=156.440u $ as for bit 5
 xcvf1 vf1 vss cap_cmim w=26u l=26u $ as for bit 5
 xrvftop0a vref vf0 vss rppd w=1.0u l=192.200u $ as for bit 5
 xrvftop0b vref vf0 vss rppd w=1.0u l=192.200u $ as for bit 5
-xrvfbot0a vf0 vss vss rppd w=1.0u l=157.565u $ as for bit 5
-xrvfbot0b vf0 vss vss rppd w=1.0u l=157.565u $ as for bit 5
+xrvfbot0a vf0 vss vss rppd w=1.0u l=156.440u $ as for bit 5
+xrvfbot0b vf0 vss vss rppd w=1.0u l=156.440u $ as for bit 5
 xcvf0 vf0 vss cap_cmim w=26u l=26u $ as for bit 5
 
 * weight bit 5
