@@ -31,7 +31,7 @@ mutations: setup
 	$(PYTHON) scripts/mutations.py
 
 blocks:
-	signoff sim $(CONFIG) comparator delay hold network -j $(JOBS)
+	signoff sim $(CONFIG) comparator comparator_dc delay hold network -j $(JOBS)
 
 comparator-samples:
 	signoff sim $(CONFIG) comparator --corner tt --samples 10 -j $(JOBS)
