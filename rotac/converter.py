@@ -20,6 +20,9 @@ SETTLE = 150e-9  # converter settling before the stimulus starts
 EDGE = 1e-9
 TRIANGLE_HZ = 200e3
 START_LSB = 30.5  # the triangle starts at the centre of code 30, rising, so a short delay fails at the carry to 32
+# The period runs on past its start, so that the last rise crosses transition 31 at every corner
+# even where it sits at the start level and was already passed while the converter settled.
+END_LSB = 31.5
 FALSE_LIMIT_NS = 0.5
 PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is another transition
 
@@ -128,17 +131,18 @@ def source_at(points, moment):
 
 
 def triangle_points(condition):
-    """One full-scale period from the centre of code 30, rising, after a step there from the low end.
+    """One full-scale period from the centre of code 30, rising, after a step there from the low end,
+    and on to the centre of code 31.
 
     Returns the source points and the turning points.
     """
     low, high = condition.params["vinlo"], condition.params["vinhi"]
     half = 0.5 / TRIANGLE_HZ
-    start = condition.level(START_LSB)
+    start, finish = condition.level(START_LSB), condition.level(END_LSB)
     peak = SETTLE + (high - start) / (high - low) * half
     trough = peak + half
-    end = trough + (start - low) / (high - low) * half
-    points = [(0, low), (20e-9, low), (20e-9 + EDGE, start), (SETTLE, start), (peak, high), (trough, low), (end, start)]
+    end = trough + (finish - low) / (high - low) * half
+    points = [(0, low), (20e-9, low), (20e-9 + EDGE, start), (SETTLE, start), (peak, high), (trough, low), (end, finish)]
     return points, [peak, trough]
 
 

@@ -29,14 +29,15 @@ def test_step_levels_need_every_transition():
         converter.step_levels(CONDITION, {21: 0.37}, {21: 0.36})
 
 
-def test_triangle_starts_at_code_30_rising_and_lasts_one_period():
+def test_triangle_starts_at_code_30_rising_and_lasts_one_period_and_one_code():
     points, turns = converter.triangle_points(CONDITION)
     assert points[0] == (0, LOW)
     assert converter.source_at(points, converter.SETTLE) == pytest.approx(LOW + 30.5 * LSB)
     assert converter.source_at(points, turns[0]) == pytest.approx(HIGH)
     assert converter.source_at(points, turns[1]) == pytest.approx(LOW)
-    assert points[-1][0] - converter.SETTLE == pytest.approx(5e-6)
-    assert points[-1][1] == pytest.approx(LOW + 30.5 * LSB)
+    assert converter.source_at(points, converter.SETTLE + 5e-6) == pytest.approx(LOW + 30.5 * LSB)
+    assert points[-1][0] - converter.SETTLE == pytest.approx(5e-6 + 2.5e-6 / 64)
+    assert points[-1][1] == pytest.approx(LOW + 31.5 * LSB)
 
 
 def test_raw_transitions_on_rise_and_fall():
