@@ -1,7 +1,10 @@
 """ROTAC trimmed bench"""
 
 import dataclasses
+import fcntl
+import hashlib
 import os
+import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError, figure  # noqa: E402
-from trim.trim import search  # noqa: E402
+from trim.trim import describe, search  # noqa: E402
 
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
@@ -32,6 +35,34 @@ def conditions(environment):
     return corner, trimming
 
 
+def search_key(trimming):
+    """What makes two corners' searches one run: the trim condition's models, netlist and settings."""
+    header = "\n".join(line for line in trimming.header_text().splitlines() if not line.startswith("*"))
+    text = "\n".join([header, Path(trimming.netlist).read_text(), trimming.options, trimming.step,
+                      repr(sorted(trimming.params.items()))])
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def shared_search(folder, key, run):
+    """The outcome of run(), made once for all corners that trim at the same condition.
+
+    Corners of one process (ss_hot and ss_cold) trim at the same condition and run side by side,
+    each in its own folder. The first to take the lock runs the search and leaves its outcome
+    beside the corners' folders; the others wait for it and read it. Returns (outcome, read).
+    """
+    shared = folder.parent / f"search_{key}.pickle"
+    with open(folder.parent / f"search_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if shared.is_file():
+                return pickle.loads(shared.read_bytes()), True
+            outcome = run()
+            shared.write_bytes(pickle.dumps(outcome))
+            return outcome, False
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def print_triangle(label, result):
     print(f"{label}: largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns, "
           f"ratio {result.ratio:.2f}, missing {result.missing or 'none'}", flush=True)
@@ -46,11 +77,24 @@ def main():
 
     # search at the trim condition
     # Where the corner is the trim condition, the kept code's period there is the corner's own, so
-    # the search runs two codes at a time and keeps that run. Elsewhere it runs one at a time.
+    # the search runs two codes at a time and keeps that run. Elsewhere it runs one at a time, and
+    # its outcome does not depend on the corner, so one search serves every corner of the process.
     workers = SEARCH_WORKERS if same else 1
     print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
-    outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
-                     report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
+
+    def run():
+        return search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
+                      report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
+
+    if same:
+        outcome = run()
+    else:
+        key = search_key(trimming)
+        outcome, read = shared_search(folder, key, run)
+        if read:
+            print(f"trim search read from another corner's run at the same condition (search_{key}.pickle):", flush=True)
+            for code, result in outcome.tried:
+                print(describe(code, result), flush=True)
     if outcome.kept is None:
         raise MeasureError("no trim code runs clean on the triangle at the trim condition")
     first = dict(outcome.tried)[outcome.first_clean]

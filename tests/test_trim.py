@@ -112,3 +112,71 @@ def test_only_the_fast_corner_runs_start_at_the_shorter_step():
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss"})
     assert (corner.step, trimming.step) == ("0.2n", "0.2n")
+
+
+def trimming_condition(tmp_path, comment="* ss_hot", netlist="* cells\n", temp=27.0):
+    from rotac import converter
+
+    header, cells = tmp_path / f"header_{len(list(tmp_path.iterdir()))}.spice", tmp_path / "cells.spice"
+    header.write_text(f"{comment}\n.lib models mos_ss\n.temp 125\n.param vdd=1.08\n")
+    cells.write_text(netlist)
+    params = {"vref": 0.8, "ibias": 1e-5, "rsrc": 1000.0, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27.0, "trimvdd": 1.2}
+    return converter.Condition(str(header), str(cells), 1.2, temp, params)
+
+
+def test_search_key_ignores_the_corner_comment_only(tmp_path):
+    import benches.trimmed as trimmed
+
+    hot = trimmed.search_key(trimming_condition(tmp_path, "* ss_hot"))
+    assert trimmed.search_key(trimming_condition(tmp_path, "* ss_cold")) == hot
+    assert trimmed.search_key(trimming_condition(tmp_path, "* ss_cold", temp=28.0)) != hot
+    assert trimmed.search_key(trimming_condition(tmp_path, "* ss_cold", netlist="* other cells\n")) != hot
+
+
+def test_shared_search_runs_once_for_corners_side_by_side(tmp_path):
+    import threading
+
+    import benches.trimmed as trimmed
+
+    runs, answers = [], {}
+
+    def run():
+        runs.append(1)
+        time.sleep(0.2)
+        return search(fake(5), report=quiet, workers=1, run_kept=False)
+
+    def corner(name):
+        (tmp_path / name).mkdir()
+        answers[name] = trimmed.shared_search(tmp_path / name, "key", run)
+
+    threads = [threading.Thread(target=corner, args=(name,)) for name in ("ss_hot", "ss_cold")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(runs) == 1
+    assert sorted(read for _, read in answers.values()) == [False, True]
+    assert {(outcome.kept, outcome.first_clean) for outcome, _ in answers.values()} == {(6, 5)}
+
+
+def test_shared_search_runs_again_for_another_key_or_after_a_failure(tmp_path):
+    import benches.trimmed as trimmed
+
+    (tmp_path / "a").mkdir()
+    runs = []
+
+    def failing():
+        runs.append("failing")
+        raise RuntimeError("the search failed")
+
+    def run():
+        runs.append("run")
+        return search(fake(3), report=quiet, workers=1, run_kept=False)
+
+    with pytest.raises(RuntimeError):
+        trimmed.shared_search(tmp_path / "a", "key", failing)
+    outcome, read = trimmed.shared_search(tmp_path / "a", "key", run)
+    assert (outcome.first_clean, read) == (3, False)
+    outcome, read = trimmed.shared_search(tmp_path / "a", "other", run)
+    assert read is False
+    assert runs == ["failing", "run", "run"]

@@ -36,11 +36,7 @@ def search(run, codes=CODES, report=print, workers=1, run_kept=True):
             for position, code in enumerate(codes):
                 result = futures[code].result()
                 tried.append((code, result))
-                if result.halted:
-                    report(f"trim {code}: stopped at a false code of {result.worst_false_ns:.2f} ns")
-                else:
-                    report(f"trim {code}: false code {result.worst_false_ns:.2f} ns, {len(result.missing)} missing, "
-                           f"{'clean' if result.clean else 'not clean'}")
+                report(describe(code, result))
                 if result.clean:
                     kept = codes[min(position + 1, len(codes) - 1)]
                     for later in codes[codes.index(kept) + (1 if run_kept else 0):]:
@@ -53,6 +49,14 @@ def search(run, codes=CODES, report=print, workers=1, run_kept=True):
         finally:
             for event in cancels.values():
                 event.set()
+
+
+def describe(code, result):
+    """One line on a code's run."""
+    if result.halted:
+        return f"trim {code}: stopped at a false code of {result.worst_false_ns:.2f} ns"
+    return (f"trim {code}: false code {result.worst_false_ns:.2f} ns, {len(result.missing)} missing, "
+            f"{'clean' if result.clean else 'not clean'}")
 
 
 def _guarded(run, code, cancel):
