@@ -19,9 +19,10 @@ PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
 KEPT_WINDOW = 600e-9  # the kept code's run at the trim condition away from the corner: through the carry to 32 and on
 BENCH_OPTIONS = ""
-# The fast corner's own runs start at a 0.1 ns maximum step. Its period stopped at 2.6 us with a
-# time step too small at 0.2 ns (trim 9), and the same deck ran through at 0.1 ns.
-FAST_CORNER_STEP = "0.1n"
+# The cold corners' own runs start at a 0.1 ns maximum step. At 0.2 ns the period stopped with a
+# time step too small at 2.6 us at ff_cold (trim 9) and at 1.26 us at ss_cold (trim 8), and both
+# decks ran through at 0.1 ns.
+COLD_CORNER_STEP = "0.1n"
 
 
 def conditions(environment):
@@ -30,8 +31,8 @@ def conditions(environment):
     corner = converter.Condition(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), params, BENCH_OPTIONS)
     trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
-    if environment["SIGNOFF_PROCESS"] == "ff":
-        corner = dataclasses.replace(corner, step=FAST_CORNER_STEP)
+    if corner.temp < 0:
+        corner = dataclasses.replace(corner, step=COLD_CORNER_STEP)
     return corner, trimming
 
 
