@@ -113,6 +113,47 @@ Preamplifier load nodes slewed for 4 ns
    6.4 to 5.7 ns and after overload from 11.9 to 9.8 ns (comparator bench, tt), while the input
    capacitance rose from 45 to 62 fF and the systematic offset from -0.3 to -0.9 mV.
 
+Systematic offset moved 3.8 mV over the corners
+   The comparator's midpoint read -3.17 mV at ss_hot and -1.92 at ss_cold (1.08 V), -0.90 at tt
+   (1.2 V) and +0.59 at ff_cold (1.32 V) at its inputs (comparator bench, `make blocks` at commit
+   2d7f79a), so the whole transfer moved by up to 0.75 LSB from corner to corner, following the
+   supply. The inverter after the full-swing node has a threshold near half the supply, while the
+   node balances a PMOS gate-source voltage below the supply, and the decision stage's finite gain
+   turns the difference into offset. A pull-down copied from the bias line would not follow the
+   balance either, because the decision tail sits at 43 to 96 mV, in triode, and its current moves
+   with the corner (comparator_dc bench). The stage is now a PMOS whose pull-down copies what an
+   equal PMOS carries with its gate at the mirror node, so it trips near where full meets that
+   node at every corner. Offset 0.23, 0.18, 0.18 and 0.26 mV, delay at 1 LSB 5.7/5.9, 6.4/6.8,
+   6.4/7.0 and 5.2/5.3 ns (rise/fall) at tt, ss_hot, ss_cold and ff_cold, and 13 uA more per
+   comparator at tt (`make blocks` on the sources of commit 7118cd7).
+
+Offset sigma of 1.3 to 2 mV (open)
+   Over ten fixed-seed samples at tt the offset has a sigma of 1.28 mV (`make comparator-samples`
+   on the sources of commit 7118cd7) against the 1 mV budgeted. The comparator_dc bench moves the
+   threshold of one matched device at a time by 2 mV: the offset moves by 1.0 mV a millivolt for
+   the input pair, 0.42 for the decision pair, 0.39 for the diode loads, 0.15 for the mirror and the
+   sinks and 0.02 for the threshold stage (tt). With the kit's threshold mismatch the devices'
+   shares add to 2.0 mV at every corner, the diodes (0.88 mV each) and the decision pair (0.82)
+   first, then the input pair (0.61); the samples read less. Larger diodes and decision devices
+   would load the preamplifier's outputs, where the delay budget already fails. In the ramp's fifth
+   sample at tt the bit 0 comparator stays low until the top of the input, so every odd code is
+   missing there (inl). Not fixed.
+
+Steps take more than 80 ns at the slow corners (open)
+   A step ripples through six comparators, each at its delay for a small overdrive, then the
+   cleanup delay and the hold's quiet time. Before the threshold stage above, steps settled in 82.9
+   ns at ss_hot and over 100 ns at ss_cold (whole CI run of commit 2c3e43a). Attempt 1, the threshold
+   stage (commit 7118cd7), sped the comparator at the slow corners (1 LSB delay 6.4/6.8 ns at
+   ss_hot, from 6.7/7.0) and brought the steps to 80.3 ns at ss_hot and 88.5 ns at ss_cold (whole CI
+   run of commit e31fd6c), the longest from 63 to 21.25 LSB. Still 0.3 and 8.5 ns over.
+
+Power-down current rose at 125 C (open)
+   With the threshold stage the supply current in power-down at 125 C rose from 2.2 to 3.6 uA at
+   tt and from 7.7 to 14.0 uA at ff_cold (pd bench in the whole CI runs of commits 2c3e43a and
+   e31fd6c), while ss_hot and ss_cold stayed below 1 uA. The path has not been traced; the copy
+   PMOS, whose gate sits at the mirror node while the decision tail is off, is the first suspect.
+   The row is a stretch row and is printed only.
+
 Inertial delay, cleanup and decoder
 -----------------------------------
 
@@ -208,7 +249,7 @@ The release limit is shorter than a slow step (open)
    2.9 ns (trimmed bench steps, tt). A longer limit would break the 100 ns update of a 1 us ramp
    at ss_hot. The ripple after a step is the lever, which waits on a faster comparator.
 
-Code 63 missing on the triangle at ff_cold (open)
+Code 63 missing on the triangle at ff_cold
    The 200 kHz triangle at ff_cold never shows code 63 (trimmed bench in the whole CI runs of
    commits 49e3cfe and 2d7f79a). In the first, bit 1 rose at 63.1 LSB, bit 0 then fell to give
    62, and the input turned at 64 LSB before bit 0 rose again. On the ramp bench of the run of 2d7f79a (transitions
@@ -235,6 +276,18 @@ Code 63 missing on the triangle at ff_cold (open)
    is a smaller one: a pin-load share that follows the source over corners, or a smaller share
    (longer input legs, which the network's time constant does not allow at present), and a
    comparator offset held within 0.3 mV.
+
+   Attempt 2 (commit 7118cd7): the comparator's systematic offset now stays within 0.18 to 0.26 mV
+   at every corner (see the comparator entry above), which takes about 0.3 LSB out of the spread
+   between tt and ff_cold, and each threshold divider's lower half is 156.44 um, which lowers VF by
+   1.42 mV (operating points of the network alone, tt) and puts the tt transitions back where they
+   were. Ramp bench, one corner at a time with `signoff sim`: first and last transitions 1.00 and
+   62.56 LSB at tt, 0.76 and 63.39 at ff_cold; staircase 0 codes off at tt. The trimmed bench at
+   ff_cold kept trim 9 and showed every code on its triangle, and met every row there.
+   In the whole CI run of commit e31fd6c every code shows on the triangle at every corner, and the
+   ramp's first and last transitions read 1.00 and 62.56 LSB at tt, 1.20 and 61.77 at ss_hot, 1.21
+   and 61.94 at ss_cold, 0.76 and 63.39 at ff_cold. The span over corners still follows the rppd
+   corners against the fixed source (end_transitions).
 
 Block benches at the crossings of the ranges
 --------------------------------------------
@@ -364,6 +417,14 @@ Step levels placed by a false code
    that answers late read each transition a code early. The raw code's false codes are now taken
    out first, and transitions are read only where the source moves the same way.
 
+Transition 31 passed while the converter settled
+   With the transfer moved by the second attempt on code 63 (Common hold), the falling half of the
+   ss_hot triangle left code 31 at 30.06 LSB, so its rising transition sits just below the start at
+   30.5 LSB: the raw code reached 31 while the converter settled, and the period's last rise, which
+   ended at 30.5 LSB, never crossed it again. The trimmed bench could then not place its steps
+   beside transition 31 and printed no figure at ss_hot (trimmed bench at commit 7118cd7,
+   `signoff sim`). The period now runs on to the centre of code 31.
+
 A run stopped by "timestep too small" at ff_cold
    The corner's triangle period at ff_cold stopped at 2.6 us even with the setting above. Every
    whole-converter run of the trimmed bench and of the main job is now repeated at a 0.1 ns and
@@ -372,6 +433,10 @@ A run stopped by "timestep too small" at ff_cold
    printed a stop as a run that gave no value (whole CI run at commit 49e3cfe), so a repeat only
    gives figures to read. The runs at the fast corner itself now start at a 0.1 ns maximum step,
    at which that period ran through; the trim search there, at 1.2 V and 27 C, keeps 0.2 ns.
+   With the comparator of commit 7118cd7 the ss_cold period stopped the same way at 1.26 us
+   (trim 8, "trouble with node vref") and ran through at 0.1 ns, and the sign-off gave no value at
+   ss_cold (trimmed bench at commit 8a4818b, `signoff sim`), so the runs of both cold corners now
+   start at 0.1 ns.
 
 The hysteresis sweeps missed transitions that moved
    At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,

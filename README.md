@@ -45,11 +45,12 @@ Two commands do all the set-up they need on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, run as four quarters side by side, each starting settled (about 5 minutes and 1,100 CPU seconds on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
+| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, run as four quarters side by side, each starting settled (about 4 to 5 minutes and 850 to 1,100 CPU seconds on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
 | `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, then `signoff run signoff/rotac.toml`, whole |
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
-`make blocks` runs the block benches (comparator, delay, hold, network) at every corner,
+`make blocks` runs the block benches (comparator, comparator_dc, delay, hold, network) at every corner,
+`make comparator-samples` the comparator bench over ten fixed-seed mismatch samples at tt,
 `make mutations` the planted bugs of the measurement code, `make settings` the simulator
 settings trial, and `make crossings` the block benches at the crossings of the ranges, whose
 figures are tabled in `doc/design_notes.rst`.
@@ -57,23 +58,23 @@ figures are tabled in `doc/design_notes.rst`.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). The converter rows come from
-the whole `.ci/run` in a clean clone of commit 2d7f79a (`signoff run signoff/rotac.toml`, the
+the whole `.ci/run` in a clean clone of commit e31fd6c (`signoff run signoff/rotac.toml`, the
 benches that `make test` runs), recorded below the table. None of this is a sign-off.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
 | function_tt | 0 codes wrong | 0 of 16 (tt) | staircase | met |
-| function | at most 1 LSB | 0 (tt), 1 (ss_hot, ss_cold, ff_cold) | staircase | met |
+| function | at most 1 LSB | 0 (tt, ff_cold), 1 (ss_hot, ss_cold) | staircase | met |
 | missing_codes | 0 | 0 at every corner | ramp | met |
-| dnl | at most 0.5 LSB | 0.35 (tt), 0.44 (ss_hot), 0.46 (ss_cold), 0.31 (ff_cold) | ramp | met |
-| inl | at most 1 LSB, 5 samples at tt | 0.57 to 1.27 | ramp | not met (pending) |
-| hysteresis | 2 to 6 mV | 2.8 to 3.1 (tt), 3.0 to 3.8 (ss_hot), 3.4 to 3.7 (ss_cold), 2.6 to 3.0 (ff_cold) | hysteresis | met |
-| triangle_codes | 0 | 0 (tt, ss_hot, ss_cold), 1, code 63 (ff_cold) | trimmed | not met at ff_cold (pending) |
-| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
-| cleanup_delay | at least 1.2 | 1.38 (tt), 1.21 (ss_hot), 1.16 (ss_cold), 1.64 (ff_cold) | trimmed | not met at ss_cold (pending) |
-| step_settle | at most 80 ns | 82.9 (ss_hot), over 100 (ss_cold) | trimmed | not met (pending) |
-| supply_current | at most 750 uA | 466 (tt) | trimmed | met |
-| power_down (stretch) | below 1 uA at 125 C | 2.2 (tt), 0.64 (ss_hot, ss_cold), 7.7 (ff_cold) | pd | printed only |
+| dnl | at most 0.5 LSB | 0.36 (tt), 0.43 (ss_hot), 0.42 (ss_cold), 0.33 (ff_cold) | ramp | met |
+| inl | at most 1 LSB, 5 samples at tt | 0.62, 0.78, 0.94, 1.22 and 2.31 | ramp | not met (pending) |
+| hysteresis | 2 to 6 mV | 2.6 to 2.9 (tt), 2.5 to 2.7 (ss_hot), 2.6 to 2.9 (ss_cold), 2.6 to 2.9 (ff_cold) | hysteresis | met |
+| triangle_codes | 0 | 0 at every corner | trimmed | met |
+| false_codes | at most 0.5 ns | 0.11 (tt), 0.15 (ss_hot), 0.13 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.41 (tt), 1.37 (ss_hot), 1.70 (ss_cold), 1.61 (ff_cold) | trimmed | met |
+| step_settle | at most 80 ns | 80.3 (ss_hot), 88.5 (ss_cold) | trimmed | not met (pending) |
+| supply_current | at most 750 uA | 524 (tt) | trimmed | met |
+| power_down (stretch) | below 1 uA at 125 C | 3.6 (tt), 0.83 (ss_hot, ss_cold), 14.0 (ff_cold) | pd | printed only |
 | triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8) | fast | printed only |
 | model_delay, logic and flow rows | | | | not built (pending) |
 
@@ -81,37 +82,44 @@ Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 36.6 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
-| ramp_1us_update | at most 100 ns | 63.6 (tt), 62.2 (ss_hot), 95.8 (ss_cold), 65.0 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.24 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
+| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 30.9 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
+| ramp_1us_update | at most 100 ns | 63.6 (tt), 67.0 (ss_hot), 70.8 (ss_cold), 64.1 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
 
-The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and
-trim code 9 (first clean code 8) at ff_cold. At the trim condition the kept code's delay is 1.39 times the largest
-inter-bit delay at tt and 1.51 at the ss process; the largest inter-bit delay is 8.2 ns at tt,
-11.2 ns at ss_hot and 15.1 ns at ss_cold. VREF draws 206 uA and IBIAS 10.1 uA beside the supply
-current at tt. Steps settle in 69 ns at tt. On the ramp bench the first and last transitions read 1.07 and
-62.64 LSB at tt, 0.84 and 61.40 at ss_hot, 1.14 and 61.85 at ss_cold, 1.13 and 63.79 at ff_cold
-(read on the ramp, latency included); the spread of the last one is why code 63 is missing on the
-ff_cold triangle.
+The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and trim code
+9 (first clean code 8) at ff_cold; ss_cold read the trim search that ss_hot ran at the same
+condition. At the trim condition the kept code's delay is 1.41 times the largest inter-bit delay
+at tt, 1.61 at the ss process and 1.54 at the ff process; at the corners the largest inter-bit
+delay is 8.1 ns at tt, 9.9 ns at ss_hot, 10.3 ns at ss_cold and 7.2 ns at ff_cold. VREF draws
+207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 69 ns at tt and 62 ns at
+ff_cold. On the ramp bench the first and last transitions read 1.00 and 62.56 LSB at tt, 1.20 and
+61.77 at ss_hot, 1.21 and 61.94 at ss_cold, 0.76 and 63.39 at ff_cold (read on the ramp, latency
+included). In power-down at 125 C VREF still draws 166 to 203 uA through the networks and IBIAS
+10.1 uA, beside the VDD figures of the row.
 
-Block figures from `make blocks` at commit 2d7f79a (schematic, every corner):
+Block figures from `make blocks` on the circuits of commit 7118cd7 (schematic, every corner; the
+comparator_dc rows with that bench as committed in 26f0002), and the offset sigma over samples from
+`make comparator-samples` on the same circuits:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| comparator delay at 1 LSB, rise / fall (ns) | 5.7 / 5.8 | 6.7 / 7.0 | 7.2 / 7.6 | 5.0 / 5.1 |
-| comparator delay at 0.25 LSB (ns) | 12.1 | 16.3 | 19.4 | 10.3 |
-| comparator delay after 16 LSB of overload (ns) | 9.8 | 11.2 | 12.3 | 9.1 |
-| comparator hysteresis at VIN (mV) | 2.45 | 2.47 | 2.69 | 2.43 |
-| comparator systematic offset at its inputs (mV) | -0.90 | -3.17 | -1.92 | 0.59 |
-| comparator current (uA) | 56 | 54 | 50 | 60 |
-| comparator input capacitance (fF) | 62 | 59 | 61 | 65 |
+| comparator delay at 1 LSB, rise / fall (ns) | 5.7 / 5.9 | 6.4 / 6.8 | 6.4 / 7.0 | 5.2 / 5.3 |
+| comparator delay at 0.25 LSB (ns) | 11.5 | 14.7 | 15.5 | 10.3 |
+| comparator delay after 16 LSB of overload (ns) | 9.8 | 10.8 | 12.2 | 9.2 |
+| comparator hysteresis at VIN (mV) | 2.31 | 1.99 | 2.07 | 2.43 |
+| comparator systematic offset at its inputs (mV) | 0.23 | 0.18 | 0.18 | 0.26 |
+| comparator offset sigma, 10 fixed-seed samples (mV) | 1.28 | not run | not run | not run |
+| comparator offset sigma, sum of the devices' shares (mV) | 2.01 | 1.96 | 1.97 | 2.05 |
+| comparator decision tail level (mV) | 75 | 96 | 43 | 64 |
+| comparator current (uA) | 69 | 65 | 53 | 75 |
+| comparator input capacitance (fF) | 62 | 59 | 62 | 66 |
 | delay adjacent ratio, codes 2 to 13 | 1.31 to 1.39 | 1.27 to 1.44 | 1.29 to 1.41 | 1.26 to 1.40 |
 | delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
 | hold quiet time after agreement (ns) | 8.4 | 10.9 | 11.6 | 6.4 |
 | hold release limit (ns) | 71 | 91 | 97 | 55 |
-| network time constant, largest (ns) | 1.85 | 1.92 | 2.41 | 1.85 |
-| network node overshoot after a carry (mV) | 10.7 | 3.6 | 20.8 | 15.0 |
+| network time constant, largest (ns) | 1.86 | 1.94 | 2.38 | 1.85 |
+| network node overshoot after a carry (mV) | 10.4 | 3.4 | 20.5 | 14.9 |
 | threshold excursion after a carry (mV) | 5.9 | 4.2 | 6.6 | 7.1 |
 
 `doc/design_review.rst` maps each finding of the design review to these runs, and
@@ -119,13 +127,13 @@ Block figures from `make blocks` at commit 2d7f79a (schematic, every corner):
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 2c3e43a with an empty HOME, on 8 cores: 3310 s wall,
-14096 s CPU user and 61 s system (14157 s, 3.9 CPU hours, within the 4 hour budget with 4 minutes
-to spare). It ends with `SIGNOFF OPEN` (every failing row is in `signoff/pending`), and its figures
-are the same as those of the run of 2d7f79a in the table above. The wall time is 55 minutes
-against the 30 that CI aims at, because the trimmed bench's four corners, each a serial trim
-search and then its corner's runs, run side by side for most of it, and a 2-core machine would
-need at least 118 minutes; the `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit e31fd6c with an empty HOME, on 8 cores: 3436 s wall,
+13411 s CPU user and 60 s system (13471 s, 3.7 CPU hours, within the 4 hour budget with 15 minutes
+to spare). It ends with `SIGNOFF OPEN` (every failing row is in `signoff/pending`), exit 0. The
+corners ss_hot and ss_cold now share one trim search. The wall time is 57 minutes against the 30
+that CI aims at, because the trimmed bench's corners, each a serial trim search or a wait for one
+and then its corner's runs, run side by side for most of it, and a 2-core machine would need at
+least 112 minutes; the `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
@@ -134,10 +142,11 @@ need at least 118 minutes; the `ci_time` row stays in `signoff/pending`.
 | staircase | deck, whole converter | 16 code centres, 100 ns each; codes read at the end of each step |
 | ramp | deck, threshold-setting part | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
 | hysteresis | deck, threshold-setting part | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
-| trimmed | command, whole converter | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
+| trimmed | command, whole converter | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
 | fast | deck, whole converter | 500 kHz triangle at trim code 8 |
 | pd | deck, whole converter | power-down held, then released; supply, VREF and IBIAS currents, and the wake-up time |
 | comparator | deck | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
+| comparator_dc | deck | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
 | delay | deck | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
 | hold | deck | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down |
 | network, network_bare | deck | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
