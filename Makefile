@@ -37,7 +37,7 @@ comparator-samples:
 	signoff sim $(CONFIG) comparator --corner tt --samples 10 -j $(JOBS)
 
 crossings:
-	signoff sim benches/crossings.toml comparator delay hold network -j $(JOBS)
+	signoff sim benches/crossings.toml comparator delay hold network hysteresis -j $(JOBS)
 
 settings: setup
 	$(PYTHON) scripts/settings.py build/settings

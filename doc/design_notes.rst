@@ -293,8 +293,10 @@ Block benches at the crossings of the ranges
 --------------------------------------------
 
 The block benches were run once at the four crossings that the main corners do not reach, with
-`make crossings` on the design of commit a5d716d (schematic). Each corner takes the process and
-resistor corner shown, and the figures beside them are those of `make blocks` at the main corners.
+`make crossings` on the circuits of commit 7118cd7 (schematic); the hysteresis bench ran at the two
+hot crossings only. Each corner takes the process and
+resistor corner shown, and the figures beside them are those of `make blocks` at the main corners
+on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -307,37 +309,37 @@ resistor corner shown, and the figures beside them are those of `make blocks` at
      - ff, wcs, 1.32 V, -40 C
      - main corners
    * - comparator delay at 1 LSB (ns)
-     - 6.1
+     - 6.4
      - 5.7
-     - 6.5
-     - 5.5
-     - 5.1 to 7.6
+     - 6.3
+     - 5.8
+     - 5.3 to 7.0
    * - comparator delay at 0.25 LSB (ns)
-     - 13.2
+     - 12.8
+     - 10.9
+     - 13.1
      - 11.5
-     - 14.6
-     - 11.6
-     - 10.3 to 19.4
+     - 10.3 to 15.5
    * - comparator delay after overload (ns)
-     - 11.1
-     - 9.6
-     - 10.3
-     - 10.2
-     - 9.1 to 12.3
+     - 11.5
+     - 9.4
+     - 9.8
+     - 10.4
+     - 9.2 to 12.2
    * - comparator hysteresis at VIN (mV)
-     - 2.72
-     - 2.18
-     - 2.09
-     - 2.85
-     - 2.43 to 2.69
+     - 2.60
+     - 2.06
+     - 1.64
+     - 2.84
+     - 1.99 to 2.43
    * - comparator systematic offset (mV)
-     - -0.34
-     - -1.19
-     - -3.09
-     - 0.61
-     - -3.17 to 0.59
+     - 0.21
+     - 0.21
+     - 0.17
+     - 0.27
+     - 0.18 to 0.26
    * - delay adjacent ratio, codes 2 to 13
-     - 1.31 to 1.45
+     - 1.32 to 1.45
      - 1.22 to 1.55
      - 1.23 to 1.38
      - 1.28 to 1.46
@@ -361,27 +363,31 @@ resistor corner shown, and the figures beside them are those of `make blocks` at
      - 81
      - 55 to 97
    * - network time constant, largest (ns)
-     - 2.47
-     - 1.57
-     - 1.59
+     - 2.46
+     - 1.58
+     - 1.61
      - 2.33
-     - 1.85 to 2.41
+     - 1.85 to 2.38
    * - network overshoot after a carry (mV)
-     - 21.7
-     - 2.3
-     - 4.2
-     - 15.7
-     - 3.6 to 20.8
+     - 21.5
+     - 2.2
+     - 4.0
+     - 15.5
+     - 3.4 to 20.5
 
 Every block worked at every crossing. Two cases are listed here and not mended. At fast
 transistors, 125 C and 1.08 V the delay's adjacent ratios spread to 1.22 to 1.55 and its code 8
-shrinks to 7.1 ns while the comparator slows to 5.7 ns at 1 LSB, so that is where the cleanup
-delay has the least margin over the inter-bit delay (see "The delay shrinks when the comparators
-slow down"). At slow transistors with fast passives, 125 C, the comparator's hysteresis falls to
-2.09 mV, near the specification's 2 mV. The hold bench counts two or three triangle codes after
-which the hold stays asserted at three of the crossings, as it does at tt, because its stimulus
-follows each code with its delayed copy 24 ns later, the plan's longest delay, and 24 ns plus the
-quiet time exceeds the 31 ns code. The converter has not been run at the crossings.
+shrinks to 7.1 ns while the comparator takes 5.7 ns at 1 LSB, so that is where the cleanup delay
+has the least margin over the inter-bit delay (see "The delay shrinks when the comparators slow
+down"). At slow transistors with fast passives, 125 C, the comparator bench reads a hysteresis of
+1.64 mV at VIN, against 2.09 mV before the threshold stage (design of commit a5d716d) and the
+specification's 2 mV. The hysteresis bench of the row, run at the two hot crossings with
+`make crossings` (the same circuits), reads 2.02 to 2.27 mV over the six comparators there and 2.31
+to 2.59 mV at fast transistors, 125 C and 1.08 V: the row holds at the crossings, by 0.02 mV at
+the first. The hold bench counts two or three triangle
+codes after which the hold stays asserted at three of the crossings, as it does at tt, because
+its stimulus follows each code with its delayed copy 24 ns later, the plan's longest delay, and
+24 ns plus the quiet time exceeds the 31 ns code. The converter has not been run at the crossings.
 
 Simulation set-up
 -----------------

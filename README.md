@@ -52,8 +52,8 @@ While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at o
 `make blocks` runs the block benches (comparator, comparator_dc, delay, hold, network) at every corner,
 `make comparator-samples` the comparator bench over ten fixed-seed mismatch samples at tt,
 `make mutations` the planted bugs of the measurement code, `make settings` the simulator
-settings trial, and `make crossings` the block benches at the crossings of the ranges, whose
-figures are tabled in `doc/design_notes.rst`.
+settings trial, and `make crossings` the block benches and the hysteresis bench at the crossings of
+the ranges, whose figures are tabled in `doc/design_notes.rst`.
 
 ## Results
 
