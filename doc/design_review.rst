@@ -65,7 +65,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
-     - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1).
+     - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1). The comparator's systematic offset now holds within 0.1 mV over corners, and VF is 1.42 mV lower to keep the tt transitions in place (attempt 2, commit 7118cd7).
      - Ramp bench in the CI run of e31fd6c: last transition 62.56 LSB at tt, 61.77 at ss_hot, 61.94 at ss_cold, 63.39 at ff_cold, a spread of 1.6 LSB against the plan's 0.5 LSB (2.4 LSB before the comparator's offset held over corners); every code shows on the triangle at every corner (triangle_codes met). Open (end_transitions pending).
    * - R11
      - A change of input while the hold is released mixes old and new Gray bits (a step to just below 48 that keeps rising shows 63).
