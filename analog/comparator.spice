@@ -61,8 +61,8 @@ xcwm mirror vss cparasitic c=2f
 xcwf full vss cparasitic c=2f
 
 * buffer the full-swing node at the mirror node's level
-* A plain inverter tripped up to 100 mV away from the mirror node, which moved the offset over the
-* corners. The copy branch sinks what xinvp carries with its gate at the mirror node, whatever the
+* A plain inverter tripped near half the supply, away from the mirror node's level, which moved the
+* offset with the supply. The copy branch sinks what xinvp carries with its gate at the mirror node, whatever the
 * decision tail gives, so the stage trips where full meets the mirror node at every corner.
 xinvp fullb full vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short for a light load on full; matched to xcopyp
 xinvn fullb copygate vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matched to xcopydiode

@@ -92,16 +92,17 @@ def main():
 
     # operating point as drawn
     levels = ["v(xdut.full)", "v(xdut.mirror)", "v(xdut.dectail)"]
+    # The up sweep rises (checked by sweeps), so it can be interpolated as it stands.
     up, down = sweeps(folder, "ref", levels)
-    reference = midpoint(up, down, vdd)
     rising = trip(up[0], up[1]["v(out)"], vdd, True)
+    falling = trip(down[0], down[1]["v(out)"], vdd, False)
+    reference = (rising + falling) / 2
     figure("offset_mv", reference * 1e3)
-    figure("hysteresis_input_mv", (rising - trip(down[0], down[1]["v(out)"], vdd, False)) * 1e3)
-    order = np.argsort(up[0])
-    at = {name: float(np.interp(rising, up[0][order], up[1][name][order])) for name in levels}
+    figure("hysteresis_input_mv", (rising - falling) * 1e3)
+    at = {name: float(np.interp(rising, up[0], up[1][name])) for name in levels}
     figure("stage_trip_mv", (at["v(xdut.full)"] - at["v(xdut.mirror)"]) * 1e3)
-    figure("mirror_level_mv", float(np.interp(0.0, up[0][order], up[1]["v(xdut.mirror)"][order])) * 1e3)
-    figure("decision_tail_mv", float(np.interp(0.0, up[0][order], up[1]["v(xdut.dectail)"][order])) * 1e3)
+    figure("mirror_level_mv", float(np.interp(0.0, up[0], up[1]["v(xdut.mirror)"])) * 1e3)
+    figure("decision_tail_mv", float(np.interp(0.0, up[0], up[1]["v(xdut.dectail)"])) * 1e3)
 
     # shares of the offset sigma
     found = sizes(os.environ.get("SIGNOFF_NETLIST", folder / "cells.spice"), DEVICES)
