@@ -36,8 +36,8 @@ xcwsn sourcen vss cparasitic c=2f
 
 * load with diodes and sinks
 * The sinks take most of the pair current, so the small diodes set a high gain without loading the node.
-xdiodep loadp loadp vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 10 uA, gain near 3, 3 um2 for offset
-xdioden loadn loadn vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to xdiodep
+xdiodep loadp loadp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA; W/L of 1 for a gain near 4, which shrinks the later stages' offset share
+xdioden loadn loadn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xdiodep
 xsinkp loadp refgate vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5 uA, 10 um2 for mismatch
 xsinkn loadn refgate vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ matched to xsinkp
 xcwlp loadp vss cparasitic c=2f
