@@ -127,17 +127,39 @@ Systematic offset moved 3.8 mV over the corners
    6.4/7.0 and 5.2/5.3 ns (rise/fall) at tt, ss_hot, ss_cold and ff_cold, and 13 uA more per
    comparator at tt (`make blocks` on the sources of commit 7118cd7).
 
-Offset sigma of 1.3 to 2 mV (open)
-   Over ten fixed-seed samples at tt the offset has a sigma of 1.28 mV (`make comparator-samples`
+Offset sigma near 1 mV, and the fifth ramp sample (open)
+   Over ten fixed-seed samples at tt the offset had a sigma of 1.28 mV (`make comparator-samples`
    on the sources of commit 7118cd7) against the 1 mV budgeted. The comparator_dc bench moves the
-   threshold of one matched device at a time by 2 mV: the offset moves by 1.0 mV a millivolt for
-   the input pair, 0.42 for the decision pair, 0.39 for the diode loads, 0.15 for the mirror and the
-   sinks and 0.02 for the threshold stage (tt). With the kit's threshold mismatch the devices'
-   shares add to 2.0 mV at every corner, the diodes (0.88 mV each) and the decision pair (0.82)
-   first, then the input pair (0.61); the samples read less. Larger diodes and decision devices
-   would load the preamplifier's outputs, where the delay budget already fails. In the ramp's fifth
-   sample at tt the bit 0 comparator stays low until the top of the input, so every odd code is
-   missing there (inl). Not fixed.
+   threshold of one matched device at a time by 2 mV; with the kit's threshold mismatch the devices'
+   shares then added to 2.0 mV at every corner, the diodes (0.88 mV each) and the decision pair
+   (0.82) first, then the input pair (0.61). In the ramp's fifth sample at tt the bit 0 comparator
+   stayed low until the top of the input, so every odd code was missing (inl 2.31 LSB, whole CI run
+   of commit e31fd6c). Printing that sample's drawn threshold shifts at its operating point (a
+   scratch deck, not committed) showed the input pair, diodes, sinks, decision pair and mirror of
+   that comparator all moving its trip the same way, and its network moving VP0 the same way too.
+
+   Each attempt below was run as `signoff sim signoff/rotac.toml ramp --corner tt --samples 5`,
+   comparator_dc at tt and the comparator bench at ss_hot on the sources with the change; the
+   rejected ones are not committed.
+
+   1. Diode loads at W/L 1, 2 by 2 um instead of 3 by 1 um, for a preamplifier gain near 4 (commit
+      4350b72, kept): the shares add to 1.44 mV, INL 0.79, 0.47, 0.71, 0.90 and 1.76 LSB over the
+      five samples, 6.3/6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot (from 6.4/6.8 and
+      10.8). The same with 7.5 uA sinks (3.75 um wide) added to 1.28 mV and 1.61 LSB in sample 5
+      but took 7.0 ns at 1 LSB; not kept.
+   2. A longer input pair on top of that with 7.5 uA sinks: at 40 by 0.5 um and decision devices
+      12 um wide, 1.17 mV and 1.49 LSB, 75 fF at the input and 8.2 ns at 1 LSB; at 56 by 0.5 um,
+      1.11 mV and 1.46 LSB, 105 fF and 8.4 ns. Not kept.
+   3. Larger preamplifier loads on the 7.5 uA sinks: diodes 3 by 3 um, sinks 7.5 by 8 um, decision
+      pair 0.75 um long. 1.05 mV and the best fifth sample, 1.29 LSB, but 8.9 ns at 1 LSB and 17.4
+      ns after overload. Not kept.
+
+   On the sources of commit 4350b72 the ten comparator samples read 0.96 mV (`make
+   comparator-samples`), within the budget, while the devices' shares add to 1.44 mV (`make
+   blocks`). Even near the 1 mV budget the fifth ramp sample misses, because its network adds to the same side;
+   the network's 0.5 um ladder legs and the input pair are the remaining levers, and both cost
+   capacitance where the delay budget already fails. The inl row stays pending with its best
+   figure.
 
 Steps take more than 80 ns at the slow corners (open)
    A step ripples through six comparators, each at its delay for a small overdrive, then the
@@ -145,12 +167,24 @@ Steps take more than 80 ns at the slow corners (open)
    ns at ss_hot and over 100 ns at ss_cold (whole CI run of commit 2c3e43a). Attempt 1, the threshold
    stage (commit 7118cd7), sped the comparator at the slow corners (1 LSB delay 6.4/6.8 ns at
    ss_hot, from 6.7/7.0) and brought the steps to 80.3 ns at ss_hot and 88.5 ns at ss_cold (whole CI
-   run of commit e31fd6c), the longest from 63 to 21.25 LSB. Still 0.3 and 8.5 ns over.
+   run of commit e31fd6c), the longest from 63 to 21.25 LSB. Attempt 2, the diode loads at W/L 1
+   (commit 4350b72), sped the 1 LSB delay to 6.3/6.4 ns at ss_hot and 6.0/6.2 ns at ss_cold, but
+   the delay after overload rose from 10.8 to 11.3 ns at ss_hot: the steps now take 82.2 ns at
+   ss_hot (0 to 42.75 LSB) and 84.6 ns at ss_cold (63 to 21.25 LSB), whole CI run of commit
+   4350b72. Still 2.2 and 4.6 ns over.
+
+Decision tail in triode
+   The decision tail's node sat at 75 mV at tt and 43 mV at ss_cold (comparator_dc in `make blocks`
+   on the sources of commit 7118cd7), too low to hold its 4 um long device in saturation, so the
+   decision stage ran below its 24 uA. The diode loads at W/L 1 lift the load level and with it
+   the tail node to 134 mV at tt and 80 mV at ss_cold, and each comparator now draws 83 uA at tt,
+   from 69 (`make blocks` on the sources of commit 4350b72). Fixed, at the cost of current.
 
 Power-down current rose at 125 C (open)
    With the threshold stage the supply current in power-down at 125 C rose from 2.2 to 3.6 uA at
    tt and from 7.7 to 14.0 uA at ff_cold (pd bench in the whole CI runs of commits 2c3e43a and
-   e31fd6c), while ss_hot and ss_cold stayed below 1 uA. The path has not been traced; the copy
+   e31fd6c), while ss_hot and ss_cold stayed below 1 uA; it reads 3.8 and 15.2 uA in the run of
+   commit 4350b72. The path has not been traced; the copy
    PMOS, whose gate sits at the mirror node while the decision tail is off, is the first suspect.
    The row is a stretch row and is printed only.
 
@@ -292,11 +326,11 @@ Code 63 missing on the triangle at ff_cold
 Block benches at the crossings of the ranges
 --------------------------------------------
 
-The block benches were run once at the four crossings that the main corners do not reach, with
-`make crossings` on the circuits of commit 7118cd7 (schematic); the hysteresis bench ran at the two
-hot crossings only. Each corner takes the process and
-resistor corner shown, and the figures beside them are those of `make blocks` at the main corners
-on the same circuits.
+The block benches and the hysteresis bench were run once at the four crossings that the main
+corners do not reach, with `make crossings` on the circuits of commit 4350b72 (schematic). Each
+corner takes the process and resistor corner shown, and the figures beside them are those of `make
+blocks` at the main corners on the same circuits (the hysteresis bench's from the whole CI run of
+commit 4350b72).
 
 .. list-table::
    :header-rows: 1
@@ -309,35 +343,41 @@ on the same circuits.
      - ff, wcs, 1.32 V, -40 C
      - main corners
    * - comparator delay at 1 LSB (ns)
-     - 6.4
-     - 5.7
-     - 6.3
-     - 5.8
-     - 5.3 to 7.0
+     - 5.9
+     - 5.6
+     - 6.0
+     - 5.6
+     - 5.1 to 6.4
    * - comparator delay at 0.25 LSB (ns)
-     - 12.8
-     - 10.9
+     - 11.8
+     - 11.0
      - 13.1
-     - 11.5
-     - 10.3 to 15.5
+     - 11.1
+     - 9.9 to 14.7
    * - comparator delay after overload (ns)
-     - 11.5
-     - 9.4
-     - 9.8
-     - 10.4
-     - 9.2 to 12.2
+     - 11.1
+     - 10.2
+     - 10.6
+     - 10.2
+     - 9.1 to 11.6
    * - comparator hysteresis at VIN (mV)
-     - 2.60
-     - 2.06
-     - 1.64
+     - 2.62
+     - 2.09
+     - 1.67
      - 2.84
-     - 1.99 to 2.43
+     - 2.03 to 2.43
    * - comparator systematic offset (mV)
-     - 0.21
-     - 0.21
+     - 0.12
+     - 0.05
+     - 0.00
      - 0.17
-     - 0.27
-     - 0.18 to 0.26
+     - 0.00 to 0.16
+   * - hysteresis bench, six comparators (mV)
+     - 2.97 to 3.20
+     - 2.36 to 2.65
+     - 2.05 to 2.29
+     - 3.10 to 3.32
+     - 2.50 to 2.94
    * - delay adjacent ratio, codes 2 to 13
      - 1.32 to 1.45
      - 1.22 to 1.55
@@ -363,31 +403,29 @@ on the same circuits.
      - 81
      - 55 to 97
    * - network time constant, largest (ns)
-     - 2.46
-     - 1.58
-     - 1.61
-     - 2.33
-     - 1.85 to 2.38
+     - 2.28
+     - 1.70
+     - 1.67
+     - 2.26
+     - 1.76 to 2.27
    * - network overshoot after a carry (mV)
-     - 21.5
-     - 2.2
-     - 4.0
-     - 15.5
-     - 3.4 to 20.5
+     - 20.7
+     - 1.4
+     - 1.4
+     - 15.4
+     - 2.2 to 19.7
 
 Every block worked at every crossing. Two cases are listed here and not mended. At fast
 transistors, 125 C and 1.08 V the delay's adjacent ratios spread to 1.22 to 1.55 and its code 8
-shrinks to 7.1 ns while the comparator takes 5.7 ns at 1 LSB, so that is where the cleanup delay
+shrinks to 7.1 ns while the comparator takes 5.6 ns at 1 LSB, so that is where the cleanup delay
 has the least margin over the inter-bit delay (see "The delay shrinks when the comparators slow
 down"). At slow transistors with fast passives, 125 C, the comparator bench reads a hysteresis of
-1.64 mV at VIN, against 2.09 mV before the threshold stage (design of commit a5d716d) and the
-specification's 2 mV. The hysteresis bench of the row, run at the two hot crossings with
-`make crossings` (the same circuits), reads 2.02 to 2.27 mV over the six comparators there and 2.31
-to 2.59 mV at fast transistors, 125 C and 1.08 V: the row holds at the crossings, by 0.02 mV at
-the first. The hold bench counts two or three triangle
-codes after which the hold stays asserted at three of the crossings, as it does at tt, because
-its stimulus follows each code with its delayed copy 24 ns later, the plan's longest delay, and
-24 ns plus the quiet time exceeds the 31 ns code. The converter has not been run at the crossings.
+1.67 mV at VIN, against the specification's 2 mV, and the hysteresis bench of the row reads 2.05
+to 2.29 mV over the six comparators: the row holds there by 0.05 mV. The hold bench counts two or
+three triangle codes after which the hold stays asserted at three of the crossings, as it does at
+tt, because its stimulus follows each code with its delayed copy 24 ns later, the plan's longest
+delay, and 24 ns plus the quiet time exceeds the 31 ns code. The converter has not been run at the
+crossings.
 
 Simulation set-up
 -----------------

@@ -21,37 +21,37 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Binary-weighted legs make the network nodes hundreds of times too slow, so codes go missing on the slow ramp.
      - Serious
      - R-2R ladder in every network, Thevenin 14.2 kOhm, rppd 0.5 and 1 um wide.
-     - network bench (`make blocks` on the sources of 7118cd7): the largest time constant is 1.86 ns at tt, 1.94 at ss_hot, 2.38 at ss_cold and 1.85 at ff_cold, against 1.5 ns at ss_hot, and the six spread by 12 to 31 % (open). missing_codes on the ramp: 0 at every corner.
+     - network bench (`make blocks` on the sources of 4350b72): the largest time constant is 1.82 ns at tt, 2.05 at ss_hot, 2.27 at ss_cold and 1.76 at ff_cold, against 1.5 ns at ss_hot, and the six spread by 7 to 25 % (open). missing_codes on the ramp: 0 at every corner.
    * - R2
      - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
      - Fast networks and comparators, the whole step set in the trimmed bench.
-     - step_settle in the CI run of e31fd6c: 80.3 ns at ss_hot and 88.5 ns at ss_cold against 80 ns (pending); 69 ns at tt. The comparator is slower than its budget (R20).
+     - step_settle in the CI run of 4350b72: 82.2 ns at ss_hot and 84.6 ns at ss_cold against 80 ns (pending, two attempts in the design notes); 69 ns at tt. The comparator is slower than its budget (R20).
    * - R3
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
      - A multiplicative trim DAC: three bits scale the ramp current and one adds a capacitor.
-     - delay bench: adjacent ratios 1.31 to 1.39 at tt and 1.26 to 1.44 over the corners for codes 2 to 13, against 1.35 to 1.4. cleanup_delay in the CI run of e31fd6c: 1.41 at tt, 1.37 at ss_hot, 1.70 at ss_cold, 1.61 at ff_cold, met.
+     - delay bench: adjacent ratios 1.31 to 1.39 at tt and 1.26 to 1.44 over the corners for codes 2 to 13, against 1.35 to 1.4. cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met.
    * - R4
      - A starved delay does not track the comparators' inter-bit delay over temperature.
      - Serious
      - None that works yet: the ramp current comes from the bias tree, the trip is a PMOS threshold.
-     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in the CI run of e31fd6c: 1.41 at tt, 1.37 at ss_hot, 1.70 at ss_cold, 1.61 at ff_cold, met; the ratio still falls from the trim condition to ss_hot, from 1.61 to 1.37 (delay_tracking pending). Open.
+     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met; the ratio still falls from the trim condition to ss_hot, from 1.67 to 1.42 (delay_tracking pending). Open.
    * - R5
      - Hysteresis set by the thermal voltage falls under 2 mV cold.
      - Serious
      - Hysteresis is a steered 2 uA times a 220 Ohm rppd source resistor; balance legs hold the pin.
-     - hysteresis in the CI run of e31fd6c, through the 1 kOhm source, two sweep rates taken to zero rate: 2.5 to 2.9 mV over the six comparators at every corner, met.
+     - hysteresis in the CI run of 4350b72, through the 1 kOhm source, two sweep rates taken to zero rate: 2.5 to 2.9 mV over the six comparators at every corner, met.
    * - R6
      - A C-element fed by a plain delayed copy is not an inertial filter; a glitch one delay after an edge passes.
      - Serious
      - Inertial delay with two ramps that restart on every edge and a latch.
-     - delay bench: glitches of 0.5 and 0.9 of the delay, alone and 1.0 and 1.1 delays after an edge, are rejected at codes 8 and 15 at every corner; at code 0 two to four pass. triangle_codes and false_codes in the CI run of e31fd6c: no missing code at any corner, false codes of at most 0.15 ns.
+     - delay bench: glitches of 0.5 and 0.9 of the delay, alone and 1.0 and 1.1 delays after an edge, are rejected at codes 8 and 15 at every corner; at code 0 two to four pass. triangle_codes and false_codes in the CI run of 4350b72: no missing code at any corner, false codes of at most 0.16 ns.
    * - R7
      - Independent delays release Gray bits in a mismatched order on a step, showing codes outside the input's path.
      - Serious
      - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy.
-     - project row step_out_of_path in the CI run of e31fd6c: 0 at tt, ss_hot and ff_cold, 30.9 ns at ss_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
    * - R8
      - VF of 0.35 V needs a negative offset leg for bit 0.
      - Minor
@@ -61,12 +61,12 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The verification plan does not fit CI at the estimated simulation rate.
      - Serious
      - Ramp, hysteresis and mismatch on the threshold-setting part; trim search one code at a time away from the trim condition; D-pin input stages as the output loads.
-     - CI time in the README: 13471 CPU s (user and system) and 3436 s wall on 8 cores for the run of e31fd6c, within the 4 h budget by 15 minutes but over the 30 minutes aimed at. Open (ci_time pending).
+     - CI time in the README: 12170 CPU s (user and system) and 3014 s wall on 8 cores for the run of 4350b72, within the 4 h budget by 37 minutes but over the 30 minutes aimed at. Open (ci_time pending).
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
-     - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1). The comparator's systematic offset now holds within 0.1 mV over corners, and VF is 1.42 mV lower to keep the tt transitions in place (attempt 2, commit 7118cd7).
-     - Ramp bench in the CI run of e31fd6c: last transition 62.56 LSB at tt, 61.77 at ss_hot, 61.94 at ss_cold, 63.39 at ff_cold, a spread of 1.6 LSB against the plan's 0.5 LSB (2.4 LSB before the comparator's offset held over corners); every code shows on the triangle at every corner (triangle_codes met). Open (end_transitions pending).
+     - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1). The comparator's systematic offset now holds within 0.2 mV over corners (0.00 to 0.16 mV, `make blocks` on the sources of 4350b72), and VF is 1.42 mV lower to keep the tt transitions in place (attempt 2, commit 7118cd7).
+     - Ramp bench in the CI run of 4350b72: last transition 62.55 LSB at tt, 61.75 at ss_hot, 61.97 at ss_cold, 63.37 at ff_cold, a spread of 1.6 LSB against the plan's 0.5 LSB (2.4 LSB before the comparator's offset held over corners); every code shows on the triangle at every corner (triangle_codes met). Open (end_transitions pending).
    * - R11
      - A change of input while the hold is released mixes old and new Gray bits (a step to just below 48 that keeps rising shows 63).
      - Serious
@@ -76,12 +76,12 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The common hold freezes the output through a fast ramp.
      - Serious
      - A release limit: past it the hold drops whenever a bit differs, until all agree.
-     - hold bench: the limit is 71 ns at tt, 91 at ss_hot, 97 at ss_cold, 55 at ff_cold. Project rows ramp_1us_update and ramp_1us_path in the CI run of e31fd6c: longest code 63.6 to 70.8 ns and codes off the path of at most 0.14 ns at every corner, met.
+     - hold bench: the limit is 71 ns at tt, 91 at ss_hot, 97 at ss_cold, 55 at ff_cold. Project rows ramp_1us_update and ramp_1us_path in the CI run of 4350b72: longest code 63.6 to 69.6 ns and codes off the path of at most 0.14 ns at every corner, met.
    * - R13
      - After a step the last decision can outlast the cleanup delay, and a code outside the path is shown.
      - Serious
      - A quiet time after the last disagreement (R17).
-     - project row step_out_of_path in the CI run of e31fd6c: 0 at tt, ss_hot and ff_cold, 30.9 ns at ss_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
    * - R14
      - With the budgeted offsets many parts lose a narrow code on the 200 kHz triangle.
      - Serious
@@ -101,24 +101,24 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
      - Serious
      - The quiet node is cleared while any bit differs and lasts about 8 ns (tt) after the last agreement, so the hold covers the cleanup delay plus the quiet time after the last regular edge. The plan's quiet time from every G edge would need an edge detector on every Gray bit.
-     - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in the CI run of e31fd6c: 0 at tt, ss_hot and ff_cold, 30.9 ns at ss_cold (pending).
+     - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
    * - R18
      - A 70 ns release limit has about 6 % margin over ripple plus delay.
      - Serious
      - The limit is an rppd and MIM ramp that tracks the networks, set between the slowest step at tt and a 100 ns update at ss_cold; it does not follow the trim code.
-     - hold bench as R12; step_out_of_path and ramp_1us_update in the CI run of e31fd6c: 0 at tt, ss_hot and ff_cold, 30.9 ns at ss_cold (pending); longest code 63.6 to 70.8 ns and codes off the path of at most 0.14 ns at every corner, met.
+     - hold bench as R12; step_out_of_path and ramp_1us_update in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending); longest code 63.6 to 69.6 ns and codes off the path of at most 0.14 ns at every corner, met.
    * - R19
      - CI exceeds 4 CPU hours.
      - Serious
      - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, one trim search shared by the corners that trim at the same condition, the later simulations side by side, D-pin loads, a 30-transistor delay.
-     - CI time in the README: 13471 CPU s (user and system) and 3436 s wall on 8 cores for the run of e31fd6c, within the 4 h budget by 15 minutes but over the 30 minutes aimed at. Open (ci_time pending).
+     - CI time in the README: 12170 CPU s (user and system) and 3014 s wall on 8 cores for the run of 4350b72, within the 4 h budget by 37 minutes but over the 30 minutes aimed at. Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious
      - Offset sigma held at 0.2 LSB, delay worked on (preamplifier gain near 3).
-     - comparator bench (`make blocks` on the sources of 7118cd7): 6.8 ns at 1 LSB and 10.8 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.18 to 0.26 mV at every corner; offset sigma 1.28 mV over ten fixed-seed samples at tt (`make comparator-samples`), against 1 mV (open, comparator_speed pending). Inter-bit delay in the CI run of e31fd6c: 8.1 ns at tt, 9.9 at ss_hot and 10.3 at ss_cold, against 11 ns at ss_hot.
+     - comparator bench (`make blocks` on the sources of 4350b72): 6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.00 to 0.16 mV at every corner; offset sigma 0.96 mV over ten fixed-seed samples at tt (`make comparator-samples`), within 1 mV, while the devices' shares add to 1.44 mV (open, comparator_speed pending). inl in the CI run of 4350b72: 0.47 to 0.90 LSB in four samples, 1.76 LSB in the fifth (pending, three attempts in the design notes). Inter-bit delay in the same run: 7.9 ns at tt, 9.5 at ss_hot and 9.3 at ss_cold, against 11 ns at ss_hot.
    * - R21
      - After a carry the network node overshoots and the shared threshold sags, so bit 0 flips falsely and code 32 narrows.
      - Serious
      - A threshold divider for every comparator.
-     - network bench (`make blocks` on the sources of 7118cd7): the nodes pass their settled value by 3.4 to 20.5 mV and the thresholds move by 4.2 to 7.1 mV over the corners (open); with capacitors in place of the comparators 0.09 and 0.11 mV at tt (network_bare). dnl in the CI run of e31fd6c: 0.33 to 0.43 LSB at every corner, met.
+     - network bench (`make blocks` on the sources of 4350b72): the nodes pass their settled value by 2.2 to 19.7 mV and the thresholds move by 2.6 to 6.8 mV over the corners (open); with capacitors in place of the comparators 0.09 and 0.11 mV at tt (network_bare). dnl in the CI run of 4350b72: 0.32 to 0.40 LSB at every corner, met.

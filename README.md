@@ -58,7 +58,7 @@ the ranges, whose figures are tabled in `doc/design_notes.rst`.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). The converter rows come from
-the whole `.ci/run` in a clean clone of commit e31fd6c (`signoff run signoff/rotac.toml`, the
+the whole `.ci/run` in a clean clone of commit 4350b72 (`signoff run signoff/rotac.toml`, the
 benches that `make test` runs), recorded below the table. None of this is a sign-off.
 
 | Row | Limit | Figure | Bench | Status |
@@ -66,15 +66,15 @@ benches that `make test` runs), recorded below the table. None of this is a sign
 | function_tt | 0 codes wrong | 0 of 16 (tt) | staircase | met |
 | function | at most 1 LSB | 0 (tt, ff_cold), 1 (ss_hot, ss_cold) | staircase | met |
 | missing_codes | 0 | 0 at every corner | ramp | met |
-| dnl | at most 0.5 LSB | 0.36 (tt), 0.43 (ss_hot), 0.42 (ss_cold), 0.33 (ff_cold) | ramp | met |
-| inl | at most 1 LSB, 5 samples at tt | 0.62, 0.78, 0.94, 1.22 and 2.31 | ramp | not met (pending) |
-| hysteresis | 2 to 6 mV | 2.6 to 2.9 (tt), 2.5 to 2.7 (ss_hot), 2.6 to 2.9 (ss_cold), 2.6 to 2.9 (ff_cold) | hysteresis | met |
+| dnl | at most 0.5 LSB | 0.34 (tt), 0.40 (ss_hot), 0.36 (ss_cold), 0.32 (ff_cold) | ramp | met |
+| inl | at most 1 LSB, 5 samples at tt | 0.79, 0.47, 0.71, 0.90 and 1.76 | ramp | not met (pending) |
+| hysteresis | 2 to 6 mV | 2.7 to 2.9 (tt), 2.5 to 2.7 (ss_hot), 2.7 to 2.9 (ss_cold), 2.6 to 2.9 (ff_cold) | hysteresis | met |
 | triangle_codes | 0 | 0 at every corner | trimmed | met |
-| false_codes | at most 0.5 ns | 0.11 (tt), 0.15 (ss_hot), 0.13 (ss_cold), 0.07 (ff_cold) | trimmed | met |
-| cleanup_delay | at least 1.2 | 1.41 (tt), 1.37 (ss_hot), 1.70 (ss_cold), 1.61 (ff_cold) | trimmed | met |
-| step_settle | at most 80 ns | 80.3 (ss_hot), 88.5 (ss_cold) | trimmed | not met (pending) |
-| supply_current | at most 750 uA | 524 (tt) | trimmed | met |
-| power_down (stretch) | below 1 uA at 125 C | 3.6 (tt), 0.83 (ss_hot, ss_cold), 14.0 (ff_cold) | pd | printed only |
+| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.44 (tt), 1.42 (ss_hot), 1.89 (ss_cold), 1.66 (ff_cold) | trimmed | met |
+| step_settle | at most 80 ns | 82.2 (ss_hot), 84.6 (ss_cold) | trimmed | not met (pending) |
+| supply_current | at most 750 uA | 600 (tt) | trimmed | met |
+| power_down (stretch) | below 1 uA at 125 C | 3.8 (tt), 0.87 (ss_hot, ss_cold), 15.2 (ff_cold) | pd | printed only |
 | triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8) | fast | printed only |
 | model_delay, logic and flow rows | | | | not built (pending) |
 
@@ -82,58 +82,57 @@ Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 30.9 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
-| ramp_1us_update | at most 100 ns | 63.6 (tt), 67.0 (ss_hot), 70.8 (ss_cold), 64.1 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
+| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 29.8 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
+| ramp_1us_update | at most 100 ns | 63.6 (tt), 66.0 (ss_hot), 69.6 (ss_cold), 64.1 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.09 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
 
 The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and trim code
 9 (first clean code 8) at ff_cold; ss_cold read the trim search that ss_hot ran at the same
-condition. At the trim condition the kept code's delay is 1.41 times the largest inter-bit delay
-at tt, 1.61 at the ss process and 1.54 at the ff process; at the corners the largest inter-bit
-delay is 8.1 ns at tt, 9.9 ns at ss_hot, 10.3 ns at ss_cold and 7.2 ns at ff_cold. VREF draws
+condition. At the trim condition the kept code's delay is 1.44 times the largest inter-bit delay
+at tt, 1.67 at the ss process and 1.54 at the ff process; at the corners the largest inter-bit
+delay is 7.9 ns at tt, 9.5 ns at ss_hot, 9.3 ns at ss_cold and 6.9 ns at ff_cold. VREF draws
 207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 69 ns at tt and 62 ns at
-ff_cold. On the ramp bench the first and last transitions read 1.00 and 62.56 LSB at tt, 1.20 and
-61.77 at ss_hot, 1.21 and 61.94 at ss_cold, 0.76 and 63.39 at ff_cold (read on the ramp, latency
+ff_cold. On the ramp bench the first and last transitions read 0.96 and 62.55 LSB at tt, 1.16 and
+61.75 at ss_hot, 1.16 and 61.97 at ss_cold, 0.73 and 63.37 at ff_cold (read on the ramp, latency
 included). In power-down at 125 C VREF still draws 166 to 203 uA through the networks and IBIAS
 10.1 uA, beside the VDD figures of the row.
 
-Block figures from `make blocks` on the circuits of commit 7118cd7 (schematic, every corner; the
-comparator_dc rows with that bench as committed in 26f0002), and the offset sigma over samples from
-`make comparator-samples` on the same circuits:
+Block figures from `make blocks` on the circuits of commit 4350b72 (schematic, every corner), and
+the offset sigma over samples from `make comparator-samples` on the same circuits:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| comparator delay at 1 LSB, rise / fall (ns) | 5.7 / 5.9 | 6.4 / 6.8 | 6.4 / 7.0 | 5.2 / 5.3 |
-| comparator delay at 0.25 LSB (ns) | 11.5 | 14.7 | 15.5 | 10.3 |
-| comparator delay after 16 LSB of overload (ns) | 9.8 | 10.8 | 12.2 | 9.2 |
-| comparator hysteresis at VIN (mV) | 2.31 | 1.99 | 2.07 | 2.43 |
-| comparator systematic offset at its inputs (mV) | 0.23 | 0.18 | 0.18 | 0.26 |
-| comparator offset sigma, 10 fixed-seed samples (mV) | 1.28 | not run | not run | not run |
-| comparator offset sigma, sum of the devices' shares (mV) | 2.01 | 1.96 | 1.97 | 2.05 |
-| comparator decision tail level (mV) | 75 | 96 | 43 | 64 |
-| comparator current (uA) | 69 | 65 | 53 | 75 |
-| comparator input capacitance (fF) | 62 | 59 | 62 | 66 |
+| comparator delay at 1 LSB, rise / fall (ns) | 5.6 / 5.7 | 6.3 / 6.4 | 6.0 / 6.2 | 5.1 / 5.1 |
+| comparator delay at 0.25 LSB (ns) | 11.1 | 14.7 | 14.5 | 9.9 |
+| comparator delay after 16 LSB of overload (ns) | 9.6 | 11.3 | 11.6 | 9.1 |
+| comparator hysteresis at VIN (mV) | 2.34 | 2.03 | 2.14 | 2.43 |
+| comparator systematic offset at its inputs (mV) | 0.11 | 0.00 | 0.08 | 0.16 |
+| comparator offset sigma, 10 fixed-seed samples (mV) | 0.96 | not run | not run | not run |
+| comparator offset sigma, sum of the devices' shares (mV) | 1.44 | 1.42 | 1.42 | 1.46 |
+| comparator decision tail level (mV) | 134 | 175 | 80 | 114 |
+| comparator current (uA) | 83 | 79 | 64 | 90 |
+| comparator input capacitance (fF) | 61 | 59 | 59 | 65 |
 | delay adjacent ratio, codes 2 to 13 | 1.31 to 1.39 | 1.27 to 1.44 | 1.29 to 1.41 | 1.26 to 1.40 |
 | delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
 | hold quiet time after agreement (ns) | 8.4 | 10.9 | 11.6 | 6.4 |
 | hold release limit (ns) | 71 | 91 | 97 | 55 |
-| network time constant, largest (ns) | 1.86 | 1.94 | 2.38 | 1.85 |
-| network node overshoot after a carry (mV) | 10.4 | 3.4 | 20.5 | 14.9 |
-| threshold excursion after a carry (mV) | 5.9 | 4.2 | 6.6 | 7.1 |
+| network time constant, largest (ns) | 1.82 | 2.05 | 2.27 | 1.76 |
+| network node overshoot after a carry (mV) | 8.2 | 2.2 | 19.7 | 14.5 |
+| threshold excursion after a carry (mV) | 4.9 | 2.6 | 6.2 | 6.8 |
 
 `doc/design_review.rst` maps each finding of the design review to these runs, and
 `doc/design_notes.rst` records the design failures met on the way.
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit e31fd6c with an empty HOME, on 8 cores: 3436 s wall,
-13411 s CPU user and 60 s system (13471 s, 3.7 CPU hours, within the 4 hour budget with 15 minutes
+The whole `.ci/run` in a clean clone of commit 4350b72 with an empty HOME, on 8 cores: 3014 s wall,
+12116 s CPU user and 54 s system (12170 s, 3.4 CPU hours, within the 4 hour budget with 37 minutes
 to spare). It ends with `SIGNOFF OPEN` (every failing row is in `signoff/pending`), exit 0. The
-corners ss_hot and ss_cold now share one trim search. The wall time is 57 minutes against the 30
+corners ss_hot and ss_cold share one trim search. The wall time is 50 minutes against the 30
 that CI aims at, because the trimmed bench's corners, each a serial trim search or a wait for one
 and then its corner's runs, run side by side for most of it, and a 2-core machine would need at
-least 112 minutes; the `ci_time` row stays in `signoff/pending`.
+least 101 minutes; the `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
