@@ -35,7 +35,7 @@ xcwsp sourcep vss cparasitic c=2f
 xcwsn sourcen vss cparasitic c=2f
 
 * load with diodes and sinks
-* The sinks take most of the pair current, so the small diodes set a high gain without loading the node.
+* The sinks take a third of each side's current, so the small diodes set a higher gain without loading the node.
 xdiodep loadp loadp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA; W/L of 1 for a gain near 4, which shrinks the later stages' offset share
 xdioden loadn loadn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xdiodep
 xsinkp loadp refgate vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5 uA, 10 um2 for mismatch

@@ -136,7 +136,8 @@ Offset sigma near 1 mV, and the fifth ramp sample (open)
    stayed low until the top of the input, so every odd code was missing (inl 2.31 LSB, whole CI run
    of commit e31fd6c). Printing that sample's drawn threshold shifts at its operating point (a
    scratch deck, not committed) showed the input pair, diodes, sinks, decision pair and mirror of
-   that comparator all moving its trip the same way, and its network moving VP0 the same way too.
+   that comparator all moving its trip the same way (only the threshold stage's small devices the
+   other way), and its network moving VP0 the same way too.
 
    Each attempt below was run as `signoff sim signoff/rotac.toml ramp --corner tt --samples 5`,
    comparator_dc at tt and the comparator bench at ss_hot on the sources with the change; the
@@ -156,10 +157,10 @@ Offset sigma near 1 mV, and the fifth ramp sample (open)
 
    On the sources of commit 4350b72 the ten comparator samples read 0.96 mV (`make
    comparator-samples`), within the budget, while the devices' shares add to 1.44 mV (`make
-   blocks`). Even near the 1 mV budget the fifth ramp sample misses, because its network adds to the same side;
-   the network's 0.5 um ladder legs and the input pair are the remaining levers, and both cost
-   capacitance where the delay budget already fails. The inl row stays pending with its best
-   figure.
+   blocks`). Even near the 1 mV budget the fifth ramp sample misses, because its network adds to
+   the same side; the network's 0.5 um ladder legs and the input pair are the remaining levers, and
+   both cost capacitance where the delay budget already fails. The inl row stays pending with its
+   best figure.
 
 Steps take more than 80 ns at the slow corners (open)
    A step ripples through six comparators, each at its delay for a small overdrive, then the
@@ -175,10 +176,10 @@ Steps take more than 80 ns at the slow corners (open)
 
 Decision tail in triode
    The decision tail's node sat at 75 mV at tt and 43 mV at ss_cold (comparator_dc in `make blocks`
-   on the sources of commit 7118cd7), too low to hold its 4 um long device in saturation, so the
-   decision stage ran below its 24 uA. The diode loads at W/L 1 lift the load level and with it
-   the tail node to 134 mV at tt and 80 mV at ss_cold, and each comparator now draws 83 uA at tt,
-   from 69 (`make blocks` on the sources of commit 4350b72). Fixed, at the cost of current.
+   on the sources of commit 7118cd7), too low to hold its 4 um long device in saturation. The diode
+   loads at W/L 1 lift the load level and with it the tail node to 134 mV at tt and 80 mV at
+   ss_cold, and each comparator now draws 83 uA at tt, from 69 (`make blocks` on the sources of
+   commit 4350b72), the rise that a tail back in saturation gives. Fixed, at the cost of current.
 
 Power-down current rose at 125 C (open)
    With the threshold stage the supply current in power-down at 125 C rose from 2.2 to 3.6 uA at

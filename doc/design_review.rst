@@ -115,7 +115,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious
-     - Offset sigma held at 0.2 LSB, delay worked on (preamplifier gain near 3).
+     - Offset sigma held at 0.2 LSB, delay worked on (preamplifier gain near 4).
      - comparator bench (`make blocks` on the sources of 4350b72): 6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.00 to 0.16 mV at every corner; offset sigma 0.96 mV over ten fixed-seed samples at tt (`make comparator-samples`), within 1 mV, while the devices' shares add to 1.44 mV (open, comparator_speed pending). inl in the CI run of 4350b72: 0.47 to 0.90 LSB in four samples, 1.76 LSB in the fifth (pending, three attempts in the design notes). Inter-bit delay in the same run: 7.9 ns at tt, 9.5 at ss_hot and 9.3 at ss_cold, against 11 ns at ss_hot.
    * - R21
      - After a carry the network node overshoots and the shared threshold sags, so bit 0 flips falsely and code 32 narrows.
