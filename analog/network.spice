@@ -1,4 +1,6 @@
 * ROTAC weighting networks
+* First typed out by a sizing script that is not in the repository, then edited by hand; every
+* value is now kept by hand in this file, and no script regenerates it.
 .subckt network vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf5 vf4 vf3 vf2 vf1 vf0 vss
 
 * divide a threshold from vref for each comparator

@@ -1,10 +1,7 @@
 """ROTAC trimmed bench"""
 
 import dataclasses
-import fcntl
-import hashlib
 import os
-import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,34 +33,6 @@ def conditions(environment):
     return corner, trimming
 
 
-def search_key(trimming):
-    """What makes two corners' searches one run: the trim condition's models, netlist and settings."""
-    header = "\n".join(line for line in trimming.header_text().splitlines() if not line.startswith("*"))
-    text = "\n".join([header, Path(trimming.netlist).read_text(), trimming.options, trimming.step,
-                      repr(sorted(trimming.params.items()))])
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
-
-
-def shared_search(folder, key, run):
-    """The outcome of run(), made once for all corners that trim at the same condition.
-
-    Corners of one process (ss_hot and ss_cold) trim at the same condition and run side by side,
-    each in its own folder. The first to take the lock runs the search and leaves its outcome
-    beside the corners' folders; the others wait for it and read it. Returns (outcome, read).
-    """
-    shared = folder.parent / f"search_{key}.pickle"
-    with open(folder.parent / f"search_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            if shared.is_file():
-                return pickle.loads(shared.read_bytes()), True
-            outcome = run()
-            shared.write_bytes(pickle.dumps(outcome))
-            return outcome, False
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
-
-
 def print_triangle(label, result):
     print(f"{label}: largest inter-bit delay {result.interbit_ns:.2f} ns, cleanup delay {result.cleanup_ns:.2f} ns, "
           f"ratio {result.ratio:.2f}, missing {result.missing or 'none'}", flush=True)
@@ -78,24 +47,11 @@ def main():
 
     # search at the trim condition
     # Where the corner is the trim condition, the kept code's period there is the corner's own, so
-    # the search runs two codes at a time and keeps that run. Elsewhere it runs one at a time, and
-    # its outcome does not depend on the corner, so one search serves every corner of the process.
+    # the search runs two codes at a time and keeps that run. Elsewhere it runs one code at a time.
     workers = SEARCH_WORKERS if same else 1
     print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
-
-    def run():
-        return search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
-                      report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
-
-    if same:
-        outcome = run()
-    else:
-        key = search_key(trimming)
-        outcome, read = shared_search(folder, key, run)
-        if read:
-            print(f"trim search read from another corner's run at the same condition (search_{key}.pickle):", flush=True)
-            for code, result in outcome.tried:
-                print(describe(code, result), flush=True)
+    outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
+                     report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
     if outcome.kept is None:
         raise MeasureError("no trim code runs clean on the triangle at the trim condition")
     first = dict(outcome.tried)[outcome.first_clean]
@@ -123,6 +79,11 @@ def main():
     print(f"trim {outcome.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
     figure("trim_ratio", kept.cleanup_ns / first.interbit_ns)
 
+    report(corner, levels, result, steps, ramp)
+
+
+def report(corner, levels, result, steps, ramp):
+    """Print the corner's figures: its triangle period, the step set and the 1 us ramp."""
     print_triangle("triangle at the corner", result)
     figure("codes_missing", len(result.missing))
     figure("false_code_ns", result.false_ns)
@@ -146,7 +107,6 @@ def main():
     figure("ramp_ahead_ns", ramp.ahead_ns)
     figure("ramp_outside_ns", max(ramp.false_ns, ramp.ahead_ns))
     figure("ramp_codes_missing", len(ramp.missing))
-
 
 if __name__ == "__main__":
     try:

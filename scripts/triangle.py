@@ -19,16 +19,27 @@ from benches.trimmed import BENCH_OPTIONS  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TRIM = 8
 QUARTERS = [(0, 31.5), (31.5, 63), (63, 31.5), (31.5, 0)]  # each starts settled, so four run side by side
 PARAMS = {"vref": 0.8, "ibias": 10e-6, "rsrc": 1000, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27, "trimvdd": 1.2}
 
 
+def kit():
+    """The IHP SG13G2 kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise MeasureError(f"PDK_ROOT={root} holds no ihp-sg13g2 kit")
+    return path
+
+
 def prepare(folder):
     """Write the typical models, the netlist and ngspice's start-up file for a run outside the sign-off."""
+    kit_folder = kit()
     folder.mkdir(parents=True, exist_ok=True)
-    models = KIT / "libs.tech" / "ngspice" / "models"
+    models = kit_folder / "libs.tech" / "ngspice" / "models"
     options = tomllib.loads((ROOT / "signoff" / "rotac.toml").read_text())["spice"]["options"]
     header = folder / "header.spice"
     header.write_text("\n".join([
@@ -41,10 +52,10 @@ def prepare(folder):
         ".param " + " ".join(f"{name}={value:g}" for name, value in PARAMS.items()), ""]))
     netlist = folder / "netlist.spice"
     netlist.write_text(f'.include "{ROOT / "analog" / "blocks.spice"}"\n'
-                       f'.include "{KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"}"\n')
-    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+                       f'.include "{kit_folder / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"}"\n')
+    osdi = sorted((kit_folder / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:
-        raise MeasureError(f"no compiled device models under {KIT}")
+        raise MeasureError(f"no compiled device models under {kit_folder}")
     startup = folder / "startup"
     startup.mkdir(exist_ok=True)
     (startup / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))

@@ -120,69 +120,44 @@ def test_only_the_cold_corner_runs_start_at_the_shorter_step():
     assert (corner.step, trimming.step) == ("0.2n", "0.2n")
 
 
-def trimming_condition(tmp_path, comment="* ss_hot", netlist="* cells\n", temp=27.0):
+def corner_figures(capsys, settle, outside=(0.0, 0.0), ramp_outside=(0.0, 0.0)):
+    """The figures that the trimmed bench prints for made-up corner results."""
+    import benches.trimmed as trimmed
     from rotac import converter
 
-    header, cells = tmp_path / f"header_{len(list(tmp_path.iterdir()))}.spice", tmp_path / "cells.spice"
-    header.write_text(f"{comment}\n.lib models mos_ss\n.temp 125\n.param vdd=1.08\n")
-    cells.write_text(netlist)
     params = {"vref": 0.8, "ibias": 1e-5, "rsrc": 1000.0, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27.0, "trimvdd": 1.2}
-    return converter.Condition(str(header), str(cells), 1.2, temp, params)
+    corner = converter.Condition("header", "netlist", 1.08, 125.0, params)
+    levels = {value: corner.level(value) for value in {*converter.STEP_LEVELS, converter.RISING_STEP[0]}}
+    result = converter.Triangle(8, False, 0.1, [], 9.5, 13.5, {"idd": 600.0}, {}, {})
+    steps = converter.Steps(list(settle), 0, outside[0], 0, outside[1])
+    ramp = converter.Ramp(66.0, ramp_outside[0], ramp_outside[1], [])
+    trimmed.report(corner, levels, result, steps, ramp)
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            printed[name] = float(value)
+    return printed
 
 
-def test_search_key_ignores_the_corner_comment_only(tmp_path):
-    import benches.trimmed as trimmed
-
-    hot = trimmed.search_key(trimming_condition(tmp_path, "* ss_hot"))
-    assert trimmed.search_key(trimming_condition(tmp_path, "* ss_cold")) == hot
-    assert trimmed.search_key(trimming_condition(tmp_path, "* ss_cold", temp=28.0)) != hot
-    assert trimmed.search_key(trimming_condition(tmp_path, "* ss_cold", netlist="* other cells\n")) != hot
-
-
-def test_shared_search_runs_once_for_corners_side_by_side(tmp_path):
-    import threading
-
-    import benches.trimmed as trimmed
-
-    runs, answers = [], {}
-
-    def run():
-        runs.append(1)
-        time.sleep(0.2)
-        return search(fake(5), report=quiet, workers=1, run_kept=False)
-
-    def corner(name):
-        (tmp_path / name).mkdir()
-        answers[name] = trimmed.shared_search(tmp_path / name, "key", run)
-
-    threads = [threading.Thread(target=corner, args=(name,)) for name in ("ss_hot", "ss_cold")]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert len(runs) == 1
-    assert sorted(read for _, read in answers.values()) == [False, True]
-    assert {(outcome.kept, outcome.first_clean) for outcome, _ in answers.values()} == {(6, 5)}
+def test_step_settle_is_the_slowest_step_in_either_order(capsys):
+    settle = [50.0 + number for number in range(17)]
+    settle[3] = 82.5
+    assert corner_figures(capsys, settle)["step_ns"] == 82.5
+    assert corner_figures(capsys, settle[::-1])["step_ns"] == 82.5
+    assert corner_figures(capsys, [40.0] + [20.0] * 16)["step_ns"] == 40.0
 
 
-def test_shared_search_runs_again_for_another_key_or_after_a_failure(tmp_path):
-    import benches.trimmed as trimmed
+def test_out_of_path_figures_take_the_longer_of_two_in_either_order(capsys):
+    printed = corner_figures(capsys, [60.0] * 17, outside=(2.5, 0.3), ramp_outside=(0.2, 1.5))
+    assert (printed["out_of_path_ns"], printed["ramp_outside_ns"]) == (2.5, 1.5)
+    printed = corner_figures(capsys, [60.0] * 17, outside=(0.3, 2.5), ramp_outside=(1.5, 0.2))
+    assert (printed["out_of_path_ns"], printed["ramp_outside_ns"]) == (2.5, 1.5)
+    assert (printed["step_set_outside_ns"], printed["rising_step_ahead_ns"]) == (0.3, 2.5)
 
-    (tmp_path / "a").mkdir()
-    runs = []
 
-    def failing():
-        runs.append("failing")
-        raise RuntimeError("the search failed")
-
-    def run():
-        runs.append("run")
-        return search(fake(3), report=quiet, workers=1, run_kept=False)
-
-    with pytest.raises(RuntimeError):
-        trimmed.shared_search(tmp_path / "a", "key", failing)
-    outcome, read = trimmed.shared_search(tmp_path / "a", "key", run)
-    assert (outcome.first_clean, read) == (3, False)
-    outcome, read = trimmed.shared_search(tmp_path / "a", "other", run)
-    assert read is False
-    assert runs == ["failing", "run", "run"]
+def test_corner_figures_name_the_supply_current_and_ratio(capsys):
+    printed = corner_figures(capsys, [60.0] * 17)
+    assert printed["idd_ua"] == 600.0
+    assert printed["delay_ratio"] == pytest.approx(13.5 / 9.5, rel=1e-5)
+    assert printed["interbit_ns"] == 9.5

@@ -173,5 +173,6 @@ that printed such a stop as a run without figures. The measurement code is in `r
 | `doc/` | the design review and the design notes |
 | `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit fault, `mutations/` the planted bugs of the measurement code |
 
-`analog/network.spice` was first typed out by a sizing script and has been edited by hand since;
-the other netlists are hand-written.
+`analog/network.spice` was first typed out by a sizing script that is not in the repository and
+has been edited by hand since, so its values are kept by hand and nothing regenerates it; the
+other netlists are hand-written.
