@@ -6,7 +6,7 @@ BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow
 
 all: triangle
 
@@ -41,3 +41,9 @@ crossings:
 
 settings: setup
 	$(PYTHON) scripts/settings.py build/settings
+
+logic:
+	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
