@@ -119,11 +119,12 @@ ring wants a core of about 100 um.
 ``flow/rotac_ctrl.sdc`` sets the 20 ns clock with 0.1 ns of uncertainty, derates every cell and
 net delay by 5 % early and late, gives the bus inputs and all outputs 30 % of the period outside
 the block, and drives every input from ``sg13g2_buf_4``. The converter's code is asynchronous, so
-its path to the first stage has no hold check and a bound of 2 ns.
+its path to the first stage has no hold check and a bound of 2 ns in place of its setup check.
 
 After routing, ``flow/timing.tcl`` reads the routed database in OpenROAD, extracts its parasitics
 with the platform's OpenRCX rules and reports the worst setup and hold slack at each corner.
-``flow/reports.py`` reads the router's violations (its DRC markers, which must agree with its
+The run also calls ``check_setup``, and the figures are refused if it finds a port or an endpoint
+left unconstrained. ``flow/reports.py`` reads the router's violations (its DRC markers, which must agree with its
 metrics, and the nets that break the antenna rule) and the slacks. The flow prints
 ``route_violations``, ``slack_slow_ns`` and ``slack_fast_ns`` (the worse of setup and hold at each
 corner) for the rows route_violations, slack_slow and slack_fast. You run it with ``make flow``.
@@ -147,5 +148,5 @@ slack_slow_ns                 0.37 ns  ``make flow``
 slack_fast_ns                 0.10 ns  ``make flow``
 ============================= ======== ============================================
 
-The testbench takes about 1.3 s. The flow takes about 44 s wall and 54 s CPU with
+The testbench takes about 1.3 s. The flow takes about 40 to 44 s wall and 50 to 54 s CPU with
 ``NUM_CORES=2``.

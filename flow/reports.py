@@ -50,6 +50,8 @@ def slacks(timing_log):
     """Worst setup and hold slack at each corner, in ns, from the timing run's log."""
     found = {}
     for line in timing_log.splitlines():
+        if re.match(r"Warning: There (are|is) \d+ ", line):
+            raise ReportError(f"the constraints leave paths out: {line!r}")
         if not line.startswith("worst_slack"):
             continue
         fields = line.split()

@@ -20,6 +20,8 @@ set_load 0.01 [all_outputs]
 
 # Converter code
 # d changes at any time, so its path to the first stage keeps only a bound on wire and buffer delay.
+# The zero input delay only ties the ports to clk, and the bound replaces its setup check.
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {d[*]}]
+set_input_delay -clock clk 0.0 [get_ports {d[*]}]
 set_max_delay 2.0 -ignore_clock_latency -from [get_ports {d[*]}]
 set_false_path -hold -from [get_ports {d[*]}]

@@ -15,6 +15,9 @@ extract_parasitics -ext_model_file $::env(RCX_RULES)
 write_spef $::env(SPEF)
 read_spef $::env(SPEF)
 
+# Check that every path is constrained
+check_setup -verbose
+
 # Report the worst slack of each check at each corner
 report_checks -path_delay max -corner slow -format full_clock_expanded
 report_checks -path_delay min -corner fast -format full_clock_expanded

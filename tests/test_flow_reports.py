@@ -94,6 +94,13 @@ def test_missing_or_garbled_timing_fails(text):
         slacks(text)
 
 
+def test_unconstrained_paths_fail():
+    with pytest.raises(ReportError, match="leave paths out"):
+        slacks("Warning: There are 6 unconstrained endpoints.\n  d_meta[0]$_DFF_PN0_/D\n" + timing(1.0, 0.5, 1.0, 0.5))
+    with pytest.raises(ReportError, match="leave paths out"):
+        slacks(timing(1.0, 0.5, 1.0, 0.5) + "Warning: There is 1 input port missing set_input_delay.\n")
+
+
 def test_flow_without_its_scripts_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
