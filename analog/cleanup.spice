@@ -1,6 +1,6 @@
 * Cleanup gate
 
-.subckt cleanup b bup gd hold g c pd vdd vss
+.subckt cleanup b bup gd hold g c clear vdd vss
 
 * form the gray bit
 * The stacks take b on top in the NOR and bup on top in the AOI to even out the two input delays.
@@ -27,11 +27,13 @@ xstoren storen store vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xkeepn store hold c vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback only
 xkeepp store holdn c vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback only
 
-* drive c, low in power-down
+* drive c, low while cleared
+* The hold raises clear in power-down and keeps it up after release until the wake-up timer has run
+* and the hold has opened, so D reads 000000 until the latches hold a code of the input.
 xoutp1 outmid storen vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives the decoder
-xoutp2 c pd outmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives the decoder
+xoutp2 c clear outmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, drives the decoder
 xoutn1 c storen vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the decoder
-xoutn2 c pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
+xoutn2 c clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
 
 * add wire loads
 xcw1 nor vss cparasitic c=1f

@@ -15,7 +15,7 @@ xaoin3 x nor vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xcw1 nor vss cparasitic c=1f
 .ends hold_compare
 
-.subckt hold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold pd vdd vss
+.subckt hold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold clear ibias pd vdd vss
 
 * compare every bit
 xcompare5 g5 gd5 differ5 vdd vss hold_compare
@@ -50,9 +50,9 @@ xagreen agree differ vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * time the quiet after the last difference
 * The quiet node is cleared at once while any bit differs, then charges through an rppd resistor,
 * so the quiet time is a fixed fraction of an RC that moves with the networks' resistors.
-xquietclr quiet differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 150 fF within 0.2 ns
+xquietclr quiet differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the capacitor at once against the resistor
 xquietsw quietr differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
-xrquiet quietr quiet vss rppd w=0.5u l=157u $ 82 kOhm, with 150 fF about 10 ns to the inverter's trip at tt, which covers a step's last stage beyond the cleanup delay
+xrquiet quietr quiet vss rppd w=0.5u l=157u $ 82 kOhm; with 150 fF the hold bench reads 8.4 ns at tt and 10.9 ns at ss_hot, beyond a step's last stage after the cleanup delay
 xcquiet quiet vss cap_cmim w=10u l=10u $ 150 fF
 xrequestp request quiet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
 xrequestn request quiet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
@@ -62,9 +62,12 @@ xrequestbn requestb request vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad
 * time the release limit while the hold is asserted
 xholdnp holdn hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
 xholdnn holdn hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
-xlimitclr limit holdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 600 fF within 0.7 ns
-xlimitsw limitr holdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
-xrlimit limitr limit vss rppd w=0.5u l=410u $ 214 kOhm, with 600 fF about 71 ns at tt and 97 ns at ss_cold, between the slowest step and a 100 ns update
+xlimitclr limit holdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties the capacitor at once against the resistor
+xlimitsw limitr holdn limitsrc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
+* Mask the limit while clear is up, so that the latches stay frozen through the wake-up.
+xlimitmask limitsrc clear vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with xlimitsw, small against the resistor
+xlimitwake limit clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the limit empty while clear is up
+xrlimit limitr limit vss rppd w=0.5u l=410u $ 214 kOhm; with 600 fF the hold bench reads 72 ns at tt and 98 ns at ss_cold, between the slowest step and a 100 ns update
 xclimit limit vss cap_cmim w=20u l=20u $ 600 fF
 xfreshp fresh limit vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
 xfreshn fresh limit vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
@@ -91,6 +94,34 @@ xdriven1 hold requestb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p 
 xdriven2 hold timeout vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
 xdriven3 hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
 
+* time the wake-up from power-down
+* A copy of the bias tree's line empties the wake capacitor from vdd. The current only flows once the
+* line has come up, so the timer starts with the bias tree and then lasts C dV / I beyond it.
+xpdbp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static line
+xpdbn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static line
+xwakepre wake pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ refills the capacitor in power-down
+xwakesink wake ibias vss vss sg13_lv_nmos w=0.44u l=6u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u $ a fifth of a bias tree unit, long like the tree's own devices
+xcwake wake vss cap_cmim w=12u l=12u $ 216 fF; clear falls 193 to 229 ns after PD falls (hold bench), the comparators settle in 99 to 138 ns (pd bench)
+xtimedp timed wake vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
+xtimedn timed wake vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
+
+* clear the latches from power-down until the timer has run and the hold is open
+* clear is set by PD and reset by timed, holdn and pdb together, and awake keeps it reset until the
+* next power-down. With the limit masked, holdn rises only once every bit agrees and the quiet time
+* has passed, so the latches are open on a settled code when clear falls.
+xclearp1 clearup awake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with each of the three below, six output stages
+xclearp2 clear timed clearup vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six output stages
+xclearp3 clear holdn clearup vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six output stages
+xclearp4 clear pdb clearup vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six output stages
+xclearn1 clear timed clearmid1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three in series
+xclearn2 clearmid1 holdn clearmid2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three in series
+xclearn3 clearmid2 pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three in series
+xclearn4 clear awake vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps clear low once awake
+xawakep1 awakemid pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xawakep2 awake clear awakemid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xawaken1 awake pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xawaken2 awake clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
 * add wire loads
 xcw5 differ5 vss cparasitic c=1f
 xcw4 differ4 vss cparasitic c=1f
@@ -110,4 +141,9 @@ xcwt timeout vss cparasitic c=1f
 xcwtb timeoutb vss cparasitic c=1f
 xcwhn holdn vss cparasitic c=1f
 xcwh hold vss cparasitic c=10f
+xcwpb pdb vss cparasitic c=1f
+xcwwk wake vss cparasitic c=2f
+xcwtd timed vss cparasitic c=1f
+xcwaw awake vss cparasitic c=1f
+xcwc clear vss cparasitic c=2f
 .ends hold

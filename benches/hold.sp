@@ -5,14 +5,20 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 xpd pd pd_level vbench 0 sg13g2_buf_1
 
-* hold under test, loaded by the six cleanup latches
-xdut g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold pd vdd 0 hold
-xload5 0 0 0 hold c5g c5 pd vdd 0 cleanup
-xload4 0 0 0 hold c4g c4 pd vdd 0 cleanup
-xload3 0 0 0 hold c3g c3 pd vdd 0 cleanup
-xload2 0 0 0 hold c2g c2 pd vdd 0 cleanup
-xload1 0 0 0 hold c1g c1 pd vdd 0 cleanup
-xload0 0 0 0 hold c0g c0 pd vdd 0 cleanup
+* bias line from the bias tree, its source as in the converter
+vbias_supply vbias_supply 0 {vdd}
+ibias_source vbias_supply ibias {ibias}
+rbias_source vbias_supply ibias 10meg
+xbias ibias pd vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench 0 bias
+
+* hold under test, loaded by the six cleanup latches and the bias line's wire
+xdut g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold clear ibias pd vdd 0 hold
+xload5 0 0 0 hold c5g c5 clear vdd 0 cleanup
+xload4 0 0 0 hold c4g c4 clear vdd 0 cleanup
+xload3 0 0 0 hold c3g c3 clear vdd 0 cleanup
+xload2 0 0 0 hold c2g c2 clear vdd 0 cleanup
+xload1 0 0 0 hold c1g c1 clear vdd 0 cleanup
+xload0 0 0 0 hold c0g c0 clear vdd 0 cleanup
 
 * gray bits and their delayed copies through kit buffers
 xg5 g5 g5_level vbench 0 sg13g2_buf_1
@@ -28,12 +34,12 @@ xgd2 gd2 gd2_level vbench 0 sg13g2_buf_1
 xgd1 gd1 gd1_level vbench 0 sg13g2_buf_1
 xgd0 gd0 gd0_level vbench 0 sg13g2_buf_1
 
-* single events up to 800 ns
+* single events up to 1000 ns
 * 100 and 200 ns: a lone edge of G0, its copy 5 ns later.
 * 300 ns: the step from code 0 to 30.75, which passes 31. Glitches on G1 to G3 by 5.6 ns, G4
 * settles at 305.6 ns and its copy follows 12 ns later, the last stage turns G0 at 318.8 ns.
 * 400 to 493 ns: codes of the 200 kHz triangle every 31 ns, each copy 24 ns later.
-* 560 to 600 ns: power-down while G3 differs from its copy.
+* 560 to 600 ns: power-down while G3 differs from its copy, then the wake-up timer runs.
 vg5_steps g5_steps 0 pwl(0 0)
 vg4_steps g4_steps 0 pwl(0 0 305.6n 0 305.7n {vdd} 360n {vdd} 360.1n 0)
 vg3_steps g3_steps 0 pwl(0 0 303n 0 303.1n {vdd} 305.6n {vdd} 305.7n 0 570n 0 570.1n {vdd} 700n {vdd} 700.1n 0)
@@ -50,27 +56,27 @@ vgd0_steps gd0_steps 0 pwl(0 0 105n 0 105.1n {vdd} 205n {vdd} 205.1n 0 330.8n 0 
 + 424n 0 424.1n {vdd} 486n {vdd} 486.1n 0)
 vpd pd_level 0 pwl(0 0 560n 0 561n {vdd} 600n {vdd} 601n 0)
 
-* a 1 us full-scale ramp from 800 ns: a Gray count every 15.625 ns, each copy 20 ns later, so some
+* a 1 us full-scale ramp from 1000 ns: a Gray count every 15.625 ns, each copy 20 ns later, so some
 * bit always differs and only the release limit lets the latches follow
-vg0_ramp g0_level g0_steps pulse(0 {vdd} 815.625n 0.1n 0.1n 31.15n 62.5n)
-vg1_ramp g1_level g1_steps pulse(0 {vdd} 831.25n 0.1n 0.1n 62.4n 125n)
-vg2_ramp g2_level g2_steps pulse(0 {vdd} 862.5n 0.1n 0.1n 124.9n 250n)
-vg3_ramp g3_level g3_steps pulse(0 {vdd} 925n 0.1n 0.1n 249.9n 500n)
-vg4_ramp g4_level g4_steps pulse(0 {vdd} 1050n 0.1n 0.1n 499.9n 1000n)
-vg5_ramp g5_level g5_steps pulse(0 {vdd} 1300n 0.1n 0.1n 999.9n 2000n)
-vgd0_ramp gd0_level gd0_steps pulse(0 {vdd} 835.625n 0.1n 0.1n 31.15n 62.5n)
-vgd1_ramp gd1_level gd1_steps pulse(0 {vdd} 851.25n 0.1n 0.1n 62.4n 125n)
-vgd2_ramp gd2_level gd2_steps pulse(0 {vdd} 882.5n 0.1n 0.1n 124.9n 250n)
-vgd3_ramp gd3_level gd3_steps pulse(0 {vdd} 945n 0.1n 0.1n 249.9n 500n)
-vgd4_ramp gd4_level gd4_steps pulse(0 {vdd} 1070n 0.1n 0.1n 499.9n 1000n)
-vgd5_ramp gd5_level gd5_steps pulse(0 {vdd} 1320n 0.1n 0.1n 999.9n 2000n)
+vg0_ramp g0_level g0_steps pulse(0 {vdd} 1015.625n 0.1n 0.1n 31.15n 62.5n)
+vg1_ramp g1_level g1_steps pulse(0 {vdd} 1031.25n 0.1n 0.1n 62.4n 125n)
+vg2_ramp g2_level g2_steps pulse(0 {vdd} 1062.5n 0.1n 0.1n 124.9n 250n)
+vg3_ramp g3_level g3_steps pulse(0 {vdd} 1125n 0.1n 0.1n 249.9n 500n)
+vg4_ramp g4_level g4_steps pulse(0 {vdd} 1250n 0.1n 0.1n 499.9n 1000n)
+vg5_ramp g5_level g5_steps pulse(0 {vdd} 1500n 0.1n 0.1n 999.9n 2000n)
+vgd0_ramp gd0_level gd0_steps pulse(0 {vdd} 1035.625n 0.1n 0.1n 31.15n 62.5n)
+vgd1_ramp gd1_level gd1_steps pulse(0 {vdd} 1051.25n 0.1n 0.1n 62.4n 125n)
+vgd2_ramp gd2_level gd2_steps pulse(0 {vdd} 1082.5n 0.1n 0.1n 124.9n 250n)
+vgd3_ramp gd3_level gd3_steps pulse(0 {vdd} 1145n 0.1n 0.1n 249.9n 500n)
+vgd4_ramp gd4_level gd4_steps pulse(0 {vdd} 1270n 0.1n 0.1n 499.9n 1000n)
+vgd5_ramp gd5_level gd5_steps pulse(0 {vdd} 1520n 0.1n 0.1n 999.9n 2000n)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold) v(pd) vdd#branch
-tran 0.1n 1850n
+save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold) v(clear) v(pd) vdd#branch
+tran 0.1n 2050n
 let idd = 0 - i(vdd)
-wrdata hold.txt v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold) v(pd) idd
+wrdata hold.txt v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold) v(clear) v(pd) idd
 .endc
 .end

@@ -20,7 +20,8 @@ LONE = [(95 * NS, 190 * NS), (195 * NS, 290 * NS)]
 STEP = (295 * NS, 355 * NS)
 TRIANGLE = (395 * NS, 535 * NS)
 POWER_DOWN = (555 * NS, 605 * NS)
-RAMP = (805 * NS, 1800 * NS)
+WAKE = (595 * NS, 1000 * NS)
+RAMP = (1005 * NS, 2000 * NS)
 
 
 def crossings(time, values, vdd, start, end):
@@ -76,7 +77,7 @@ def release_limit(time, columns, vdd, start, end):
 
 
 def measure(folder, vdd):
-    names = [*GRAY, *DELAYED, "v(hold)", "v(pd)", "idd"]
+    names = [*GRAY, *DELAYED, "v(hold)", "v(clear)", "v(pd)", "idd"]
     time, columns = read_wrdata(folder / "hold.txt", names)
 
     # lone edges
@@ -104,6 +105,13 @@ def measure(folder, vdd):
         raise MeasureError("PD must rise and fall once in its section")
     inside = (time > asserted[0][0] + 2 * NS) & (time < asserted[0][1])
     figure("pd_hold_mv", float(np.max(columns["v(hold)"][inside])) * 1e3)
+    figure("pd_clear_mv", float(np.min(columns["v(clear)"][inside])) * 1e3)
+
+    # wake-up after power-down
+    cleared = crossings(time, columns["v(clear)"], vdd, *WAKE)
+    if cleared[0].size != 1 or cleared[1][0]:
+        raise MeasureError(f"clear must fall once after power-down, and changes {cleared[0].size} times")
+    figure("wake_ns", (cleared[0][0] - asserted[0][1]) / NS)
 
     # fast ramp
     limit, frozen = release_limit(time, columns, vdd, *RAMP)

@@ -4,18 +4,23 @@ ROTAC power-down and release
 .param lsb={(vinhi-vinlo)/64}
 .include fixture.spice
 
-* input held at the centre of code 21; PD asserted for 300 ns, then released
-vsource vsource 0 {vinlo+21.5*lsb}
-vpd pd_level 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+* input to code 21 from the low end, then to code 2 while powered down, then back to code 21
+* The run starts active at the low end, where the operating point converges, so the first power-down
+* begins from a running converter as in use.
+vsource vsource 0 pwl(0 {vinlo} 10n {vinlo} 11n {vinlo+21.5*lsb} 200n {vinlo+21.5*lsb} 201n {vinlo+2.5*lsb}
++ 1500n {vinlo+2.5*lsb} 1501n {vinlo+21.5*lsb})
+
+* power-down held 1 us, released at code 2; then 140 ns, released at code 21
+vpd pd_level 0 pwl(0 0 120n 0 121n {vdd} 1120n {vdd} 1121n 0 1480n 0 1481n {vdd} 1620n {vdd} 1621n 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pd) v(vsource) vdd#branch vref_source#branch vbias_supply#branch
-tran 0.2n 700n
+save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pd) v(vsource) vdd#branch vref_source#branch vbias_supply#branch v(xdut.b5) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.clear)
+tran 0.2n 1980n
 let idd = 0 - i(vdd)
 let iref = 0 - i(vref_source)
 let ibias = 0 - i(vbias_supply)
-wrdata pd.txt v(pd) v(vsource) idd iref ibias v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata pd.txt v(pd) v(vsource) idd iref ibias v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.b5) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.clear)
 .endc
 .end

@@ -133,25 +133,98 @@ def monotonic_runs(values):
     return [slice(start, stop + 1) for start, stop in zip(turns[:-1], turns[1:])]
 
 
+RAW_TOP = [f"v(xdut.b{bit})" for bit in range(5, -1, -1)]
+HELD = 0.9e-6  # the power-down whose current is read must last this long, since leakage takes hundreds of ns to settle
+SETTLED = 50e-9  # the last code after a release must last this long before the next power-down or the end
+
+
+def power_windows(time, pd, vdd):
+    """(rise, fall) times of every power-down, and the time where each release's window ends."""
+    times, states, first = codes.edges(time, pd, vdd / 2)
+    if first:
+        raise MeasureError("PD is high at the start; the run must begin active")
+    rises, falls = times[states], times[~states]
+    if rises.size == 0 or rises.size != falls.size or np.any(falls <= rises):
+        raise MeasureError(f"PD rises {rises.size} and falls {falls.size} times, not once each per power-down")
+    ends = [*rises[1:], time[-1]]
+    return list(zip(rises, falls)), ends
+
+
+def wake_up(shown, release, end, ideal):
+    """Codes shown from a release to end: (time to the first valid code, settled code, off-path intervals, all shown).
+
+    The path is the power-down code 000000 while it lasts from the release, then the code the
+    converter settles on; every other code shown after the release is off the path.
+    """
+    after = [codes.Interval(max(i.start, release), min(i.end, end), i.code) for i in shown if i.end > release and i.start < end]
+    if not after:
+        raise MeasureError(f"no code is shown after the release at {release * 1e9:.1f} ns")
+    settled = after[-1]
+    if settled.duration < SETTLED:
+        raise MeasureError(f"the code after the release at {release * 1e9:.1f} ns holds only {settled.duration * 1e9:.1f} ns at the end")
+    if abs(settled.code - ideal) > 1:
+        raise MeasureError(f"the code after the release at {release * 1e9:.1f} ns is {settled.code}, more than one code from {ideal}")
+    first = next(interval for interval in after if interval.code == settled.code)
+    off = [interval for position, interval in enumerate(after)
+           if interval.code != settled.code and not (position == 0 and interval.code == 0)]
+    return first.start - release, settled.code, off, after
+
+
+def last_edge(time, signals, vdd, start, end):
+    """Time of the last edge of any of the signals between start and end, or start where none moves."""
+    moments = [start]
+    for values in signals:
+        times = codes.edges(time, values, vdd / 2)[0]
+        moments += list(times[(times > start) & (times < end)])
+    return max(moments)
+
+
 def power_down(folder, params):
-    names = ["v(pd)", "v(vsource)", "idd", "iref", "ibias", *DIGITS]
+    names = ["v(pd)", "v(vsource)", "idd", "iref", "ibias", *DIGITS, *RAW_TOP, "v(xdut.clear)"]
     time, columns = read_wrdata(folder / "pd.txt", names)
-    release = codes.edges(time, columns["v(pd)"], params["vdd"] / 2)[0]
-    if release.size != 1:
-        raise MeasureError(f"PD changes {release.size} times, not once")
-    asserted = (time > release[0] - 200e-9) & (time < release[0] - 5e-9)
+    vdd = params["vdd"]
+    windows, ends = power_windows(time, columns["v(pd)"], vdd)
+
+    # currents at the end of the longest power-down
+    rise, fall = max(windows, key=lambda window: window[1] - window[0])
+    if fall - rise < HELD:
+        raise MeasureError(f"the longest power-down lasts {(fall - rise) * 1e9:.0f} ns, less than {HELD * 1e9:.0f}")
+    last = (time > fall - 50e-9) & (time < fall - 5e-9)
     for name in ("idd", "iref", "ibias"):
-        figure(f"{name}_ua", float(np.mean(columns[name][asserted])) * 1e6)
-    shown = codes.intervals(time, [columns[name] for name in DIGITS], params["vdd"])
-    figure("pd_code", codes.code_at(shown, release[0] - 5e-9))
-    # wake-up is timed to the code the converter settles on, which the corner's transfer sets
-    ideal = int(codes.ideal_code(columns["v(vsource)"][-1], params["vinlo"], params["vinhi"]))
-    settled = shown[-1].code
-    if abs(settled - ideal) > 1:
-        raise MeasureError(f"the code after release is {settled}, more than one code from {ideal}")
-    took, _ = timing.step_response(shown, release[0], time[-1], 0, settled)
-    figure("wake_code_error", settled - ideal)
-    figure("wake_ns", took * 1e9)
+        figure(f"{name}_ua", float(np.mean(columns[name][last])) * 1e6)
+    earlier = (time > fall - 50e-9 - HELD / 2) & (time < fall - 5e-9 - HELD / 2)
+    figure("idd_change_ua", float(np.mean(columns["idd"][last]) - np.mean(columns["idd"][earlier])) * 1e6)
+
+    # codes while powered down
+    shown = codes.intervals(time, [columns[name] for name in DIGITS], vdd)
+    held = [interval.code for interval in shown for rise, fall in windows if interval.end > rise + 10e-9 and interval.start < fall]
+    figure("pd_code", max(held))
+
+    # every code after each release
+    wakes, errors, margins, longest_off, count_off = [], [], [], 0.0, 0
+    for (rise, fall), end in zip(windows, ends):
+        ideal = int(codes.ideal_code(float(np.interp(end, time, columns["v(vsource)"])), params["vinlo"], params["vinhi"]))
+        took, settled, off, after = wake_up(shown, fall, end, ideal)
+        listing = ", ".join(f"{interval.code} for {interval.duration * 1e9:.2f} ns{' (off the path)' if interval in off else ''}"
+                            for interval in after)
+        print(f"release at {fall * 1e9:.1f} ns, input at code {ideal}: {listing}", flush=True)
+        settle = last_edge(time, [columns[name] for name in RAW_TOP], vdd, fall, end) - fall
+        clear = codes.edges(time, columns["v(xdut.clear)"], vdd / 2)[0]
+        clear = clear[(clear > fall) & (clear < end)]
+        if clear.size != 1:
+            raise MeasureError(f"clear falls {clear.size} times after the release at {fall * 1e9:.1f} ns, not once")
+        print(f"release at {fall * 1e9:.1f} ns: first valid code after {took * 1e9:.2f} ns, comparators settled after "
+              f"{settle * 1e9:.2f} ns, clear fell after {(clear[0] - fall) * 1e9:.2f} ns", flush=True)
+        wakes.append(took)
+        errors.append(settled - ideal)
+        margins.append(clear[0] - fall - settle)
+        longest_off = max([longest_off, *(interval.duration for interval in off)])
+        count_off += len(off)
+    figure("wake_code_error", max(errors, key=abs))
+    figure("wake_ns", max(wakes) * 1e9)
+    figure("clear_margin_ns", min(margins) * 1e9)
+    figure("off_path_codes", count_off)
+    figure("off_path_ns", longest_off * 1e9)
 
 
 def fast(folder, params):

@@ -17,26 +17,29 @@ GRAY = {0: [100, 200, 318.8, 360, 400, 462], 1: [300, 301.5, 431, 540], 2: [301.
 DELAYED = {0: [105, 205, 330.8, 372, 424, 486], 1: [455, 552], 2: [517, 552], 3: [650, 712], 4: [317.6, 372], 5: []}
 
 
+RAMP_START, END = 1000, 2050
+
+
 def ramp_edges(bit, delay=0.0):
-    first, period = 800 + 2**bit * RAMP_STEP, 2 ** (bit + 1) * RAMP_STEP
-    return [first + delay + k * period for k in range(int((1850 - first - delay) // period) + 1)]
+    first, period = RAMP_START + 2**bit * RAMP_STEP, 2 ** (bit + 1) * RAMP_STEP
+    return [first + delay + k * period for k in range(int((END - first - delay) // period) + 1)]
 
 
 def toggles(time, moments):
     return VDD * (np.searchsorted(np.sort(moments), time / NS, side="right") % 2)
 
 
-def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0):
+def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0, wake_ns=210.0, clear_pd=VDD):
     """A hold bench record whose hold is high over intervals (ns) and over the fast ramp as the limit sets it."""
-    time = np.arange(0, 1850e-9, 0.05e-9)
+    time = np.arange(0, END * NS, 0.05e-9)
     columns = {}
     for bit in range(6):
         columns[f"v(g{bit})"] = toggles(time, GRAY[bit] + ramp_edges(bit))
         columns[f"v(gd{bit})"] = toggles(time, DELAYED[bit] + ramp_edges(bit, 20.0))
-    ramp_start = 800 + RAMP_STEP
+    ramp_start = RAMP_START + RAMP_STEP
     intervals = list(intervals) + [(ramp_start + 1, ramp_start + limit_ns)]
     moment = ramp_start + limit_ns + 2
-    while moment < 1840:
+    while moment < END - 10:
         intervals.append((moment, moment + quiet_ns))
         moment += RAMP_STEP
     hold = np.zeros(time.shape)
@@ -44,12 +47,16 @@ def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0):
         hold[(time >= rise * NS) & (time < fall * NS)] = VDD
     pd = ((time > 560 * NS) & (time < 600 * NS)) * VDD
     hold[pd > 0] = pd_level
-    columns.update({"v(hold)": hold, "v(pd)": pd, "idd": np.full(time.shape, 2e-8)})
+    clear = np.where((time > 560 * NS) & (time < (600 + wake_ns) * NS), VDD, 0.0)
+    clear[pd > 0] = clear_pd
+    columns.update({"v(hold)": hold, "v(clear)": clear, "v(pd)": pd, "idd": np.full(time.shape, 2e-8)})
     write(folder / "hold.txt", time, columns)
 
 
-def good_intervals(assert_ns=1.0, quiet_ns=5.0, step_gap=None):
-    intervals = [(100 + assert_ns, 105 + quiet_ns), (200 + assert_ns, 205 + quiet_ns)]
+def good_intervals(assert_ns=1.0, quiet_ns=5.0, step_gap=None, lone=None):
+    """Hold intervals of a good hold; lone gives the two lone edges their own (assert, quiet) times."""
+    first, second = lone if lone is not None else ((assert_ns, quiet_ns), (assert_ns, quiet_ns))
+    intervals = [(100 + first[0], 105 + first[1]), (200 + second[0], 205 + second[1])]
     if step_gap is None:
         intervals.append((300 + assert_ns, 330.8 + quiet_ns))
     else:
@@ -71,6 +78,8 @@ def test_hold_figures_of_a_good_hold(tmp_path, capsys):
     assert figures(out, "step_quiet_ns") == [pytest.approx(4.0, abs=0.1)]
     assert figures(out, "triangle_unreleased") == [0]
     assert figures(out, "pd_hold_mv") == [pytest.approx(0, abs=1e-6)]
+    assert figures(out, "pd_clear_mv") == [pytest.approx(1200, abs=1e-3)]
+    assert figures(out, "wake_ns") == [pytest.approx(210.0, abs=0.1)]
     assert figures(out, "release_limit_ns") == [pytest.approx(80.0, abs=0.1)]
     assert figures(out, "ramp_frozen_ns") == [pytest.approx(80.0, abs=0.1)]
     assert figures(out, "idle_ua") == [pytest.approx(0.02, abs=1e-6)]
@@ -99,6 +108,28 @@ def test_a_hold_left_high_in_power_down_shows(tmp_path, capsys):
     hold_file(tmp_path, good_intervals(), pd_level=VDD)
     post.measure(tmp_path, VDD)
     assert figures(capsys.readouterr().out, "pd_hold_mv") == [pytest.approx(1200, abs=1e-3)]
+
+
+@pytest.mark.parametrize("lone", [((1.0, 4.0), (2.5, 6.0)), ((2.5, 6.0), (1.0, 4.0))])
+def test_assert_time_is_the_longer_and_quiet_time_the_shorter_lone_edge(tmp_path, capsys, lone):
+    hold_file(tmp_path, good_intervals(lone=lone))
+    post.measure(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert figures(out, "assert_ns") == [pytest.approx(2.5, abs=0.1)]
+    assert figures(out, "quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+
+
+def test_a_clear_that_drops_in_power_down_shows_and_fails(tmp_path, capsys):
+    hold_file(tmp_path, good_intervals(), clear_pd=0.0)
+    with pytest.raises(MeasureError, match="clear must fall once"):
+        post.measure(tmp_path, VDD)
+    assert figures(capsys.readouterr().out, "pd_clear_mv") == [pytest.approx(0, abs=1e-6)]
+
+
+def test_a_clear_that_stays_up_fails(tmp_path):
+    hold_file(tmp_path, good_intervals(), wake_ns=2000.0)
+    with pytest.raises(MeasureError, match="clear must fall once"):
+        post.measure(tmp_path, VDD)
 
 
 def test_a_hold_that_never_rises_fails(tmp_path):

@@ -157,24 +157,139 @@ def test_zero_rate_takes_the_trip_back_along_the_line(pairs):
     assert post.zero_rate(first, second) == pytest.approx(0.4)
 
 
-def pd_file(path, wake_ns=30.0, idd_off=0.4e-6):
-    time = np.arange(0, 1000e-9, 0.2e-9)
-    pd = np.where(time < 600e-9, 1.2, 0.0)
-    shown = np.where(time < 600e-9 + wake_ns * 1e-9, 0, 21)
-    columns = {"v(pd)": pd, "v(vsource)": np.full(time.shape, 0.1 + 21.5 * LSB), "idd": np.where(pd > 0, idd_off, 400e-6),
-               "iref": np.where(pd > 0, 110e-6, 120e-6), "ibias": np.full(time.shape, 10e-6)}
+# the pd bench's sequence: active to 120 ns, powered down to 1120 ns (input moved to code 2), released,
+# powered down again from 1480 to 1620 ns (input moved back to code 21), released to the end
+PD_TIMES = [(120e-9, 1120e-9), (1480e-9, 1620e-9)]
+PD_INPUTS = [21, 2, 21]
+
+
+def codes_after(time, release, sequence, end):
+    """Codes over time after a release: (code, ns) pairs from the release, the last one held to end."""
+    shown, moment = np.zeros(time.shape, int), release
+    for code, length in sequence:
+        stop = end if length is None else moment + length * 1e-9
+        shown[(time >= moment) & (time < stop)] = code
+        moment = stop
+    return shown
+
+
+def pd_file(path, releases=(((0, 150.0), (2, None)), ((0, 150.0), (21, None))), idd_off=0.4e-6, idd_early=None,
+            settle_ns=(100.0, 100.0), clear_ns=(140.0, 140.0), pd_times=PD_TIMES, held_code=0):
+    """A pd bench record: releases lists the codes (code, ns) shown after each release of PD."""
+    time = np.arange(0, 1980e-9, 0.2e-9)
+    pd = np.zeros(time.shape)
+    for rise, fall in pd_times:
+        pd[(time >= rise) & (time < fall)] = 1.2
+    ends = [pd_times[1][0], time[-1] + 1e-9]
+    shown = np.where(time < pd_times[0][0], 21, held_code)
+    raw = np.where(time < pd_times[0][0], 21, 0)
+    clear = np.where(time < pd_times[0][0], 0.0, 1.2)
+    source = np.full(time.shape, 0.1 + (PD_INPUTS[0] + 0.5) * LSB)
+    for (rise, fall), end, sequence, settle, cleared, code in zip(pd_times, ends, releases, settle_ns, clear_ns, PD_INPUTS[1:]):
+        after = time >= fall
+        source[time >= rise + 80e-9] = 0.1 + (code + 0.5) * LSB
+        shown = np.where(after & (time < end), codes_after(time, fall, sequence, end), shown)
+        raw = np.where(after & (time < end), np.where(time < fall + settle * 1e-9, 63, code), raw)
+        raw[(time >= rise) & (time < fall)] = 0
+        clear = np.where(after & (time < end), np.where(time < fall + cleared * 1e-9, 1.2, 0.0), clear)
+        clear[(time >= rise) & (time < fall)] = 1.2
+    idd = np.where(pd > 0, idd_off, 400e-6)
+    if idd_early is not None:
+        idd[(time > 400e-9) & (time < 800e-9)] = idd_early
+    columns = {"v(pd)": pd, "v(vsource)": source, "idd": idd, "iref": np.where(pd > 0, 110e-6, 120e-6),
+               "ibias": np.full(time.shape, 10e-6)}
     for bit in range(5, -1, -1):
         columns[f"v(d{bit})"] = 1.2 * ((shown >> bit) & 1)
+    for bit in range(5, -1, -1):
+        columns[f"v(xdut.b{bit})"] = 1.2 * ((raw >> bit) & 1)
+    columns["v(xdut.clear)"] = clear
     write(path, time, columns)
 
 
 def test_power_down_current_and_wake_up(tmp_path, capsys):
-    pd_file(tmp_path / "pd.txt")
+    pd_file(tmp_path / "pd.txt", releases=(((0, 150.0), (2, None)), ((0, 130.0), (21, None))), idd_early=0.7e-6)
     post.power_down(tmp_path, PARAMS)
     out = capsys.readouterr().out
     assert figures(out, "idd_ua") == [pytest.approx(0.4, abs=1e-6)] and figures(out, "pd_code") == [0]
+    assert figures(out, "idd_change_ua") == [pytest.approx(-0.3, abs=1e-6)]
     assert figures(out, "iref_ua") == [pytest.approx(110, abs=1e-6)] and figures(out, "ibias_ua") == [pytest.approx(10, abs=1e-6)]
-    assert figures(out, "wake_ns") == [pytest.approx(30.0, abs=0.3)]
+    assert figures(out, "wake_ns") == [pytest.approx(150.0, abs=0.3)]
+    assert figures(out, "wake_code_error") == [0]
+    assert figures(out, "off_path_codes") == [0] and figures(out, "off_path_ns") == [0]
+    assert "input at code 2: 0 for 150.00 ns, 2 for" in out and "input at code 21: 0 for 130.00 ns, 21 for" in out
+
+
+@pytest.mark.parametrize("lengths", [(40.0, 7.5), (7.5, 40.0)])
+def test_codes_off_the_path_after_either_release(tmp_path, capsys, lengths):
+    first, second = lengths
+    pd_file(tmp_path / "pd.txt", releases=(((0, 70.0), (63, first), (2, None)), ((0, 80.0), (63, second), (16, 2.0), (21, None))))
+    post.power_down(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert figures(out, "off_path_ns") == [pytest.approx(40.0, abs=0.3)]
+    assert figures(out, "off_path_codes") == [3]
+    assert figures(out, "wake_ns") == [pytest.approx(80.0 + second + 2.0, abs=0.3) if second > first else pytest.approx(70.0 + first, abs=0.3)]
+    assert "63 for 40.00 ns (off the path)" in out and "16 for 2.00 ns (off the path)" in out
+
+
+def test_a_code_that_returns_to_zero_is_off_the_path(tmp_path, capsys):
+    pd_file(tmp_path / "pd.txt", releases=(((0, 100.0), (2, 20.0), (0, 3.0), (2, None)), ((0, 100.0), (21, None))))
+    post.power_down(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert figures(out, "off_path_ns") == [pytest.approx(3.0, abs=0.3)]
+    assert figures(out, "wake_ns") == [pytest.approx(100.0, abs=0.3)]
+
+
+@pytest.mark.parametrize("times", [((100.0, 130.0), (150.0, 140.0)), ((100.0, 70.0), (150.0, 140.0))])
+def test_clear_margin_is_the_smaller_of_the_releases(tmp_path, capsys, times):
+    settle, clear = times
+    pd_file(tmp_path / "pd.txt", settle_ns=settle, clear_ns=clear)
+    post.power_down(tmp_path, PARAMS)
+    margins = [cleared - settled for settled, cleared in zip(settle, clear)]
+    assert figures(capsys.readouterr().out, "clear_margin_ns") == [pytest.approx(min(margins), abs=0.3)]
+
+
+def test_a_code_shown_in_power_down_is_read(tmp_path, capsys):
+    pd_file(tmp_path / "pd.txt", held_code=63)
+    post.power_down(tmp_path, PARAMS)
+    assert figures(capsys.readouterr().out, "pd_code") == [63]
+
+
+def test_a_release_that_has_not_settled_fails(tmp_path):
+    pd_file(tmp_path / "pd.txt", releases=(((0, 150.0), (63, 200.0), (2, None)), ((0, 150.0), (21, None))))
+    with pytest.raises(MeasureError, match="holds only"):
+        post.power_down(tmp_path, PARAMS)
+
+
+def test_a_release_to_the_wrong_code_fails(tmp_path):
+    pd_file(tmp_path / "pd.txt", releases=(((0, 150.0), (5, None)), ((0, 150.0), (21, None))))
+    with pytest.raises(MeasureError, match="more than one code"):
+        post.power_down(tmp_path, PARAMS)
+
+
+def test_a_power_down_too_short_for_the_current_fails(tmp_path):
+    pd_file(tmp_path / "pd.txt", pd_times=[(120e-9, 620e-9), (1480e-9, 1620e-9)])
+    with pytest.raises(MeasureError, match="longest power-down"):
+        post.power_down(tmp_path, PARAMS)
+
+
+def test_power_down_without_clear_fails(tmp_path):
+    pd_file(tmp_path / "pd.txt", clear_ns=(140.0, 5000.0))
+    with pytest.raises(MeasureError, match="clear falls 0 times"):
+        post.power_down(tmp_path, PARAMS)
+
+
+def test_power_down_of_a_garbled_record_fails(tmp_path):
+    pd_file(tmp_path / "pd.txt")
+    text = (tmp_path / "pd.txt").read_text().splitlines()
+    text[700] = text[700].replace("e-", "x-", 1)
+    (tmp_path / "pd.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        post.power_down(tmp_path, PARAMS)
+
+
+def test_power_down_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.power_down(tmp_path, PARAMS)
 
 
 def test_fast_triangle_counts_missing_codes(tmp_path, capsys):
