@@ -12,9 +12,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rotac.waves import MeasureError, figure, read_wrdata  # noqa: E402
 
-# the matched devices whose thresholds the deck moves, in its order
+# the matched devices whose thresholds each deck moves, in its order
 DEVICES = ["xinp", "xinn", "xmirrorp", "xfullp", "xinvp", "xcopyp",
            "xdiodep", "xdioden", "xsinkp", "xsinkn", "xdecp", "xdecn", "xinvn", "xcopydiode"]
+DECISION_DEVICES = ["xinp", "xinn", "xload2p", "xload2n", "xdecp", "xdecn", "xdsp", "xdsn", "xinvp", "xcopyp",
+                    "xdiodep", "xdioden", "xpre2p", "xpre2n", "xdiodezp", "xdiodezn", "xcrossp", "xcrossn",
+                    "xmirrorn", "xfulln", "xinvn", "xcopyn"]
+
+# per subcircuit: its devices, its decision tail's rail and the extra levels its deck writes
+CIRCUITS = {
+    "comparator": {"devices": DEVICES, "tail_rail": "vss", "levels": []},
+    "comparator_decision": {"devices": DECISION_DEVICES, "tail_rail": "vdd", "levels": ["v(xdut.tail2)"]},
+}
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 UNITS = {"u": 1e-6, "n": 1e-9}
 
@@ -47,14 +56,14 @@ def midpoint(up, down, vdd):
     return (trip(up[0], up[1]["v(out)"], vdd, True) + trip(down[0], down[1]["v(out)"], vdd, False)) / 2
 
 
-def sizes(netlist, devices):
-    """Width, length (m) and type of each named device of the comparator subcircuit."""
+def sizes(netlist, devices, circuit="comparator"):
+    """Width, length (m) and type of each named device of one comparator subcircuit."""
     if not Path(netlist).is_file():
         raise MeasureError(f"{netlist}: no such netlist")
     text = Path(netlist).read_text()
-    block = re.search(r"^\.subckt comparator .*?^\.ends comparator", text, re.M | re.S)
+    block = re.search(rf"^\.subckt {circuit} .*?^\.ends {circuit}\b", text, re.M | re.S)
     if block is None:
-        raise MeasureError(f"{netlist}: no comparator subcircuit")
+        raise MeasureError(f"{netlist}: no {circuit} subcircuit")
     found = {}
     for line in block.group(0).splitlines():
         words = line.split()
@@ -67,7 +76,7 @@ def sizes(netlist, devices):
             found[words[0]] = (values["w"], values["l"], model[-4:])
     missing = [device for device in devices if device not in found]
     if missing:
-        raise MeasureError(f"{netlist}: no device {', '.join(missing)} in the comparator")
+        raise MeasureError(f"{netlist}: no device {', '.join(missing)} in {circuit}")
     return found
 
 
@@ -86,12 +95,15 @@ def threshold_mismatch(root):
     return found
 
 
-def main():
+def main(circuit="comparator"):
+    if circuit not in CIRCUITS:
+        raise MeasureError(f"unknown comparator subcircuit {circuit}")
+    devices, rail = CIRCUITS[circuit]["devices"], CIRCUITS[circuit]["tail_rail"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # operating point as drawn
-    levels = ["v(xdut.full)", "v(xdut.mirror)", "v(xdut.dectail)"]
+    levels = ["v(xdut.full)", "v(xdut.mirror)", "v(xdut.dectail)", *CIRCUITS[circuit]["levels"]]
     # The up sweep rises (checked by sweeps), so it can be interpolated as it stands.
     up, down = sweeps(folder, "ref", levels)
     rising = trip(up[0], up[1]["v(out)"], vdd, True)
@@ -102,13 +114,17 @@ def main():
     at = {name: float(np.interp(rising, up[0], up[1][name])) for name in levels}
     figure("stage_trip_mv", (at["v(xdut.full)"] - at["v(xdut.mirror)"]) * 1e3)
     figure("mirror_level_mv", float(np.interp(0.0, up[0], up[1]["v(xdut.mirror)"])) * 1e3)
-    figure("decision_tail_mv", float(np.interp(0.0, up[0], up[1]["v(xdut.dectail)"])) * 1e3)
+    # the decision tail's drain-source voltage, from its rail
+    tail = float(np.interp(0.0, up[0], up[1]["v(xdut.dectail)"]))
+    figure("decision_tail_mv", (tail if rail == "vss" else vdd - tail) * 1e3)
+    if "v(xdut.tail2)" in at:
+        figure("second_tail_mv", float(np.interp(0.0, up[0], up[1]["v(xdut.tail2)"])) * 1e3)
 
     # shares of the offset sigma
-    found = sizes(os.environ.get("SIGNOFF_NETLIST", folder / "cells.spice"), DEVICES)
+    found = sizes(os.environ.get("SIGNOFF_NETLIST", folder / "cells.spice"), devices, circuit)
     coefficient = threshold_mismatch(os.environ.get("PDK_ROOT", ""))
     total = 0.0
-    for device in DEVICES:
+    for device in devices:
         up, down = sweeps(folder, device)
         moved = float(up[1]["moved"][0])
         if moved <= 0:
@@ -124,7 +140,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(*sys.argv[1:2])
     except (MeasureError, KeyError) as error:
         print(f"comparator_dc: {error}", file=sys.stderr)
         sys.exit(1)

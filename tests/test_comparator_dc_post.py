@@ -30,22 +30,28 @@ def write_case(folder, name, up_at, down_at, moved, levels=None):
         (folder / f"comparator_dc_{name}_{way}.txt").write_text("\n".join(lines) + "\n")
 
 
-NETLIST = """* test netlist
-.subckt comparator inp inn out ibias pd vdd vss
+SUBCIRCUIT = """.subckt {name} inp inn out ibias pd vdd vss
 {lines}
-.ends comparator
+.ends {name}
 """
+PMOS = ("xinp", "xinn", "xmirrorp", "xfullp", "xinvp", "xcopyp", "xload2p", "xload2n", "xdecp", "xdecn", "xdsp", "xdsn")
+
+
+def subcircuit(name, devices, skip=None, garble=None, scale=1.0):
+    lines = []
+    for k, device in enumerate(devices):
+        if device == skip:
+            continue
+        kind = "pmos" if device in PMOS and not (name == "comparator" and device in ("xdecp", "xdecn")) else "nmos"
+        width = f"{4 * scale:g}u" if device != garble else "4x"
+        lines.append(f"{device} a b c d sg13_lv_{kind} w={width} l={0.25 * (k + 1):.2f}u ng=1")
+    return SUBCIRCUIT.format(name=name, lines="\n".join(lines))
 
 
 def write_netlist(path, skip=None, garble=None):
-    lines = []
-    for k, device in enumerate(post.DEVICES):
-        if device == skip:
-            continue
-        kind = "pmos" if device in ("xinp", "xinn", "xmirrorp", "xfullp", "xinvp", "xcopyp") else "nmos"
-        width = "4u" if device != garble else "4x"
-        lines.append(f"{device} a b c d sg13_lv_{kind} w={width} l={0.25 * (k + 1):.2f}u ng=1")
-    path.write_text(NETLIST.format(lines="\n".join(lines)))
+    # both subcircuits in one file, the decision one with other widths, as the bench's cells.spice holds them
+    path.write_text("* test netlist\n" + subcircuit("comparator", post.DEVICES, skip, garble)
+                    + subcircuit("comparator_decision", post.DECISION_DEVICES, skip, garble, scale=2.0))
 
 
 def write_kit(root, nmos=0.004, pmos=0.002):
@@ -81,6 +87,17 @@ def test_sizes_read_width_length_and_type(tmp_path):
     assert found["xinp"] == pytest.approx((4e-6, 0.25e-6, "pmos"))
     assert found["xcopydiode"][1] == pytest.approx(3.5e-6)
     assert found["xdiodep"][2] == "nmos"
+    assert found["xdecp"][2] == "nmos"
+
+
+def test_sizes_read_the_named_subcircuit_only(tmp_path):
+    write_netlist(tmp_path / "cells.spice")
+    found = post.sizes(tmp_path / "cells.spice", post.DECISION_DEVICES, "comparator_decision")
+    assert found["xinp"] == pytest.approx((8e-6, 0.25e-6, "pmos"))
+    assert found["xdecp"][2] == "pmos"
+    assert found["xcopyn"] == pytest.approx((8e-6, 5.5e-6, "nmos"))
+    with pytest.raises(MeasureError):
+        post.sizes(tmp_path / "cells.spice", post.DECISION_DEVICES, "comparator")
 
 
 @pytest.mark.parametrize("change", [{"skip": "xdecn"}, {"garble": "xinvp"}])
@@ -110,25 +127,27 @@ def test_threshold_mismatch_fails_without_the_file_or_a_value(tmp_path):
         post.threshold_mismatch(tmp_path)
 
 
-def run_main(folder, monkeypatch, capsys):
+def run_main(folder, monkeypatch, capsys, *circuit):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.setenv("PDK_ROOT", str(folder / "kit"))
-    post.main()
+    post.main(*circuit)
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
 
 
-def sensitivities():
+def sensitivities(devices=post.DEVICES):
     # unequal values, both signs, so a swapped device or a lost sign shows
-    return {device: (k + 1) * 0.1 * (-1) ** k for k, device in enumerate(post.DEVICES)}
+    # a smaller step for the longer list keeps every shifted trip inside the sweep
+    step = 0.1 if len(devices) < 20 else 0.06
+    return {device: (k + 1) * step * (-1) ** k for k, device in enumerate(devices)}
 
 
-def write_all(folder):
+def write_all(folder, devices=post.DEVICES, extra=None):
     levels = {"v(xdut.full)": lambda s: 0.6 - 100 * s, "v(xdut.mirror)": lambda s: 0.55 + 0 * s,
-              "v(xdut.dectail)": lambda s: 0.08 + 0 * s}
+              "v(xdut.dectail)": lambda s: 0.08 + 0 * s, **(extra or {})}
     write_case(folder, "ref", 0.6e-3, -0.3e-3, 0.0, levels)
-    for device, sensitivity in sensitivities().items():
+    for device, sensitivity in sensitivities(devices).items():
         shifted = sensitivity * SHIFT
         write_case(folder, device, 0.6e-3 + shifted, -0.3e-3 + shifted, SHIFT)
     write_netlist(folder / "cells.spice")
@@ -177,3 +196,42 @@ def test_main_fails_on_swapped_sweeps(tmp_path, monkeypatch, capsys):
     down.write_text(text)
     with pytest.raises(MeasureError):
         run_main(tmp_path, monkeypatch, capsys)
+
+
+def write_decision(folder):
+    # a PMOS decision tail 0.15 V below the supply, a second tail at 0.21 V
+    write_all(folder, post.DECISION_DEVICES,
+              {"v(xdut.dectail)": lambda s: VDD - 0.15 + 0 * s, "v(xdut.tail2)": lambda s: 0.21 + 0 * s})
+
+
+def test_main_reads_the_decision_comparator(tmp_path, monkeypatch, capsys):
+    write_decision(tmp_path)
+    figures = run_main(tmp_path, monkeypatch, capsys, "comparator_decision")
+    assert figures["offset_mv"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["decision_tail_mv"] == pytest.approx(150, abs=0.1)
+    assert figures["second_tail_mv"] == pytest.approx(210, abs=0.1)
+    found = post.sizes(tmp_path / "cells.spice", post.DECISION_DEVICES, "comparator_decision")
+    total = 0.0
+    for device, sensitivity in sensitivities(post.DECISION_DEVICES).items():
+        width, length, kind = found[device]
+        share = abs(sensitivity) * (4e-9 if kind == "nmos" else 2e-9) / math.sqrt(width * length)
+        assert figures[f"sensitivity_{device}"] == pytest.approx(sensitivity, abs=2e-3)
+        assert figures[f"share_{device}_mv"] == pytest.approx(share * 1e3, rel=2e-2)
+        total += share ** 2
+    assert "share_xsinkp_mv" not in figures
+    assert figures["offset_sigma_estimate_mv"] == pytest.approx(math.sqrt(total) * 1e3, rel=1e-2)
+
+
+def test_main_fails_on_a_decision_case_missing_or_an_unknown_subcircuit(tmp_path, monkeypatch, capsys):
+    write_decision(tmp_path)
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "comparator_fast")
+    (tmp_path / "comparator_dc_xcrossn_up.txt").unlink()
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "comparator_decision")
+
+
+def test_main_fails_on_the_decision_levels_missing(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path, post.DECISION_DEVICES)
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "comparator_decision")
