@@ -6,7 +6,7 @@ BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate
 
 all: triangle
 
@@ -35,6 +35,9 @@ blocks:
 
 comparator-samples:
 	signoff sim $(CONFIG) comparator --corner tt --samples 10 -j $(JOBS)
+
+comparator-candidate:
+	signoff sim benches/candidate.toml comparator_decision comparator_decision_dc -j $(JOBS)
 
 crossings:
 	signoff sim benches/crossings.toml comparator delay hold network hysteresis -j $(JOBS)

@@ -106,6 +106,75 @@ A cross-coupled decision stage was slower
    differential current (about 1.2 uA) was below the latch's flip current. The comparator with
    steered hysteresis was kept.
 
+The specified decision stage, three attempts (open)
+   The specification names a diode-loaded preamplifier, a positive-feedback decision stage and an
+   inverter. Behind one preamplifier of gain 3.9 the 2 to 6 mV of hysteresis at VIN is 3 to 9 mV at
+   the decision pair, so a ratio-set hysteresis needs the cross-coupled to diode ratio within about
+   5 % of unity, where the net regenerative conductance (about 4 uS against 25 fF, a 6 ns time
+   constant) buys no speed and the ratio's own mismatch spreads the hysteresis by about 60 %. The
+   stage was therefore tried behind two diode-loaded preamplifiers, with hysteresis from 2 uA that
+   the stage's own output steers under an rppd source resistor. Each attempt was run with the
+   comparator bench at ss_hot; the third is kept as ``analog/comparator_decision.spice`` and runs
+   with ``make comparator-candidate`` (benches/candidate.toml).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt at ss_hot
+        - 1 LSB rise / fall (ns)
+        - 0.25 LSB (ns)
+        - overload (ns)
+        - hysteresis at VIN (mV)
+        - current (uA)
+        - input (fF)
+      * - 1: cross-coupled ratio 1, sinks beside the first diodes
+        - 16.5 / 16.1
+        - 40.8
+        - 25.0
+        - 4.53
+        - 71
+        - 90
+      * - 2: ratio 0.5, sinks and sources beside the diodes
+        - 7.4 / 7.3
+        - 13.4
+        - 15.0
+        - 2.94
+        - 90
+        - 88
+      * - 3: ratio 0.7, pure diode loads, readiness gate
+        - 8.0 / 8.7
+        - 16.5
+        - 15.3
+        - 3.43
+        - 83
+        - 93
+      * - present comparator, for comparison
+        - 6.3 / 6.4
+        - 14.7
+        - 11.3
+        - 2.03
+        - 79
+        - 59
+
+   In the first attempt the off node of the ratio-1 latch fell to ground, and the 330 mV recovery
+   set the delay. Sinks beside the preamplifier diodes lifted the gain ahead of the decision stage
+   to 10 to 13, but a fully switched pair then drove the loads to a rail, so overload took 15 to
+   25 ns. Pure diode loads bound the nodes, but headroom caps each at a gain near 2.4 (at ss_hot the
+   pair's source sits about 0.4 V above its 0.36 V gate, so the first load must stay under 0.6 V),
+   so the third attempt has a gain of only 5.0 (ss_hot) to 6.3 (ff_cold) ahead of its decision pair,
+   where the hysteresis window is about 6 mV. At that window a ratio above unity adds
+   n Vt ln(ratio) to the trip (about 8 mV at 125 C for 1.2) and holds the last decision, so the
+   ratio stays at 0.7, where the stage gains about 2 and does not regenerate. Each load's offset
+   share is its threshold spread over the gain ahead of it: with the kit's NMOS coefficient a
+   1.5 um2 diode behind a gain of 2.4 gives 1.23 mV, so the third attempt's shares add to 3.1 to
+   3.3 mV at every corner and nine fixed-seed samples at tt spread with a sigma of 3.09 mV (the
+   tenth tripped outside the sweep), against 0.8 mV. Every corner of the third attempt
+   (``make comparator-candidate``): 6.6 to 8.0 ns at 1 LSB, 11.6 to 16.5 ns at 0.25 LSB, 12.3 to
+   15.3 ns after overload, hysteresis 2.61 to 3.43 mV, systematic offset within 0.05 mV, 76 to
+   92 uA, 93 to 124 fF. Overload alone needs about three network time constants, more than 6.5 ns
+   at 2.05 ns. The comparator with output-steered hysteresis and no decision stage stays, and
+   comparator_topology stays pending.
+
 Preamplifier load nodes slewed for 4 ns
    The 1u/3u diodes carried 4 uA beside 10 uA sinks, a gain near 9 into about 250 fF of load. The
    diodes now carry 10 uA (3u/1u) beside 5 uA sinks, a gain near 3, and the decision pair is
@@ -180,6 +249,16 @@ Decision tail in triode
    loads at W/L 1 lift the load level and with it the tail node to 134 mV at tt and 80 mV at
    ss_cold, and each comparator now draws 83 uA at tt, from 69 (`make blocks` on the sources of
    commit 4350b72), the rise that a tail back in saturation gives. Fixed, at the cost of current.
+
+Comparators read high while their bias settles
+   The full-swing node is parked low in power-down, which is the state of an input above the
+   threshold, and the output NAND passes it on as soon as PD falls. The node leaves that state
+   only when the decision tail conducts, and the tail copies refgate, the slowest line of the bias
+   chain: 2 uA charging about 76 um2 of 4 um long gates after the PMOS line has come up. At tt and
+   125 C every comparator read high for 74 ns after release (pd bench with inner nodes saved,
+   circuits of commit 4350b72). The node is now parked high in power-down, with the mirror gate line
+   held at vdd and fullb, the tail and the decision tail held low, so the bit stays low while the
+   bias comes up. The cleanup latches keep the release clean whatever the comparators show.
 
 Power-down current rose at 125 C (open)
    With the threshold stage the supply current in power-down at 125 C rose from 2.2 to 3.6 uA at
@@ -259,8 +338,9 @@ A hold with no quiet time showed codes off the path
 The release limit never fired on a fast ramp
    The limit capacitor was cleared by the slow quiet node, which dipped enough on every code of
    the ramp to reset the limit. The limit now runs while the hold is asserted, and a latch keeps
-   the hold released from the limit until every bit agrees. It fires after 65 ns at tt and 82 ns at
-   ss_hot (hold bench).
+   the hold released from the limit until every bit agrees. It fired after 65 ns at tt and 82 ns at
+   ss_hot (hold bench at the time); on the circuits of commit 06b36f2 it fires after 72 ns at tt and
+   92 ns at ss_hot (`signoff sim signoff/rotac.toml hold -j 2`).
 
 The quiet time was shorter than a step's last stage
    With a 4 ns quiet time the step from 0 to 30.75 showed 31 for 15.8 ns and the step from 63 to
@@ -277,6 +357,25 @@ The hold hid glitches from the trim search
    time, so D showed nothing (trimmed bench at commit 5d25ec9). The search now also counts the
    false codes of the delayed Gray bits, so the delay must filter the glitches on its own, and the
    kept code's ratio became 1.38 at tt.
+
+Code 63 after power-down
+   After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at
+   tt, 125 C, circuits of commit 4350b72). Every comparator comes out of power-down reading high,
+   and the release limit let the latches follow GD while the comparators still waited on their
+   bias, so agreement and a quiet time could not hide the wrong code. The hold now drives a clear
+   line that holds every cleanup output at 0 from PD until a wake-up timer has run and the hold
+   has opened, with the release limit masked in between. The timer is a fifth of a bias tree unit
+   emptying 216 fF from vdd, so it starts when the tree's line comes up. D now goes from 000000 to
+   the input's code 194 to 231 ns after release at every corner, while the comparators settle in
+   99 to 138 ns (``signoff sim signoff/rotac.toml pd -j 2`` on the sources of commit 06b36f2).
+
+The pd bench read the power-down current at its operating point
+   The bench started in power-down, so it read the current of the operating point and never saw
+   a power-down entered from a running converter, where the current still falls hundreds of
+   nanoseconds later. It now starts active, holds PD for 1 us and reads the current over the
+   last 45 ns, with its change over the 500 ns before. At tt and 27 C that change is still
+   -0.24 uA (pd bench on the sources of commit 06b36f2). Its post-processing also dropped the codes
+   shown off the input's path, and now lists every code after each release with its length.
 
 The release limit is shorter than a slow step (open)
    On the step from 63 to 21.25 the last bit decided 58 ns after the step at tt, and with the
