@@ -5,8 +5,9 @@ CONFIG := signoff/rotac.toml
 BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
+TRIM ?= 8
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps
 
 all: triangle
 
@@ -35,6 +36,9 @@ blocks:
 
 comparator-samples:
 	signoff sim $(CONFIG) comparator --corner tt --samples 10 -j $(JOBS)
+
+steps: setup
+	$(PYTHON) scripts/steps.py $(CORNER) $(TRIM)
 
 comparator-candidate:
 	signoff sim benches/candidate.toml comparator_decision comparator_decision_dc -j $(JOBS)

@@ -20,6 +20,7 @@ xcwr refgate vss cparasitic c=3f
 * feed the input pair
 xtail tail ibias vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u $ 32 units, 30 uA pair plus 2 uA hysteresis
 xcwt tail vss cparasitic c=5f
+xtailoff tail pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the tail and the pair's sources low in power-down
 
 * amplify with degenerated pair
 * The hysteresis current leaves one source node below its resistor, so the trip moves by that current times the resistor.
@@ -52,10 +53,15 @@ xcwht hysttail vss cparasitic c=2f
 * compare into the full-swing node
 xdecp mirror loadp dectail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.04p ps=18.72u pd=13.6u $ weak inversion, gm and tail headroom on the low load level
 xdecn full loadn dectail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.72p ad=2.04p ps=18.72u pd=13.6u $ matched to xdecp
-xdectail dectail refgate vss vss sg13_lv_nmos w=12u l=4u ng=3 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ 24 uA copy of the line
+xdectail dectail refgate vss vss sg13_lv_nmos w=12u l=4u ng=3 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ 12 units of the line for 24 uA; at 80 to 175 mV it works in triode
 xmirrorp mirror mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ narrow for low drain load
 xfullp full mirror vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matched to xmirrorp
-xfulloff full pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the node low
+* park the decision outputs in power-down
+* Parked high, full reads as an input below the threshold, so the bit stays low while the bias lines
+* come up after power-down instead of reading high until the decision tail conducts.
+xfulloff full pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the node high
+xmirroroff mirror pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the mirror gate line at vdd
+xdectailoff dectail pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the decision tail low in power-down
 xcwdt dectail vss cparasitic c=2f
 xcwm mirror vss cparasitic c=2f
 xcwf full vss cparasitic c=2f
@@ -71,6 +77,7 @@ xcopydiode copygate copygate vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad
 xcwcg copygate vss cparasitic c=1f
 xsteerinvp steern fullb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 xsteerinvn steern fullb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
+xfullboff fullb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds fullb low against the parked full node
 xcwfb fullb vss cparasitic c=1f
 xcwsn2 steern vss cparasitic c=1f
 

@@ -52,7 +52,7 @@ xagreen agree differ vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * so the quiet time is a fixed fraction of an RC that moves with the networks' resistors.
 xquietclr quiet differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the capacitor at once against the resistor
 xquietsw quietr differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
-xrquiet quietr quiet vss rppd w=0.5u l=157u $ 82 kOhm; with 150 fF the hold bench reads 8.4 ns at tt and 10.9 ns at ss_hot, beyond a step's last stage after the cleanup delay
+xrquiet quietr quiet vss rppd w=0.5u l=50u $ 26 kOhm, a margin over a step's last stage beyond the cleanup delay; longer only adds to every step
 xcquiet quiet vss cap_cmim w=10u l=10u $ 150 fF
 xrequestp request quiet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
 xrequestn request quiet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd

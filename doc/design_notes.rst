@@ -241,14 +241,66 @@ Steps take more than 80 ns at the slow corners (open)
    (commit 4350b72), sped the 1 LSB delay to 6.3/6.4 ns at ss_hot and 6.0/6.2 ns at ss_cold, but
    the delay after overload rose from 10.8 to 11.3 ns at ss_hot: the steps now take 82.2 ns at
    ss_hot (0 to 42.75 LSB) and 84.6 ns at ss_cold (63 to 21.25 LSB), whole CI run of commit
-   4350b72. Still 2.2 and 4.6 ns over.
+   4350b72. Still 2.2 and 4.6 ns over. Attempt 3 shortens the hold's quiet time after agreement,
+   which every step pays after its cleanup delay: the quiet resistor is 26 kOhm (50 um) in place of
+   82 kOhm. The step set rerun at trim 8 (9 at ff_cold) at the levels of each corner's own triangle,
+   on the sources of commit 74e2da1 with the quiet resistor alone changed, gave:
 
-Decision tail in triode
+   .. list-table::
+      :header-rows: 1
+
+      * - Quiet resistor
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - 82 kOhm (157 um)
+        - 68.9
+        - 82.2
+        - 84.6
+        - 61.9
+      * - 52 kOhm (100 um)
+        - 66.6
+        - 78.7
+        - 81.0
+        - 59.7
+      * - 37 kOhm (70 um)
+        - 64.8
+        - 77.0
+        - 79.0
+        - 58.6
+      * - 26 kOhm (50 um), kept
+        - 63.9
+        - 75.8
+        - 77.8
+        - 57.9
+      * - 18 kOhm (35 um)
+        - 63.3
+        - 74.9
+        - 76.8
+        - not run
+
+   No step showed a code off the path at tt, ss_hot and ff_cold with any of them, and at ss_cold the
+   one code off the path (below) stayed at 29.7 ns with every one. These runs are outside the
+   sign-off (each corner's triangle, then the step set, through rotac.converter at a fixed trim
+   code, the calls that ``make steps CORNER=ss_hot TRIM=8`` makes through scripts/steps.py), with
+   the quiet resistor's length edited and the comparator before its power-down clamps; the whole CI
+   run gives the row's figures. The hold bench reads a quiet time of 3.3, 4.6, 4.8 and 2.4 ns at tt,
+   ss_hot, ss_cold and ff_cold with 26 kOhm (``signoff sim signoff/rotac.toml hold`` on the sources
+   of this change), and after the triangle codes of its stimulus the hold now releases at every
+   corner, where it stayed asserted after two or three codes before.
+
+Decision tail in triode (open)
    The decision tail's node sat at 75 mV at tt and 43 mV at ss_cold (comparator_dc in `make blocks`
    on the sources of commit 7118cd7), too low to hold its 4 um long device in saturation. The diode
-   loads at W/L 1 lift the load level and with it the tail node to 134 mV at tt and 80 mV at
-   ss_cold, and each comparator now draws 83 uA at tt, from 69 (`make blocks` on the sources of
-   commit 4350b72), the rise that a tail back in saturation gives. Fixed, at the cost of current.
+   loads at W/L 1 lift the load level and with it the tail node to 134 mV at tt, 175 mV at ss_hot,
+   80 mV at ss_cold and 114 mV at ff_cold (comparator_dc on the sources of commit 74e2da1), and each
+   comparator now draws 83 uA at tt, from 69. The device is still in triode at every corner: its
+   saturation voltage is near 190 to 230 mV (operating points read at the review of commit
+   4350b72, where it carried 19.8 to 23.2 uA against the 24 uA of its 12 units). The tail sets the
+   decision pair's current only loosely, so the pair's speed follows the load level over the
+   corners. A tail with 100 mV of headroom at ss_cold needs the load level about 100 mV higher, which
+   the diodes at W/L 1 cannot give without a lower preamplifier gain; it was not changed.
 
 Comparators read high while their bias settles
    The full-swing node is parked low in power-down, which is the state of an input above the
@@ -382,6 +434,31 @@ The release limit is shorter than a slow step (open)
    12.4 ns delay the last copy followed at 70.6 ns, after the 65 ns limit, so code 20 showed for
    2.9 ns (trimmed bench steps, tt). A longer limit would break the 100 ns update of a 1 us ramp
    at ss_hot. The ripple after a step is the lever, which waits on a faster comparator.
+
+A release limit from a copy of the delay cell does not track
+   The release limit was to be timed by a copy of the delay cell at a fixed code, so that it moves
+   with the trimmed delay. The delay cell itself spans 1.53 times between ss_hot and ss_cold at a
+   fixed code: code 13 takes 51.5 ns at tt, 59.1 at ss_hot, 90.4 at ss_cold and 39.8 at ff_cold,
+   code 14 takes 73.9, 80.4, 126.9 and 55.7 ns (delay bench, ``signoff sim signoff/rotac.toml delay``
+   on the sources of commit 9781535). No code stays below the 100 ns update of the 1 us ramp at
+   ss_cold and above a step's ripple plus the trimmed delay at ff_cold, where the steps settle in
+   59 to 62 ns. The limit stays on its rppd and MIM time constant (72, 92, 98 and 56 ns, hold
+   bench), which follows the resistor corners like the networks it waits for, until the delay
+   tracks (delay_tracking).
+
+Code off the path after a step at ss_cold (open)
+   On the step from 63 to 33.25 at ss_cold, D shows 32 for 29.7 ns before 33 (trimmed bench of
+   the CI run of commit 4350b72, and the same steps rerun on the sources of commit 74e2da1). Bit 0
+   falls at once as the input steps down, then has to rise again after bits 4 to 1 have fallen:
+   network 0 swings about 30 LSB and ends 0.25 LSB past the transition midpoint, about 0.14 LSB
+   past the trip once half the hysteresis is taken off, and the comparator decides that small
+   overdrive after an overload. That last stage took about 40 ns after the last upper edge, longer
+   than the cleanup delay (17.6 ns) and the quiet time (11.6 ns) together, so the hold opened on
+   agreement about 10 ns before bit 0 rose. It is not the release limit, which fires only after
+   98 ns there. A quiet time long enough to cover it would add about 11 ns to every step and leave
+   the triangle no room (R28); the lever is the last stage itself, a faster network and a
+   regenerative decision at small overdrive, which the third attempt at the decision stage did
+   not give.
 
 Code 63 missing on the triangle at ff_cold
    The 200 kHz triangle at ff_cold never shows code 63 (trimmed bench in the whole CI runs of

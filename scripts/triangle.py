@@ -15,13 +15,12 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from benches.trimmed import BENCH_OPTIONS  # noqa: E402
+from benches.trimmed import BENCH_OPTIONS, COLD_CORNER_STEP  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
 TRIM = 8
 QUARTERS = [(0, 31.5), (31.5, 63), (63, 31.5), (31.5, 0)]  # each starts settled, so four run side by side
-PARAMS = {"vref": 0.8, "ibias": 10e-6, "rsrc": 1000, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27, "trimvdd": 1.2}
 
 
 def kit():
@@ -35,21 +34,31 @@ def kit():
     return path
 
 
-def prepare(folder):
-    """Write the typical models, the netlist and ngspice's start-up file for a run outside the sign-off."""
+def corner_settings(name):
+    """A corner of the locked limits: its process, supply, temperature and passive corners."""
+    lock = tomllib.loads((ROOT / "signoff" / "rotac.limits.toml").read_text())
+    for corner in lock["corner"]:
+        if corner["name"] == name:
+            return corner
+    raise MeasureError(f"no corner {name} in signoff/rotac.limits.toml")
+
+
+def prepare(folder, corner_name="tt"):
+    """Write a corner's models, the netlist and ngspice's start-up file for a run outside the sign-off."""
     kit_folder = kit()
+    corner = corner_settings(corner_name)
     folder.mkdir(parents=True, exist_ok=True)
     models = kit_folder / "libs.tech" / "ngspice" / "models"
     options = tomllib.loads((ROOT / "signoff" / "rotac.toml").read_text())["spice"]["options"]
     header = folder / "header.spice"
     header.write_text("\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}",
         f".option {options}",
-        ".temp 27",
-        ".param vdd=1.2",
-        ".param " + " ".join(f"{name}={value:g}" for name, value in PARAMS.items()), ""]))
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".param " + " ".join(f"{name}={value:g}" for name, value in corner["params"].items()), ""]))
     netlist = folder / "netlist.spice"
     netlist.write_text(f'.include "{ROOT / "analog" / "blocks.spice"}"\n'
                        f'.include "{kit_folder / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"}"\n')
@@ -60,7 +69,9 @@ def prepare(folder):
     startup.mkdir(exist_ok=True)
     (startup / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
     os.environ["SPICE_USERINIT_DIR"] = str(startup)
-    return converter.Condition(str(header), str(netlist), 1.2, 27.0, PARAMS, BENCH_OPTIONS)
+    step = COLD_CORNER_STEP if corner["temp"] < 0 else converter.Condition.step
+    return converter.Condition(str(header), str(netlist), float(corner["vdd"]), float(corner["temp"]),
+                               dict(corner["params"]), BENCH_OPTIONS, step)
 
 
 def describe(label, result):
@@ -77,14 +88,14 @@ def describe(label, result):
     print(f"{label}: " + ", ".join(words))
 
 
-def plot(results, path):
+def plot(results, condition, path):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     offset = 0.0
     for result in results:
         settle = converter.SETTLE
         times = [t for t, _ in result.source if t >= settle]
         axis.plot([(t - settle + offset) * 1e6 for t in times],
-                  [(converter.source_at(result.source, t) - PARAMS["vinlo"]) / 0.0125 for t in times], color="0.6")
+                  [(converter.source_at(result.source, t) - condition.params["vinlo"]) / condition.lsb for t in times], color="0.6")
         edges = [((max(i.start, settle) - settle + offset) * 1e6, i.code) for i in result.shown if i.end > settle]
         axis.step([t for t, _ in edges], [c for _, c in edges], where="post", color="C0")
         offset += result.source[-2][0] - settle
@@ -118,7 +129,7 @@ def main():
               f"VREF {result.currents['iref']:.1f} uA, IBIAS {result.currents['ibias']:.2f} uA")
     seen = set.intersection(*(set(result.missing) for result in results))
     print(f"codes missing over the whole period: {sorted(seen) or 'none'}")
-    plot(results, folder / "triangle.png")
+    plot(results, condition, folder / "triangle.png")
     print(f"wrote {folder / 'triangle.png'} after {clock.monotonic() - started:.0f} s")
 
 

@@ -27,3 +27,25 @@ def test_a_kit_without_compiled_models_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(MeasureError, match="no compiled device models"):
         triangle.prepare(tmp_path / "run")
+
+
+def test_a_corner_header_takes_the_locked_corner(monkeypatch, tmp_path):
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    kit.mkdir(parents=True)
+    (kit / "psp103.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    condition = triangle.prepare(tmp_path / "run", "ss_cold")
+    header = (tmp_path / "run" / "header.spice").read_text()
+    assert "mos_ss" in header and "res_wcs" in header and "cap_wcs" in header
+    assert ".temp -40" in header and ".param vdd=1.08" in header
+    assert (condition.vdd, condition.temp, condition.step) == (1.08, -40.0, "0.1n")
+    condition = triangle.prepare(tmp_path / "run", "tt")
+    assert (condition.vdd, condition.temp, condition.step) == (1.2, 27.0, "0.2n")
+    assert "res_typ" in (tmp_path / "run" / "header.spice").read_text()
+
+
+def test_an_unknown_corner_fails(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasureError, match="no corner warm_nowhere"):
+        triangle.prepare(tmp_path / "run", "warm_nowhere")
