@@ -600,8 +600,8 @@ down"). At slow transistors with fast passives, 125 C, the comparator bench read
 1.67 mV at VIN, against the specification's 2 mV, and the hysteresis bench of the row reads 2.05
 to 2.29 mV over the six comparators: the row holds there by 0.05 mV. The hold bench counts two or
 three triangle codes after which the hold stays asserted at three of the crossings, as it does at
-tt, because its stimulus follows each code with its delayed copy 24 ns later, the plan's longest
-delay, and 24 ns plus the quiet time exceeds the 31 ns code. The converter has not been run at the
+tt, because its stimulus follows each code with its delayed copy 24 ns later, the longest trimmed
+delay that the timing budget allows, and 24 ns plus the quiet time exceeded the 31 ns code. The converter has not been run at the
 crossings.
 
 Simulation set-up

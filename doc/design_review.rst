@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic (R1 to R10), read again
-after the first circuit (R11 to R20), and checked against the first circuit in simulation (R21).
+after the first circuit (R11 to R20), checked against the first circuit in simulation (R21), and
+reviewed again from the landed circuits before the slice is drawn (R22 to R32).
 Each row gives the failing case, its severity, the fix that the design carries and the test or
 run that covers it, with that run's result. Figures are from the schematic. "CI" is the whole
 `signoff run signoff/rotac.toml` recorded in the README; a bench named alone was run with
@@ -66,7 +67,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
      - Load folded into the weights at typical, pivoted near mid-scale. Re-centring the gain (input legs 1.5 % shorter) was tried and reverted: it moved the tt and ss_hot staircase out of the function rows (design notes, attempt 1). The comparator's systematic offset now holds within 0.2 mV over corners (0.00 to 0.16 mV, `make blocks` on the sources of 4350b72), and VF is 1.42 mV lower to keep the tt transitions in place (attempt 2, commit 7118cd7).
-     - Ramp bench in the CI run of 4350b72: last transition 62.55 LSB at tt, 61.75 at ss_hot, 61.97 at ss_cold, 63.37 at ff_cold, a spread of 1.6 LSB against the plan's 0.5 LSB (2.4 LSB before the comparator's offset held over corners); every code shows on the triangle at every corner (triangle_codes met). Open (end_transitions pending).
+     - Ramp bench in the CI run of 4350b72: last transition 62.55 LSB at tt, 61.75 at ss_hot, 61.97 at ss_cold, 63.37 at ff_cold, a spread of 1.6 LSB against the 0.5 LSB that the accuracy budget allows (2.4 LSB before the comparator's offset held over corners); every code shows on the triangle at every corner (triangle_codes met). Open (end_transitions pending).
    * - R11
      - A change of input while the hold is released mixes old and new Gray bits (a step to just below 48 that keeps rising shows 63).
      - Serious
@@ -100,7 +101,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R17
      - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
      - Serious
-     - The quiet node is cleared while any bit differs and lasts about 8 ns (tt) after the last agreement, so the hold covers the cleanup delay plus the quiet time after the last regular edge. The plan's quiet time from every G edge would need an edge detector on every Gray bit.
+     - The quiet node is cleared while any bit differs and runs for a quiet time after the last agreement (3.3 ns at tt and 4.6 ns at ss_hot with the 26 kOhm resistor, hold bench), so the hold covers the cleanup delay plus the quiet time after the last regular edge. A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
      - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
    * - R18
      - A 70 ns release limit has about 6 % margin over ripple plus delay.
@@ -110,7 +111,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R19
      - CI exceeds 4 CPU hours.
      - Serious
-     - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, one trim search shared by the corners that trim at the same condition, the later simulations side by side, D-pin loads, a 30-transistor delay.
+     - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, the later simulations side by side, D-pin loads, a 30-transistor delay. Each corner runs its own trim search.
      - CI time in the README: 12170 CPU s (user and system) and 3014 s wall on 8 cores for the run of 4350b72, within the 4 h budget by 37 minutes but over the 30 minutes aimed at. Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
@@ -122,3 +123,58 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Serious
      - A threshold divider for every comparator.
      - network bench (`make blocks` on the sources of 4350b72): the nodes pass their settled value by 2.2 to 19.7 mV and the thresholds move by 2.6 to 6.8 mV over the corners (open); with capacitors in place of the comparators 0.09 and 0.11 mV at tt (network_bare). dnl in the CI run of 4350b72: 0.32 to 0.40 LSB at every corner, met.
+   * - R22
+     - The specified decision stage cannot work behind one preamplifier of gain 3.9: the hysteresis window at the decision pair is 3 to 9 mV, so the cross-coupled ratio must sit within 5 % of unity, where it buys no speed and its mismatch spreads the hysteresis.
+     - Serious
+     - Two diode-loaded preamplifiers ahead of a decision stage with hysteresis steered under an rppd resistor, or the present comparator kept with three recorded attempts and the arithmetic.
+     - Three attempts with the comparator bench at ss_hot, the third at every corner and over nine samples (``make comparator-candidate``, analog/comparator_decision.spice): at best 7.4 ns at 1 LSB and 15.0 ns after overload at ss_hot, and 3.1 mV of offset sigma at tt, because pure diode loads cap each preamplifier at a gain near 2.4. The present comparator is kept; comparator_topology stays pending with the arithmetic in the design notes.
+   * - R23
+     - Endpoint INL over five samples needs the comparator's offset sigma within 0.8 mV at its inputs; the fifth sample reads 1.76 LSB.
+     - Serious
+     - Offset sigma within 0.8 mV, the input pair grown first.
+     - Not met. The present comparator reads 0.96 mV over ten fixed-seed samples at tt (``make comparator-samples`` on the sources of 4350b72) and its devices' shares add to 1.42 to 1.46 mV (comparator_dc on the sources of 74e2da1); the third decision-stage attempt with a 20 um2 pair reads 3.1 mV. inl stays pending with its best figure.
+   * - R24
+     - The quiet time is counted after agreement, so every step pays the cleanup delay and then the quiet time; the steps took 82.2 and 84.6 ns at ss_hot and ss_cold.
+     - Serious
+     - A shorter last stage, so the quiet time after agreement shrinks to a margin.
+     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. The step set at a fixed trim code (``make steps``) gave 75.8 ns at ss_hot and 77.8 ns at ss_cold; step_settle in the CI run is in the README.
+   * - R25
+     - After power-down, D showed code 63 for 28 to 74 ns before the input's code, and the pd bench dropped the codes off the path.
+     - Serious
+     - Every cleanup output held at 0 from power-down until a wake-up timer has run and the hold has opened, with the release limit masked.
+     - pd bench at every corner, releases at codes 2 and 21 (``signoff sim signoff/rotac.toml pd``): D goes from 000000 to the input's code 194 to 231 ns after release; the project row pd_release_path holds the codes off the path to 0.5 ns and reads at most 0.004 ns (decoder skew as all six bits leave 0).
+   * - R26
+     - The comparator's mirror gate line floats in power-down, and the power-down current at 125 C is 3.8 uA at tt and 15.2 uA at ff_cold.
+     - Margin
+     - Every comparator node at a rail in power-down.
+     - The mirror line is held at vdd, the full node high, fullb, the tail and the decision tail low. pd bench, current over the last 45 ns of a 1 us power-down entered from a running converter: 0.31 uA at tt, 0.11 uA at ss_cold, 2.8 uA at tt and 125 C, 0.84 uA at ss_hot, 9.8 uA at ff and 125 C. power_down is a stretch row and stays unmet at tt and ff at 125 C.
+   * - R27
+     - The decision pair's tail sits in triode at every corner while the notes recorded its headroom as fixed.
+     - Minor
+     - Headroom for the tail, or the comment and the notes made true.
+     - The comment and the design notes now say that the tail works in triode at 80 to 175 mV (comparator_dc on the sources of 74e2da1); the 100 mV of headroom at ss_cold is not reached (comparator_speed pending).
+   * - R28
+     - A quiet time restarted by every G edge has almost no room on the triangle at ss_hot.
+     - Serious
+     - The quiet time stays after agreement and shrinks to a margin.
+     - Kept after agreement and shortened to 2.4 to 4.8 ns over the corners (hold bench); after the triangle codes of the hold bench's stimulus the hold now releases at every corner. triangle_codes in the CI run is in the README.
+   * - R29
+     - Agreement plus a quiet time hides only codes shorter than about 24 ns, and the release limit then lets the wrong code through.
+     - Serious
+     - Latches held at 0 after release, release limit masked, until the wake-up timer has run and every G agrees with its GD.
+     - As R25. The timer runs 1.66 to 1.82 times the comparators' settling at every corner (clear_margin_ns, 91 to 103 ns, pd bench).
+   * - R30
+     - A ratio-set hysteresis moves 1.5 to 1.7 times over temperature, beyond the 2.5 to 3.5 mV window.
+     - Serious
+     - Hysteresis from a current steered under an rppd resistance, with the cross-coupled pair for regeneration.
+     - The present comparator steers 2 uA under an rppd source resistor of its input pair: hysteresis 2.03 to 2.43 mV at VIN on the comparator bench and 2.50 to 2.94 mV on the hysteresis bench of the CI run of 4350b72 (the row holds 2 to 6 mV). The decision-stage attempt steered its current inside the decision stage and read 2.61 to 3.43 mV.
+   * - R31
+     - A release limit that scales with the trimmed delay cannot meet both ends at ss_hot.
+     - Medium
+     - The limit timed by a copy of the delay cell at a fixed code, about 85 ns at ss_hot.
+     - Not adopted. The delay cell spans 1.53 times between ss_hot and ss_cold at a fixed code (code 14: 80.4 and 126.9 ns, code 13: 59.1 and 90.4 ns, 39.8 ns at ff_cold; delay bench on the sources of 9781535), so no code meets the 100 ns update at ss_cold and the steps at ff_cold. The rppd and MIM limit stays: 72, 92, 98 and 56 ns (hold bench).
+   * - R32
+     - The supply table showed 550 uA; 90 uA comparators with the other blocks add to 730 uA.
+     - Medium
+     - Supply table from the measured figures.
+     - supply_current at tt in the CI run is in the README; each comparator draws 83 uA at tt (comparator bench).

@@ -148,6 +148,16 @@ module rotac_ctrl_tb;
         disable fork;
     endtask
 
+    task automatic release_and_wake();
+        fork
+            expect_wake();
+            begin
+                pd_req = 1'b0;
+                clocks(WAKE_CLOCKS + 5);
+            end
+        join
+    endtask
+
     task automatic capture_now();
         @(negedge clk);
         capture = 1'b1;
@@ -190,13 +200,7 @@ module rotac_ctrl_tb;
         check("ready stays low 30 clocks after power-down", ready === 1'b0);
         pd_req = 1'b1;
         clocks(3);
-        fork
-            expect_wake();
-            begin
-                pd_req = 1'b0;
-                clocks(WAKE_CLOCKS + 5);
-            end
-        join
+        release_and_wake();
 
         // enter power-down while ready
         $display("power-down");
@@ -208,13 +212,7 @@ module rotac_ctrl_tb;
         capture_now();
         clocks(4);
         check("a capture in power-down reads 0", code_q === 6'd0);
-        fork
-            expect_wake();
-            begin
-                pd_req = 1'b0;
-                clocks(WAKE_CLOCKS + 5);
-            end
-        join
+        release_and_wake();
 
         // captures on a moving input at three rates
         $display("captures, 4 us triangle");

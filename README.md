@@ -53,7 +53,12 @@ While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at o
 `make comparator-samples` the comparator bench over ten fixed-seed mismatch samples at tt,
 `make mutations` the planted bugs of the measurement code, `make settings` the simulator
 settings trial, and `make crossings` the block benches and the hysteresis bench at the crossings of
-the ranges, whose figures are tabled in `doc/design_notes.rst`.
+the ranges, whose figures are tabled in `doc/design_notes.rst`. `make steps CORNER=ss_hot TRIM=8`
+runs a corner's triangle period and its step set at a fixed trim code, without the trim search
+(about 20 minutes on two cores). `make comparator-candidate` runs the comparator with a decision
+stage (`analog/comparator_decision.spice`, not used in the converter) through its benches at every
+corner. `make logic` and `make flow` run the control logic's testbench and its OpenROAD flow, which
+`doc/control_logic.rst` describes.
 
 ## Results
 
@@ -143,11 +148,13 @@ least 101 minutes; the `ci_time` row stays in `signoff/pending`.
 | hysteresis | deck, threshold-setting part | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
 | trimmed | command, whole converter | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
 | fast | deck, whole converter | 500 kHz triangle at trim code 8 |
-| pd | deck, whole converter | power-down held, then released; supply, VREF and IBIAS currents, and the wake-up time |
+| pd | deck, whole converter | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
 | comparator | deck | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
 | comparator_dc | deck | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
 | delay | deck | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
-| hold | deck | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down |
+| hold | deck | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down and the wake-up timer |
+| logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
+| flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
 
 The threshold-setting part (`benches/threshold.spice`) is the networks, the bias tree and the six
@@ -165,13 +172,15 @@ that printed such a stop as a run without figures. The measurement code is in `r
 | Path | Contents |
 |---|---|
 | `analog/` | one block a file; `rotac.spice` is the top wiring, `blocks.spice` includes every block for runs outside the sign-off |
-| `benches/` | the decks, their post-processing, the threshold-setting part, the trimmed bench and the crossing corners |
+| `benches/` | the decks, their post-processing, the threshold-setting part, the trimmed bench, the logic testbench (`logic/`), the crossing corners and the comparator candidate's configuration |
 | `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner |
 | `trim/trim.py` | the trim procedure |
-| `scripts/` | the main job, the settings trial and the planted-bug runner |
+| `scripts/` | the main job, the step set at one corner, the settings trial and the planted-bug runner |
+| `rtl/` | the control logic |
+| `flow/` | the control logic's flow configuration, constraints and report reader |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
-| `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit fault, `mutations/` the planted bugs of the measurement code |
+| `doc/` | the design review, the design notes and the control logic's guide |
+| `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit and logic faults, `mutations/` the planted bugs of the measurement code, each naming the test that must fail on it |
 
 `analog/network.spice` was first typed out by a sizing script that is not in the repository and
 has been edited by hand since, so its values are kept by hand and nothing regenerates it; the
