@@ -17,7 +17,16 @@ vpd pd_level 0 pwl(0 0 120n 0 121n {vdd} 1120n {vdd} 1121n 0 1480n 0 1481n {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pd) v(vsource) vdd#branch vref_source#branch vbias_supply#branch v(xdut.b5) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0) v(xdut.clear)
-tran 0.2n 1980n
+* run the cold corners at a 0.1 ns maximum step
+* At 0.2 ns the ff_cold run stopped with a time step too small at 30 ns, where the converter first
+* settles; the operating point gives the temperature that the sign-off set.
+op
+let celsius = @rref[temp]
+if celsius < 0
+  tran 0.1n 1980n
+else
+  tran 0.2n 1980n
+end
 let idd = 0 - i(vdd)
 let iref = 0 - i(vref_source)
 let ibias = 0 - i(vbias_supply)
