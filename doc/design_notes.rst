@@ -659,6 +659,13 @@ A run stopped by "timestep too small" at ff_cold
    ss_cold (trimmed bench at commit 8a4818b, `signoff sim`), so the runs of both cold corners now
    start at 0.1 ns.
 
+The pd bench stopped at ff_cold
+   With the comparator's power-down clamps, the pd bench at ff_cold stopped with a time step too
+   small at 30 ns, where the converter first settles on code 21 (``signoff sim signoff/rotac.toml
+   pd`` on the sources of commit 67c59d9). The deck now reads the temperature from an operating
+   point and runs the cold corners at a 0.1 ns maximum step, as the trimmed bench does; ff_cold then
+   ran through (about 290 CPU s a run against 210 s at 0.2 ns).
+
 The hysteresis sweeps missed transitions that moved
    At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,
    out of a window of 8 mV either side. The window is now 20 mV below to 14 mV above, and the trip
