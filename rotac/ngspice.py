@@ -16,6 +16,9 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
                     r"unable to open|undefined parameter|too (few|many) parameters", re.I)
 
 
+STOP_REFUSED = re.compile(r"couldn't stop ngspice", re.I)
+
+
 class Cancelled(Exception):
     """A run that its caller no longer needs was stopped."""
 
@@ -94,7 +97,18 @@ def _simulate(deck, stop, poll, result_path, log_path, reached):
                 halted = True
     Path(log_path).write_text("\n".join(lines) + "\n")
     table = np.array(rows) if rows else np.zeros((0, len(names)))
-    np.savez(result_path, names=np.array(names), table=table, halted=halted, errors="\n".join(l for l in lines if ERRORS.search(l)))
+    np.savez(result_path, names=np.array(names), table=table, halted=halted, errors="\n".join(reported_errors(lines, halted)))
+
+
+def reported_errors(lines, halted):
+    """The error lines of a run's log, a time step too small first.
+
+    A halt asked for just as the run ended by itself is refused with "Couldn't stop ngspice";
+    after a halt that line says nothing of the run, so it is dropped. A time step too small
+    comes first because the caller repeats such a run at a shorter step.
+    """
+    found = [line for line in lines if ERRORS.search(line) and not (halted and STOP_REFUSED.search(line))]
+    return sorted(found, key=lambda line: "timestep too small" not in line.lower())
 
 
 def transient(deck, tstop, stop=None, poll=2.0, cancel=None, report=None, every=60.0):

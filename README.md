@@ -102,26 +102,33 @@ ff_cold. On the ramp bench the first and last transitions read 0.96 and 62.55 LS
 included). In power-down at 125 C VREF still draws 166 to 203 uA through the networks and IBIAS
 10.1 uA, beside the VDD figures of the row.
 
-Block figures from `make blocks` on the circuits of commit 4350b72 (schematic, every corner), and
-the offset sigma over samples from `make comparator-samples` on the same circuits:
+Block figures at every corner, from `signoff sim` on the schematic: the comparator and
+comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
+delay has not changed since), the hold and pd benches on those of 5a6c32a, and the network bench
+on those of 4350b72 (`make blocks`, not rerun since). The offset sigma over samples is from `make
+comparator-samples` on the sources of 4350b72; the power-down clamps added since do not act while
+the comparator runs.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| comparator delay at 1 LSB, rise / fall (ns) | 5.6 / 5.7 | 6.3 / 6.4 | 6.0 / 6.2 | 5.1 / 5.1 |
-| comparator delay at 0.25 LSB (ns) | 11.1 | 14.7 | 14.5 | 9.9 |
+| comparator delay at 1 LSB, rise / fall (ns) | 5.6 / 5.7 | 6.3 / 6.5 | 6.0 / 6.2 | 5.1 / 5.2 |
+| comparator delay at 0.25 LSB (ns) | 11.1 | 14.8 | 14.6 | 9.9 |
 | comparator delay after 16 LSB of overload (ns) | 9.6 | 11.3 | 11.6 | 9.1 |
 | comparator hysteresis at VIN (mV) | 2.34 | 2.03 | 2.14 | 2.43 |
 | comparator systematic offset at its inputs (mV) | 0.11 | 0.00 | 0.08 | 0.16 |
 | comparator offset sigma, 10 fixed-seed samples (mV) | 0.96 | not run | not run | not run |
-| comparator offset sigma, sum of the devices' shares (mV) | 1.44 | 1.42 | 1.42 | 1.46 |
+| comparator offset sigma, sum of the devices' shares (mV) | 1.46 | 1.42 | 1.42 | 1.44 |
 | comparator decision tail level (mV) | 134 | 175 | 80 | 114 |
 | comparator current (uA) | 83 | 79 | 64 | 90 |
 | comparator input capacitance (fF) | 61 | 59 | 59 | 65 |
 | delay adjacent ratio, codes 2 to 13 | 1.31 to 1.39 | 1.27 to 1.44 | 1.29 to 1.41 | 1.26 to 1.40 |
 | delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
+| delay at code 14, rise (ns) | 73.9 | 80.4 | 126.9 | 55.7 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
-| hold quiet time after agreement (ns) | 8.4 | 10.9 | 11.6 | 6.4 |
-| hold release limit (ns) | 71 | 91 | 97 | 55 |
+| hold quiet time after agreement (ns) | 3.3 | 4.6 | 4.8 | 2.4 |
+| hold release limit (ns) | 72 | 92 | 98 | 56 |
+| wake-up, PD falling to the latches' release (ns, hold bench) | 212 | 229 | 226 | 193 |
+| first valid code after PD falls, release at code 2 (ns, pd bench) | 214 | 231 | 229 | 194 |
 | network time constant, largest (ns) | 1.82 | 2.05 | 2.27 | 1.76 |
 | network node overshoot after a carry (mV) | 8.2 | 2.2 | 19.7 | 14.5 |
 | threshold excursion after a carry (mV) | 4.9 | 2.6 | 6.2 | 6.8 |
