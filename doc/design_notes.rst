@@ -666,6 +666,15 @@ The pd bench stopped at ff_cold
    point and runs the cold corners at a 0.1 ns maximum step, as the trimmed bench does; ff_cold then
    ran through (about 290 CPU s a run against 210 s at 0.2 ns).
 
+A refused halt hid a time step too small
+   In the whole CI run of commit 0d36ecd the trim search at the ff process stopped the bench: trim 7
+   stopped with a time step too small at 0.82 us, and in the same poll the early stop saw the
+   diverged end of the run as a false code and asked ngspice to halt, which it refused with
+   "Couldn't stop ngspice" because the run had already ended. That line came first in the log, so
+   the bench did not repeat the run at a shorter step and printed no figure at ff_cold. The runner
+   now drops the refusal after a halt it asked for and reports a time step too small first
+   (tests/test_ngspice.py).
+
 The hysteresis sweeps missed transitions that moved
    At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,
    out of a window of 8 mV either side. The window is now 20 mV below to 14 mV above, and the trip
