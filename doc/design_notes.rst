@@ -673,7 +673,11 @@ A refused halt hid a time step too small
    "Couldn't stop ngspice" because the run had already ended. That line came first in the log, so
    the bench did not repeat the run at a shorter step and printed no figure at ff_cold. The runner
    now drops the refusal after a halt it asked for and reports a time step too small first
-   (tests/test_ngspice.py).
+   (tests/test_ngspice.py). In the next whole CI run (commit 49fec08) the ff search's trim 8 stopped
+   with a time step too small at 3.45 us and ran through at 0.1 ns, but the sign-off counts a bench
+   that printed a stop as one without figures, so ff_cold again had no value. The trim search at
+   the ff process now starts at 0.1 ns, as the cold corners' own runs do; that change has not been
+   through a whole CI run.
 
 The hysteresis sweeps missed transitions that moved
    At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,

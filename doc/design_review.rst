@@ -27,7 +27,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
      - Fast networks and comparators, the whole step set in the trimmed bench.
-     - step_settle in the CI run of 4350b72: 82.2 ns at ss_hot and 84.6 ns at ss_cold against 80 ns (pending, two attempts in the design notes); 69 ns at tt. The comparator is slower than its budget (R20).
+     - step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. The comparator is slower than its budget (R20).
    * - R3
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
@@ -62,7 +62,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The verification plan does not fit CI at the estimated simulation rate.
      - Serious
      - Ramp, hysteresis and mismatch on the threshold-setting part; trim search one code at a time away from the trim condition; D-pin input stages as the output loads.
-     - CI time in the README: 12170 CPU s (user and system) and 3014 s wall on 8 cores for the run of 4350b72, within the 4 h budget by 37 minutes but over the 30 minutes aimed at. Open (ci_time pending).
+     - CI time in the README: 14236 CPU s (user and system) and 3513 s wall on 8 cores for the run of 49fec08, within the 4 h budget by 4 minutes but over the 30 minutes aimed at; that run ended with SIGNOFF FAIL on a printed time step too small at ff_cold (design notes). Open (ci_time pending).
    * - R10
      - The networks load the 1 kOhm source by about 12 % of gain, and rppd spreads over corners, so the transitions move.
      - Margin
@@ -112,7 +112,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - CI exceeds 4 CPU hours.
      - Serious
      - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, the later simulations side by side, D-pin loads, a 30-transistor delay. Each corner runs its own trim search.
-     - CI time in the README: 12170 CPU s (user and system) and 3014 s wall on 8 cores for the run of 4350b72, within the 4 h budget by 37 minutes but over the 30 minutes aimed at. Open (ci_time pending).
+     - CI time in the README: 14236 CPU s (user and system) and 3513 s wall on 8 cores for the run of 49fec08, within the 4 h budget by 4 minutes but over the 30 minutes aimed at; that run ended with SIGNOFF FAIL on a printed time step too small at ff_cold (design notes). Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious
@@ -137,7 +137,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The quiet time is counted after agreement, so every step pays the cleanup delay and then the quiet time; the steps took 82.2 and 84.6 ns at ss_hot and ss_cold.
      - Serious
      - A shorter last stage, so the quiet time after agreement shrinks to a margin.
-     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. The step set at a fixed trim code (``make steps``) gave 75.8 ns at ss_hot and 77.8 ns at ss_cold; step_settle in the CI run is in the README.
+     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt.
    * - R25
      - After power-down, D showed code 63 for 28 to 74 ns before the input's code, and the pd bench dropped the codes off the path.
      - Serious
@@ -157,7 +157,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - A quiet time restarted by every G edge has almost no room on the triangle at ss_hot.
      - Serious
      - The quiet time stays after agreement and shrinks to a margin.
-     - Kept after agreement and shortened to 2.4 to 4.8 ns over the corners (hold bench); after the triangle codes of the hold bench's stimulus the hold now releases at every corner. triangle_codes in the CI run is in the README.
+     - Kept after agreement and shortened to 2.4 to 4.8 ns over the corners (hold bench); after the triangle codes of the hold bench's stimulus the hold now releases at every corner. triangle_codes in the CI run of 49fec08: 0 at every corner, false codes at most 0.16 ns.
    * - R29
      - Agreement plus a quiet time hides only codes shorter than about 24 ns, and the release limit then lets the wrong code through.
      - Serious
@@ -177,4 +177,4 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The supply table showed 550 uA; 90 uA comparators with the other blocks add to 730 uA.
      - Medium
      - Supply table from the measured figures.
-     - supply_current at tt in the CI run is in the README; each comparator draws 83 uA at tt (comparator bench).
+     - supply_current in the CI run of 49fec08: 599 uA at tt, met; each comparator draws 83 uA at tt (comparator bench).

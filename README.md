@@ -62,9 +62,15 @@ corner. `make logic` and `make flow` run the control logic's testbench and its O
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The converter rows come from
-the whole `.ci/run` in a clean clone of commit 4350b72 (`signoff run signoff/rotac.toml`, the
-benches that `make test` runs), recorded below the table. None of this is a sign-off.
+Every figure below is from the schematic (no layout is drawn yet). The converter, logic and flow
+rows come from the whole `.ci/run` in a clean clone of commit 49fec08 (`signoff run
+signoff/rotac.toml`, the benches that `make test` runs), recorded below the table. None of this is a
+sign-off. That run ended with `SIGNOFF FAIL`: at ff_cold the trim search's trim 8 stopped with a time
+step too small at 3.45 us and ran through when repeated at 0.1 ns, but the sign-off counts a bench
+that printed a stop as one without figures, so the trimmed rows at ff_cold had no value there. The
+ff_cold figures of the trimmed bench below are those that the bench printed after the repeat. The
+trim search at the ff process now starts at 0.1 ns; that change has not been through a whole CI
+run.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -72,35 +78,43 @@ benches that `make test` runs), recorded below the table. None of this is a sign
 | function | at most 1 LSB | 0 (tt, ff_cold), 1 (ss_hot, ss_cold) | staircase | met |
 | missing_codes | 0 | 0 at every corner | ramp | met |
 | dnl | at most 0.5 LSB | 0.34 (tt), 0.40 (ss_hot), 0.36 (ss_cold), 0.32 (ff_cold) | ramp | met |
-| inl | at most 1 LSB, 5 samples at tt | 0.79, 0.47, 0.71, 0.90 and 1.76 | ramp | not met (pending) |
-| hysteresis | 2 to 6 mV | 2.7 to 2.9 (tt), 2.5 to 2.7 (ss_hot), 2.7 to 2.9 (ss_cold), 2.6 to 2.9 (ff_cold) | hysteresis | met |
-| triangle_codes | 0 | 0 at every corner | trimmed | met |
-| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
-| cleanup_delay | at least 1.2 | 1.44 (tt), 1.42 (ss_hot), 1.89 (ss_cold), 1.66 (ff_cold) | trimmed | met |
-| step_settle | at most 80 ns | 82.2 (ss_hot), 84.6 (ss_cold) | trimmed | not met (pending) |
-| supply_current | at most 750 uA | 600 (tt) | trimmed | met |
-| power_down (stretch) | below 1 uA at 125 C | 3.8 (tt), 0.87 (ss_hot, ss_cold), 15.2 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8) | fast | printed only |
-| model_delay, logic and flow rows | | | | not built (pending) |
+| inl | at most 1 LSB, 5 samples at tt | 0.94, 0.88, 1.24, 0.98 and 1.05 | ramp | not met (pending) |
+| hysteresis | 2 to 6 mV | 2.67 to 2.91 (tt), 2.51 to 2.72 (ss_hot), 2.71 to 2.95 (ss_cold), 2.61 to 2.93 (ff_cold) | hysteresis | met |
+| triangle_codes | 0 | 0 (tt, ss_hot, ss_cold), 0 (ff_cold) | trimmed | met |
+| false_codes | at most 0.5 ns | 0.10 (tt), 0.16 (ss_hot), 0.15 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.44 (tt), 1.41 (ss_hot), 1.89 (ss_cold), 1.66 (ff_cold) | trimmed | met |
+| step_settle | at most 80 ns | 75.8 (ss_hot), 77.9 (ss_cold) | trimmed | met |
+| supply_current | at most 750 uA | 599 (tt) | trimmed | met |
+| logic_bench | 0 failures | 0 of 16222 checks | logic | met |
+| logic_reset | 0 unknown outputs | 0 | logic | met |
+| route_violations | 0 | 0 | flow | met |
+| slack_slow | at least 0 ns | 0.375 (hold; setup 1.710) | flow | met |
+| slack_fast | at least 0 ns | 0.095 (hold; setup 1.884) | flow | met |
+| power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.84 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
+| triangle_500k (stretch) | 0 | 23 codes missing (tt, trim 8) | fast | printed only |
+| model_delay | at most 25 % | | model | not built (pending) |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 29.8 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
-| ramp_1us_update | at most 100 ns | 63.6 (tt), 66.0 (ss_hot), 69.6 (ss_cold), 64.1 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.09 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
+| ramp_1us_update | at most 100 ns | 34.8 (tt), 62.3 (ss_hot), 63.0 (ss_cold), 44.0 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
+| pd_release_path | at most 0.5 ns | 0.001 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.001 (ff_cold) | met |
 
-The trimmed bench keeps trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and trim code
-9 (first clean code 8) at ff_cold; ss_cold read the trim search that ss_hot ran at the same
-condition. At the trim condition the kept code's delay is 1.44 times the largest inter-bit delay
-at tt, 1.67 at the ss process and 1.54 at the ff process; at the corners the largest inter-bit
-delay is 7.9 ns at tt, 9.5 ns at ss_hot, 9.3 ns at ss_cold and 6.9 ns at ff_cold. VREF draws
-207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 69 ns at tt and 62 ns at
-ff_cold. On the ramp bench the first and last transitions read 0.96 and 62.55 LSB at tt, 1.16 and
-61.75 at ss_hot, 1.16 and 61.97 at ss_cold, 0.73 and 63.37 at ff_cold (read on the ramp, latency
-included). In power-down at 125 C VREF still draws 166 to 203 uA through the networks and IBIAS
-10.1 uA, beside the VDD figures of the row.
+Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V. It keeps
+trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and trim code 9 (first clean code 8) at
+ff_cold. At the trim condition the kept code's delay is 1.44 times the largest inter-bit delay at
+tt, 1.66 at the ss process and 1.54 at the ff process; at the corners the largest inter-bit
+delay is 8.0 ns at tt, 9.6 ns at ss_hot, 9.3 ns at ss_cold and 6.9 ns at ff_cold. VREF draws
+207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 64 ns at tt and 58 ns
+at ff_cold. On the ramp bench the first and last transitions read 0.96 and 62.55 LSB at tt, 1.16
+and 61.75 at ss_hot, 1.16 and 61.97 at ss_cold, 0.73 and 63.37 at ff_cold (read on the ramp,
+latency included). In power-down at 125 C VREF still draws 177 to 216 uA through the networks and
+IBIAS 10.1 uA, beside the VDD figures of the row. After power-down is released, D goes from 000000
+to the input's code in 214 ns at tt and 194 to 231 ns over the corners, and shows no other code for
+longer than 0.003 ns (pd bench).
 
 Block figures at every corner, from `signoff sim` on the schematic: the comparator and
 comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
@@ -138,13 +152,14 @@ the comparator runs.
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 4350b72 with an empty HOME, on 8 cores: 3014 s wall,
-12116 s CPU user and 54 s system (12170 s, 3.4 CPU hours, within the 4 hour budget with 37 minutes
-to spare). It ends with `SIGNOFF OPEN` (every failing row is in `signoff/pending`), exit 0. The
-corners ss_hot and ss_cold share one trim search. The wall time is 50 minutes against the 30
-that CI aims at, because the trimmed bench's corners, each a serial trim search or a wait for one
-and then its corner's runs, run side by side for most of it, and a 2-core machine would need at
-least 101 minutes; the `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 49fec08 with an empty HOME, on 8 cores: 3513 s wall,
+14175 s CPU user and 62 s system (14236 s, 3.95 CPU hours, within the 4 hour budget by 4 minutes).
+It ended with `SIGNOFF FAIL` (exit 2) for the reason above. Each corner now runs its own trim search,
+one code at a time away from the trim condition, and the ff search repeated two of its runs at
+0.1 ns, so the ff_cold corner of the trimmed bench set the wall time: 58 minutes against the 30 that
+CI aims at, and a 2-core machine would need about 120. The run before it, on commit 0d36ecd, took
+2616 s wall and 11826 s CPU and stopped at ff_cold on the refused halt (design notes). The `ci_time`
+row stays in `signoff/pending`.
 
 ## Benches
 
