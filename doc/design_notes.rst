@@ -653,7 +653,8 @@ A run stopped by "timestep too small" at ff_cold
    CPU time, so the trimmed bench is given 90 minutes. The sign-off still counts a bench that
    printed a stop as a run that gave no value (whole CI run at commit 49e3cfe), so a repeat only
    gives figures to read. The runs at the fast corner itself now start at a 0.1 ns maximum step,
-   at which that period ran through; the trim search there, at 1.2 V and 27 C, keeps 0.2 ns.
+   at which that period ran through; the trim search there, at 1.2 V and 27 C, kept 0.2 ns until the
+   stop described under "A refused halt hid a time step too small".
    With the comparator of commit 7118cd7 the ss_cold period stopped the same way at 1.26 us
    (trim 8, "trouble with node vref") and ran through at 0.1 ns, and the sign-off gave no value at
    ss_cold (trimmed bench at commit 8a4818b, `signoff sim`), so the runs of both cold corners now
