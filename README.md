@@ -70,7 +70,9 @@ step too small at 3.45 us and ran through when repeated at 0.1 ns, but the sign-
 that printed a stop as one without figures, so the trimmed rows at ff_cold had no value there. The
 ff_cold figures of the trimmed bench below are those that the bench printed after the repeat. The
 trim search at the ff process now starts at 0.1 ns; that change has not been through a whole CI
-run.
+run. Its trims 0 to 8 were run at 0.1 ns outside the sign-off (rotac.converter at the ff process,
+1.2 V and 27 C, on the sources of 0b64e07): 0 to 7 stopped at their false codes and trim 8 ran its
+whole period clean (longest false code 0.09 ns), with no time step too small.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
