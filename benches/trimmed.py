@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError, figure  # noqa: E402
-from trim.trim import describe, search  # noqa: E402
+from trim.trim import search  # noqa: E402
 
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
@@ -42,6 +42,11 @@ def print_triangle(label, result):
           f"ratio {result.ratio:.2f}, missing {result.missing or 'none'}", flush=True)
     for interval in result.false_codes:
         print(f"  false code {interval.code} at {interval.start * 1e9:.1f} ns for {interval.duration * 1e9:.2f} ns", flush=True)
+
+
+def print_steps(corner, levels, steps):
+    for (moment, start, final), took in zip(converter.step_points(corner, levels)[1], steps.settle_ns):
+        print(f"step {start} -> {final} LSB at {moment * 1e9:.0f} ns: {took:.1f} ns", flush=True)
 
 
 def main():
@@ -97,8 +102,7 @@ def report(corner, levels, result, steps, ramp):
     for name, microamps in result.currents.items():
         figure(f"{name}_ua", microamps)
 
-    for (moment, start, final), took in zip(converter.step_points(corner, levels)[1], steps.settle_ns):
-        print(f"step {start} -> {final} LSB at {moment * 1e9:.0f} ns: {took:.1f} ns", flush=True)
+    print_steps(corner, levels, steps)
     figure("step_ns", max(steps.settle_ns))
     figure("unsettled_steps", steps.unsettled)
     figure("out_of_path_codes", steps.outside)
@@ -111,6 +115,7 @@ def report(corner, levels, result, steps, ramp):
     figure("ramp_ahead_ns", ramp.ahead_ns)
     figure("ramp_outside_ns", max(ramp.false_ns, ramp.ahead_ns))
     figure("ramp_codes_missing", len(ramp.missing))
+
 
 if __name__ == "__main__":
     try:

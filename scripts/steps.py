@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.trimmed import print_steps  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 from scripts.triangle import prepare  # noqa: E402
@@ -27,8 +28,7 @@ def main():
 
     # run the step set
     steps = converter.steps(condition, folder, trim, levels)
-    for (moment, start, final), took in zip(converter.step_points(condition, levels)[1], steps.settle_ns):
-        print(f"step {start} -> {final} LSB at {moment * 1e9:.0f} ns: {took:.1f} ns")
+    print_steps(condition, levels, steps)
     print(f"slowest step {max(steps.settle_ns):.1f} ns, {steps.outside} code(s) off the path on the step set, "
           f"the longest {steps.outside_ns:.2f} ns, ahead on the rising step {steps.rising_outside_ns:.2f} ns, "
           f"{steps.unsettled} unsettled, after {clock.monotonic() - started:.0f} s")
