@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 TRIM ?= 8
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout
 
 all: triangle
 
@@ -16,6 +16,17 @@ setup:
 
 triangle: setup
 	$(PYTHON) scripts/triangle.py build/triangle
+
+gds:
+	rm -f build/layout/slice.gds
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slice.py -rd output=build/layout/slice.gds
+	test -s build/layout/slice.gds
+
+layout: setup gds
+	rm -f build/extracted/slice.spice build/extracted/slice_joined.spice
+	signoff extract signoff/slice.toml slice
+	$(PYTHON) -m rotac.fingers build/extracted/slice.spice build/extracted/slice_joined.spice
 
 pytest: setup
 	$(PYTHON) -m pytest -q

@@ -35,11 +35,4 @@ xoutp2 c clear outmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 xoutn1 c storen vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the decoder
 xoutn2 c clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
 
-* add wire loads
-xcw1 nor vss cparasitic c=1f
-xcw2 g vss cparasitic c=3f
-xcw3 holdn vss cparasitic c=1f
-xcw4 store vss cparasitic c=1f
-xcw5 storen vss cparasitic c=1f
-xcw6 c vss cparasitic c=3f
 .ends cleanup

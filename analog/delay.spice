@@ -55,14 +55,4 @@ xoutp out stateb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xresetn out reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ overrides the pull-up
 xpdclamp out pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds out low
 
-* add wire loads
-xcw1 ibias vss cparasitic c=3f
-xcw2 nline vss cparasitic c=2f
-xcw3 inb vss cparasitic c=2f
-xcw4 rise vss cparasitic c=1f
-xcw5 fall vss cparasitic c=1f
-xcw6 set vss cparasitic c=1f
-xcw7 reset vss cparasitic c=1f
-xcw8 stateb vss cparasitic c=1f
-xcw9 out vss cparasitic c=2f
 .ends delay

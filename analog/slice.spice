@@ -8,7 +8,4 @@ xcompare vp vf b ibias_cmp pd vdd vss comparator
 xclean b bup gd hold g c clear vdd vss cleanup
 xdelay g gd trim3 trim2 trim1 trim0 ibias_dly pd vdd vss delay
 
-* local wiring inside the slice
-xwire_g g vss cparasitic c=2f
-xwire_gd gd vss cparasitic c=2f
 .ends slice
