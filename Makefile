@@ -6,8 +6,9 @@ BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
 TRIM ?= 8
+SLICE_VIEW ?= $(if $(wildcard build/layout/slice.gds),,--schematic)
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps slice slice-bench
 
 all: triangle
 
@@ -48,6 +49,12 @@ crossings:
 
 settings: setup
 	$(PYTHON) scripts/settings.py build/settings
+
+slice:
+	signoff run signoff/slice.toml
+
+slice-bench:
+	signoff sim signoff/slice.toml slice --corner $(CORNER) $(SLICE_VIEW)
 
 logic:
 	signoff sim $(CONFIG) logic

@@ -15,6 +15,7 @@ DIGITS = [f"v(d{bit})" for bit in range(5, -1, -1)]
 RAW = [f"v(b{bit})" for bit in range(5, -1, -1)]
 BELOW, ABOVE = 0.020, 0.014  # the hysteresis sweep's reach below and above a nominal transition
 HYSTERESIS_CODES = {5: 32, 0: 33, 1: 34, 2: 36, 3: 40, 4: 48}  # the transition each bit's comparator decides
+SLICE_CODE = 32  # the transition that the slice bench sweeps, decided by bit 5
 
 
 def parameters():
@@ -77,29 +78,49 @@ def hysteresis(folder, params):
     source = columns["v(vsource)"]
     lsb = lsb_volts(params)
     shown = codes.intervals(time, [columns[name] for name in bits], params["vdd"])
-    runs = monotonic_runs(source)
     headrooms = []
     for bit, code in HYSTERESIS_CODES.items():
-        centre = params["vinlo"] + lsb * code
-        sweeps = [part for part in runs if abs(np.min(source[part]) - (centre - BELOW)) < 1e-4
-                  and abs(np.max(source[part]) - (centre + ABOVE)) < 1e-4]
-        trips = {True: [], False: []}
-        for part in sweeps:
-            rising = bool(source[part][-1] > source[part][0])
-            rate = abs(source[part][-1] - source[part][0]) / (time[part][-1] - time[part][0])
-            moment = code_crossing(shown, time[part][0], time[part][-1], code, rising)
-            volts = float(np.interp(moment, time, source))
-            trips[rising].append((rate, volts))
-            headrooms.append(params["vdd"] - float(np.interp(moment, time, columns[tails[bit]])))
-        if any(len(trips[rising]) != 2 for rising in trips):
-            raise MeasureError(f"the transition to code {code} needs two sweeps each way, has {len(trips[True])} up and {len(trips[False])} down")
-        settled = {rising: zero_rate(*sorted(trips[rising])) for rising in trips}
-        slow = {rising: min(trips[rising])[1] for rising in trips}
+        settled, slow, moments = sweep_trips(time, source, shown, params["vinlo"] + lsb * code, code)
+        headrooms += [params["vdd"] - float(np.interp(moment, time, columns[tails[bit]])) for moment in moments]
         print(f"bit {bit} at code {code}: trips up {settled[True]:.5f} V, down {settled[False]:.5f} V at zero rate; "
               f"{(slow[True] - slow[False]) * 1e3:.2f} mV at the slower sweep", flush=True)
         figure("hysteresis_mv", (settled[True] - settled[False]) * 1e3)
         figure(f"hysteresis_bit{bit}_mv", (settled[True] - settled[False]) * 1e3)
     figure("tail_headroom_mv", min(headrooms) * 1e3)
+
+
+def slice_hysteresis(folder, params):
+    time, columns = read_wrdata(folder / "slice.txt", ["v(vsource)", "v(b)"])
+    centre = params["vinlo"] + lsb_volts(params) * SLICE_CODE
+    shown = codes.intervals(time, [columns["v(b)"]], params["vdd"])
+    settled, slow, _ = sweep_trips(time, columns["v(vsource)"], shown, centre, 1)
+    print(f"code {SLICE_CODE} at {centre:.5f} V: trips up {settled[True]:.5f} V, down {settled[False]:.5f} V at zero rate", flush=True)
+    figure("hysteresis_mv", (settled[True] - settled[False]) * 1e3)
+    figure("trip_up_mv", (settled[True] - centre) * 1e3)
+    figure("trip_down_mv", (settled[False] - centre) * 1e3)
+    figure("slow_hysteresis_mv", (slow[True] - slow[False]) * 1e3)
+
+
+def sweep_trips(time, source, shown, centre, code):
+    """Trips up and down across one transition, from the sweeps that span its window at two rates.
+
+    Returns the trips taken back to zero rate and those of the slower sweep, each by direction
+    (True is up), and the moments of every trip. code is the first code above the transition.
+    """
+    sweeps = [part for part in monotonic_runs(source) if abs(np.min(source[part]) - (centre - BELOW)) < 1e-4
+              and abs(np.max(source[part]) - (centre + ABOVE)) < 1e-4]
+    trips, moments = {True: [], False: []}, []
+    for part in sweeps:
+        rising = bool(source[part][-1] > source[part][0])
+        rate = abs(source[part][-1] - source[part][0]) / (time[part][-1] - time[part][0])
+        moment = code_crossing(shown, time[part][0], time[part][-1], code, rising)
+        trips[rising].append((rate, float(np.interp(moment, time, source))))
+        moments.append(moment)
+    if any(len(trips[rising]) != 2 for rising in trips):
+        raise MeasureError(f"the transition to code {code} needs two sweeps each way, has {len(trips[True])} up and {len(trips[False])} down")
+    settled = {rising: zero_rate(*sorted(trips[rising])) for rising in trips}
+    slow = {rising: min(trips[rising])[1] for rising in trips}
+    return settled, slow, moments
 
 
 def code_crossing(shown, start, end, code, rising):
@@ -323,7 +344,8 @@ def network(folder, params):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    {"staircase": staircase, "ramp": ramp, "hysteresis": hysteresis, "pd": power_down, "fast": fast, "network": network}[sys.argv[1]](folder, parameters())
+    {"staircase": staircase, "ramp": ramp, "hysteresis": hysteresis, "slice": slice_hysteresis, "pd": power_down,
+     "fast": fast, "network": network}[sys.argv[1]](folder, parameters())
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Bench post-processing on written waveforms"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,7 @@ from rotac.waves import MeasureError
 
 PARAMS = {"vdd": 1.2, "vinlo": 0.1, "vinhi": 0.9}
 LSB = 0.8 / 64
+CASES = Path(__file__).parent / "cases"
 
 
 def figures(out, name):
@@ -155,6 +158,78 @@ def test_hysteresis_with_no_trip_fails(tmp_path):
 def test_zero_rate_takes_the_trip_back_along_the_line(pairs):
     first, second = sorted(pairs)
     assert post.zero_rate(first, second) == pytest.approx(0.4)
+
+
+def slice_file(folder, up=0.0021, down=-0.0009, delay=10e-9, durations=(425e-9, 212.5e-9), inverted=False):
+    """The slice bench's sweeps across code 32, with B tripping at the transition plus up or down, late by delay."""
+    centre = 0.1 + LSB * post.SLICE_CODE
+    knots, moment = [(0.0, 0.1), (100e-9, 0.1), (102e-9, centre - post.BELOW), (162e-9, centre - post.BELOW)], 162e-9
+    for duration in durations:
+        for target in (centre + post.ABOVE, centre - post.BELOW):
+            moment += duration
+            knots.append((moment, target))
+    time = np.arange(0, moment, 0.5e-9)
+    source = np.interp(time, *zip(*knots))
+    rate = np.abs(np.gradient(source, time))
+    state, states = False, []
+    for volts, speed in zip(source, rate):
+        if not state and volts > centre + up + speed * delay:
+            state = True
+        elif state and volts < centre + down - speed * delay:
+            state = False
+        states.append(state != inverted)
+    write(folder / "slice.txt", time, {"v(vsource)": source, "v(b)": 1.2 * np.array(states)})
+
+
+def test_slice_hysteresis_and_trips_at_zero_rate(tmp_path, capsys):
+    slice_file(tmp_path)
+    post.slice_hysteresis(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert figures(out, "hysteresis_mv") == [pytest.approx(3.0, abs=0.1)]
+    assert figures(out, "trip_up_mv") == [pytest.approx(2.1, abs=0.1)]
+    assert figures(out, "trip_down_mv") == [pytest.approx(-0.9, abs=0.1)]
+    # 10 ns late at 80 uV/ns on either side
+    assert figures(out, "slow_hysteresis_mv") == [pytest.approx(4.6, abs=0.1)]
+
+
+@pytest.mark.parametrize("trips", [(0.0041, 0.0011, 0.0), (-0.0011, -0.0049, 20e-9)])
+def test_slice_of_unequal_trips_and_delays(tmp_path, capsys, trips):
+    up, down, delay = trips
+    slice_file(tmp_path, up=up, down=down, delay=delay)
+    post.slice_hysteresis(tmp_path, PARAMS)
+    out = capsys.readouterr().out
+    assert figures(out, "hysteresis_mv") == [pytest.approx((up - down) * 1e3, abs=0.1)]
+    assert figures(out, "trip_up_mv") == [pytest.approx(up * 1e3, abs=0.1)]
+    assert figures(out, "trip_down_mv") == [pytest.approx(down * 1e3, abs=0.1)]
+
+
+def test_slice_whose_output_falls_on_the_way_up_fails(tmp_path):
+    slice_file(tmp_path, inverted=True)
+    with pytest.raises(MeasureError):
+        post.slice_hysteresis(tmp_path, PARAMS)
+
+
+def test_slice_with_no_trip_fails(tmp_path):
+    slice_file(tmp_path, up=0.02)
+    with pytest.raises(MeasureError):
+        post.slice_hysteresis(tmp_path, PARAMS)
+
+
+def test_slice_swept_at_one_rate_fails(tmp_path):
+    slice_file(tmp_path, durations=(425e-9, 425e-9))
+    with pytest.raises(MeasureError):
+        post.slice_hysteresis(tmp_path, PARAMS)
+
+
+def test_slice_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.slice_hysteresis(tmp_path, PARAMS)
+
+
+def test_slice_of_a_garbled_record_fails(tmp_path):
+    (tmp_path / "slice.txt").write_text((CASES / "slice_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        post.slice_hysteresis(tmp_path, PARAMS)
 
 
 # the pd bench's sequence: active to 120 ns, powered down to 1120 ns (input moved to code 2), released,

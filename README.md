@@ -58,7 +58,9 @@ runs a corner's triangle period and its step set at a fixed trim code, without t
 (about 20 minutes on two cores). `make comparator-candidate` runs the comparator with a decision
 stage (`analog/comparator_decision.spice`, not used in the converter) through its benches at every
 corner. `make logic` and `make flow` run the control logic's testbench and its OpenROAD flow, which
-`doc/control_logic.rst` describes.
+`doc/control_logic.rst` describes. `make slice` runs `signoff run signoff/slice.toml`, the drawn slice's own
+sign-off, and `make slice-bench CORNER=tt` runs its bench at one corner, on the schematic slice until
+`build/layout/slice.gds` exists and on the extracted slice after that.
 
 ## Results
 
@@ -180,6 +182,7 @@ row stays in `signoff/pending`.
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
+| slice | deck, one slice behind the network | the slice in the bit 5 position, extracted once it is drawn, behind the schematic network with bits 4 to 1 held high (`signoff/slice.toml`); sweeps from 20 mV below to 14 mV above the code 32 transition at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate |
 
 The threshold-setting part (`benches/threshold.spice`) is the networks, the bias tree and the six
 comparators with their cleanup gates as loads, wired as in the top; its comparators are the
@@ -202,7 +205,7 @@ that printed such a stop as a run without figures. The measurement code is in `r
 | `scripts/` | the main job, the step set at one corner, the settings trial and the planted-bug runner |
 | `rtl/` | the control logic |
 | `flow/` | the control logic's flow configuration, constraints and report reader |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the converter and of the drawn slice, their locked limits and the pending list |
 | `doc/` | the design review, the design notes and the control logic's guide |
 | `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit and logic faults, `mutations/` the planted bugs of the measurement code, each naming the test that must fail on it |
 
