@@ -154,6 +154,29 @@ the comparator runs.
 `doc/design_review.rst` maps each finding of the design review to these runs, and
 `doc/design_notes.rst` records the design failures met on the way.
 
+### Drawn slice
+
+The slice has its own sign-off, `signoff/slice.toml`, with the locked row slice_hysteresis (2 to 6
+mV) on the slice bench. No layout is drawn yet, so `signoff run signoff/slice.toml` ends with
+`SIGNOFF FAIL`: drc, lvs and pex find no `build/layout/slice.gds`, and the row gets no value
+because its bench would simulate the extracted slice. `make test`, and so CI, does not run this
+configuration yet. The figures below are from the schematic
+slice, with `signoff sim signoff/slice.toml slice --schematic` at each corner on the sources of
+67ea915. Trips are referred to VIN and measured from the ideal code 32 transition (0.5 V). The
+last column is bit 5 of the hysteresis bench on the threshold-setting part (`signoff sim
+signoff/rotac.toml hysteresis`, schematic, sources of d263aa3).
+
+| Corner | hysteresis (mV) | trip up (mV) | trip down (mV) | at the slower sweep (mV) | hysteresis bench, bit 5 (mV) |
+|---|---|---|---|---|---|
+| tt | 2.69 | -2.76 | -5.45 | 4.00 | 2.71 |
+| ss_hot | 2.55 | -6.13 | -8.68 | 4.21 | 2.58 |
+| ss_cold | 2.73 | -5.08 | -7.81 | 4.38 | 2.75 |
+| ff_cold | 2.64 | 0.72 | -1.92 | 3.79 | 2.63 |
+
+With bits 4 to 1 held low instead of high (a copy of the deck, run the same way), the slice bench
+read 2.97, 2.80, 2.96 and 2.95 mV at the four corners, so the bench holds them high and judges the
+smaller figure. One run takes about 10 CPU seconds.
+
 ### CI time
 
 The whole `.ci/run` in a clean clone of commit 49fec08 with an empty HOME, on 8 cores: 3513 s wall,
