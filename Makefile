@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 4
 TRIM ?= 8
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout slice slice-bench
 
 all: triangle
 
@@ -59,6 +59,12 @@ crossings:
 
 settings: setup
 	$(PYTHON) scripts/settings.py build/settings
+
+slice: layout
+	signoff run signoff/slice.toml
+
+slice-bench: layout
+	signoff sim signoff/slice.toml slice --corner $(CORNER)
 
 logic:
 	signoff sim $(CONFIG) logic

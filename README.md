@@ -58,7 +58,9 @@ runs a corner's triangle period and its step set at a fixed trim code, without t
 (about 20 minutes on two cores). `make comparator-candidate` runs the comparator with a decision
 stage (`analog/comparator_decision.spice`, not used in the converter) through its benches at every
 corner. `make logic` and `make flow` run the control logic's testbench and its OpenROAD flow, which
-`doc/control_logic.rst` describes.
+`doc/control_logic.rst` describes. `make slice` runs `signoff run signoff/slice.toml`, the drawn slice's own
+sign-off, and `make slice-bench CORNER=tt` runs its bench at one corner, on the schematic slice until
+`build/layout/slice.gds` exists and on the extracted slice after that.
 
 ## Results
 
@@ -152,6 +154,29 @@ the comparator runs.
 `doc/design_review.rst` maps each finding of the design review to these runs, and
 `doc/design_notes.rst` records the design failures met on the way.
 
+### Drawn slice
+
+The slice has its own sign-off, `signoff/slice.toml`, with the locked row slice_hysteresis (2 to 6
+mV) on the slice bench. No layout is drawn yet, so `signoff run signoff/slice.toml` ends with
+`SIGNOFF FAIL`: drc, lvs and pex find no `build/layout/slice.gds`, and the row gets no value
+because its bench would simulate the extracted slice. `make test`, and so CI, does not run this
+configuration yet. The figures below are from the schematic
+slice, with `signoff sim signoff/slice.toml slice --schematic` at each corner on the sources of
+67ea915. Trips are referred to VIN and measured from the ideal code 32 transition (0.5 V). The
+last column is bit 5 of the hysteresis bench on the threshold-setting part (`signoff sim
+signoff/rotac.toml hysteresis`, schematic, sources of d263aa3).
+
+| Corner | hysteresis (mV) | trip up (mV) | trip down (mV) | at the slower sweep (mV) | hysteresis bench, bit 5 (mV) |
+|---|---|---|---|---|---|
+| tt | 2.69 | -2.76 | -5.45 | 4.00 | 2.71 |
+| ss_hot | 2.55 | -6.13 | -8.68 | 4.21 | 2.58 |
+| ss_cold | 2.73 | -5.08 | -7.81 | 4.38 | 2.75 |
+| ff_cold | 2.64 | 0.72 | -1.92 | 3.79 | 2.63 |
+
+With bits 4 to 1 held low instead of high (a copy of the deck, run the same way), the slice bench
+read 2.97, 2.80, 2.96 and 2.95 mV at the four corners, so the bench holds them high and judges the
+smaller figure. One run takes about 10 CPU seconds.
+
 ### CI time
 
 The whole `.ci/run` in a clean clone of commit 49fec08 with an empty HOME, on 8 cores: 3513 s wall,
@@ -180,6 +205,7 @@ row stays in `signoff/pending`.
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
+| slice | deck, one slice behind the network | the slice in the bit 5 position, extracted once it is drawn, behind the schematic network with bits 4 to 1 held high (`signoff/slice.toml`); sweeps from 20 mV below to 14 mV above the code 32 transition at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate |
 
 The threshold-setting part (`benches/threshold.spice`) is the networks, the bias tree and the six
 comparators with their cleanup gates as loads, wired as in the top; its comparators are the
@@ -202,7 +228,7 @@ that printed such a stop as a run without figures. The measurement code is in `r
 | `scripts/` | the main job, the step set at one corner, the settings trial and the planted-bug runner |
 | `rtl/` | the control logic |
 | `flow/` | the control logic's flow configuration, constraints and report reader |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the converter and of the drawn slice, their locked limits and the pending list |
 | `doc/` | the design review, the design notes and the control logic's guide |
 | `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit and logic faults, `mutations/` the planted bugs of the measurement code, each naming the test that must fail on it |
 
