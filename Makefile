@@ -6,8 +6,13 @@ BENCH ?= staircase
 CORNER ?= tt
 JOBS ?= 4
 TRIM ?= 8
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT ?= build/layout/slice.gds
+TOP ?= slice
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps
+export PYTHON_EXE
+
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps rules
 
 all: triangle
 
@@ -54,3 +59,9 @@ logic:
 
 flow:
 	signoff sim $(CONFIG) flow
+
+rules:
+	@status=0; \
+	$(PYTHON_EXE) scripts/latchup.py $(LAYOUT) $(TOP) || status=1; \
+	$(PYTHON_EXE) scripts/wide_metal.py $(LAYOUT) $(TOP) || status=1; \
+	exit $$status

@@ -57,7 +57,8 @@ the ranges, whose figures are tabled in `doc/design_notes.rst`. `make steps CORN
 runs a corner's triangle period and its step set at a fixed trim code, without the trim search
 (about 20 minutes on two cores). `make comparator-candidate` runs the comparator with a decision
 stage (`analog/comparator_decision.spice`, not used in the converter) through its benches at every
-corner. `make logic` and `make flow` run the control logic's testbench and its OpenROAD flow, which
+corner. `make rules` checks a layout against two of the kit's layout rules (see Layout rules).
+`make logic` and `make flow` run the control logic's testbench and its OpenROAD flow, which
 `doc/control_logic.rst` describes.
 
 ## Results
@@ -191,15 +192,64 @@ step, 0.1 ns at the fast corner itself. The trimmed bench repeats a run that sto
 "timestep too small" at the next shorter step, down to 0.05 ns, but the sign-off counts a bench
 that printed such a stop as a run without figures. The measurement code is in `rotac/`, with its tests in `tests/`.
 
+## Layout rules
+
+Two of the kit's layout rules are checked by the project's own scripts, which you can run on the
+drawn bit slice (`build/layout/slice.gds`, top cell `slice`) or on any GDS file:
+
+```
+make rules LAYOUT=build/layout/slice.gds TOP=slice
+$PYTHON_EXE scripts/latchup.py LAYOUT.gds [TOP]
+$PYTHON_EXE scripts/wide_metal.py LAYOUT.gds [TOP]
+```
+
+The scripts need the `klayout` Python module, which is found in `$PYTHON_EXE` (`/opt/eda/bin/python3`
+on the build machine). Without a top cell name, the file must hold exactly one top cell. Each script
+prints its progress, then one line for each violation with the rule and the centre of the
+violating area in um, and ends with `violations = N`.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | no violation |
+| 1 | at least one violation |
+| 2 | the layout can't be judged: a missing file, a file that is not GDS or can't be read, no such top cell, none of the layers the rule needs, or a crash |
+
+| Rule | Layer | Minimum space | Beside a line wider than | Over a parallel run above |
+|---|---|---|---|---|
+| LU.b | N+ active outside NWell | 20 um at most to a substrate tie | | |
+| M1.e | Metal1 | 0.22 um | 0.3 um | 1 um |
+| M1.f | Metal1 | 0.6 um | 10 um | 10 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um |
+| M2.f to M5.f | Metal2 to Metal5 | 0.6 um | 10 um | 10 um |
+| TM2.bR | TopMetal2 | 5 um | 5 um | 50 um |
+
+The layers are derived as in the kit's KLayout deck (`libs.tech/klayout/tech/drc`). N+ active is
+Activ outside pSD and nSD block (7/21), substrate is the layout's extent outside NWell, PWell block
+(46/21) and the 1 nm boundary of digiSub, and a substrate tie is Activ inside pSD on substrate. A
+line is wide where it survives shrinking and regrowing by half the width limit, and TopMetal2 under
+IND never counts as wide.
+
+Two measures are stricter than the kit's deck. For LU.b, every part of the N+ active must lie
+within 20 um of a tie, so a long N+ strip that reaches a tie at one end is still flagged beyond
+20 um. The deck only flags N+ shapes that don't touch its grown ties at all. The ties are grown by a
+256-sided polygon on the 20 um circle rather than by the deck's 40 octagonal steps, which reach
+21.6 um on a slant. For the wide-metal rules, the metal is checked against itself with shielding and
+a gap is kept when one of its sides bounds a wide part over more than the run. The deck checks the
+metal against its own wide parts with shielding on, so it misses every gap between two wide lines.
+
+The tests in `tests/test_layout_rules.py` build small layouts from the boxes in
+`tests/cases/latchup_*.json` and `tests/cases/wide_*.json`, run each one as drawn, mirrored and with
+its axes swapped, and compare every violation's rule and place with the case's list.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `analog/` | one block a file; `rotac.spice` is the top wiring, `blocks.spice` includes every block for runs outside the sign-off |
 | `benches/` | the decks, their post-processing, the threshold-setting part, the trimmed bench, the logic testbench (`logic/`), the crossing corners and the comparator candidate's configuration |
-| `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner |
+| `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner; `layout_rules.py` reads layouts for the rule checks |
 | `trim/trim.py` | the trim procedure |
-| `scripts/` | the main job, the step set at one corner, the settings trial and the planted-bug runner |
+| `scripts/` | the main job, the step set at one corner, the settings trial, the planted-bug runner and the layout rule checks |
 | `rtl/` | the control logic |
 | `flow/` | the control logic's flow configuration, constraints and report reader |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
