@@ -30,7 +30,7 @@ gds:
 
 layout: setup gds
 	rm -f build/extracted/slice.spice build/extracted/slice_joined.spice
-	signoff extract signoff/slice.toml slice
+	signoff extract signoff/slice.toml slice -D joined=
 	$(PYTHON) -m rotac.fingers build/extracted/slice.spice build/extracted/slice_joined.spice
 
 pytest: setup
