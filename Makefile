@@ -12,7 +12,7 @@ TOP ?= slice
 
 export PYTHON_EXE
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout slice slice-bench rules
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules
 
 all: triangle
 
@@ -33,13 +33,18 @@ layout: setup gds
 	signoff extract signoff/slice.toml slice -D joined=
 	$(PYTHON) -m rotac.fingers build/extracted/slice.spice build/extracted/slice_joined.spice
 
+layout-picture: gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/slice.gds -rd png=doc/layout.png
+
 pytest: setup
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest layout rules
+	signoff run signoff/slice.toml
+	signoff run $(CONFIG)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

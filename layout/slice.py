@@ -26,8 +26,9 @@ PORT_SPACE = 0.8
 S_BAR = -0.6          # source bar centre below the active area
 
 # devices: name, kind, w, l, ng, drain, gate, source (resistor: a, b; capacitor: top, bottom)
-# The input pair stands as a 2 x 2 common-centroid quad in its own well at the tail, with
-# dummies at the row ends, and the neutralising devices beside it in the same well.
+# A flipped p row faces the n row below it, so the gates and drains of a gate's two halves meet in
+# one channel. The input pair stands as a 2 x 2 common-centroid quad in its own well at the tail,
+# with dummies at the row ends and the neutralising devices beside it in the same well.
 ROWS = [
     ("cleanup_n", "n", None, [
         ("ptap", "vss"),
@@ -45,7 +46,7 @@ ROWS = [
         ("xoutn2", "nmos", 0.5, 0.13, 1, "c", "clear", "vss"),
         ("ptap", "vss"),
     ]),
-    ("cleanup_p", "p", "vdd", [
+    ("cleanup_p", "p flipped", "vdd", [
         ("ntap", "vdd"),
         ("xnorp1", "pmos", 2, 0.13, 1, "normid", "b", "vdd"),
         ("xnorp2", "pmos", 2, 0.13, 1, "nor", "bup", "normid"),
@@ -61,22 +62,6 @@ ROWS = [
         ("xoutp2", "pmos", 2, 0.13, 1, "c", "clear", "outmid"),
         ("ntap", "vdd"),
     ]),
-    ("delay_logic", "n", None, [
-        ("ptap", "vss"),
-        ("xndsw0", "nmos", 1, 0.13, 1, "nline", "trim0", "ndx0"),
-        ("xndsw2", "nmos", 1, 0.13, 1, "nline", "trim2", "ndx2"),
-        ("xndswboth", "nmos", 1, 0.13, 1, "ndx0", "trim2", "ndx02"),
-        ("xrisetrimsw", "nmos", 1, 0.13, 1, "risex", "trim3", "vss"),
-        ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
-        ("ptap", "vss"),
-        ("xdelayinvn", "nmos", 0.4, 0.13, 1, "inb", "g", "vss"),
-        ("xriserestore", "nmos", 0.5, 0.13, 1, "set", "inb", "vss"),
-        ("xfallrestore", "nmos", 0.5, 0.13, 1, "reset", "g", "vss"),
-        ("xsetn", "nmos", 1, 0.13, 1, "stateb", "set", "vss"),
-        ("xresetn", "nmos", 1, 0.13, 1, "gd", "reset", "vss"),
-        ("xpdclamp", "nmos", 0.5, 0.13, 1, "gd", "pd", "vss"),
-        ("ptap", "vss"),
-    ]),
     ("delay_trim", "n", None, [
         ("ptap", "vss"),
         ("xndtrim2a", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
@@ -90,38 +75,50 @@ ROWS = [
         ("ptap", "vss"),
         ("xndtrimbotha", "nmos", 4.5, 1, 9, "ndx02", "nline", "vss"),
         ("xndtrimbothb", "nmos", 4.5, 1, 9, "ndx02", "nline", "vss"),
+        ("ptap", "vss"),
         ("xndtrim0", "nmos", 2.5, 1, 5, "ndx0", "nline", "vss"),
-        ("ptap", "vss"),
-        ("xriseload", "nmos", 0.5, 1, 1, "set", "nline", "vss"),
-        ("xfallload", "nmos", 0.5, 1, 1, "reset", "nline", "vss"),
-        ("ptap", "vss"),
-    ]),
-    ("delay_ramp", "n", None, [
-        ("ptap", "vss"),
-        ("xrisesink", "nmos", 5.5, 1, 11, "rise", "nline", "vss"),
+        ("xndsw0", "nmos", 1, 0.13, 1, "nline", "trim0", "ndx0"),
+        ("xndsw2", "nmos", 1, 0.13, 1, "nline", "trim2", "ndx2"),
+        ("xndswboth", "nmos", 1, 0.13, 1, "ndx0", "trim2", "ndx02"),
         ("xndiode", "nmos", 5.5, 1, 11, "nline", "nline", "vss"),
         ("ptap", "vss"),
-        ("xfallsink", "nmos", 5.5, 1, 11, "fall", "nline", "vss"),
-        ("ptap", "vss"),
     ]),
-    ("delay_switch", "p", "vdd", [
-        ("ntap", "vdd"),
-        ("xdelayinvp", "pmos", 0.6, 0.13, 1, "inb", "g", "vdd"),
-        ("xrisepre", "pmos", 1, 0.13, 1, "rise", "g", "vdd"),
-        ("xfallpre", "pmos", 1, 0.13, 1, "fall", "inb", "vdd"),
-        ("xrisedet", "pmos", 0.6, 0.2, 1, "set", "rise", "vdd"),
-        ("xfalldet", "pmos", 0.6, 0.2, 1, "reset", "fall", "vdd"),
-        ("ntap", "vdd"),
-        ("xstatebp", "pmos", 0.3, 0.3, 1, "stateb", "gd", "vdd"),
-        ("xdelayoutp", "pmos", 1, 0.13, 1, "gd", "stateb", "vdd"),
-        ("xlegsw", "pmos", 1, 0.13, 1, "nline", "trim1", "legx"),
-        ("ntap", "vdd"),
-    ]),
-    ("delay_bias", "p", "vdd", [
+    ("delay_bias", "p flipped", "vdd", [
         ("ntap", "vdd"),
         ("xleg", "pmos", 3, 1, 6, "nline", "ibias_dly", "vdd"),
         ("xdiode", "pmos", 8, 1, 8, "ibias_dly", "ibias_dly", "vdd"),
+        ("ntap", "vdd"),
         ("xlegtrim", "pmos", 3.5, 1, 7, "legx", "ibias_dly", "vdd"),
+        ("xlegsw", "pmos", 1, 0.13, 1, "nline", "trim1", "legx"),
+        ("ntap", "vdd"),
+    ]),
+    ("delay_logic", "n", None, [
+        ("ptap", "vss"),
+        ("xrisesink", "nmos", 5.5, 1, 11, "rise", "nline", "vss"),
+        ("xriseload", "nmos", 0.5, 1, 1, "set", "nline", "vss"),
+        ("xrisetrimsw", "nmos", 1, 0.13, 1, "risex", "trim3", "vss"),
+        ("xriserestore", "nmos", 0.5, 0.13, 1, "set", "inb", "vss"),
+        ("xsetn", "nmos", 1, 0.13, 1, "stateb", "set", "vss"),
+        ("xdelayinvn", "nmos", 0.4, 0.13, 1, "inb", "g", "vss"),
+        ("ptap", "vss"),
+        ("xresetn", "nmos", 1, 0.13, 1, "gd", "reset", "vss"),
+        ("xpdclamp", "nmos", 0.5, 0.13, 1, "gd", "pd", "vss"),
+        ("xfallrestore", "nmos", 0.5, 0.13, 1, "reset", "g", "vss"),
+        ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
+        ("xfallload", "nmos", 0.5, 1, 1, "reset", "nline", "vss"),
+        ("xfallsink", "nmos", 5.5, 1, 11, "fall", "nline", "vss"),
+        ("ptap", "vss"),
+    ]),
+    ("delay_switch", "p flipped", "vdd", [
+        ("ntap", "vdd"),
+        ("xrisepre", "pmos", 1, 0.13, 1, "rise", "g", "vdd"),
+        ("xrisedet", "pmos", 0.6, 0.2, 1, "set", "rise", "vdd"),
+        ("xstatebp", "pmos", 0.3, 0.3, 1, "stateb", "gd", "vdd"),
+        ("xdelayoutp", "pmos", 1, 0.13, 1, "gd", "stateb", "vdd"),
+        ("ntap", "vdd"),
+        ("xdelayinvp", "pmos", 0.6, 0.13, 1, "inb", "g", "vdd"),
+        ("xfallpre", "pmos", 1, 0.13, 1, "fall", "inb", "vdd"),
+        ("xfalldet", "pmos", 0.6, 0.2, 1, "reset", "fall", "vdd"),
         ("ntap", "vdd"),
     ]),
     ("delay_caps", "c", None, [
@@ -135,26 +132,20 @@ ROWS = [
         ("xtailoff", "nmos", 0.3, 0.13, 1, "tail", "pd", "vss"),
         ("xdectailoff", "nmos", 0.3, 0.13, 1, "dectail", "pd", "vss"),
         ("xfullboff", "nmos", 0.3, 0.13, 1, "fullb", "pd", "vss"),
-        ("xsteerinvn", "nmos", 0.3, 0.13, 1, "steern", "fullb", "vss"),
         ("ptap", "vss"),
         ("xinvn", "nmos", 0.5, 0.5, 1, "fullb", "copygate", "vss"),
         ("xcopydiode", "nmos", 0.5, 0.5, 1, "copygate", "copygate", "vss"),
+        ("xsteerinvn", "nmos", 0.3, 0.13, 1, "steern", "fullb", "vss"),
         ("xnandna", "nmos", 1, 0.13, 1, "gated", "fullb", "nandmid"),
         ("xnandnb", "nmos", 1, 0.13, 1, "nandmid", "pdb", "vss"),
         ("xoutn", "nmos", 1.5, 0.13, 1, "b", "gated", "vss"),
         ("ptap", "vss"),
     ]),
-    ("comparator_switch", "p", "vdd", [
+    ("comparator_switch", "p flipped", "vdd", [
         ("ntap", "vdd"),
         ("xpdp", "pmos", 0.5, 0.13, 1, "pdb", "pd", "vdd"),
         ("xbiasoff", "pmos", 0.5, 0.13, 1, "ibias_cmp", "pdb", "vdd"),
-        ("xfulloff", "pmos", 0.3, 0.13, 1, "full", "pdb", "vdd"),
-        ("xmirroroff", "pmos", 0.3, 0.13, 1, "mirror", "pdb", "vdd"),
-        ("xmirrorp", "pmos", 1.5, 0.5, 1, "mirror", "mirror", "vdd"),
-        ("xfullp", "pmos", 1.5, 0.5, 1, "full", "mirror", "vdd"),
         ("ntap", "vdd"),
-        ("xinvp", "pmos", 0.5, 0.13, 1, "fullb", "full", "vdd"),
-        ("xcopyp", "pmos", 0.5, 0.13, 1, "copygate", "mirror", "vdd"),
         ("xsteerinvp", "pmos", 0.5, 0.13, 1, "steern", "fullb", "vdd"),
         ("xnandpa", "pmos", 1, 0.13, 1, "gated", "fullb", "vdd"),
         ("xnandpb", "pmos", 1, 0.13, 1, "gated", "pdb", "vdd"),
@@ -183,11 +174,21 @@ ROWS = [
         ("xdecnb", "nmos", 4, 0.5, 2, "full", "loadn", "dectail"),
         ("xdecpb", "nmos", 4, 0.5, 2, "mirror", "loadp", "dectail"),
         ("ptap", "vss"),
-        ("xrp", "rppd", 2, 1.4, 1, "tail", "sourcep"),
-        ("xrn", "rppd", 2, 1.4, 1, "tail", "sourcen"),
+        ("xrp", "rppd", 2, 1.4, 1, "sourcep", "tail"),
+        ("xrn", "rppd", 2, 1.4, 1, "sourcen", "tail"),
         ("ptap", "vss"),
     ]),
-    ("input_lower", "p", "tail", [
+    ("comparator_mirror", "p flipped", "vdd", [
+        ("ntap", "vdd"),
+        ("xcopyp", "pmos", 0.5, 0.13, 1, "copygate", "mirror", "vdd"),
+        ("xmirroroff", "pmos", 0.3, 0.13, 1, "mirror", "pdb", "vdd"),
+        ("xmirrorp", "pmos", 1.5, 0.5, 1, "mirror", "mirror", "vdd"),
+        ("xfullp", "pmos", 1.5, 0.5, 1, "full", "mirror", "vdd"),
+        ("xfulloff", "pmos", 0.3, 0.13, 1, "full", "pdb", "vdd"),
+        ("xinvp", "pmos", 0.5, 0.13, 1, "fullb", "full", "vdd"),
+        ("ntap", "vdd"),
+    ]),
+    ("input_lower", "p flipped", "tail", [
         ("ntap", "tail"),
         ("xdummy1", "pmos", 4, 0.33, 1, "tail", "tail", "tail"),
         ("xinpa", "pmos", 20, 0.33, 5, "loadp", "vp", "sourcep"),
@@ -196,7 +197,7 @@ ROWS = [
         ("xneutp", "pmos", 20, 0.13, 4, "loadn", "vp", "loadn"),
         ("ntap", "tail"),
     ]),
-    ("input_upper", "p", "tail", [
+    ("input_upper", "p flipped", "tail", [
         ("ntap", "tail"),
         ("xdummy3", "pmos", 4, 0.33, 1, "tail", "tail", "tail"),
         ("xinnb", "pmos", 20, 0.33, 5, "loadn", "vf", "sourcen"),
@@ -205,7 +206,7 @@ ROWS = [
         ("xneutn", "pmos", 20, 0.13, 4, "loadp", "vf", "loadp"),
         ("ntap", "tail"),
     ]),
-    ("comparator_bias", "p", "vdd", [
+    ("comparator_bias", "p flipped", "vdd", [
         ("ntap", "vdd"),
         ("xbias", "pmos", 10, 0.5, 5, "ibias_cmp", "ibias_cmp", "vdd"),
         ("xtaila", "pmos", 32, 0.5, 16, "tail", "ibias_cmp", "vdd"),
@@ -220,9 +221,9 @@ PORTS = ["vp", "vf", "bup", "trim3", "trim2", "trim1", "trim0", "hold", "clear",
          "ibias_dly", "pd", "b", "g", "gd", "c", "vdd", "vss"]
 SUPPLIES = ["vdd", "vss"]
 
-# Switching ports stand between quiet ones in the spine, to keep g and gd, and b and g, apart.
-SPINE = ["g", "trim3", "gd", "trim2", "b", "trim1", "c", "trim0", "vp", "ibias_dly", "vf", "ibias_cmp",
-         "bup", "pd", "hold", "clear"]
+# Ports stand nearest the rows, switching ones between quiet ones, and the supplies outside them.
+SPINE = ["trim3", "g", "trim2", "gd", "trim1", "b", "trim0", "c", "ibias_dly", "vp", "ibias_cmp", "vf",
+         "pd", "bup", "hold", "clear"]
 
 
 class LayoutError(RuntimeError):
@@ -254,8 +255,8 @@ class Slice:
         variant = self.layout.add_pcell_variant(self.library, declaration.id(), values)
         return self.layout.cell(variant)
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    def place(self, cell, x, y, flipped=False):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, flipped, x, y)))
 
     def shapes_of(self, cell, name):
         boxes = []
@@ -296,6 +297,7 @@ class Slice:
 class Part:
     def __init__(self, name):
         self.name = name
+        self.flipped = False
         self.cells = []
         self.shapes = []
         self.terminals = []
@@ -312,6 +314,13 @@ class Part:
             self.square(cut, x, y, VIA)
             self.square(upper, x, y, PAD)
 
+    def mirror(self):
+        """Turn the part upside down, so its gates and drains face the channel below."""
+        self.flipped = True
+        self.shapes = [(layer, pya.DBox(b.left, -b.top, b.right, -b.bottom)) for layer, b in self.shapes]
+        self.cells = [(cell, pya.DBox(b.left, -b.top, b.right, -b.bottom)) for cell, b in self.cells]
+        self.terminals = [(net, x, -y, direction) for net, x, y, direction in self.terminals]
+
     def extent(self):
         boxes = [shape for _, shape in self.shapes] + [bbox for _, bbox in self.cells]
         left = min(b.left for b in boxes)
@@ -320,10 +329,13 @@ class Part:
 
 
 UP = [("metal1", "via1", "metal2")]
-DOWN = [("metal1", "via1", "metal2"), ("metal2", "via2", "metal3"), ("metal3", "via3", "metal4")]
+TO_METAL4 = [("metal2", "via2", "metal3"), ("metal3", "via3", "metal4")]
+DOWN = UP + TO_METAL4
 
 
-def transistor(slice_, name, kind, w, l, ng, drain, gate, source):
+def transistor(slice_, name, kind, w, l, ng, drain, gate, source, flipped=False):
+    """Sources join below the device and drop on Metal4, gates and drains rise on Metal2. A flipped
+    device is drawn the same way and turned over, so its drops swap layers with their direction."""
     cell = slice_.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
     part = Part(name)
     part.cells.append((cell, cell.dbbox()))
@@ -335,21 +347,25 @@ def transistor(slice_, name, kind, w, l, ng, drain, gate, source):
                      key=lambda b: b.left)
     if len(centres) != ng + 1 or len(fingers) != ng:
         raise LayoutError(f"{name}: the {kind} cell has {len(centres)} contact strips and {len(fingers)} gates for ng={ng}")
+    away = "up" if flipped else "down"
+    toward = "down" if flipped else "up"
 
     # join the sources below the device
     sources = centres[0::2]
     for x in sources:
         part.box("metal1", x - 0.08, S_BAR, x + 0.08, 0)
     part.box("metal1", sources[0] - 0.08, S_BAR - 0.1, sources[-1] + 0.08, S_BAR + 0.1)
-    part.via(sources[0], S_BAR, DOWN)
-    part.terminals.append((source, sources[0], S_BAR, "down"))
+    part.via(sources[0], S_BAR, UP if flipped else DOWN)
+    part.terminals.append((source, sources[0], S_BAR, away))
 
     # join the drains over the device
     drains = centres[1::2]
     for x in drains:
         part.via(x, width / 2, UP)
     part.box("metal2", drains[0], width / 2 - 0.15, drains[-1], width / 2 + 0.15)
-    part.terminals.append((drain, drains[-1], width / 2, "up"))
+    if flipped:
+        part.via(drains[-1], width / 2, TO_METAL4)
+    part.terminals.append((drain, drains[-1], width / 2, toward))
 
     # join the gates above the device
     gate_x = -0.5
@@ -358,8 +374,10 @@ def transistor(slice_, name, kind, w, l, ng, drain, gate, source):
         part.box("poly", finger.left, width, finger.right, width + 0.5)
     part.box("poly", gate_x - 0.15, width + 0.2, fingers[-1].right, width + 0.5)
     part.square("cont", gate_x, gate_y, 0.16)
-    part.via(gate_x, gate_y, UP)
-    part.terminals.append((gate, gate_x, gate_y, "up"))
+    part.via(gate_x, gate_y, DOWN if flipped else UP)
+    part.terminals.append((gate, gate_x, gate_y, toward))
+    if flipped:
+        part.mirror()
     return part
 
 
@@ -418,14 +436,14 @@ def capacitor(slice_, name, w, l, top_plate, bottom_plate):
     return part
 
 
-def make_part(slice_, entry):
+def make_part(slice_, entry, flipped):
     if entry[0] == "ptap":
         return substrate_tie(slice_, entry[1])
     if entry[0] == "ntap":
         return well_tie(entry[1])
     name, kind = entry[0], entry[1]
     if kind in ("nmos", "pmos"):
-        return transistor(slice_, *entry)
+        return transistor(slice_, *entry, flipped=flipped)
     if kind == "rppd":
         return resistor(slice_, name, entry[2], entry[3], entry[5], entry[6])
     if kind == "cmim":
@@ -439,10 +457,12 @@ def build(output):
     # place each row left to right
     rows = []
     for row_name, kind, well, entries in ROWS:
+        flipped = kind.endswith("flipped")
+        kind = kind.split()[0]
         cursor = 0.0
         parts = []
         for entry in entries:
-            part = make_part(slice_, entry)
+            part = make_part(slice_, entry, flipped)
             left, right, top, bottom = part.extent()
             part.x = cursor - left
             cursor = part.x + right + GAP
@@ -485,7 +505,7 @@ def build(output):
         raise LayoutError(f"ports with no device: {missing}")
     columns = {}
     x = -1.5
-    for net in SUPPLIES + SPINE:
+    for net in SPINE + SUPPLIES:
         wide = net in SUPPLIES
         column_width = SUPPLY_WIDTH if wide else 0.2
         x -= column_width / 2
@@ -527,7 +547,7 @@ def build(output):
     for row in rows:
         for part in row["parts"]:
             for cell, _ in part.cells:
-                slice_.place(cell, part.x, row["y"])
+                slice_.place(cell, part.x, row["y"], part.flipped)
             for layer, shape in part.shapes:
                 slice_.top.shapes(slice_.layers[layer]).insert(shape.moved(part.x, row["y"]))
 
@@ -539,6 +559,8 @@ def build(output):
         for part in row["parts"]:
             for cell, _ in part.cells:
                 for shape in slice_.shapes_of(cell, "nwell"):
+                    if part.flipped:
+                        shape = pya.DBox(shape.left, -shape.top, shape.right, -shape.bottom)
                     wells.append(shape.moved(part.x, row["y"]))
             for layer, shape in part.shapes:
                 if layer == "activ":
