@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a design failure met while building the converter: what failed, why, and the fix.
-Figures are from the schematic at the corner named.
+Figures are from the schematic at the corner named, except in the bit slice layout section.
 
 Weighting network
 -----------------
@@ -499,6 +499,56 @@ Code 63 missing on the triangle at ff_cold
    ramp's first and last transitions read 1.00 and 62.56 LSB at tt, 1.20 and 61.77 at ss_hot, 1.21
    and 61.94 at ss_cold, 0.76 and 63.39 at ff_cold. The span over corners still follows the rppd
    corners against the fixed source (end_transitions).
+
+Bit slice layout
+----------------
+
+The slice is drawn by ``layout/slice.py`` (``make layout``). Figures in this section are Magic's
+wiring capacitance of the extracted slice (``signoff extract``), summed over each net's coupling.
+
+The layout script stopped without a word
+   The first run wrote no GDS and still returned 0: KLayout ends a script that raises SystemExit
+   silently and with exit code 0. The script now raises its own error, which KLayout reports
+   with exit code 1, and ``make gds`` fails when the GDS is missing or empty.
+
+The kit's well tie broke the buried-layer rules
+   Each ntap1 cell draws its own nBuLay, and the DRC deck derives a buried layer from every NWell
+   wider than 3 um. Their union left 14 pieces narrower than 1 um (NBL.a) and one gap under
+   1.5 um (NBL.b). The well ties are now drawn as N+ active with contacts and no buried layer.
+
+P+ active more than 20 um from a well tie
+   The input pair's rows had a tie only at their left end, and the far ends of the neutralising
+   devices lay more than 20 um away (LU.a, two places). Each of these rows now has a tie at both
+   ends.
+
+A notch between two pads on one track
+   Two drops of one net landed 0.46 um apart on the same Metal3 track, and their pads left a
+   0.08 um notch (M3.b). Pads closer than 0.63 um on a track are now joined.
+
+Port columns coupled the switching ports
+   The first layout ran every port column the full height of the slice, side by side. B and G
+   coupled by 18.6 fF, G and GD by 13.1 fF, and G carried 62 fF of wiring against the 10 fF
+   that the schematic estimated. Each column now spans only its own tracks, the switching ports
+   stand between quiet ones (trim bits, bias lines) and nearest the rows, and the supplies stand
+   outside. G fell to 20 fF and GD to 26 fF.
+
+The extracted slice had 274 transistors against 94
+   Magic writes every finger as its own transistor, which would have nearly tripled the slice's
+   share of device evaluations in every converter run. ``rotac/fingers.py`` joins fingers that
+   share every terminal, the length and the finger width into one device with ``ng`` fingers,
+   the form the schematic uses, with the areas and perimeters summed. Both configurations
+   simulate that netlist (``extracted`` in the ``[[cell]]`` entry), and the sign-off matches it
+   against the schematic before every run.
+
+A gate's two halves met in different channels
+   With every row drawn the same way up, the gates and drains of a p row and an n row rose into
+   two different channels, so each logic net crossed a row in a column. The p rows are now
+   turned over to face the n row below them. The delay's set and reset nodes fell from 12.0 and
+   11.5 fF to 6.9 and 6.3 fF and the cleanup's latch node from 9.5 to 6.1 fF. Moving the
+   comparator's mirror pair, its power-down switches and the buffer into a row just above the
+   decision pair took its full node from 13.1 to 8.2 fF and its mirror node from 15.4 to 11.0 fF.
+   The preamplifier outputs still carry 20.6 and 23.6 fF, because the input quad, the decision
+   pair, the diodes and the sinks stand in four rows.
 
 Block benches at the crossings of the ranges
 --------------------------------------------
