@@ -3,6 +3,7 @@
 .include fixture_supplies.spice
 
 * networks, bias tree and comparators, wired as in the converter top
+* The comparators and cleanup gates here are the schematic's, not the drawn slice's.
 xbias ibias pd icmp0 icmp1 icmp2 icmp3 icmp4 icmp5 idly0 idly1 idly2 idly3 idly4 idly5 vdd 0 bias
 xnetwork vin vref b5 b4 b3 b2 b1 vp5 vp4 vp3 vp2 vp1 vp0 vf5 vf4 vf3 vf2 vf1 vf0 0 network
 xcompare5 vp5 vf5 b5 icmp5 pd vdd 0 comparator

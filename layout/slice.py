@@ -11,7 +11,7 @@ LAYERS = {
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal4.pin": (50, 2), "metal4.text": (50, 25),
+    "metal3.pin": (30, 2), "metal3.text": (30, 25), "metal4.pin": (50, 2), "metal4.text": (50, 25),
 }
 
 VIA = 0.19
@@ -22,7 +22,6 @@ TRACK = 0.65          # channel track pitch, pads of 0.38 side by side
 COLUMN = 0.65         # spine column pitch
 SUPPLY_WIDTH = 1.0    # vdd and vss spine columns
 SUPPLY_SPACE = 0.5
-PORT_SPACE = 0.8
 S_BAR = -0.6          # source bar centre below the active area
 
 # devices: name, kind, w, l, ng, drain, gate, source (resistor: a, b; capacitor: top, bottom)
@@ -30,6 +29,69 @@ S_BAR = -0.6          # source bar centre below the active area
 # one channel. The input pair stands as a 2 x 2 common-centroid quad in its own well at the tail,
 # with dummies at the row ends and the neutralising devices beside it in the same well.
 ROWS = [
+    ("delay_trim", "n", None, [
+        ("ptap", "vss"),
+        ("xndtrim2a", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
+        ("xndtrim2b", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
+        ("ptap", "vss"),
+        ("xndtrim2c", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
+        ("xndtrim2d", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
+        ("ptap", "vss"),
+    ]),
+    ("delay_mirror", "n", None, [
+        ("ptap", "vss"),
+        ("xndtrimbotha", "nmos", 4.5, 1, 9, "ndx02", "nline", "vss"),
+        ("xndtrimbothb", "nmos", 4.5, 1, 9, "ndx02", "nline", "vss"),
+        ("ptap", "vss"),
+        ("xndtrim0", "nmos", 2.5, 1, 5, "ndx0", "nline", "vss"),
+        ("xndsw0", "nmos", 1, 0.13, 1, "nline", "trim0", "ndx0"),
+        ("xndsw2", "nmos", 1, 0.13, 1, "nline", "trim2", "ndx2"),
+        ("xndswboth", "nmos", 1, 0.13, 1, "ndx0", "trim2", "ndx02"),
+        ("xndiode", "nmos", 5.5, 1, 11, "nline", "nline", "vss"),
+        ("ptap", "vss"),
+    ]),
+    ("delay_bias", "p flipped", "vdd", [
+        ("ntap", "vdd"),
+        ("xleg", "pmos", 3, 1, 6, "nline", "ibias_dly", "vdd"),
+        ("xdiode", "pmos", 8, 1, 8, "ibias_dly", "ibias_dly", "vdd"),
+        ("ntap", "vdd"),
+        ("xlegtrim", "pmos", 3.5, 1, 7, "legx", "ibias_dly", "vdd"),
+        ("xlegsw", "pmos", 1, 0.13, 1, "nline", "trim1", "legx"),
+        ("ntap", "vdd"),
+    ]),
+    ("delay_caps", "c", None, [
+        ("xrisetrimcap", "cmim", 9.35, 9.35, 1, "rise", "risex"),
+        ("xfalltrimcap", "cmim", 9.35, 9.35, 1, "fall", "fallx"),
+    ]),
+    ("delay_logic", "n", None, [
+        ("ptap", "vss"),
+        ("xrisesink", "nmos", 5.5, 1, 11, "rise", "nline", "vss"),
+        ("xriseload", "nmos", 0.5, 1, 1, "set", "nline", "vss"),
+        ("xrisetrimsw", "nmos", 1, 0.13, 1, "risex", "trim3", "vss"),
+        ("xriserestore", "nmos", 0.5, 0.13, 1, "set", "inb", "vss"),
+        ("xsetn", "nmos", 1, 0.13, 1, "stateb", "set", "vss"),
+        ("xdelayinvn", "nmos", 0.4, 0.13, 1, "inb", "g", "vss"),
+        ("ptap", "vss"),
+        ("xresetn", "nmos", 1, 0.13, 1, "gd", "reset", "vss"),
+        ("xpdclamp", "nmos", 0.5, 0.13, 1, "gd", "pd", "vss"),
+        ("xfallrestore", "nmos", 0.5, 0.13, 1, "reset", "g", "vss"),
+        ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
+        ("xfallload", "nmos", 0.5, 1, 1, "reset", "nline", "vss"),
+        ("xfallsink", "nmos", 5.5, 1, 11, "fall", "nline", "vss"),
+        ("ptap", "vss"),
+    ]),
+    ("delay_switch", "p flipped", "vdd", [
+        ("ntap", "vdd"),
+        ("xrisepre", "pmos", 1, 0.13, 1, "rise", "g", "vdd"),
+        ("xrisedet", "pmos", 0.6, 0.2, 1, "set", "rise", "vdd"),
+        ("xstatebp", "pmos", 0.3, 0.3, 1, "stateb", "gd", "vdd"),
+        ("xdelayoutp", "pmos", 1, 0.13, 1, "gd", "stateb", "vdd"),
+        ("ntap", "vdd"),
+        ("xdelayinvp", "pmos", 0.6, 0.13, 1, "inb", "g", "vdd"),
+        ("xfallpre", "pmos", 1, 0.13, 1, "fall", "inb", "vdd"),
+        ("xfalldet", "pmos", 0.6, 0.2, 1, "reset", "fall", "vdd"),
+        ("ntap", "vdd"),
+    ]),
     ("cleanup_n", "n", None, [
         ("ptap", "vss"),
         ("xnorn1", "nmos", 0.5, 0.13, 1, "nor", "b", "vss"),
@@ -61,69 +123,6 @@ ROWS = [
         ("xoutp1", "pmos", 2, 0.13, 1, "outmid", "storen", "vdd"),
         ("xoutp2", "pmos", 2, 0.13, 1, "c", "clear", "outmid"),
         ("ntap", "vdd"),
-    ]),
-    ("delay_trim", "n", None, [
-        ("ptap", "vss"),
-        ("xndtrim2a", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
-        ("xndtrim2b", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
-        ("ptap", "vss"),
-        ("xndtrim2c", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
-        ("xndtrim2d", "nmos", 5, 1, 10, "ndx2", "nline", "vss"),
-        ("ptap", "vss"),
-    ]),
-    ("delay_mirror", "n", None, [
-        ("ptap", "vss"),
-        ("xndtrimbotha", "nmos", 4.5, 1, 9, "ndx02", "nline", "vss"),
-        ("xndtrimbothb", "nmos", 4.5, 1, 9, "ndx02", "nline", "vss"),
-        ("ptap", "vss"),
-        ("xndtrim0", "nmos", 2.5, 1, 5, "ndx0", "nline", "vss"),
-        ("xndsw0", "nmos", 1, 0.13, 1, "nline", "trim0", "ndx0"),
-        ("xndsw2", "nmos", 1, 0.13, 1, "nline", "trim2", "ndx2"),
-        ("xndswboth", "nmos", 1, 0.13, 1, "ndx0", "trim2", "ndx02"),
-        ("xndiode", "nmos", 5.5, 1, 11, "nline", "nline", "vss"),
-        ("ptap", "vss"),
-    ]),
-    ("delay_bias", "p flipped", "vdd", [
-        ("ntap", "vdd"),
-        ("xleg", "pmos", 3, 1, 6, "nline", "ibias_dly", "vdd"),
-        ("xdiode", "pmos", 8, 1, 8, "ibias_dly", "ibias_dly", "vdd"),
-        ("ntap", "vdd"),
-        ("xlegtrim", "pmos", 3.5, 1, 7, "legx", "ibias_dly", "vdd"),
-        ("xlegsw", "pmos", 1, 0.13, 1, "nline", "trim1", "legx"),
-        ("ntap", "vdd"),
-    ]),
-    ("delay_logic", "n", None, [
-        ("ptap", "vss"),
-        ("xrisesink", "nmos", 5.5, 1, 11, "rise", "nline", "vss"),
-        ("xriseload", "nmos", 0.5, 1, 1, "set", "nline", "vss"),
-        ("xrisetrimsw", "nmos", 1, 0.13, 1, "risex", "trim3", "vss"),
-        ("xriserestore", "nmos", 0.5, 0.13, 1, "set", "inb", "vss"),
-        ("xsetn", "nmos", 1, 0.13, 1, "stateb", "set", "vss"),
-        ("xdelayinvn", "nmos", 0.4, 0.13, 1, "inb", "g", "vss"),
-        ("ptap", "vss"),
-        ("xresetn", "nmos", 1, 0.13, 1, "gd", "reset", "vss"),
-        ("xpdclamp", "nmos", 0.5, 0.13, 1, "gd", "pd", "vss"),
-        ("xfallrestore", "nmos", 0.5, 0.13, 1, "reset", "g", "vss"),
-        ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
-        ("xfallload", "nmos", 0.5, 1, 1, "reset", "nline", "vss"),
-        ("xfallsink", "nmos", 5.5, 1, 11, "fall", "nline", "vss"),
-        ("ptap", "vss"),
-    ]),
-    ("delay_switch", "p flipped", "vdd", [
-        ("ntap", "vdd"),
-        ("xrisepre", "pmos", 1, 0.13, 1, "rise", "g", "vdd"),
-        ("xrisedet", "pmos", 0.6, 0.2, 1, "set", "rise", "vdd"),
-        ("xstatebp", "pmos", 0.3, 0.3, 1, "stateb", "gd", "vdd"),
-        ("xdelayoutp", "pmos", 1, 0.13, 1, "gd", "stateb", "vdd"),
-        ("ntap", "vdd"),
-        ("xdelayinvp", "pmos", 0.6, 0.13, 1, "inb", "g", "vdd"),
-        ("xfallpre", "pmos", 1, 0.13, 1, "fall", "inb", "vdd"),
-        ("xfalldet", "pmos", 0.6, 0.2, 1, "reset", "fall", "vdd"),
-        ("ntap", "vdd"),
-    ]),
-    ("delay_caps", "c", None, [
-        ("xrisetrimcap", "cmim", 9.35, 9.35, 1, "rise", "risex"),
-        ("xfalltrimcap", "cmim", 9.35, 9.35, 1, "fall", "fallx"),
     ]),
     ("comparator_logic", "n", None, [
         ("ptap", "vss"),
@@ -221,9 +220,11 @@ PORTS = ["vp", "vf", "bup", "trim3", "trim2", "trim1", "trim0", "hold", "clear",
          "ibias_dly", "pd", "b", "g", "gd", "c", "vdd", "vss"]
 SUPPLIES = ["vdd", "vss"]
 
-# Ports stand nearest the rows, switching ones between quiet ones, and the supplies outside them.
-SPINE = ["trim3", "g", "trim2", "gd", "trim1", "b", "trim0", "c", "ibias_dly", "vp", "ibias_cmp", "vf",
-         "pd", "bup", "hold", "clear"]
+
+
+# nets that hold still while the slice converts
+QUIET = {"vdd", "vss", "nline", "legx", "ndx0", "ndx2", "ndx02", "tail", "refgate", "dectail", "ibias_cmp",
+         "ibias_dly", "trim0", "trim1", "trim2", "trim3", "pd", "pdb", "clear", "hold", "holdn"}
 
 
 class LayoutError(RuntimeError):
@@ -451,6 +452,19 @@ def make_part(slice_, entry, flipped):
     raise LayoutError(f"{name}: unknown device kind {kind}")
 
 
+def interleaved(nets):
+    """Track order with a quiet net between switching ones where there are enough."""
+    quiet = sorted(net for net in nets if net in QUIET)
+    switching = sorted(net for net in nets if net not in QUIET)
+    order = []
+    while quiet or switching:
+        if switching:
+            order.append(switching.pop(0))
+        if quiet:
+            order.append(quiet.pop(0))
+    return order
+
+
 def build(output):
     slice_ = Slice()
 
@@ -495,7 +509,7 @@ def build(output):
             y = rows[index]["y"] + rows[index]["top"]
     height = channel_bottoms[-1] + heights[-1]
 
-    # give every port a spine column on the left
+    # give the supplies wide columns on the left
     seen = {}
     for index, channel in enumerate(channels):
         for net in channel:
@@ -505,12 +519,10 @@ def build(output):
         raise LayoutError(f"ports with no device: {missing}")
     columns = {}
     x = -1.5
-    for net in SPINE + SUPPLIES:
-        wide = net in SUPPLIES
-        column_width = SUPPLY_WIDTH if wide else 0.2
-        x -= column_width / 2
-        columns[net] = (x, column_width)
-        x -= column_width / 2 + (SUPPLY_SPACE if wide else PORT_SPACE)
+    for net in SUPPLIES:
+        x -= SUPPLY_WIDTH / 2
+        columns[net] = (x, SUPPLY_WIDTH)
+        x -= SUPPLY_WIDTH / 2 + SUPPLY_SPACE
     left_edge = x - 1.0
 
     # join the channels of every inner net by its own column near its drops
@@ -576,8 +588,9 @@ def build(output):
 
     # run one track a net in each channel, with its drops and its spine column
     spans = {}
+    labels = {}
     for index, channel in enumerate(channels):
-        for track, net in enumerate(sorted(channel)):
+        for track, net in enumerate(interleaved(channel)):
             track_y = channel_bottoms[index] + 0.6 + TRACK * track + TRACK / 2
             xs = []
             for x, row_index, y, direction in channel[net]:
@@ -594,8 +607,12 @@ def build(output):
                 xs.append(column_x)
                 slice_.via3(column_x, track_y)
                 spans.setdefault(net, []).append(track_y)
+            if len(xs) < 2 and net in PORTS:
+                xs.append(xs[0] - 1.0)
             if len(xs) < 2:
                 raise LayoutError(f"net {net} has one drop in channel {index} and no column")
+            if net in PORTS and net not in columns and net not in labels:
+                labels[net] = (min(xs), track_y)
             slice_.box("metal3", min(xs) - 0.1, track_y - 0.1, max(xs) + 0.1, track_y + 0.1)
 
             # fill between close pads, which would leave a notch in the track
@@ -604,7 +621,13 @@ def build(output):
                 if 0 < right - left < PAD + 0.25:
                     slice_.box("metal3", left, track_y - PAD / 2, right, track_y + PAD / 2)
 
-    # draw the spine and label the ports at its top
+    # label each port where its lowest track starts
+    # A port sits inside the slice, on the track next to its devices, so its wiring stays short.
+    for net, (x, y) in labels.items():
+        slice_.box("metal3.pin", x - 0.1, y - 0.1, x + 0.3, y + 0.1)
+        slice_.top.shapes(slice_.layers["metal3.text"]).insert(pya.DText(net, pya.DTrans(x + 0.1, y)))
+
+    # draw the supply columns and label them at their top
     for net, (x, column_width) in columns.items():
         if net not in spans:
             continue
