@@ -19,7 +19,7 @@ all: triangle
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-triangle: setup
+triangle: setup layout
 	$(PYTHON) scripts/triangle.py build/triangle
 
 gds:
@@ -58,7 +58,7 @@ blocks:
 comparator-samples:
 	signoff sim $(CONFIG) comparator --corner tt --samples 10 -j $(JOBS)
 
-steps: setup
+steps: setup layout
 	$(PYTHON) scripts/steps.py $(CORNER) $(TRIM)
 
 comparator-candidate:

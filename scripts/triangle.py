@@ -19,7 +19,9 @@ from benches.trimmed import BENCH_OPTIONS, COLD_CORNER_STEP  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
-TRIM = 8
+TRIM = 5  # the code that the trim search keeps at tt on the extracted slice
+EXTRACTED = ROOT / "build" / "extracted" / "slice_joined.spice"
+BLOCKS = ["bias", "network", "hold", "decode"]
 QUARTERS = [(0, 31.5), (31.5, 63), (63, 31.5), (31.5, 0)]  # each starts settled, so four run side by side
 
 
@@ -43,8 +45,10 @@ def corner_settings(name):
     raise MeasureError(f"no corner {name} in signoff/rotac.limits.toml")
 
 
-def prepare(folder, corner_name="tt"):
-    """Write a corner's models, the netlist and ngspice's start-up file for a run outside the sign-off."""
+def prepare(folder, corner_name="tt", slice_netlist=EXTRACTED):
+    """Write a corner's models, the netlist and ngspice's start-up file for a run outside the sign-off.
+
+    The slice is the drawn one, extracted, as in the sign-off."""
     kit_folder = kit()
     corner = corner_settings(corner_name)
     folder.mkdir(parents=True, exist_ok=True)
@@ -60,7 +64,11 @@ def prepare(folder, corner_name="tt"):
         f".param vdd={corner['vdd']}",
         ".param " + " ".join(f"{name}={value:g}" for name, value in corner["params"].items()), ""]))
     netlist = folder / "netlist.spice"
-    netlist.write_text(f'.include "{ROOT / "analog" / "blocks.spice"}"\n'
+    slice_netlist = Path(slice_netlist)
+    if not slice_netlist.is_file():
+        raise MeasureError(f"no extracted slice at {slice_netlist}; make layout draws and extracts it")
+    netlist.write_text("".join(f'.include "{ROOT / "analog" / f"{block}.spice"}"\n' for block in BLOCKS)
+                       + f'.include "{slice_netlist}"\n'
                        f'.include "{kit_folder / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"}"\n')
     osdi = sorted((kit_folder / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:

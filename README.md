@@ -45,8 +45,8 @@ Two commands do all the set-up they need on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make triangle` | the main job: a 200 kHz full-scale triangle through the whole converter at typical, trim code 8, run as four quarters side by side, each starting settled (about 4 to 5 minutes and 850 to 1,100 CPU seconds on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
-| `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, then `signoff run signoff/rotac.toml`, whole |
+| `make triangle` | the main job: draws and extracts the bit slice (`make layout`), then runs a 200 kHz full-scale triangle through the whole converter with the extracted slice at typical, trim code 5 (the code that the trim search keeps at tt), as four quarters side by side, each starting settled (about 4 to 5 minutes on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
+| `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, `make layout`, the layout rule checks (`make rules`), then `signoff run signoff/slice.toml` and `signoff run signoff/rotac.toml`, whole |
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
 `make blocks` runs the block benches (comparator, comparator_dc, delay, hold, network) at every corner,
@@ -271,16 +271,17 @@ its axes swapped, and compare every violation's rule and place with the case's l
 
 | Path | Contents |
 |---|---|
-| `analog/` | one block a file; `rotac.spice` is the top wiring, `blocks.spice` includes every block for runs outside the sign-off |
+| `analog/` | one block a file; `rotac.spice` is the top wiring, `blocks.spice` includes every block's schematic for runs outside the sign-off |
+| `layout/` | `slice.py`, the KLayout script that draws the bit slice, and `picture.py`, which draws `doc/layout.png` (`make layout-picture`) |
 | `benches/` | the decks, their post-processing, the threshold-setting part, the trimmed bench, the logic testbench (`logic/`), the crossing corners and the comparator candidate's configuration |
-| `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner; `layout_rules.py` reads layouts for the rule checks |
+| `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner; `layout_rules.py` reads layouts for the rule checks, `fingers.py` joins the extracted slice's fingers |
 | `trim/trim.py` | the trim procedure |
 | `scripts/` | the main job, the step set at one corner, the settings trial, the planted-bug runner and the layout rule checks |
 | `rtl/` | the control logic |
 | `flow/` | the control logic's flow configuration, constraints and report reader |
 | `signoff/` | the sign-off configurations of the converter and of the drawn slice, their locked limits and the pending list |
-| `doc/` | the design review, the design notes and the control logic's guide |
-| `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit and logic faults, `mutations/` the planted bugs of the measurement code, each naming the test that must fail on it |
+| `doc/` | the design review, the design notes, the control logic's guide and the slice's picture |
+| `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit, layout and logic faults, `mutations/` the planted bugs of the measurement code, each naming the test that must fail on it |
 
 `analog/network.spice` was first typed out by a sizing script that is not in the repository and
 has been edited by hand since, so its values are kept by hand and nothing regenerates it; the
