@@ -19,7 +19,7 @@ PAD = 0.38            # 0.144 um2 of Metal2 to Metal4, the minimum area
 PAD1 = 0.31           # Metal1 pad under Via1
 GAP = 1.4             # between devices in a row, clears a gate drop beside a drain drop
 TRACK = 0.65          # channel track pitch, pads of 0.38 side by side
-COLUMN = 0.65         # spine column pitch
+COLUMN = 0.65         # grid of the inner columns
 SUPPLY_WIDTH = 1.0    # vdd and vss spine columns
 SUPPLY_SPACE = 0.5
 S_BAR = -0.6          # source bar centre below the active area
@@ -269,11 +269,6 @@ class Slice:
         return boxes
 
     # vias with their pads
-    def via1(self, x, y):
-        self.square("metal1", x, y, PAD1)
-        self.square("via1", x, y, VIA)
-        self.square("metal2", x, y, PAD)
-
     def via2(self, x, y):
         self.square("metal2", x, y, PAD)
         self.square("via2", x, y, VIA)
@@ -283,16 +278,6 @@ class Slice:
         self.square("metal3", x, y, PAD)
         self.square("via3", x, y, VIA)
         self.square("metal4", x, y, PAD)
-
-    def via4(self, x, y):
-        self.square("metal4", x, y, PAD)
-        self.square("via4", x, y, VIA)
-        self.square("metal5", x, y, PAD)
-
-    def stack(self, x, y):
-        self.via1(x, y)
-        self.via2(x, y)
-        self.via3(x, y)
 
 
 class Part:
