@@ -550,6 +550,44 @@ A gate's two halves met in different channels
    The preamplifier outputs still carry 20.6 and 23.6 fF, because the input quad, the decision
    pair, the diodes and the sinks stand in four rows.
 
+Port columns still carried most of the port wiring
+   Even spanning only their own tracks, the port columns on the left added the length of every
+   port's tracks out to the spine: VP and VF carried 14 and 18 fF, C 22 fF. The ports are now
+   labelled on their own tracks inside the slice, next to their devices, and only the supplies
+   run in wide columns. VP and VF fell to 9.1 and 9.6 fF, C to 9.9 fF, G and GD to 17.1 and
+   17.9 fF, and the slice from 14,685 to 12,122 um2.
+
+The comparator's output chain beside the decision pair
+   Moving the buffer, the NAND and the output inverter into the decision pair's rows, so that the
+   whole chain from the full node to B met in one channel, made the decision row 60 um long. The
+   preamplifier outputs rose from 25.1 and 22.8 fF to 32.8 and 28.6 fF and the buffer output from
+   16.9 to 20.2 fF, so the change was dropped.
+
+Steps slower with the extracted slice (open)
+   With the slice extracted in all six positions, the worst step of the step set takes 83.9 ns at
+   ss_hot and 83.5 ns at ss_cold against 80 (trimmed bench, ``signoff sim`` at each corner on the
+   layout of commit ef33dbb), where the schematic took 75.8 and 77.9 ns (CI run of 49fec08). At
+   tt it takes 69.4 ns against 64. The first extracted layout gave 88.8 ns at ss_hot and 90.6 ns
+   at ss_cold. The slice's wiring loads every stage of the six-stage ripple: the largest inter-bit
+   delay at tt went from 8.0 ns on the schematic to 9.5 ns, and at the trim condition of the ss
+   process (27 C, 1.2 V) it read 12.1 ns on the first layout and 11.0 ns on the present one. Three layout attempts are recorded above
+   (faced rows, the mirror pair beside the decision pair, ports on their own tracks), and a fourth
+   was dropped. What is left is in the comparator itself, whose delay is over its budget on the
+   schematic already (comparator speed, pending).
+
+   The same wiring moved the trim. Every corner's search now keeps code 4 (first clean code 3), or
+   5 at the ff process, where the schematic kept 8 and 9: the ramp nodes carry 11.1 and 15.7 fF of wiring where
+   the schematic estimated 1 fF, beside about 11 fF of their own, so the codes without the trim
+   capacitor got slower. The delay at the kept code falls to 0.92 of its trim-condition value at ss_hot while the
+   largest inter-bit delay rises 1.09 times, so cleanup_delay at ss_hot reads 1.23 against 1.2, and
+   it read 1.16 on the first layout, whose search landed on a code with less margin (delay
+   tracking, pending).
+
+   Codes off the path on the steps that end 0.25 LSB past a carry now show at tt and ss_hot too,
+   13.5 to 19.8 ns long (0 to 30.75 shows 31, 63 to 33.25 shows 32, 63 to 21.25 shows 20, and 0
+   to 42.75 shows 43 at ss_hot), and none at ss_cold: the last stage outlasts the cleanup delay
+   and the quiet time at more corners.
+
 Block benches at the crossings of the ranges
 --------------------------------------------
 
