@@ -1,4 +1,4 @@
-* slice, extracted by Magic
+* two devices and a resistor, written in the form Magic extracts them
 .subckt pair in out bias vdd vss
 X0 out in vss vss sg13_lv_nmos ad=0.1p pd=1.2u as=0.2p ps=2.4u w=1u l=0.13u pre_layout=0
 X1 vss in out vss sg13_lv_nmos ad=0.2p pd=2.4u as=0.1p ps=1.2u w=1u l=0.13u pre_layout=0
