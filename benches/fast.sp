@@ -1,6 +1,7 @@
 ROTAC 500 kHz triangle
 .include ../analog/rotac.spice
-.param trimcode=8
+* the code that the trim search keeps at tt on the extracted slice
+.param trimcode=4
 .include fixture.spice
 
 * one full-scale period after a settling time

@@ -27,7 +27,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
      - Fast networks and comparators, the whole step set in the trimmed bench.
-     - step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. The comparator is slower than its budget (R20).
+     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice in the CI run of daf263a: 83.9 and 83.5 ns, not met (pending), and 69.4 ns at tt; the slice's wiring slows every ripple stage. The comparator is slower than its budget (R20).
    * - R3
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
@@ -37,7 +37,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - A starved delay does not track the comparators' inter-bit delay over temperature.
      - Serious
      - None that works yet: the ramp current comes from the bias tree, the trip is a PMOS threshold.
-     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met; the ratio still falls from the trim condition to ss_hot, from 1.67 to 1.42 (delay_tracking pending). Open.
+     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met; the ratio still falls from the trim condition to ss_hot, from 1.67 to 1.42 (delay_tracking pending). With the extracted slice (CI run of daf263a) it falls from 1.46 to 1.23 at ss_hot, 0.03 above the limit. Open.
    * - R5
      - Hysteresis set by the thermal voltage falls under 2 mV cold.
      - Serious
@@ -52,7 +52,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Independent delays release Gray bits in a mismatched order on a step, showing codes outside the input's path.
      - Serious
      - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy.
-     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice (CI run of daf263a): 15.2 ns at tt, 19.8 at ss_hot, 0 at ss_cold, 1.2 at ff_cold (pending).
    * - R8
      - VF of 0.35 V needs a negative offset leg for bit 0.
      - Minor
@@ -82,7 +82,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - After a step the last decision can outlast the cleanup delay, and a code outside the path is shown.
      - Serious
      - A quiet time after the last disagreement (R17).
-     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice (CI run of daf263a): 15.2 ns at tt, 19.8 at ss_hot, 0 at ss_cold, 1.2 at ff_cold (pending).
    * - R14
      - With the budgeted offsets many parts lose a narrow code on the 200 kHz triangle.
      - Serious
@@ -102,7 +102,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
      - Serious
      - The quiet node is cleared while any bit differs and runs for a quiet time after the last agreement (3.3 ns at tt and 4.6 ns at ss_hot with the 26 kOhm resistor, hold bench), so the hold covers the cleanup delay plus the quiet time after the last regular edge. A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
-     - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending).
+     - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice (CI run of daf263a): 15.2 ns at tt, 19.8 at ss_hot, 0 at ss_cold, 1.2 at ff_cold (pending).
    * - R18
      - A 70 ns release limit has about 6 % margin over ripple plus delay.
      - Serious
@@ -137,7 +137,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The quiet time is counted after agreement, so every step pays the cleanup delay and then the quiet time; the steps took 82.2 and 84.6 ns at ss_hot and ss_cold.
      - Serious
      - A shorter last stage, so the quiet time after agreement shrinks to a margin.
-     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt.
+     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice (CI run of daf263a) 83.9 and 83.5 ns, not met (pending).
    * - R25
      - After power-down, D showed code 63 for 28 to 74 ns before the input's code, and the pd bench dropped the codes off the path.
      - Serious

@@ -19,7 +19,7 @@ from benches.trimmed import BENCH_OPTIONS, COLD_CORNER_STEP  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
-TRIM = 5  # the code that the trim search keeps at tt on the extracted slice
+TRIM = 4  # the code that the trim search keeps at tt on the extracted slice
 EXTRACTED = ROOT / "build" / "extracted" / "slice_joined.spice"
 BLOCKS = ["bias", "network", "hold", "decode"]
 QUARTERS = [(0, 31.5), (31.5, 63), (63, 31.5), (31.5, 0)]  # each starts settled, so four run side by side

@@ -45,7 +45,7 @@ Two commands do all the set-up they need on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make triangle` | the main job: draws and extracts the bit slice (`make layout`), then runs a 200 kHz full-scale triangle through the whole converter with the extracted slice at typical, trim code 5 (the code that the trim search keeps at tt), as four quarters side by side, each starting settled (about 4 to 5 minutes on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
+| `make triangle` | the main job: draws and extracts the bit slice (`make layout`), then runs a 200 kHz full-scale triangle through the whole converter with the extracted slice at typical, trim code 4 (the code that the trim search keeps at tt), as four quarters side by side, each starting settled (about 4 to 5 minutes on 4 cores); prints every code that D showed, false codes marked, each with its length, and writes `build/triangle/triangle.png` |
 | `make test` | the tests, as CI runs them (`.ci/run` calls it): the measurement code's pytest suite, `make layout`, the layout rule checks (`make rules`), then `signoff run signoff/slice.toml` and `signoff run signoff/rotac.toml`, whole |
 
 While you work on one bench, `make bench BENCH=staircase CORNER=tt` runs it at one corner.
@@ -65,63 +65,90 @@ kit's layout rules (see Layout rules).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The converter, logic and flow
-rows come from the whole `.ci/run` in a clean clone of commit 49fec08 (`signoff run
-signoff/rotac.toml`, the benches that `make test` runs), recorded below the table. None of this is a
-sign-off. That run ended with `SIGNOFF FAIL`: at ff_cold the trim search's trim 8 stopped with a time
-step too small at 3.45 us and ran through when repeated at 0.1 ns, but the sign-off counts a bench
-that printed a stop as one without figures, so the trimmed rows at ff_cold had no value there. The
-ff_cold figures of the trimmed bench below are those that the bench printed after the repeat. The
-trim search at the ff process now starts at 0.1 ns; that change has not been through a whole CI
-run. Its trims 0 to 8 were run at 0.1 ns outside the sign-off (rotac.converter at the ff process,
-1.2 V and 27 C, on the sources of 0b64e07): 0 to 7 stopped at their false codes and trim 8 ran its
-whole period clean (longest false code 0.09 ns), with no time step too small.
+The converter rows come from the whole `.ci/run` in a clean clone of commit daf263a (`signoff run
+signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
+with `SIGNOFF OPEN` and exit code 0. None of this is a sign-off. The whole-converter benches
+(staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
+networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
+holds the slice as "extracted by the project", and the sign-off lists every other cell as
+simulated from its netlist; its `values.csv` labels these rows "schematic", because the other
+cells have no layout. The benches on the threshold-setting part (ramp, hysteresis) hold the
+schematic comparators and cleanup gates, which have carried no estimated wire loads since the
+slice was drawn.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
 | function_tt | 0 codes wrong | 0 of 16 (tt) | staircase | met |
 | function | at most 1 LSB | 0 (tt, ff_cold), 1 (ss_hot, ss_cold) | staircase | met |
 | missing_codes | 0 | 0 at every corner | ramp | met |
-| dnl | at most 0.5 LSB | 0.34 (tt), 0.40 (ss_hot), 0.36 (ss_cold), 0.32 (ff_cold) | ramp | met |
-| inl | at most 1 LSB, 5 samples at tt | 0.94, 0.88, 1.24, 0.98 and 1.05 | ramp | not met (pending) |
-| hysteresis | 2 to 6 mV | 2.67 to 2.91 (tt), 2.51 to 2.72 (ss_hot), 2.71 to 2.95 (ss_cold), 2.61 to 2.93 (ff_cold) | hysteresis | met |
-| triangle_codes | 0 | 0 (tt, ss_hot, ss_cold), 0 (ff_cold) | trimmed | met |
-| false_codes | at most 0.5 ns | 0.10 (tt), 0.16 (ss_hot), 0.15 (ss_cold), 0.07 (ff_cold) | trimmed | met |
-| cleanup_delay | at least 1.2 | 1.44 (tt), 1.41 (ss_hot), 1.89 (ss_cold), 1.66 (ff_cold) | trimmed | met |
-| step_settle | at most 80 ns | 75.8 (ss_hot), 77.9 (ss_cold) | trimmed | met |
-| supply_current | at most 750 uA | 599 (tt) | trimmed | met |
-| logic_bench | 0 failures | 0 of 16222 checks | logic | met |
+| dnl | at most 0.5 LSB | 0.33 (tt), 0.39 (ss_hot), 0.34 (ss_cold), 0.31 (ff_cold) | ramp | met |
+| inl | at most 1 LSB, 5 samples at tt | 1.13, 0.88, 1.23, 0.98 and 1.05 | ramp | not met (pending) |
+| hysteresis | 2 to 6 mV | 2.71 to 2.96 (tt), 2.53 to 2.75 (ss_hot), 2.72 to 2.94 (ss_cold), 2.68 to 2.98 (ff_cold) | hysteresis | met |
+| slice_hysteresis | 2 to 6 mV | 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold), 4.16 (ff_cold) | slice (`signoff/slice.toml`) | met |
+| triangle_codes | 0 | 0 at every corner | trimmed | met |
+| false_codes | at most 0.5 ns | 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.42 (tt), 1.23 (ss_hot), 1.72 (ss_cold), 1.88 (ff_cold) | trimmed | met |
+| step_settle | at most 80 ns | 83.9 (ss_hot), 83.5 (ss_cold) | trimmed | not met (pending) |
+| supply_current | at most 750 uA | 567 (tt) | trimmed | met |
+| logic_bench | 0 failures | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
 | route_violations | 0 | 0 | flow | met |
-| slack_slow | at least 0 ns | 0.375 (hold; setup 1.710) | flow | met |
-| slack_fast | at least 0 ns | 0.095 (hold; setup 1.884) | flow | met |
-| power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.84 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 23 codes missing (tt, trim 8) | fast | printed only |
+| slack_slow | at least 0 ns | 0.375 | flow | met |
+| slack_fast | at least 0 ns | 0.095 | flow | met |
+| power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
+| triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8) | fast | printed only |
 | model_delay | at most 25 % | | model | not built (pending) |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 0 (tt, ss_hot), 29.8 (ss_cold), 0 (ff_cold) | not met at ss_cold (pending) |
-| ramp_1us_update | at most 100 ns | 34.8 (tt), 62.3 (ss_hot), 63.0 (ss_cold), 44.0 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
-| pd_release_path | at most 0.5 ns | 0.001 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.001 (ff_cold) | met |
+| step_out_of_path | at most 0.5 ns | 15.2 (tt), 19.8 (ss_hot), 0 (ss_cold), 1.2 (ff_cold) | not met (pending) |
+| ramp_1us_update | at most 100 ns | 62.7 (tt), 63.6 (ss_hot), 68.1 (ss_cold), 63.3 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
+| pd_release_path | at most 0.5 ns | 0.003 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.0004 (ff_cold) | met |
 
-Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V. It keeps
-trim code 8 at tt, ss_hot and ss_cold (first clean code 7) and trim code 9 (first clean code 8) at
-ff_cold. At the trim condition the kept code's delay is 1.44 times the largest inter-bit delay at
-tt, 1.66 at the ss process and 1.54 at the ff process; at the corners the largest inter-bit
-delay is 8.0 ns at tt, 9.6 ns at ss_hot, 9.3 ns at ss_cold and 6.9 ns at ff_cold. VREF draws
-207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 64 ns at tt and 58 ns
-at ff_cold. On the ramp bench the first and last transitions read 0.96 and 62.55 LSB at tt, 1.16
-and 61.75 at ss_hot, 1.16 and 61.97 at ss_cold, 0.73 and 63.37 at ff_cold (read on the ramp,
-latency included). In power-down at 125 C VREF still draws 177 to 216 uA through the networks and
-IBIAS 10.1 uA, beside the VDD figures of the row. After power-down is released, D goes from 000000
-to the input's code in 214 ns at tt and 194 to 231 ns over the corners, and shows no other code for
-longer than 0.003 ns (pd bench).
+The rows that the extracted slice moved, against the schematic's figures of the CI run of commit
+49fec08. The margin is the distance to the limit on the side that binds, and a negative margin is
+a row not met.
 
-Block figures at every corner, from `signoff sim` on the schematic: the comparator and
+| Row | Corner | Schematic | Extracted | Limit | Margin left |
+|---|---|---|---|---|---|
+| step_settle | ss_hot | 75.8 ns | 83.9 ns | at most 80 | -3.9 ns |
+| step_settle | ss_cold | 77.9 ns | 83.5 ns | at most 80 | -3.5 ns |
+| cleanup_delay | tt | 1.44 | 1.42 | at least 1.2 | 0.22 |
+| cleanup_delay | ss_hot | 1.41 | 1.23 | at least 1.2 | 0.03 |
+| cleanup_delay | ss_cold | 1.89 | 1.72 | at least 1.2 | 0.52 |
+| cleanup_delay | ff_cold | 1.66 | 1.88 | at least 1.2 | 0.68 |
+| false_codes | ss_hot | 0.16 ns | 0.15 ns | at most 0.5 | 0.35 ns |
+| supply_current | tt | 599 uA | 567 uA | at most 750 | 183 uA |
+| triangle_500k (stretch) | tt | 23 missing (trim 8) | 32 missing (trim 8) | 0 | -32 |
+| step_out_of_path | tt | 0 | 15.2 ns | at most 0.5 | -14.7 ns |
+| step_out_of_path | ss_hot | 0 | 19.8 ns | at most 0.5 | -19.3 ns |
+| step_out_of_path | ss_cold | 29.8 ns | 0 | at most 0.5 | 0.5 ns |
+| step_out_of_path | ff_cold | 0 | 1.2 ns | at most 0.5 | -0.7 ns |
+| ramp_1us_update | tt | 34.8 ns | 62.7 ns | at most 100 | 37.3 ns |
+| ramp_1us_update | ss_cold | 63.0 ns | 68.1 ns | at most 100 | 31.9 ns |
+| slice_hysteresis | every corner | 2.55 to 2.73 mV | 2.94 to 4.63 mV | 2 to 6 | 0.94 mV |
+
+The rows on the threshold-setting part (missing_codes, dnl, inl, hysteresis) hold the schematic
+comparators, which lost their wire-load elements and whose neutralising devices moved into the
+input pair's well. Their figures moved by 0.05 LSB or mV at most, except the first INL sample, which read
+1.13 LSB against 0.94. Step settling, codes off the path and the trim are discussed in
+`doc/design_notes.rst` (Steps slower with the extracted slice).
+
+Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V. With the
+extracted slice it keeps trim code 4 at tt, ss_hot and ss_cold (first clean code 3) and trim code
+5 (first clean code 4) at ff_cold, where the schematic kept 8 and 9. At the trim condition the
+kept code's delay is 1.42 times the largest inter-bit delay at tt, 1.46 at the ss process and 1.76
+at the ff process. At the corners the largest inter-bit delay is 9.5 ns at tt, 12.0 ns at ss_hot,
+11.3 ns at ss_cold and 8.0 ns at ff_cold (8.0, 9.6, 9.3 and 6.9 ns on the schematic). VREF draws
+207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 69.4 ns at tt and
+60.4 ns at ff_cold. After power-down is released, D goes from 000000 to the input's code and shows
+no other code for longer than 0.003 ns (pd bench).
+
+Block figures at every corner, from `signoff sim` on the schematic, before the blocks' estimated
+wire loads were dropped for the drawn slice (not rerun since): the comparator and
 comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
 delay has not changed since), the hold and pd benches on those of 5a6c32a, and the network bench
 on those of 4350b72 (`make blocks`, not rerun since). The offset sigma over samples is from `make
@@ -157,64 +184,88 @@ the comparator runs.
 
 ### Drawn slice
 
-The slice has its own sign-off, `signoff/slice.toml`, with the locked row slice_hysteresis (2 to 6
-mV) on the slice bench. No layout is drawn yet, so `signoff run signoff/slice.toml` ends with
-`SIGNOFF FAIL`: drc, lvs and pex find no `build/layout/slice.gds`, and the row gets no value
-because its bench would simulate the extracted slice. `make test`, and so CI, does not run this
-configuration yet. The figures below are from the schematic
-slice, with `signoff sim signoff/slice.toml slice --schematic` at each corner on the sources of
-67ea915. Trips are referred to VIN and measured from the ideal code 32 transition (0.5 V). The
-last column is bit 5 of the hysteresis bench on the threshold-setting part (`signoff sim
-signoff/rotac.toml hysteresis`, schematic, sources of d263aa3).
+![Slice layout](doc/layout.png)
 
-| Corner | hysteresis (mV) | trip up (mV) | trip down (mV) | at the slower sweep (mV) | hysteresis bench, bit 5 (mV) |
-|---|---|---|---|---|---|
-| tt | 2.69 | -2.76 | -5.45 | 4.00 | 2.71 |
-| ss_hot | 2.55 | -6.13 | -8.68 | 4.21 | 2.58 |
-| ss_cold | 2.73 | -5.08 | -7.81 | 4.38 | 2.75 |
-| ff_cold | 2.64 | 0.72 | -1.92 | 3.79 | 2.63 |
+The bit slice (comparator, inertial delay and cleanup gate) is drawn by `layout/slice.py` from the
+kit's device cells, 78.2 by 162.6 um, 12,122 um2 (`slice.area_um2`). Devices stand in sixteen rows
+with a routing channel between each pair of rows. Every p row is turned over so that its gates and
+drains meet the n row below in one channel. The comparator's input pair is a 2 by 2
+common-centroid quad with a dummy at each row end, in its own well at the tail, and the decision
+pair is drawn as ABBA. Wiring runs in Metal2 to Metal4 with one track a net in each channel, and
+the supplies run in two 1 um columns on the left edge. The ports are labelled on Metal3 at their
+own tracks inside the slice (`slice` top cell). `make layout` writes `build/layout/slice.gds`,
+extracts it with `signoff extract` and joins the extracted fingers into `ng` devices
+(`rotac/fingers.py`), which is the netlist that both configurations simulate.
 
-With bits 4 to 1 held low instead of high (a copy of the deck, run the same way), the slice bench
-read 2.97, 2.80, 2.96 and 2.95 mV at the four corners, so the bench holds them high and judges the
-smaller figure. One run takes about 10 CPU seconds.
+`signoff run signoff/slice.toml` in the CI run below ended with `SIGNOFF PASS`: no DRC violation
+in the kit's deck, 97 devices and 18 ports matching the schematic, the joined netlist matching too,
+slice_hysteresis met at every corner, and the planted layout fault (the upper half of the input
+quad with its gates swapped) caught by LVS. The project's own LU.b and wide-metal checks report 0
+violations on the slice. The slice bench drives the extracted slice through its schematic
+network and the 1 kOhm source, loaded as in the converter, and sweeps bit 5 across code 32:
+
+| Corner | schematic (mV) | extracted (mV) | limit (mV) | margin left (mV) |
+|---|---|---|---|---|
+| tt | 2.69 | 4.43 | 2 to 6 | 1.57 |
+| ss_hot | 2.55 | 4.63 | 2 to 6 | 1.37 |
+| ss_cold | 2.73 | 2.94 | 2 to 6 | 0.94 |
+| ff_cold | 2.64 | 4.16 | 2 to 6 | 1.84 |
+
+The schematic column is from `signoff sim signoff/slice.toml slice --schematic` on the sources of
+67ea915, the extracted one from the CI run below. The extracted trips are taken back to zero rate
+from sweeps at 80 and 160 uV/ns, as on the schematic, and the rising trip moves more than the
+falling one (1.1 mV below the transition at tt against 2.8 mV on the schematic), so part of the
+rise is the slower decision at these rates rather than a wider static window.
+
+Wiring capacitance of the extracted slice on the nets that set its speed, summed over each net's
+coupling (Magic, C only), against the estimates that the schematic carried:
+
+| Net | extracted (fF) | schematic estimate (fF) |
+|---|---|---|
+| VP, VF (comparator inputs) | 9.1, 9.6 | none in the slice (the network carries 3 on each VP for its route) |
+| preamplifier outputs | 25.1, 22.8 | 2, 2 |
+| full node, mirror node | 7.5, 11.6 | 2, 2 |
+| B (comparator output) | 13.0 | none in the slice |
+| G, GD | 17.1, 17.9 | 5, 4 |
+| delay ramps (rise, fall) | 11.1, 15.7 | 1, 1 |
+| delay detector outputs (set, reset) | 7.2, 6.1 | 1, 1 |
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 49fec08 with an empty HOME, on 8 cores: 3513 s wall,
-14175 s CPU user and 62 s system (14236 s, 3.95 CPU hours, within the 4 hour budget by 4 minutes).
-It ended with `SIGNOFF FAIL` (exit 2) for the reason above. Each corner now runs its own trim search,
-one code at a time away from the trim condition, and the ff search repeated two of its runs at
-0.1 ns, so the ff_cold corner of the trimmed bench set the wall time: 58 minutes against the 30 that
-CI aims at, and a 2-core machine would need about 120. The run before it, on commit 0d36ecd, took
-2616 s wall and 11826 s CPU and stopped at ff_cold on the refused halt (design notes). The `ci_time`
-row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit daf263a with an empty HOME, on 8 cores: 3377 s wall
+(56 min 17 s), 14092 s CPU user and 64 s system (14156 s, 3.93 CPU hours, within the 4 hour budget
+by 4 minutes). It ended with `SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS` for the slice.
+Drawing, extracting and judging the slice, its rule checks and its layout fault took about a
+minute of it. The trimmed bench still sets the wall time, one serial trim search a corner before
+the corner's runs, so a 2-core machine would need about two hours, against the 30 minutes that CI
+aims at. The `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
-| staircase | deck, whole converter | 16 code centres, 100 ns each; codes read at the end of each step |
-| ramp | deck, threshold-setting part | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
-| hysteresis | deck, threshold-setting part | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
-| trimmed | command, whole converter | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
-| fast | deck, whole converter | 500 kHz triangle at trim code 8 |
-| pd | deck, whole converter | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
-| comparator | deck | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
-| comparator_dc | deck | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
-| delay | deck | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
-| hold | deck | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down and the wake-up timer |
+| staircase | deck, whole converter, extracted slice | 16 code centres, 100 ns each; codes read at the end of each step |
+| ramp | deck, threshold-setting part, schematic comparators | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
+| hysteresis | deck, threshold-setting part, schematic comparators | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
+| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
+| fast | deck, whole converter, extracted slice | 500 kHz triangle at trim code 4, the code that tt trims to (trim code 8 until commit daf263a) |
+| pd | deck, whole converter, extracted slice | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
+| comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
+| comparator_dc | deck, schematic | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
+| delay | deck, schematic | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
+| hold | deck, schematic | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down and the wake-up timer |
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
-| network, network_bare | deck | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
-| slice | deck, one slice behind the network | the slice in the bit 5 position, extracted once it is drawn, behind the schematic network with bits 4 to 1 held high (`signoff/slice.toml`); sweeps from 20 mV below to 14 mV above the code 32 transition at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate |
+| network, network_bare | deck, schematic | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
+| slice | deck, one slice behind the network | the extracted slice in the bit 5 position, behind the schematic network with bits 4 to 1 held high (`signoff/slice.toml`); sweeps from 20 mV below to 14 mV above the code 32 transition at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate |
 
 The threshold-setting part (`benches/threshold.spice`) is the networks, the bias tree and the six
-comparators with their cleanup gates as loads, wired as in the top; its comparators are the
-schematic's. Every bench drives VIN through `{rsrc}` with 1 ns edges, VREF through 10 Ohm, IBIAS
+comparators with their cleanup gates as loads, wired as in the top; its comparators and cleanup
+gates are the schematic's, not the drawn slice's. Every bench drives VIN through `{rsrc}` with 1 ns edges, VREF through 10 Ohm, IBIAS
 from a current source with 10 MOhm across it, and loads each D with the D-pin input stage of the
 kit's `sg13g2_dfrbp_1` (its eight devices on the D side, with the kit cell's sizes). The
 whole-converter runs use gear, reltol 1e-3, abstol 1e-10 and vntol 1e-5 with a 0.2 ns maximum
-step, 0.1 ns at the fast corner itself. The trimmed bench repeats a run that stops with
+step, 0.1 ns at the cold corners and in the trim search at the ff process. The trimmed bench repeats a run that stops with
 "timestep too small" at the next shorter step, down to 0.05 ns, but the sign-off counts a bench
 that printed such a stop as a run without figures. The measurement code is in `rotac/`, with its tests in `tests/`.
 
