@@ -96,7 +96,7 @@ slice was drawn.
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
 | power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8) | fast | printed only |
+| triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8); 30 at trim 4, the code tt trims to (`signoff sim` of the fast bench on the sources of 689369d) | fast | printed only |
 | model_delay | at most 25 % | | model | not built (pending) |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
