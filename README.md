@@ -238,7 +238,7 @@ by 4 minutes). It ended with `SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS
 Drawing, extracting and judging the slice, its rule checks and its layout fault took about a
 minute of it. The trimmed bench still sets the wall time, one serial trim search a corner before
 the corner's runs, so a 2-core machine would need about two hours, against the 30 minutes that CI
-aims at. The `ci_time` row stays in `signoff/pending`.
+aims at. A second whole run in a clean clone of commit 250cc36 (the fast bench at trim code 4, documents) ended the same way, with exit code 0, in 3562 s wall and 14532 s CPU (14464 s user and 68 s system, 4.04 CPU hours, 2 minutes over the budget). The `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
