@@ -220,8 +220,6 @@ PORTS = ["vp", "vf", "bup", "trim3", "trim2", "trim1", "trim0", "hold", "clear",
          "ibias_dly", "pd", "b", "g", "gd", "c", "vdd", "vss"]
 SUPPLIES = ["vdd", "vss"]
 
-
-
 # nets that hold still while the slice converts
 QUIET = {"vdd", "vss", "nline", "legx", "ndx0", "ndx2", "ndx02", "tail", "refgate", "dectail", "ibias_cmp",
          "ibias_dly", "trim0", "trim1", "trim2", "trim3", "pd", "pdb", "clear", "hold", "holdn"}
@@ -231,7 +229,21 @@ class LayoutError(RuntimeError):
     pass
 
 
-class Slice:
+class Drawing:
+    """Squares and vias drawn through the owner's own box()."""
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    # vias with their pads
+    def via(self, x, y, levels):
+        for lower, cut, upper in levels:
+            self.square(lower, x, y, PAD1 if lower == "metal1" else PAD)
+            self.square(cut, x, y, VIA)
+            self.square(upper, x, y, PAD)
+
+
+class Slice(Drawing):
     def __init__(self):
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
@@ -245,8 +257,6 @@ class Slice:
     def box(self, name, x0, y0, x1, y1):
         self.top.shapes(self.layers[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     # make one device cell
     def pcell(self, kind, params):
@@ -268,19 +278,8 @@ class Slice:
             iterator.next()
         return boxes
 
-    # vias with their pads
-    def via2(self, x, y):
-        self.square("metal2", x, y, PAD)
-        self.square("via2", x, y, VIA)
-        self.square("metal3", x, y, PAD)
 
-    def via3(self, x, y):
-        self.square("metal3", x, y, PAD)
-        self.square("via3", x, y, VIA)
-        self.square("metal4", x, y, PAD)
-
-
-class Part:
+class Part(Drawing):
     def __init__(self, name):
         self.name = name
         self.flipped = False
@@ -290,15 +289,6 @@ class Part:
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, x, y, levels):
-        for lower, cut, upper in levels:
-            self.square(lower, x, y, PAD1 if lower == "metal1" else PAD)
-            self.square(cut, x, y, VIA)
-            self.square(upper, x, y, PAD)
 
     def mirror(self):
         """Turn the part upside down, so its gates and drains face the channel below."""
@@ -315,7 +305,9 @@ class Part:
 
 
 UP = [("metal1", "via1", "metal2")]
-TO_METAL4 = [("metal2", "via2", "metal3"), ("metal3", "via3", "metal4")]
+VIA2 = [("metal2", "via2", "metal3")]
+VIA3 = [("metal3", "via3", "metal4")]
+TO_METAL4 = VIA2 + VIA3
 DOWN = UP + TO_METAL4
 
 
@@ -571,7 +563,7 @@ def build(output):
         row["well_top"] = top
         slice_.box("nwell", left, bottom, right, top)
 
-    # run one track a net in each channel, with its drops and its spine column
+    # run one track a net in each channel, with its drops and its column
     spans = {}
     labels = {}
     for index, channel in enumerate(channels):
@@ -583,14 +575,14 @@ def build(output):
                 xs.append(x)
                 if direction == "up":
                     slice_.box("metal2", x - 0.1, terminal_y, x + 0.1, track_y)
-                    slice_.via2(x, track_y)
+                    slice_.via(x, track_y, VIA2)
                 else:
                     slice_.box("metal4", x - 0.1, terminal_y, x + 0.1, track_y)
-                    slice_.via3(x, track_y)
+                    slice_.via(x, track_y, VIA3)
             if net in columns:
                 column_x, _ = columns[net]
                 xs.append(column_x)
-                slice_.via3(column_x, track_y)
+                slice_.via(column_x, track_y, VIA3)
                 spans.setdefault(net, []).append(track_y)
             if len(xs) < 2 and net in PORTS:
                 xs.append(xs[0] - 1.0)

@@ -6,6 +6,17 @@ from rotac.waves import MeasureError
 from scripts import triangle
 
 
+def fake_kit(monkeypatch, tmp_path):
+    """A kit folder with one compiled model, and an extracted slice netlist; returns the netlist."""
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    kit.mkdir(parents=True)
+    (kit / "psp103.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    extracted = tmp_path / "slice_joined.spice"
+    extracted.write_text("* slice\n")
+    return extracted
+
+
 def test_a_missing_kit_root_fails_with_its_name(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
@@ -32,12 +43,7 @@ def test_a_kit_without_compiled_models_fails(monkeypatch, tmp_path):
 
 
 def test_a_corner_header_takes_the_locked_corner(monkeypatch, tmp_path):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    kit.mkdir(parents=True)
-    (kit / "psp103.osdi").write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    extracted = tmp_path / "slice_joined.spice"
-    extracted.write_text("* slice\n")
+    extracted = fake_kit(monkeypatch, tmp_path)
     condition = triangle.prepare(tmp_path / "run", "ss_cold", extracted)
     header = (tmp_path / "run" / "header.spice").read_text()
     assert "mos_ss" in header and "res_wcs" in header and "cap_wcs" in header
@@ -56,12 +62,7 @@ def test_an_unknown_corner_fails(monkeypatch, tmp_path):
 
 
 def test_the_netlist_takes_the_extracted_slice(monkeypatch, tmp_path):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    kit.mkdir(parents=True)
-    (kit / "psp103.osdi").write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    extracted = tmp_path / "slice_joined.spice"
-    extracted.write_text("* slice\n")
+    extracted = fake_kit(monkeypatch, tmp_path)
     triangle.prepare(tmp_path / "run", "tt", extracted)
     netlist = (tmp_path / "run" / "netlist.spice").read_text()
     print(netlist)
@@ -71,9 +72,6 @@ def test_the_netlist_takes_the_extracted_slice(monkeypatch, tmp_path):
 
 
 def test_a_missing_extracted_slice_fails(monkeypatch, tmp_path):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    kit.mkdir(parents=True)
-    (kit / "psp103.osdi").write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fake_kit(monkeypatch, tmp_path)
     with pytest.raises(MeasureError, match="no extracted slice"):
         triangle.prepare(tmp_path / "run", "tt", tmp_path / "none.spice")
