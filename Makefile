@@ -9,10 +9,13 @@ TRIM ?= 8
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT ?= build/layout/slice.gds
 TOP ?= slice
+MODEL_RUNS ?= build/signoff/rotac.sim.model/spec/model
+PARTS ?= 1000
+RAMP_PARTS ?= 100
 
 export PYTHON_EXE
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules model model-corners model-yield model-ramp
 
 all: triangle
 
@@ -78,6 +81,18 @@ slice-bench: layout
 
 logic:
 	signoff sim $(CONFIG) logic
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-corners:
+	signoff sim $(CONFIG) model -j $(JOBS)
+
+model-yield: setup model-corners
+	$(PYTHON) scripts/model_sweeps.py yield $(MODEL_RUNS) build/model --parts $(PARTS) --jobs $(JOBS)
+
+model-ramp: setup
+	$(PYTHON) scripts/model_sweeps.py ramp $(MODEL_RUNS) build/model --parts $(RAMP_PARTS) --jobs $(JOBS)
 
 flow:
 	signoff sim $(CONFIG) flow

@@ -1,0 +1,141 @@
+"""ROTAC model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import rotac_model as model
+from rotac.waves import MeasureError
+
+LSB = 0.0125
+
+
+def ideal(tau=1.5e-9, pole=4e-9, clamp=20e-3, latency=1e-9, hysteresis=1e-3, delays=None):
+    """A converter with exact R-2R weights, gain 0.35 and no offset."""
+    gain = np.full(6, 0.35)
+    weight = np.zeros((6, 6))
+    for bit in range(6):
+        for above in range(bit + 1, 6):
+            weight[bit, above] = -0.35 * 0.8 * 2.0 ** (above - 6)
+    vf = np.full(6, 0.36)
+    base = np.array([0.36 - 0.35 * 0.8 * 2.0 ** (bit - 6) for bit in range(6)])
+    network = model.Network(gain, weight, base, vf, np.full(6, tau))
+    comparator = model.Comparator(0.0, hysteresis, pole, pole, clamp, clamp, latency, latency)
+    if delays is None:
+        delays = 1e-9 * 1.38 ** np.arange(16)
+    cleanup = model.Cleanup(np.asarray(delays), 3e-9, 70e-9)
+    return model.Parameters({"vdd": 1.2, "temp": 27, "process": "tt"}, 0.1, 0.9, network, comparator, cleanup,
+                            model.Mismatch(1e-3, 0.002))
+
+
+def test_follow_constant_input_decays_by_its_pole():
+    state = model.follow(np.array(1.0), 0.0, 0.0, 2e-9, math.exp(-1e-9 / 2e-9), 1e-9)
+    assert state == pytest.approx(math.exp(-0.5))
+
+
+def test_follow_ramp_lags_by_slope_times_pole():
+    state, pole, step = 0.0, 2e-9, 0.1e-9
+    for index in range(2000):
+        state = model.follow(state, index * step * 1e6, (index + 1) * step * 1e6, pole, math.exp(-step / pole), step)
+    assert 2000 * step * 1e6 - state == pytest.approx(1e6 * pole, rel=1e-6)
+
+
+def test_settled_bits_give_the_ideal_code_at_code_centres():
+    parameters = ideal()
+    parts = model.nominal(parameters)
+    for code in (0, 1, 21, 31, 32, 33, 47, 63):
+        bits = model.settled_bits(parameters, parts, 0.1 + (code + 0.5) * LSB)[0]
+        assert sum(int(bit) << index for index, bit in enumerate(bits)) == code
+
+
+def test_gray_edges_cancel_where_two_bits_move_together():
+    initial = [True, True, True, True, True, False]  # code 31
+    gray, toggles = model.gray_edges(initial, [(10e-9, 5, True), (12e-9, 4, False), (12e-9, 3, False)])
+    assert gray == [False, False, False, False, True, False]
+    assert toggles[5] == [10e-9]
+    assert toggles[4] == [10e-9, 12e-9]
+    assert toggles[3] == []  # B4 and B3 fell together, so G3 does not move
+    assert toggles[2] == [12e-9]
+
+
+def test_inertial_delay_drops_a_short_pulse_and_delays_a_long_one():
+    assert model.inertial(False, [10e-9, 13e-9], 5e-9) == []
+    assert model.inertial(False, [10e-9, 20e-9], 5e-9) == pytest.approx([15e-9, 25e-9])
+    assert model.inertial(False, [10e-9, 20e-9], 2.5e-9) == pytest.approx([12.5e-9, 22.5e-9])
+
+
+def test_cleanup_hides_a_lagging_lower_bit_only_with_a_long_enough_delay():
+    parameters = ideal()
+    initial = np.array([True, True, True, True, True, False])  # code 31
+    events = [(100e-9, 5, True), (103e-9, 4, False), (106e-9, 3, False), (109e-9, 2, False), (112e-9, 1, False),
+              (118e-9, 0, False)]
+    shown, _ = model.cleanup(initial, events, 25e-9, parameters, 400e-9)
+    assert [interval.code for interval in shown] == [31, 32]
+    shown, _ = model.cleanup(initial, events, 2e-9, parameters, 400e-9)
+    assert {interval.code for interval in shown} - {31, 32}
+
+
+def test_interbit_delays_take_the_nearest_lower_edge_either_way():
+    front = model.FrontEnd(np.zeros((1, 6), bool), [[(300e-9, 5, True), (304e-9, 4, True), (400e-9, 3, True),
+                                                     (397e-9, 2, True)]], 600e-9)
+    found = sorted(model.interbit_delays(front, 0))
+    assert [round(delay * 1e9, 6) for delay, _, _ in found] == [3.0, 4.0]
+    assert [bit for _, bit, _ in found] == [3, 5]
+
+
+def test_fit_recovers_the_comparator_that_made_the_delays():
+    gain, tau, hysteresis = 0.35, 1.5e-9, 1e-3
+    measured = {}
+    for name, step in model.BENCH_STEPS.items():
+        rising = name.endswith("rise")
+        pole, clamp = (3e-9, 15e-3) if rising else (6e-9, 8e-3)
+        delay = model.bench_delays(gain, tau, hysteresis, np.array([pole]), np.array([clamp]), step, LSB, rising)[0]
+        measured[name] = delay + (1.5e-9 if rising else 2.0e-9)
+    pole, clamp, latency, error = model.fit_dynamics(gain, tau, hysteresis, LSB, measured, True)
+    assert error < 0.05e-9
+    assert pole == pytest.approx(3e-9, rel=0.15) and latency == pytest.approx(1.5e-9, abs=0.2e-9)
+    pole, clamp, latency, error = model.fit_dynamics(gain, tau, hysteresis, LSB, measured, False)
+    assert error < 0.15e-9
+    assert pole == pytest.approx(6e-9, rel=0.25) and latency == pytest.approx(2.0e-9, abs=0.4e-9)
+
+
+def test_slower_comparator_lengthens_the_carry_delay():
+    fast, slow = ideal(pole=2e-9), ideal(pole=4e-9)
+    points, _ = model.triangle_points(fast)
+    points = model.converter.truncate(points, 1.2e-6)
+    worst = []
+    for parameters in (fast, slow):
+        front = model.run_front_end(parameters, model.nominal(parameters), points)
+        worst.append(max(delay for delay, _, _ in model.interbit_delays(front, 0)))
+    assert 1.3 < worst[1] / worst[0] < 2.2
+
+
+def test_trim_search_keeps_first_clean_plus_one():
+    parameters = ideal()
+    points, turns = model.triangle_points(parameters)
+    front = model.run_front_end(parameters, model.nominal(parameters), points)
+    first, kept = model.search_trim(front, 0, parameters, turns)
+    assert first is not None and kept == first + 1
+    worst = max(delay for delay, _, _ in model.interbit_delays(front, 0))
+    assert parameters.cleanup.delay[first] > worst > parameters.cleanup.delay[first - 2]
+
+
+def test_record_round_trip():
+    parameters = ideal()
+    again = model.from_record(model.to_record(parameters))
+    assert np.array_equal(again.network.weight, parameters.network.weight)
+    assert again.comparator == parameters.comparator
+    assert np.array_equal(again.cleanup.delay, parameters.cleanup.delay)
+
+
+def test_measured_without_a_block_fails():
+    with pytest.raises(MeasureError):
+        model.from_measured({"lsb": LSB, "network": {}})
+
+
+def test_population_is_the_same_part_at_every_condition():
+    parameters = ideal()
+    first, second = model.population(parameters, 5, 7), model.population(parameters, 5, 7)
+    assert np.array_equal(first.offset, second.offset)
+    assert np.std(model.population(parameters, 4000, 7).offset) == pytest.approx(1e-3, rel=0.05)
