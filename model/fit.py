@@ -35,6 +35,12 @@ STEP_NAMES = {("lsb", True): "lsb_rise", ("lsb", False): "lsb_fall", ("quarter",
               ("quarter", False): "quarter_fall", ("overload", True): "overload_rise", ("overload", False): "overload_fall"}
 HOLD_RAMP = (305e-9, 650e-9)  # the fast ramp of hold_times.sp
 RPPD_MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
+RPPD_SHEET = 260.0  # typical, as the weight sigma depends on ratios only
+RPPD_WIDTH_OFFSET = 0.012e-6  # the kit's rppd subcircuit and its model each add 6 nm
+RPPD_HEAD = 35e-6  # ohm m, the end resistance of each head over the width
+SWITCH_OHMS = 360.0  # the leg switches, between the pmos and nmos figures of the network netlist
+RESISTOR = re.compile(r"^xr(vin|pg|tr|tg)(?P<bit>\d)$|^xr(s|l)(?P<leg_bit>\d)_\d$")
+SWITCH = re.compile(r"^xm[pn](?P<bit>\d)_(?P<leg>\d)$")
 
 
 def process_of(header_text):
@@ -232,14 +238,6 @@ def resistor_sigma(mismatch, width, length):
     return math.sqrt(sheet ** 2 + across ** 2 + along ** 2)
 
 
-RESISTOR = re.compile(r"^xr(vin|pg|tr|tg)(?P<bit>\d)$|^xr(s|l)(?P<leg_bit>\d)_\d$")
-SWITCH = re.compile(r"^xm(?P<side>[pn])(?P<bit>\d)_(?P<leg>\d)$")
-SWITCH_OHMS = 360.0  # the legs' switches, between the pmos and nmos figures of the network netlist
-RPPD_SHEET = 260.0
-RPPD_WIDTH_OFFSET = 0.012e-6  # the kit's rppd subcircuit and model each add 6 nm
-RPPD_HEAD = 35e-6  # ohm m, the end resistance of each head over the width
-
-
 def network_parts(netlist, bit):
     """The rppd and leg switches of network bit's VP side, from the cells netlist.
 
@@ -346,6 +344,9 @@ def measure(condition, folder, jobs=2, report=print, process=None):
     ngspice processes at a time.
     """
     folder = Path(folder)
+    for path in (condition.header, condition.netlist):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path}: no such file")
     found = process_of(condition.header_text())
     if process is not None and process.lower() != found:
         raise MeasureError(f"the header's process is {found}, not {process}")

@@ -1,5 +1,6 @@
 """Block runs for the model fit, read from synthetic records"""
 
+import json
 import math
 import subprocess
 from pathlib import Path
@@ -331,6 +332,8 @@ def test_process_of_a_header():
 def condition(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
+    if not (tmp_path / "cells.spice").exists():
+        (tmp_path / "cells.spice").write_text("* cells\n")
     return Condition(str(header), str(tmp_path / "cells.spice"), 1.2, 27.0,
                      {"vref": 0.8, "ibias": 10e-6, "rsrc": 1000, "vinlo": 0.1, "vinhi": 0.9})
 
@@ -387,3 +390,71 @@ def test_measure_checks_the_process_before_any_run(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(MeasureError):
         fit.measure(condition(tmp_path), tmp_path / "out", report=lambda _: None)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    missing = condition(tmp_path)
+    missing.netlist = str(tmp_path / "none.spice")
+    with pytest.raises(MeasureError, match="none.spice"):
+        fit.measure(missing, tmp_path / "out", report=lambda _: None)
+
+
+def test_measure_places_each_run_and_writes_every_figure(tmp_path, monkeypatch):
+    print("measure with synthetic records in place of every run")
+    kit = tmp_path / "kit"
+    dc_cases.write_kit(kit)
+    write_rppd_lib(kit)
+    dc_cases.write_netlist(tmp_path / "cells.spice")
+    with (tmp_path / "cells.spice").open("a") as netlist:
+        netlist.write((ROOT / "analog" / "network.spice").read_text())
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    taus = [1.7e-9, 1.8e-9, 1.9e-9, 1.75e-9, 0.9e-9, 1.5e-9]
+    placed = {}
+
+    def simulate(condition, deck, folder, params=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        placed[Path(deck).stem] = params
+        if Path(deck).stem == "network_levels":
+            levels_files(folder, gain=0.378, vf=0.3581)
+        elif Path(deck).stem == "comparator_offsets":
+            for device in dc_cases.post.DEVICES:
+                dc_cases.write_case(folder, device, 0.6e-3, -0.2e-3, dc_cases.SHIFT)
+            dc_cases.write_case(folder, "ref", 0.6e-3, -0.2e-3, 0.0)
+        elif Path(deck).stem == "comparator_steps":
+            time, source, out = step_cases.step_waves()
+            write(folder / "comparator_steps.txt", time, {"v(vsource)": source, "v(out)": out})
+        elif Path(deck).stem == "network_tau":
+            tau_file(folder, taus)
+        elif Path(deck).stem == "delay_codes":
+            for code in range(16):
+                delay_cases.sweep_file(folder, code, 1e-9 * 1.37 ** code, 1.1e-9 * 1.37 ** code)
+        else:
+            hold_record(folder, limit=72.0)
+
+    monkeypatch.setattr(fit, "simulate", simulate)
+    measured = fit.measure(condition(tmp_path), tmp_path / "out", jobs=2, process="ss", report=print)
+    assert sorted(placed) == ["comparator_offsets", "comparator_steps", "delay_codes", "hold_times", "network_levels",
+                              "network_tau"]
+    assert placed["comparator_offsets"] == {"threshold": pytest.approx(0.3581)}
+    assert placed["comparator_steps"] == {"centre": pytest.approx(measured["comparator"]["centre"])}
+    assert measured["comparator"]["centre"] == pytest.approx(fit.trip_centre(measured["network"], 0.2e-3, 0.1))
+    assert measured["condition"] == {"vdd": 1.2, "temp": 27.0, "process": "ss"}
+    assert measured["lsb"] == pytest.approx(LSB)
+    assert measured["network"]["tau"] == pytest.approx(taus, rel=0.02)
+    assert measured["comparator"]["delays"]["quarter_rise"] == pytest.approx(7e-9, abs=0.1e-9)
+    assert measured["delay"]["fall"][15] == pytest.approx(1.1e-9 * 1.37 ** 15, rel=0.01)
+    assert measured["hold"]["release_limit"] == pytest.approx(72e-9, abs=0.1e-9)
+    assert 0 < measured["weight_sigma"] < 0.02 and measured["weight_sigma_source"]
+    assert measured["comparator"]["offset_sigma_source"].startswith("comparator_dc")
+    written = json.loads((tmp_path / "out" / "measured.json").read_text())
+    assert written["network"]["weight"] == measured["network"]["weight"]
+
+
+def test_measure_fails_where_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+    def simulate(condition, deck, folder, params=None):
+        raise MeasureError(f"{Path(deck).stem}: ngspice reported: timestep too small")
+
+    monkeypatch.setattr(fit, "simulate", simulate)
+    with pytest.raises(MeasureError, match="timestep too small"):
+        fit.measure(condition(tmp_path), tmp_path / "out", jobs=1, report=print)
+    assert not (tmp_path / "out" / "measured.json").exists()
