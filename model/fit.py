@@ -298,37 +298,39 @@ def vp_level(resistors, switches, ohms, vin, high, vref):
     return float(np.linalg.solve(matrix, current)[index[vp[0]]])
 
 
-def weight_sigma(netlist, pdk_root, vref):
-    """Largest relative 1-sigma of a weight referred to the source, weight[k][j] / gain[k], over
-    every network and leg, from the rppd mismatch of the network's own resistors.
+def weight_sigmas(netlist, pdk_root, vref):
+    """Relative 1-sigma of every weight referred to the source, weight[k][j] / gain[k], from the
+    rppd mismatch of the resistors on network k's VP side (0 where j <= k). The VF dividers set
+    the threshold, not a weight, so they are left out.
 
     Each resistor's share is its sensitivity, taken by a 1 % change in a nodal solution of the
     network, times its sigma by the R3 mismatch equations with the kit's coefficients.
     """
     mismatch = rppd_mismatch(pdk_root)
-    worst = 0.0
+    sigmas = [[0.0] * BITS for _ in range(BITS)]
     for bit in range(BITS - 1):
         resistors, switches = network_parts(netlist, bit)
         nominal = [rppd_ohms(width, length) for *_, width, length in resistors]
-        sigmas = [resistor_sigma(mismatch, width, length) * RPPD_SHEET * length / (width + RPPD_WIDTH_OFFSET) / value
+        # only the body varies, not the heads
+        spread = [resistor_sigma(mismatch, width, length) * RPPD_SHEET * length / (width + RPPD_WIDTH_OFFSET) / value
                   for (*_, width, length), value in zip(resistors, nominal)]
 
         def referred(ohms, leg):
-            gain = vp_level(resistors, switches, ohms, 1.0, set(), vref) - vp_level(resistors, switches, ohms, 0.0, set(), vref)
-            return (vp_level(resistors, switches, ohms, 0.0, {leg}, vref) - vp_level(resistors, switches, ohms, 0.0, set(), vref)) / gain
+            low = vp_level(resistors, switches, ohms, 0.0, set(), vref)
+            gain = vp_level(resistors, switches, ohms, 1.0, set(), vref) - low
+            return (vp_level(resistors, switches, ohms, 0.0, {leg}, vref) - low) / gain
 
         for leg in switches:
             if leg <= bit:
                 raise MeasureError(f"network {bit} has a leg of bit {leg}")
             reference = referred(nominal, leg)
             total = 0.0
-            for position, sigma in enumerate(sigmas):
+            for position, sigma in enumerate(spread):
                 moved = list(nominal)
                 moved[position] *= 1.01
-                sensitivity = (referred(moved, leg) / reference - 1) / 0.01
-                total += (sensitivity * sigma) ** 2
-            worst = max(worst, math.sqrt(total))
-    return worst
+                total += ((referred(moved, leg) / reference - 1) / 0.01 * sigma) ** 2
+            sigmas[bit][leg] = math.sqrt(total)
+    return sigmas
 
 
 def children_cpu():
@@ -367,12 +369,12 @@ def measure(condition, folder, jobs=2, report=print, process=None):
 
     def comparator():
         levels = network_levels(run("network_levels", DECKS / "network_levels.sp"), vdd, params["vref"])
-        result = comparator_levels(run("comparator_offsets", DECKS / "comparator_offsets.sp", {"threshold": levels["vf"][0]}),
-                                   condition.netlist, vdd, pdk_root)
+        offsets = run("comparator_offsets", DECKS / "comparator_offsets.sp", {"threshold": levels["vf"][0]})
+        result = comparator_levels(offsets, condition.netlist, vdd, pdk_root)
         result["centre"] = trip_centre(levels, result["offset"], params["vinlo"])
         report(f"steps around {result['centre']:.5f} V at the source")
-        result["delays"] = step_delays(run("comparator_steps", DECKS / "comparator_steps.sp", {"centre": result["centre"]}),
-                                       vdd, condition.lsb)
+        steps = run("comparator_steps", DECKS / "comparator_steps.sp", {"centre": result["centre"]})
+        result["delays"] = step_delays(steps, vdd, condition.lsb)
         return levels, result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -389,7 +391,10 @@ def measure(condition, folder, jobs=2, report=print, process=None):
             pool.shutdown(wait=True, cancel_futures=True)
             raise
 
-    sigma = weight_sigma(condition.netlist, pdk_root, params["vref"])
+    sigmas = weight_sigmas(condition.netlist, pdk_root, params["vref"])
+    comparator_result["offset_source"] = (
+        "offset and hysteresis from .dc sweeps of the input difference, up and down, with both inputs at "
+        "the VF0 of the network levels")
     comparator_result["offset_sigma_source"] = (
         "comparator_dc estimate: each matched device's threshold moved by 2 mV in turn, its trip shift "
         "times the kit's threshold mismatch over sqrt(W L), summed in quadrature")
@@ -400,11 +405,13 @@ def measure(condition, folder, jobs=2, report=print, process=None):
         "comparator": comparator_result,
         "delay": results["delay"],
         "hold": results["hold"],
-        "weight_sigma": sigma,
+        "weight_sigma": max(max(row) for row in sigmas),
+        "weight_sigma_each": sigmas,
         "weight_sigma_source": (
-            "largest over every network and leg of weight[k][j] / gain[k], from the rppd smm_rsh, smm_w and "
-            "smm_l of the kit's resistors_mod_mismatch.lib by the R3 mismatch equations, each resistor's "
-            "sensitivity from a nodal solution of its network with 360 ohm switches and an ideal VIN"),
+            "largest over every network and leg of weight[k][j] / gain[k] (each in weight_sigma_each), "
+            "from the VP-side resistors' rppd smm_rsh, smm_w and smm_l of the kit's "
+            "resistors_mod_mismatch.lib by the R3 mismatch equations, each resistor's sensitivity from a "
+            "nodal solution of its network with 360 ohm switches and an ideal VIN"),
         "cpu_seconds": children_cpu() - spent,
         "wall_seconds": clock.monotonic() - started,
     }

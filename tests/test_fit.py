@@ -313,12 +313,14 @@ def test_weight_sigma_of_the_project_network(tmp_path):
     for leg in switches:
         assert changes[leg] / changes[5] == pytest.approx(2.0 ** (leg - 5), rel=0.02)
 
-    sigma = fit.weight_sigma(netlist, tmp_path, VREF)
-    assert 1e-3 < sigma < 2e-2
+    sigmas = fit.weight_sigmas(netlist, tmp_path, VREF)
+    assert all(sigmas[bit][leg] == 0.0 for bit in range(6) for leg in range(bit + 1))
+    assert all(1e-3 < sigmas[bit][leg] < 2e-2 for bit in range(5) for leg in range(bit + 1, 6))
 
-    # twice every coefficient gives twice the sigma
+    # twice every coefficient gives twice every sigma
     write_rppd_lib(tmp_path, rsh=3.0, width=0.02, length=0.02)
-    assert fit.weight_sigma(netlist, tmp_path, VREF) == pytest.approx(2 * sigma, rel=1e-3)
+    assert fit.weight_sigmas(netlist, tmp_path, VREF) == [pytest.approx([2 * value for value in row], rel=1e-3)
+                                                           for row in sigmas]
 
 
 # runs
