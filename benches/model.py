@@ -93,6 +93,9 @@ def main():
     figure("interbit_ns", worst_model * 1e9)
     figure("delay_error_pct", abs(worst_model - worst_transistors) / worst_transistors * 100)
     figure("fit_error_ns", fit_error * 1e9)
+    comparator, gain = parameters.comparator, float(np.mean(parameters.network.gain))
+    figure("hysteresis_mv", comparator.hysteresis / gain * 1e3)
+    figure("offset_sigma_mv", parameters.mismatch.offset_sigma / gain * 1e3)
 
     # trim on the model at the corner's own supply and temperature
     first, kept = rotac_model.search_trim(front, 0, parameters, turns)
