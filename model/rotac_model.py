@@ -425,12 +425,16 @@ class Yield:
     kept: list
     every_code: list  # each part shows every code with no false code over the limit at the corner
     worst_false_ns: list
+    nominal: tuple  # first clean and kept code of the part without mismatch at the trim condition
 
 
 def trim_yield(trimming, corner, count, seed, report=print):
     """Trim count parts at the trim condition, then hold each part's code at the corner."""
     parts_trimming, parts_corner = population(trimming, count, seed), population(corner, count, seed)
     points, turns = triangle_points(trimming)
+    report("the part without mismatch at the trim condition")
+    front = run_front_end(trimming, nominal(trimming), points, seed=seed)
+    nominal_codes = search_trim(front, 0, trimming, turns)
     report(f"{count} parts at the trim condition")
     front = run_front_end(trimming, parts_trimming, points, seed=seed)
     found = [search_trim(front, part, trimming, turns) for part in range(count)]
@@ -446,7 +450,7 @@ def trim_yield(trimming, corner, count, seed, report=print):
         result = judge(front, part, kept, corner, turns)
         every.append(result.clean)
         worst.append(result.worst_false_ns)
-    return Yield([first for first, _ in found], [kept for _, kept in found], every, worst)
+    return Yield([first for first, _ in found], [kept for _, kept in found], every, worst, nominal_codes)
 
 
 def ramp_points(parameters, seconds_per_lsb):

@@ -16,7 +16,6 @@ from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-TRIM_CONDITION = (1.2, 27.0)
 SEED = 2024
 
 
@@ -33,13 +32,14 @@ def trimming_parameters(runs, corner, folder):
     the corner is not itself the trim condition."""
     parameters = corner_parameters(runs, corner)
     condition = parameters.condition
-    if (float(condition["vdd"]), float(condition["temp"])) == TRIM_CONDITION:
+    run = json.loads((Path(runs) / corner / "condition.json").read_text())
+    trim_condition = (run["params"]["trimvdd"], run["params"]["trimtemp"])
+    if (float(condition["vdd"]), float(condition["temp"])) == trim_condition:
         return parameters
     from model.fit import measure
     from model.noise import estimate
 
-    run = json.loads((Path(runs) / corner / "condition.json").read_text())
-    trimming = converter.Condition(run["header"], run["netlist"], *TRIM_CONDITION, run["params"])
+    trimming = converter.Condition(run["header"], run["netlist"], *trim_condition, run["params"])
     measured = measure(trimming, folder / "blocks", 2, lambda line: print(f"{corner} trim condition: {line}", flush=True))
     measured.setdefault("vinlo", parameters.vinlo)
     noise = estimate(trimming, folder / "noise")
@@ -47,10 +47,21 @@ def trimming_parameters(runs, corner, folder):
     return fitted
 
 
-def yield_at(runs, corner, count, out):
+def trim_fits(runs, out, pool):
+    """Parameters at the trim condition for each corner, one fit a process."""
+    by_process = {}
+    for corner in CORNERS:
+        by_process.setdefault(corner_parameters(runs, corner).condition["process"], corner)
+    futures = {process: pool.submit(trimming_parameters, runs, corner, Path(out) / f"trim_{process}")
+               for process, corner in by_process.items()}
+    fitted = {process: rotac_model.to_record(future.result()) for process, future in futures.items()}
+    return {corner: fitted[corner_parameters(runs, corner).condition["process"]] for corner in CORNERS}
+
+
+def yield_at(runs, corner, count, out, trimming):
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
-    trimming = trimming_parameters(runs, corner, folder)
+    trimming = rotac_model.from_record(trimming)
     parameters = corner_parameters(runs, corner)
     result = rotac_model.trim_yield(trimming, parameters, count, SEED, report=lambda line: print(f"{corner}: {line}", flush=True))
     record = dataclasses.asdict(result)
@@ -60,12 +71,12 @@ def yield_at(runs, corner, count, out):
 
 
 def summarise_yield(results, count):
-    lines = ["| Corner | Parts | Every code after trim | No clean code | First clean codes (code: parts) |",
-             "|---|---|---|---|---|"]
+    lines = ["| Corner | Part without mismatch: first clean, kept | Parts | Every code after trim | No clean code | First clean codes (code: parts) |",
+             "|---|---|---|---|---|---|"]
     for corner, result in results:
         firsts = [code for code in result.first_clean if code is not None]
         spread = ", ".join(f"{code}: {firsts.count(code)}" for code in sorted(set(firsts)))
-        lines.append(f"| {corner} | {count} | {sum(result.every_code) / count * 100:.1f} % | "
+        lines.append(f"| {corner} | {result.nominal[0]}, {result.nominal[1]} | {count} | {sum(result.every_code) / count * 100:.1f} % | "
                      f"{result.first_clean.count(None)} | {spread} |")
     return "\n".join(lines)
 
@@ -109,7 +120,9 @@ def main():
 
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         if arguments.sweep == "yield":
-            futures = [pool.submit(yield_at, arguments.runs, corner, arguments.parts, arguments.out) for corner in CORNERS]
+            trims = trim_fits(arguments.runs, arguments.out, pool)
+            futures = [pool.submit(yield_at, arguments.runs, corner, arguments.parts, arguments.out, trims[corner])
+                       for corner in CORNERS]
             table = summarise_yield([future.result() for future in futures], arguments.parts)
         else:
             futures = [pool.submit(ramp_at, arguments.runs, corner, arguments.parts, arguments.lsb_time, arguments.step,

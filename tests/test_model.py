@@ -139,3 +139,13 @@ def test_population_is_the_same_part_at_every_condition():
     first, second = model.population(parameters, 5, 7), model.population(parameters, 5, 7)
     assert np.array_equal(first.offset, second.offset)
     assert np.std(model.population(parameters, 4000, 7).offset) == pytest.approx(1e-3, rel=0.05)
+
+
+def test_ramp_linearity_sees_an_offset_bit_zero():
+    parameters = ideal()
+    parts = model.nominal(parameters)
+    flat = model.ramp_linearity(parameters, parts, [9], 0.3e-6, 0.5e-9, 3)[0]
+    assert flat.dnl_lsb < 0.1 and flat.inl_lsb < 0.1 and not flat.missing
+    parts.offset[0, 0] = 0.3 * LSB * 0.35
+    shifted = model.ramp_linearity(parameters, parts, [9], 0.3e-6, 0.5e-9, 3)[0]
+    assert 0.2 < shifted.dnl_lsb < 0.4
