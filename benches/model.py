@@ -1,5 +1,6 @@
 """ROTAC model bench"""
 
+import dataclasses
 import json
 import os
 import sys
@@ -20,6 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 RAW = [f"b{bit}" for bit in range(5, -1, -1)]
 FIT_JOBS = 2
+RAMP_LSB_TIME = 0.5e-6
+RAMP_STEP = 0.5e-9
 
 
 def condition_from(environment):
@@ -80,8 +83,9 @@ def main():
     parameters, fit_error = rotac_model.from_measured(measured, noise)
     (folder / "parameters.json").write_text(json.dumps(rotac_model.to_record(parameters, fit_error), indent=1))
 
-    # the model on the same triangle
-    front = rotac_model.run_front_end(parameters, rotac_model.nominal(parameters), points)
+    # the model on the same triangle, without its noise term, because the transistors are silent in transient
+    silent = dataclasses.replace(parameters, noise_rms=0.0)
+    front = rotac_model.run_front_end(silent, rotac_model.nominal(silent), points)
     modelled = rotac_model.interbit_delays(front, 0)
     if not transistors or not modelled:
         raise MeasureError("no inter-bit delay was found on the triangle")
@@ -98,11 +102,19 @@ def main():
     figure("offset_sigma_mv", parameters.mismatch.offset_sigma / gain * 1e3)
 
     # trim on the model at the corner's own supply and temperature
-    first, kept = rotac_model.search_trim(front, 0, parameters, turns)
+    first, kept = rotac_model.search_trim(front, 0, silent, turns)
     if kept is None:
         raise MeasureError("no trim code runs clean on the model")
     figure("first_clean_code", first)
     figure("trim_code", kept)
+
+    # the same with noise, and a slow ramp for the static figures
+    noisy = rotac_model.run_front_end(parameters, rotac_model.nominal(parameters), points)
+    figure("interbit_noise_ns", max(delay for delay, _, _ in rotac_model.interbit_delays(noisy, 0)) * 1e9)
+    static = rotac_model.ramp_linearity(parameters, rotac_model.nominal(parameters), [kept], RAMP_LSB_TIME, RAMP_STEP, 3)[0]
+    figure("dnl_lsb", static.dnl_lsb)
+    figure("inl_lsb", static.inl_lsb)
+    figure("missing_codes", len(static.missing))
 
     # noise, an estimate from .noise
     print(f"input-referred noise {noise['input_rms'] * 1e6:.1f} uV rms over {noise['bandwidth'] / 1e6:.0f} MHz "
