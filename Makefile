@@ -12,7 +12,7 @@ TOP ?= slice
 
 export PYTHON_EXE
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules plots
 
 all: triangle
 
@@ -32,6 +32,13 @@ layout: setup gds
 	rm -f build/extracted/slice.spice build/extracted/slice_joined.spice
 	signoff extract signoff/slice.toml slice -D joined=
 	$(PYTHON) -m rotac.fingers build/extracted/slice.spice build/extracted/slice_joined.spice
+
+plots: setup layout
+	signoff sim $(CONFIG) ramp --corner tt -j $(JOBS) --out build/datasheet/ramp
+	signoff sim $(CONFIG) delay --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/datasheet/delay
+	$(PYTHON) scripts/triangle.py build/datasheet/triangle
+	$(PYTHON) scripts/steps.py tt 4 build/datasheet/steps
+	$(PYTHON) scripts/plots.py
 
 layout-picture: gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/slice.gds -rd png=doc/layout.png

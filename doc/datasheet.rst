@@ -1,0 +1,490 @@
+ROTAC datasheet
+===============
+
+ROTAC is a 6-bit clockless analog-to-digital converter macro on IHP SG13G2, made to follow the
+current-sense voltage of a motor-control microcontroller. Its output D[5:0] always holds a code
+that the input has passed through, so a timer capture or a protection comparator in the digital
+part can sample it at any moment without a conversion request or a busy flag.
+
+Every figure below names the run that produced it and whether it comes from the schematic, from
+the drawn bit slice after extraction, or from a mix of the two. The runs are listed under Sources
+of the figures. None of the figures is a sign-off: the last whole sign-off run ended open, with
+the rows listed under Open items still failing.
+
+Operation
+---------
+
+The six bits are resolved at once by six continuous-time comparators (asynchronous parallel
+successive approximation). The comparator of bit k looks at the input through its own R-2R
+weighting network, into which the bits above k are fed back, and compares the network's node
+with a threshold divided from VREF. A change of input therefore ripples from bit 5 down to bit 0
+without a clock. The legs of the networks are switched by drivers supplied from VREF, so the
+transfer follows VREF rather than VDD.
+
+While the ripple runs, the raw bits pass through codes that the input never had. These false
+codes are removed after the comparators:
+
+* the raw bits are Gray-coded, so that one input step changes one Gray bit;
+* each Gray bit passes an inertial delay, set by TRIM[3:0], that lets an edge through only once
+  it has stayed put for longer than the slowest bit below can take to settle;
+* a common hold keeps all six latches closed until the bits agree after a step, then releases
+  them together;
+* a decoder of equal depth on every output turns the cleaned Gray code back into binary.
+
+The input VIN is specified at the source, ahead of a 1 kOhm source resistance, and the code is
+floor((VIN - 0.1 V) / 12.5 mV), from 0 at 0.1 V to 63 at 0.9 V.
+
+.. figure:: layout.png
+   :width: 300px
+
+   The drawn bit slice (comparator, inertial delay and cleanup gate), of which the macro holds
+   six. Drawn by ``layout/slice.py`` and pictured by ``make layout-picture``.
+
+Ports
+-----
+
+Analog macro (``analog/rotac.spice``, subcircuit ``rotac``):
+
+========= ========= ==============================================================================
+Port      Direction Function
+========= ========= ==============================================================================
+VDD       supply    1.08 to 1.32 V
+VSS       supply    ground
+VIN       input     the voltage to convert, 0.1 to 0.9 V, driven through a 1 kOhm source
+VREF      input     0.8 V reference for the networks, their leg drivers and the threshold divider
+IBIAS     input     10 uA bias current into the pin
+TRIM[3:0] input     inertial delay code, 0 for the shortest delay, set by the trim procedure
+PD        input     power-down, active high; D reads 000000 while it is asserted
+D[5:0]    output    binary code, D5 the most significant bit
+========= ========= ==============================================================================
+
+Control logic (``rtl/rotac_ctrl.sv``), which sits between the peripheral bus and the macro and is
+described in ``doc/control_logic.rst``:
+
+========= ========= ==============================================================================
+Port      Direction Function
+========= ========= ==============================================================================
+clk       input     bus clock, 50 MHz
+rst_n     input     asynchronous reset, active low
+trim_we   input     loads ``trim_d`` into the trim register at a rising edge of ``clk``
+trim_d    input     trim code to load, 4 bits
+pd_req    input     high requests power-down
+capture   input     requests a new code in ``code_q``
+d         input     D[5:0] of the macro, asynchronous to ``clk``
+trim      output    drives TRIM[3:0] of the macro; reset value 8
+pd        output    drives PD of the macro; reset value 1 (powered down)
+code_q    output    the last captured code, 6 bits
+ready     output    high once the macro has been powered for 64 clocks
+========= ========= ==============================================================================
+
+Note that the trim register resets to 8, which is not the code that the trim procedure keeps on
+the extracted slice (see Trim). Your firmware must write the stored trim code with ``trim_we``
+after every reset, before it clears ``pd_req``.
+
+Operating conditions
+--------------------
+
+The figures in this datasheet hold only for the conditions below, which are those of every
+testbench of the project.
+
+=============================== ==========================================================================
+Quantity                        Condition
+=============================== ==========================================================================
+Supply VDD                      1.08 to 1.32 V
+Junction temperature            -40 to 125 C
+Input range                     0.1 to 0.9 V at the source, 12.5 mV an LSB
+Input source resistance         1 kOhm, with 1 ns edges in the testbenches
+Reference VREF                  0.8 V, driven through 10 Ohm in the testbenches
+Bias IBIAS                      10 uA, from a current source with 10 MOhm across it
+Output load                     each D bit drives the D pin of one ``sg13g2_dfrbp_1``
+Trim condition                  27 C and 1.2 V, once in test
+=============================== ==========================================================================
+
+The corners simulated are tt (typical process, 1.2 V, 27 C), ss_hot (slow, 1.08 V, 125 C),
+ss_cold (slow, 1.08 V, -40 C) and ff_cold (fast, 1.32 V, -40 C), with the resistors and
+capacitors at their worst case at the slow corners and at their best case at the fast one.
+
+Modes
+-----
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+With PD low the macro converts continuously. A code change on a slow input reaches D once the
+inertial delay and the hold have passed, and a step of the input settles in the times listed
+under Specification limits (step_settle). The two plots below are from the whole converter with
+the extracted slice at tt and trim code 4.
+
+.. figure:: triangle.png
+
+   A 200 kHz full-scale triangle (0.1 to 0.9 V) through the whole converter with the extracted
+   slice at tt and trim code 4, run by ``scripts/triangle.py`` (the script of ``make triangle``)
+   on the sources of 07213b6 as four quarters, each started settled. Every code from 0 to 63 appears on the way
+   up and on the way down. The red marks are codes that D held for less than 1 ns, the longest
+   0.11 ns. The run reads a largest inter-bit delay of 9.47 ns and a cleanup delay of 13.29 to
+   13.39 ns.
+
+.. figure:: steps.png
+
+   The step set at tt and trim code 4, whole converter with the extracted slice, from ``make
+   steps CORNER=tt TRIM=4`` (``scripts/steps.py``) on the sources of 07213b6. Each step is placed
+   0.25 LSB from the transitions that the same run's triangle period found, and the set ends with
+   a step to 47.75 LSB that keeps rising. Every step settled. The slowest took 69.4 ns (63 to 21.25
+   LSB). Three steps showed a code off the input's path, the longest for 15.16 ns, and the
+   longest code held under 1 ns lasted 0.27 ns.
+
+Time from each step to the settled code in the same run (tt, trim code 4, extracted slice):
+
+============== ============= ============== =============
+Step (LSB)     Settled after Step (LSB)     Settled after
+============== ============= ============== =============
+0 to 21.25     65.4 ns       21.25 to 0     22.1 ns
+0 to 30.75     35.3 ns       30.75 to 0     23.1 ns
+0 to 33.25     46.7 ns       33.25 to 0     21.0 ns
+0 to 42.75     67.7 ns       42.75 to 63    21.9 ns
+63 to 21.25    69.4 ns       21.25 to 63    22.0 ns
+63 to 30.75    47.9 ns       30.75 to 63    21.0 ns
+63 to 33.25    36.1 ns       33.25 to 63    22.8 ns
+63 to 0        23.2 ns       0 to 63        20.8 ns
+============== ============= ============== =============
+
+The same steps take up to 83.9 ns at ss_hot and 83.5 ns at ss_cold, and 60.4 ns at ff_cold
+(trimmed bench, CI run of daf263a, extracted slice).
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+Asserting PD removes every bias current, pulls each raw bit low and clears every cleanup latch,
+so D reads 000000 for as long as PD is high. VREF keeps feeding the networks during power-down,
+so the reference source still carries their load.
+
+After PD falls, the latches stay cleared until a wake-up timer that follows the bias tree's
+settling has run and every Gray bit agrees with its delayed copy. D then moves from 000000
+straight to the code of the input, without passing through another code. The time from the
+falling edge of PD to the first valid code is given below. The control logic raises ``ready``
+64 clocks (1.28 us at 50 MHz) after it releases PD, well beyond this time, so a code captured
+while ``ready`` is high never comes from power-down or from the wake-up.
+
+============ =============================== ===========================================================================
+Corner       First valid code after PD falls Run, view
+============ =============================== ===========================================================================
+tt, 27 C     214.0 ns                        ``make bench BENCH=pd CORNER=tt`` on the sources of 07213b6, extracted slice
+tt, 125 C    221.7 ns                        the same run
+ss_hot       231 ns                          pd bench on the sources of 5a6c32a, schematic slice
+ss_cold      229 ns                          pd bench on the sources of 5a6c32a, schematic slice
+ff_cold      194 ns                          pd bench on the sources of 5a6c32a, schematic slice
+============ =============================== ===========================================================================
+
+The pd bench runs at trim code 8 and releases PD with the input at code 2 and again at code 21.
+In the tt run above, D showed 000000 until the first valid code and then only the input's code,
+apart from codes 16 and 17 for less than 0.003 ns after the release at code 21. The comparators
+had settled 100 to 135 ns after the release, and the latches were released after 213 ns at
+27 C and 221 ns at 125 C.
+
+Trim
+----
+
+The inertial delay must be longer than the largest delay between two neighbouring bits, so that
+it hides every false code, and shorter than the time that the fastest input of interest spends in
+one code, so that no code is swallowed. The delay cell's own spread over process is larger than
+that window, so each part is trimmed once in test. The procedure is ``trim/trim.py``:
+
+#. Hold the part at 27 C and 1.2 V, with PD low and VREF and IBIAS applied.
+#. Drive VIN with a 200 kHz full-scale triangle (0.1 to 0.9 V) through the 1 kOhm source.
+#. Set TRIM to 0 and watch D over one period. The code is clean when every code from 0 to 63
+   appears and no code off the input's path is held for longer than 0.5 ns. A code's run can
+   stop at its first false code.
+#. Step TRIM up by one (1, 2, 3, ...) until the first clean code.
+#. Keep the first clean code plus one, and store it. The extra step leaves margin for the delay
+   and the inter-bit delays to move apart once supply and temperature leave the trim condition.
+
+The kept code is then held at every supply and temperature. The sign-off's trimmed bench repeats
+this search at each corner's process at 27 C and 1.2 V, then runs the corner with the kept code.
+The project starts the search's triangle just below the carry to code 32 (code 30 rising), where
+a code that is too short shows its false code within about 100 ns.
+
+Codes kept, trimmed bench in the CI run of daf263a, whole converter with the extracted slice:
+
+======= ======= ================ ========= ============================= ===================== ============================
+Corner  Process First clean code Kept code Delay ratio at trim condition Delay ratio at corner Largest inter-bit delay (ns)
+======= ======= ================ ========= ============================= ===================== ============================
+tt      tt      3                4         1.42                          1.42                  9.5
+ss_hot  ss      3                4         1.46                          1.23                  12.0
+ss_cold ss      3                4         1.46                          1.72                  11.3
+ff_cold ff      4                5         1.76                          1.88                  8.0
+======= ======= ================ ========= ============================= ===================== ============================
+
+The delay ratio is the kept code's cleanup delay divided by the largest inter-bit delay on the
+triangle. On the schematic slice the same search kept codes 8 and 9 (CI run of 49fec08). The
+extracted slice keeps lower codes because the wiring of the delay's ramp nodes (11.1 and 15.7 fF
+against 1 fF estimated) lengthens every code's delay.
+
+.. figure:: delay_trim.png
+
+   Delay of the inertial delay cell against TRIM at the four corners, from the delay bench's
+   sweep of every code (``signoff sim signoff/rotac.toml delay`` in ``make plots`` on the sources
+   of 07213b6), schematic cell without wiring. The run at ff_cold stops with "timestep too small"
+   later in the bench, in its glitch test at code 15, after every sweep has finished, so ff_cold
+   has no glitch or release figures from this run. Note that the schematic reads 3.1 ns at code 4
+   at tt, while the same code reads 13.3 ns in the extracted slice (``make triangle``). Use the
+   plot for the shape of the curve and not for the delay of a code in the drawn macro.
+
+Specification limits
+--------------------
+
+Status is "met" where every corner that the row holds is within the limit. A row that is
+listed in ``signoff/pending`` is shown as not met, with the best figure reached. The
+whole-converter benches (staircase, trimmed, fast, pd) simulate the extracted slice in all six
+positions with the networks, bias tree, hold and decoder from their schematics. The
+threshold-setting benches (ramp, hysteresis) hold the schematic comparators and cleanup gates.
+
+Binding rows, CI run of daf263a unless stated:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 34 14 8
+
+   * - Row
+     - Limit
+     - Figure
+     - Bench, view
+     - Status
+   * - function_tt
+     - no code wrong at 16 code centres, tt
+     - 0 wrong of 16
+     - staircase, extracted slice
+     - met
+   * - function
+     - within 1 LSB at the code centres, every corner
+     - 0 (tt, ff_cold), 1 (ss_hot, ss_cold)
+     - staircase, extracted slice
+     - met
+   * - missing_codes
+     - none on a slow ramp, every corner
+     - 0 at every corner
+     - ramp, schematic
+     - met
+   * - dnl
+     - at most 0.5 LSB, every corner
+     - 0.33 (tt), 0.39 (ss_hot), 0.34 (ss_cold), 0.31 LSB (ff_cold)
+     - ramp, schematic
+     - met
+   * - inl
+     - endpoint INL at most 1 LSB in each of 5 fixed-seed mismatch samples at tt
+     - 1.13, 0.88, 1.23, 0.98 and 1.05 LSB, three samples over
+     - ramp, schematic
+     - not met
+   * - hysteresis
+     - 2 to 6 mV at VIN, every corner
+     - 2.53 to 2.98 mV over the six comparators and the four corners
+     - hysteresis, schematic
+     - met
+   * - triangle_codes
+     - every code on the 200 kHz triangle after trim, every corner
+     - 0 missing at every corner
+     - trimmed, extracted slice
+     - met
+   * - false_codes
+     - no false code over 0.5 ns on that triangle, every corner
+     - longest 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.07 ns (ff_cold)
+     - trimmed, extracted slice
+     - met
+   * - cleanup_delay
+     - trimmed delay at least 1.2 times the largest inter-bit delay, every corner
+     - 1.42 (tt), 1.23 (ss_hot), 1.72 (ss_cold), 1.88 (ff_cold)
+     - trimmed, extracted slice
+     - met
+   * - step_settle
+     - settled code within 80 ns of a step after trim, slow corners
+     - 83.9 (ss_hot) and 83.5 ns (ss_cold); the schematic slice reached 75.8 and 77.9 ns
+     - trimmed, extracted slice
+     - not met
+   * - supply_current
+     - at most 750 uA at tt, 1.2 V, on the 200 kHz triangle
+     - 567 uA; 599 uA with the schematic slice
+     - trimmed, extracted slice
+     - met
+   * - model_delay
+     - the model's worst inter-bit delay within 25 % of the transistors'
+     - no figure, the model is not built in this tree
+     - model
+     - not met
+
+The schematic-slice figures of step_settle and supply_current are from the CI run of 49fec08.
+The drawn slice's own sign-off (``signoff/slice.toml``) holds its hysteresis behind one network
+in the bit 5 position: 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold) and 4.16 mV (ff_cold), met,
+with no DRC violation and an LVS match, in the same CI run.
+
+Stretch rows, printed and never gating, CI run of daf263a:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 34 14 8
+
+   * - Row
+     - Limit
+     - Figure
+     - Bench, view
+     - Status
+   * - triangle_500k
+     - no missing code on a 500 kHz triangle, tt
+     - 32 missing at trim 8; 30 at trim 4, the best (``signoff sim`` of the fast bench on the sources of 689369d)
+     - fast, extracted slice
+     - not met
+   * - power_down
+     - VDD current below 1 uA in power-down at 125 C
+     - 2.84 (tt process, 1.2 V), 0.89 (ss, 1.08 V), 9.80 uA (ff, 1.32 V); best 0.89 uA
+     - pd, extracted slice
+     - not met
+
+The project's own rows, held beside the specification's in ``signoff/rotac.toml``, CI run of
+daf263a, extracted slice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 36 10
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - step_out_of_path
+     - no code off the input's path held over 0.5 ns on the step set
+     - 15.2 (tt), 19.8 (ss_hot), 0 (ss_cold), 1.2 ns (ff_cold)
+     - not met
+   * - ramp_1us_update
+     - a new code at least every 100 ns on a 1 us full-scale ramp
+     - 62.7 (tt), 63.6 (ss_hot), 68.1 (ss_cold), 63.3 ns (ff_cold)
+     - met
+   * - ramp_1us_path
+     - no code off the path held over 0.5 ns on that ramp
+     - 0.10 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 ns (ff_cold)
+     - met
+   * - pd_release_path
+     - no code off the path held over 0.5 ns after power-down is released
+     - 0.003 (tt, ss_hot), 0.001 (ss_cold), 0.0004 ns (ff_cold)
+     - met
+
+Because of step_out_of_path, a step that ends just past a carry (for example from code 0 to 30.75
+LSB, or from 63 to 33.25 LSB) can leave the code next to the final one on D for up to 19.8 ns
+before the final code appears. A capture through the control logic, which needs two agreeing
+samples 20 ns apart, can still take that neighbouring code.
+
+Static linearity at tt
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: ramp_transfer.png
+
+   Transfer at tt from the ramp bench (``signoff sim signoff/rotac.toml ramp --corner tt`` in
+   ``make plots`` on the sources of 07213b6), read at the raw bits B[5:0] of the threshold-setting
+   part with the schematic comparators. The transitions are placed by code density, latency
+   included. The inset shows the carry to code 32.
+
+.. figure:: ramp_linearity.png
+
+   DNL of every code and endpoint INL of every transition from the same run, without mismatch.
+   The run reads DNL 0.33 LSB, INL 0.21 LSB and no missing code. Its five fixed-seed mismatch
+   samples read INL of 0.88 to 1.23 LSB, as in the CI run of daf263a. The end transitions lie at
+   0.97 and 62.56 LSB, so the full-scale gain is about 0.6 LSB short at tt.
+
+Open items
+~~~~~~~~~~
+
+Besides the rows above, ``signoff/pending`` lists these items, none of which is met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Figure reached
+   * - comparator_topology
+     - the specified decision stage reached 7.4 ns at 1 LSB and 15.0 ns after overload at ss_hot, and 3.1 mV of offset sigma at tt (schematic, ``make comparator-candidate``); the macro uses the comparator with output-steered hysteresis instead
+   * - comparator_speed
+     - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, ``make blocks`` and ``make comparator-samples``)
+   * - delay_tracking
+     - the delay ratio falls from 1.46 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice)
+   * - network_overshoot
+     - the network nodes overshoot by 2.2 to 19.7 mV after a carry (schematic, ``make blocks`` on the sources of 4350b72)
+   * - end_transitions
+     - the last transition spreads 1.6 LSB over the corners, from 61.75 to 63.37 LSB (ramp bench, schematic, CI run of 4350b72)
+   * - crossings
+     - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings``); the converter has not been run at the crossings
+   * - triangle_mismatch
+     - missing codes on the 200 kHz triangle over mismatch samples need the model, which is not built
+   * - fault_model_figure
+     - the planted fault that must move a figure of the model comes with the model
+   * - ci_time
+     - the whole CI takes 3.93 to 4.04 CPU hours and 56 to 59 minutes on 8 cores
+
+Supply current
+--------------
+
+On the 200 kHz triangle at tt, 1.2 V:
+
+====== ================ ========================================================================
+Supply Current          Run, view
+====== ================ ========================================================================
+VDD    567 uA           trimmed bench, CI run of daf263a, extracted slice
+VREF   207 uA           trimmed bench, CI run of daf263a, extracted slice
+IBIAS  10.1 uA          trimmed bench, CI run of daf263a, extracted slice
+VDD    546 to 581 uA    ``make triangle`` on the sources of 07213b6, extracted slice, by quarter
+VREF   190 to 221 uA    ``make triangle`` on the sources of 07213b6, extracted slice, by quarter
+IBIAS  10.07 uA         ``make triangle`` on the sources of 07213b6, extracted slice
+====== ================ ========================================================================
+
+The VDD current with the schematic slice was 599 uA (CI run of 49fec08). The current into VREF
+is the networks' load and flows in power-down as well. The comparators draw most of the VDD
+current, 64 to 90 uA each over the corners (comparator bench, schematic, ``make blocks`` on the
+sources of 67c59d9).
+
+In power-down only the VDD current falls. VREF still feeds the networks and the IBIAS pin still
+takes the bias source's current, so switch off the reference and the bias source as well where
+their current matters.
+
+======= ============ ============= ===========================================================================
+Supply  tt, 27 C     tt, 125 C     Run, view
+======= ============ ============= ===========================================================================
+VDD     0.35 uA      2.84 uA       ``make bench BENCH=pd CORNER=tt`` on the sources of 07213b6, extracted slice
+VREF    198 uA       194 uA        the same run
+IBIAS   10.12 uA     10.12 uA      the same run
+======= ============ ============= ===========================================================================
+
+At 125 C the VDD current in power-down is 0.89 uA at the slow process and 1.08 V and 9.80 uA at
+the fast process and 1.32 V (pd bench, CI run of daf263a, extracted slice), so the stretch row
+power_down is not met.
+
+Area
+----
+
+Only the bit slice is drawn. Its drawn shapes span 75.68 by 160.18 um, 12,122 um2, which is the
+area figure (``slice.area_um2``) of the slice's sign-off in the CI run of daf263a and the bounding
+box of ``build/layout/slice.gds`` from ``make layout`` on the sources of 07213b6. The size that
+``layout/slice.py`` prints when it draws the slice, 78.18 by 162.58 um, is its floor-plan
+estimate and is larger than the drawn shapes. Six slices hold 72,734 um2 of drawn layout.
+
+The networks, the bias tree, the common hold, the decoder and the wiring between the slices are
+not drawn, so the area of the whole macro is not known and is not given here. The control logic
+is placed and routed by ``make flow`` in a 110 um square core, which is larger than its 86 cells
+need.
+
+Sources of the figures
+----------------------
+
+=================================== ========================================================================================
+Run                                 What it is
+=================================== ========================================================================================
+CI run of daf263a                   the whole ``.ci/run`` in a clean clone of commit daf263a (``signoff run`` of
+                                    ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README; ended
+                                    ``SIGNOFF OPEN``
+CI run of 49fec08                   the same on commit 49fec08, before the drawn slice replaced the schematic one
+``make plots`` on 07213b6           the runs that ``make plots`` makes, each run once on the sources of 07213b6: the
+                                    ramp bench at tt, the delay bench at every corner, ``make triangle`` and ``make
+                                    steps CORNER=tt TRIM=4``; ``scripts/plots.py`` draws every plot in this document
+                                    from them, all but the layout picture
+``make bench BENCH=pd CORNER=tt``   ``signoff sim`` of the pd bench at tt (27 C and 125 C), on the sources of 07213b6
+``make blocks`` and others          the block benches recorded in the README, each with the commit it ran on
+=================================== ========================================================================================
+
+The plots are generated files. ``scripts/plots.py`` draws them from the runs' own output under
+``build/datasheet/`` and stops with an error when a file that it needs is missing.

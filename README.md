@@ -9,6 +9,8 @@ Gray-coded, each Gray bit passes a trimmed inertial delay that releases it only 
 bit below has settled, a common hold releases all bits together after a step, and an
 equal-depth decoder turns the cleaned Gray code back into binary.
 
+The datasheet for placing the macro, with its plots, is `doc/datasheet.rst` (`make plots` remakes the plots).
+
 ```
             VREF ──┬─────────────────┬──────────────────────────┐
                    │ threshold VF    │ leg drivers, balance legs │
