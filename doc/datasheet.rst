@@ -8,8 +8,8 @@ part can sample it at any moment without a conversion request or a busy flag.
 
 Every figure below names the run that produced it and whether it comes from the schematic, from
 the drawn bit slice after extraction, or from a mix of the two. The runs are listed under Sources
-of the figures. None of the figures is a sign-off: the last whole sign-off run ended open, with
-the rows listed under Open items still failing.
+of the figures. None of the figures is a sign-off. The last whole sign-off run ended open, and
+the rows shown below as not met still fail.
 
 Operation
 ---------
@@ -24,12 +24,12 @@ transfer follows VREF rather than VDD.
 While the ripple runs, the raw bits pass through codes that the input never had. These false
 codes are removed after the comparators:
 
-* the raw bits are Gray-coded, so that one input step changes one Gray bit;
-* each Gray bit passes an inertial delay, set by TRIM[3:0], that lets an edge through only once
-  it has stayed put for longer than the slowest bit below can take to settle;
-* a common hold keeps all six latches closed until the bits agree after a step, then releases
-  them together;
-* a decoder of equal depth on every output turns the cleaned Gray code back into binary.
+* The raw bits are Gray-coded, so that one input step changes one Gray bit.
+* Each Gray bit passes an inertial delay, set by TRIM[3:0], that lets an edge through only once
+  it has stayed put for longer than the slowest bit below can take to settle.
+* A common hold keeps all six latches closed until the bits agree after a step, then releases
+  them together.
+* A decoder of equal depth on every output turns the cleaned Gray code back into binary.
 
 The input VIN is specified at the source, ahead of a 1 kOhm source resistance, and the code is
 floor((VIN - 0.1 V) / 12.5 mV), from 0 at 0.1 V to 63 at 0.9 V.
@@ -54,7 +54,7 @@ VIN       input     the voltage to convert, 0.1 to 0.9 V, driven through a 1 kOh
 VREF      input     0.8 V reference for the networks, their leg drivers and the threshold divider
 IBIAS     input     10 uA bias current into the pin
 TRIM[3:0] input     inertial delay code, 0 for the shortest delay, set by the trim procedure
-PD        input     power-down, active high; D reads 000000 while it is asserted
+PD        input     power-down, active high, with D at 000000 while it is asserted
 D[5:0]    output    binary code, D5 the most significant bit
 ========= ========= ==============================================================================
 
@@ -71,8 +71,8 @@ trim_d    input     trim code to load, 4 bits
 pd_req    input     high requests power-down
 capture   input     requests a new code in ``code_q``
 d         input     D[5:0] of the macro, asynchronous to ``clk``
-trim      output    drives TRIM[3:0] of the macro; reset value 8
-pd        output    drives PD of the macro; reset value 1 (powered down)
+trim      output    drives TRIM[3:0] of the macro, reset value 8
+pd        output    drives PD of the macro, reset value 1 (powered down)
 code_q    output    the last captured code, 6 bits
 ready     output    high once the macro has been powered for 64 clocks
 ========= ========= ==============================================================================
@@ -186,8 +186,9 @@ Trim
 
 The inertial delay must be longer than the largest delay between two neighbouring bits, so that
 it hides every false code, and shorter than the time that the fastest input of interest spends in
-one code, so that no code is swallowed. The delay cell's own spread over process is larger than
-that window, so each part is trimmed once in test. The procedure is ``trim/trim.py``:
+one code, so that no code is swallowed. Both the delay and the inter-bit delays move with
+process, so each part is trimmed once in test at a fixed supply and temperature. The procedure is
+``trim/trim.py``:
 
 #. Hold the part at 27 C and 1.2 V, with PD low and VREF and IBIAS applied.
 #. Drive VIN with a 200 kHz full-scale triangle (0.1 to 0.9 V) through the 1 kOhm source.
@@ -216,8 +217,10 @@ ff_cold ff      4                5         1.76                          1.88   
 
 The delay ratio is the kept code's cleanup delay divided by the largest inter-bit delay on the
 triangle. On the schematic slice the same search kept codes 8 and 9 (CI run of 49fec08). The
-extracted slice keeps lower codes because the wiring of the delay's ramp nodes (11.1 and 15.7 fF
-against 1 fF estimated) lengthens every code's delay.
+extracted slice keeps lower codes because its delay is longer at the same code. At code 4 and tt
+the triangle run (see Normal operation) reads a cleanup delay of 13.3 ns in the extracted slice, where the
+schematic delay bench reads 3.1 ns. The likely cause is the wiring of the delay's ramp nodes,
+11.1 and 15.7 fF in the extracted slice against the 1 fF that the schematic carried.
 
 .. figure:: delay_trim.png
 
@@ -225,9 +228,8 @@ against 1 fF estimated) lengthens every code's delay.
    sweep of every code (``signoff sim signoff/rotac.toml delay`` in ``make plots`` on the sources
    of 07213b6), schematic cell without wiring. The run at ff_cold stops with "timestep too small"
    later in the bench, in its glitch test at code 15, after every sweep has finished, so ff_cold
-   has no glitch or release figures from this run. Note that the schematic reads 3.1 ns at code 4
-   at tt, while the same code reads 13.3 ns in the extracted slice (``make triangle``). Use the
-   plot for the shape of the curve and not for the delay of a code in the drawn macro.
+   has no glitch or release figures from this run. Use the plot for the shape of the curve and
+   not for the delay of a code in the drawn macro, which is longer (see above).
 
 Specification limits
 --------------------
@@ -383,9 +385,26 @@ Static linearity at tt
 .. figure:: ramp_linearity.png
 
    DNL of every code and endpoint INL of every transition from the same run, without mismatch.
-   The run reads DNL 0.33 LSB, INL 0.21 LSB and no missing code. Its five fixed-seed mismatch
-   samples read INL of 0.88 to 1.23 LSB, as in the CI run of daf263a. The end transitions lie at
-   0.97 and 62.56 LSB, so the full-scale gain is about 0.6 LSB short at tt.
+   The run reads DNL 0.33 LSB, INL 0.21 LSB and no missing code. The end transitions lie at 0.97
+   and 62.56 LSB, so the span between them is 0.4 LSB short of the ideal 62 LSB.
+
+The missing_codes and dnl rows are held at the four corners without mismatch. The same ramp run
+also simulates five fixed-seed mismatch samples at tt, which the inl row judges. Besides their
+INL of 0.88 to 1.23 LSB (the same as in the CI run of daf263a), they read:
+
+====== ========= ================================================
+Sample DNL (LSB) Missing codes
+====== ========= ================================================
+1      1.13      60, 61
+2      0.82      none
+3      0.96      none
+4      1.00      13, every fourth code from 2 to 58 except 14 and 30
+5      1.05      16, every fourth code from 2 to 62
+====== ========= ================================================
+
+No row of the specification holds these samples, and they are not in the CI record, but they
+show that a part with mismatch can lose codes on a slow ramp at tt (ramp bench, schematic
+comparators, ``make plots`` on the sources of 07213b6).
 
 Open items
 ~~~~~~~~~~
@@ -401,21 +420,21 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - comparator_topology
      - the specified decision stage reached 7.4 ns at 1 LSB and 15.0 ns after overload at ss_hot, and 3.1 mV of offset sigma at tt (schematic, ``make comparator-candidate``); the macro uses the comparator with output-steered hysteresis instead
    * - comparator_speed
-     - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, ``make blocks`` and ``make comparator-samples``)
+     - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, comparator and comparator_dc benches on the sources of 74e2da1, ``make comparator-samples`` on those of 4350b72)
    * - delay_tracking
-     - the delay ratio falls from 1.46 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice)
+     - the delay ratio falls from 1.46 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice, ``signoff sim`` on the layout of ef33dbb)
    * - network_overshoot
      - the network nodes overshoot by 2.2 to 19.7 mV after a carry (schematic, ``make blocks`` on the sources of 4350b72)
    * - end_transitions
      - the last transition spreads 1.6 LSB over the corners, from 61.75 to 63.37 LSB (ramp bench, schematic, CI run of 4350b72)
    * - crossings
-     - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings``); the converter has not been run at the crossings
+     - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter has not been run at the crossings
    * - triangle_mismatch
      - missing codes on the 200 kHz triangle over mismatch samples need the model, which is not built
    * - fault_model_figure
      - the planted fault that must move a figure of the model comes with the model
    * - ci_time
-     - the whole CI takes 3.93 to 4.04 CPU hours and 56 to 59 minutes on 8 cores
+     - the whole CI took 3.93 CPU hours and 56 minutes on 8 cores (CI run of daf263a) and 4.04 CPU hours and 59 minutes (CI run of 250cc36), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------
@@ -428,9 +447,9 @@ Supply Current          Run, view
 VDD    567 uA           trimmed bench, CI run of daf263a, extracted slice
 VREF   207 uA           trimmed bench, CI run of daf263a, extracted slice
 IBIAS  10.1 uA          trimmed bench, CI run of daf263a, extracted slice
-VDD    546 to 581 uA    ``make triangle`` on the sources of 07213b6, extracted slice, by quarter
-VREF   190 to 221 uA    ``make triangle`` on the sources of 07213b6, extracted slice, by quarter
-IBIAS  10.07 uA         ``make triangle`` on the sources of 07213b6, extracted slice
+VDD    546 to 581 uA    ``scripts/triangle.py`` on the sources of 07213b6, extracted slice, by quarter
+VREF   190 to 221 uA    ``scripts/triangle.py`` on the sources of 07213b6, extracted slice, by quarter
+IBIAS  10.07 uA         ``scripts/triangle.py`` on the sources of 07213b6, extracted slice
 ====== ================ ========================================================================
 
 The VDD current with the schematic slice was 599 uA (CI run of 49fec08). The current into VREF
@@ -439,8 +458,8 @@ current, 64 to 90 uA each over the corners (comparator bench, schematic, ``make 
 sources of 67c59d9).
 
 In power-down only the VDD current falls. VREF still feeds the networks and the IBIAS pin still
-takes the bias source's current, so switch off the reference and the bias source as well where
-their current matters.
+takes the bias source's current. The macro has not been simulated with VREF or IBIAS removed
+during power-down.
 
 ======= ============ ============= ===========================================================================
 Supply  tt, 27 C     tt, 125 C     Run, view
@@ -457,11 +476,11 @@ power_down is not met.
 Area
 ----
 
-Only the bit slice is drawn. Its drawn shapes span 75.68 by 160.18 um, 12,122 um2, which is the
-area figure (``slice.area_um2``) of the slice's sign-off in the CI run of daf263a and the bounding
-box of ``build/layout/slice.gds`` from ``make layout`` on the sources of 07213b6. The size that
-``layout/slice.py`` prints when it draws the slice, 78.18 by 162.58 um, is its floor-plan
-estimate and is larger than the drawn shapes. Six slices hold 72,734 um2 of drawn layout.
+Only the bit slice is drawn. The layout written by ``make layout`` on the sources of 07213b6
+(``build/layout/slice.gds``, top cell ``slice``) spans 75.68 by 160.18 um, 12,122 um2, measured
+on its bounding box. The README records the same 12,122 um2 as the sign-off's area figure
+(``slice.area_um2``). The size that ``layout/slice.py`` prints when it draws the slice, 78.18 by
+162.58 um, is its floor-plan estimate and is larger than the drawn shapes.
 
 The networks, the bias tree, the common hold, the decoder and the wiring between the slices are
 not drawn, so the area of the whole macro is not known and is not given here. The control logic
@@ -475,13 +494,13 @@ Sources of the figures
 Run                                 What it is
 =================================== ========================================================================================
 CI run of daf263a                   the whole ``.ci/run`` in a clean clone of commit daf263a (``signoff run`` of
-                                    ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README; ended
-                                    ``SIGNOFF OPEN``
+                                    ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
+                                    ended ``SIGNOFF OPEN``
 CI run of 49fec08                   the same on commit 49fec08, before the drawn slice replaced the schematic one
-``make plots`` on 07213b6           the runs that ``make plots`` makes, each run once on the sources of 07213b6: the
+``make plots`` on 07213b6           the runs that ``make plots`` makes, each run once on the sources of 07213b6 (the
                                     ramp bench at tt, the delay bench at every corner, ``make triangle`` and ``make
-                                    steps CORNER=tt TRIM=4``; ``scripts/plots.py`` draws every plot in this document
-                                    from them, all but the layout picture
+                                    steps CORNER=tt TRIM=4``), from which ``scripts/plots.py`` draws every plot in
+                                    this document but the layout picture
 ``make bench BENCH=pd CORNER=tt``   ``signoff sim`` of the pd bench at tt (27 C and 125 C), on the sources of 07213b6
 ``make blocks`` and others          the block benches recorded in the README, each with the commit it ran on
 =================================== ========================================================================================

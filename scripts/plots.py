@@ -111,15 +111,14 @@ def source_points(deck):
 
 
 def saved_run(folder, name):
-    """Time and code intervals of a whole-converter run, from the last repeat that ran through.
+    """Time and code intervals of a whole-converter run, from its newest attempt that ran through.
 
     A run that stopped with a time step too small is repeated at a shorter step under the name
-    NAME_stepSTEP, so the repeat is taken where there is one.
+    NAME_stepSTEP. The newest file is taken because a repeat left by an earlier run stays beside
+    a later run that needed none.
     """
-    candidates = sorted(Path(folder).glob(f"{name}_step*.npz"), reverse=True) + [Path(folder) / f"{name}.npz"]
-    for path in candidates:
-        if not path.is_file():
-            continue
+    candidates = [path for path in [Path(folder) / f"{name}.npz", *Path(folder).glob(f"{name}_step*.npz")] if path.is_file()]
+    for path in sorted(candidates, key=lambda path: path.stat().st_mtime_ns, reverse=True):
         saved = np.load(path)
         if str(saved["errors"]) or bool(saved["halted"]):
             continue
@@ -161,10 +160,8 @@ def held_codes(shown, shortest=codes.APPEARS_NS * 1e-9):
     brief = [interval for interval in shown if interval.duration < shortest]
     if not held:
         raise MeasureError(f"no code is held {shortest * 1e9:g} ns")
-    joined = [codes.Interval(held[0].start, held[1].start if len(held) > 1 else held[0].end, held[0].code)]
-    for interval, following in zip(held[1:], held[2:] + [None]):
-        joined.append(codes.Interval(interval.start, following.start if following else interval.end, interval.code))
-    return joined, brief
+    joined = [codes.Interval(interval.start, following.start, interval.code) for interval, following in zip(held, held[1:])]
+    return joined + [held[-1]], brief
 
 
 def code_trace(time, bits, params, start, end=None):

@@ -1,5 +1,6 @@
 """Datasheet plot arithmetic and its inputs"""
 
+import os
 import shutil
 from pathlib import Path
 
@@ -198,12 +199,23 @@ def test_saved_run_takes_the_repeat_that_ran_through(tmp_path):
     print("saved run: the first attempt stopped, the repeat at 0.1 ns ran")
     saved(tmp_path / "steps_trim4.npz", [(0.0, 0), (200e-9, 63)], errors="timestep too small")
     saved(tmp_path / "steps_trim4_step0.1n.npz", [(0.0, 0), (200e-9, 21)])
+    os.utime(tmp_path / "steps_trim4.npz", ns=(1_000_000_000, 1_000_000_000))
     time, bits, deck = plots.saved_run(tmp_path, "steps_trim4")
     moments, values, brief, longest = plots.code_trace(time, bits, PARAMS, 150e-9)
     assert values.tolist() == [0, 21, 21]
     assert moments[1] == pytest.approx(50e-9, abs=0.1e-9)
     assert brief.size == 0 and longest == 0
     assert deck.name == "steps_trim4_step0.1n.sp"
+
+
+def test_saved_run_takes_a_newer_first_attempt_over_an_old_repeat(tmp_path):
+    print("saved run: an old repeat beside a newer first attempt that ran through")
+    saved(tmp_path / "steps_trim4_step0.1n.npz", [(0.0, 0), (200e-9, 63)])
+    saved(tmp_path / "steps_trim4.npz", [(0.0, 0), (200e-9, 21)])
+    os.utime(tmp_path / "steps_trim4_step0.1n.npz", ns=(1_000_000_000, 1_000_000_000))
+    time, bits, deck = plots.saved_run(tmp_path, "steps_trim4")
+    assert plots.code_trace(time, bits, PARAMS, 150e-9)[1].tolist() == [0, 21, 21]
+    assert deck.name == "steps_trim4.sp"
 
 
 def test_saved_run_refuses_a_run_that_stopped(tmp_path):
