@@ -2,9 +2,11 @@ ROTAC datasheet
 ===============
 
 ROTAC is a 6-bit clockless analog-to-digital converter macro on IHP SG13G2, made to follow the
-current-sense voltage of a motor-control microcontroller. Its output D[5:0] always holds a code
-that the input has passed through, so a timer capture or a protection comparator in the digital
-part can sample it at any moment without a conversion request or a busy flag.
+current-sense voltage of a motor-control microcontroller. Its output D[5:0] is meant to hold at
+every instant a code that the input has passed through, so that a timer capture or a protection
+path in the digital part can sample it at any moment without a conversion request or a busy
+flag. On steps that end just past a carry this does not yet hold (row step_out_of_path under
+Specification limits).
 
 Every figure below names the run that produced it and whether it comes from the schematic, from
 the drawn bit slice after extraction, or from a mix of the two. The runs are listed under Sources
@@ -159,8 +161,9 @@ so D reads 000000 for as long as PD is high. VREF keeps feeding the networks dur
 so the reference source still carries their load.
 
 After PD falls, the latches stay cleared until a wake-up timer that follows the bias tree's
-settling has run and every Gray bit agrees with its delayed copy. D then moves from 000000
-straight to the code of the input, without passing through another code. The time from the
+settling has run and every Gray bit agrees with its delayed copy. D then moves from 000000 to
+the code of the input, and any other code on the way lasts far less than a nanosecond (row
+pd_release_path under Specification limits). The time from the
 falling edge of PD to the first valid code is given below. The control logic raises ``ready``
 64 clocks (1.28 us at 50 MHz) after it releases PD, well beyond this time, so a code captured
 while ``ready`` is high never comes from power-down or from the wake-up.
