@@ -72,13 +72,13 @@ def main():
     points, turns = converter.triangle_points(corner)
     (folder / "condition.json").write_text(json.dumps({"header": corner.header, "netlist": corner.netlist, "params": corner.params}))
 
-    # block runs, noise and the transistor triangle side by side
+    # block runs and noise beside the transistor triangle
     print(f"block runs, noise and transistor triangle at {process}, {corner.vdd} V, {corner.temp} C", flush=True)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        blocks = pool.submit(measure, corner, folder / "blocks", FIT_JOBS, lambda line: print(line, flush=True))
-        noise = pool.submit(estimate, corner, folder / "noise")
+    with ThreadPoolExecutor(max_workers=2) as pool:
         transistors = pool.submit(transistor_delays, corner, folder / "transistors", points)
-        measured, noise, transistors = blocks.result(), noise.result(), transistors.result()
+        measured = measure(corner, folder / "blocks", FIT_JOBS, lambda line: print(line, flush=True))
+        noise = estimate(corner, folder / "noise", measured["comparator"]["centre"])
+        transistors = transistors.result()
     measured.setdefault("vinlo", corner.params["vinlo"])
     parameters, fit_error = rotac_model.from_measured(measured, noise)
     (folder / "parameters.json").write_text(json.dumps(rotac_model.to_record(parameters, fit_error), indent=1))

@@ -7,6 +7,8 @@ ROTAC comparator noise at its threshold
 .csparam search_low={nominal-window}
 .csparam search_high={nominal+window}
 .csparam supply={vdd}
+* a threshold already measured elsewhere, in source volts; 0 finds it here
+.csparam known=0
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -80,15 +82,21 @@ set wr_singlescale
 set wr_vecnames
 set filetype=binary
 
-* find the threshold between the two trips
-let half = 0.5*supply
-dc vsource $&search_low $&search_high 0.05m
-meas dc uptrip find v(vsource) when v(out)=$&half rise=1
-* A measure lands in its own sweep's plot, so the first trip is kept in a variable.
-set rising = $&uptrip
-dc vsource $&search_high $&search_low -0.05m
-meas dc downtrip find v(vsource) when v(out)=$&half fall=1
-let threshold = ($rising + downtrip)/2
+* find the threshold between the two trips, unless it is given
+* At ss_cold the operating point at the top of the range fails to converge, so a caller that has
+* measured the trips passes their midpoint instead.
+if known > 0
+  let threshold = known
+else
+  let half = 0.5*supply
+  dc vsource $&search_low $&search_high 0.05m
+  meas dc uptrip find v(vsource) when v(out)=$&half rise=1
+  * A measure lands in its own sweep's plot, so the first trip is kept in a variable.
+  set rising = $&uptrip
+  dc vsource $&search_high $&search_low -0.05m
+  meas dc downtrip find v(vsource) when v(out)=$&half fall=1
+  let threshold = ($rising + downtrip)/2
+end
 alter vsource dc = $&threshold
 print threshold
 

@@ -48,11 +48,13 @@ def cell_includes(netlist):
     return lines
 
 
-def write_deck(condition, folder):
+def write_deck(condition, folder, threshold=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "noise.header.spice"
     header.write_text(condition.header_text())
     body = DECK.read_text().splitlines()[1:]
+    if threshold is not None:
+        body = [f".csparam known={threshold:.9g}" if line.strip() == ".csparam known=0" else line for line in body]
     path = folder / "noise.sp"
     path.write_text("\n".join([
         "* ROTAC comparator noise at its threshold",
@@ -81,15 +83,16 @@ def run(path):
         raise MeasureError(f"{path.name}: ngspice failed ({reason}); see {log.name}")
 
 
-def estimate(condition, folder):
+def estimate(condition, folder, threshold=None):
     """Input-referred noise of comparator 0 at its threshold under a converter condition.
 
     Returns input_rms (V at the source), density (V/rtHz at noise_post.DENSITY_HZ), bandwidth (Hz),
     rppd_share (fraction of the output noise power from the network's rppd resistors) and estimate,
-    which says how the figures were made.
+    which says how the figures were made. A threshold in source volts, where known, replaces the
+    deck's own search.
     """
     folder = Path(folder)
-    path = write_deck(condition, folder)
+    path = write_deck(condition, folder, threshold)
 
     # clear the last run's output
     for name in (noise_post.SPECTRA, noise_post.GAIN):

@@ -42,7 +42,7 @@ def trimming_parameters(runs, corner, folder):
     trimming = converter.Condition(run["header"], run["netlist"], *trim_condition, run["params"])
     measured = measure(trimming, folder / "blocks", 2, lambda line: print(f"{corner} trim condition: {line}", flush=True))
     measured.setdefault("vinlo", parameters.vinlo)
-    noise = estimate(trimming, folder / "noise")
+    noise = estimate(trimming, folder / "noise", measured["comparator"]["centre"])
     fitted, _ = rotac_model.from_measured(measured, noise)
     return fitted
 
