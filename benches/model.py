@@ -23,6 +23,7 @@ RAW = [f"b{bit}" for bit in range(5, -1, -1)]
 FIT_JOBS = 2
 RAMP_LSB_TIME = 0.5e-6
 RAMP_STEP = 0.5e-9
+RAMP_TRIM = 8
 
 
 def condition_from(environment):
@@ -101,17 +102,10 @@ def main():
     figure("hysteresis_mv", comparator.hysteresis / gain * 1e3)
     figure("offset_sigma_mv", parameters.mismatch.offset_sigma / gain * 1e3)
 
-    # trim on the model at the corner's own supply and temperature
-    first, kept = rotac_model.search_trim(front, 0, silent, turns)
-    if kept is None:
-        raise MeasureError("no trim code runs clean on the model")
-    figure("first_clean_code", first)
-    figure("trim_code", kept)
-
-    # the same with noise, and a slow ramp for the static figures
+    # the same with noise, and a slow ramp for the static figures at the trim register's reset code
     noisy = rotac_model.run_front_end(parameters, rotac_model.nominal(parameters), points)
     figure("interbit_noise_ns", max(delay for delay, _, _ in rotac_model.interbit_delays(noisy, 0)) * 1e9)
-    static = rotac_model.ramp_linearity(parameters, rotac_model.nominal(parameters), [kept], RAMP_LSB_TIME, RAMP_STEP, 3)[0]
+    static = rotac_model.ramp_linearity(parameters, rotac_model.nominal(parameters), [RAMP_TRIM], RAMP_LSB_TIME, RAMP_STEP, 3)[0]
     figure("dnl_lsb", static.dnl_lsb)
     figure("inl_lsb", static.inl_lsb)
     figure("missing_codes", len(static.missing))
@@ -120,6 +114,14 @@ def main():
     print(f"input-referred noise {noise['input_rms'] * 1e6:.1f} uV rms over {noise['bandwidth'] / 1e6:.0f} MHz "
           f"({noise['estimate']})", flush=True)
     figure("noise_input_uv", noise["input_rms"] * 1e6)
+
+
+    # trim on the model at the corner's own supply and temperature
+    first, kept = rotac_model.search_trim(front, 0, silent, turns)
+    if kept is None:
+        raise MeasureError("no trim code runs clean on the model")
+    figure("first_clean_code", first)
+    figure("trim_code", kept)
 
 
 if __name__ == "__main__":

@@ -46,8 +46,8 @@ The edge at which ``pd`` falls starts a 6-bit count. At the 64th rising edge aft
 edge that sets ``pd`` clears ``ready``, so ``ready`` is never high while the macro is powered
 down. A power-down request that ends before 64 clocks have passed starts the count again from
 zero. At 50 MHz the 64 clocks last 1.28 us, well beyond the converter's wake-up (its first valid
-code about 120 to 145 ns after PD falls at tt), so a code read while ``ready`` is high is never
-the 000000 of power-down or a code from the bias tree's settling.
+code 214 ns after PD falls at tt, on the pd bench with the extracted slice, sources of 07213b6),
+so a code read while ``ready`` is high is never the 000000 of power-down or a code from the bias tree's settling.
 
 Capture
 -------

@@ -481,9 +481,8 @@ Area
 
 Only the bit slice is drawn. The layout written by ``make layout`` on the sources of 07213b6
 (``build/layout/slice.gds``, top cell ``slice``) spans 75.68 by 160.18 um, 12,122 um2, measured
-on its bounding box. The README records the same 12,122 um2 as the sign-off's area figure
-(``slice.area_um2``). The size that ``layout/slice.py`` prints when it draws the slice, 78.18 by
-162.58 um, is its floor-plan estimate and is larger than the drawn shapes.
+on its bounding box, which is also the sign-off's area figure (``slice.area_um2``) and the size
+that ``layout/slice.py`` prints when it draws the slice.
 
 The networks, the bias tree, the common hold, the decoder and the wiring between the slices are
 not drawn, so the area of the whole macro is not known and is not given here. The control logic

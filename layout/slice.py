@@ -618,8 +618,9 @@ def build(output):
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     slice_.layout.write(output, options)
+    drawn = slice_.top.dbbox()
     print(f"slice: {len(rows)} rows, {sum(len(r['parts']) for r in rows)} parts, "
-          f"{width:.2f} x {height:.2f} um, written to {output}")
+          f"{drawn.width():.2f} x {drawn.height():.2f} um drawn, written to {output}")
 
 
 build(globals().get("output", "build/layout/slice.gds"))

@@ -189,7 +189,7 @@ the comparator runs.
 ![Slice layout](doc/layout.png)
 
 The bit slice (comparator, inertial delay and cleanup gate) is drawn by `layout/slice.py` from the
-kit's device cells, 78.2 by 162.6 um, 12,122 um2 (`slice.area_um2`). Devices stand in sixteen rows
+kit's device cells, 75.68 by 160.18 um, 12,122 um2 (`slice.area_um2`). Devices stand in sixteen rows
 with a routing channel between each pair of rows. Every p row is turned over so that its gates and
 drains meet the n row below in one channel. The comparator's input pair is a 2 by 2
 common-centroid quad with a dummy at each row end, in its own well at the tail, and the decision
