@@ -115,7 +115,6 @@ def main():
           f"({noise['estimate']})", flush=True)
     figure("noise_input_uv", noise["input_rms"] * 1e6)
 
-
     # trim on the model at the corner's own supply and temperature
     first, kept = rotac_model.search_trim(front, 0, silent, turns)
     if kept is None:
