@@ -813,3 +813,44 @@ Nine planted bugs against the tests
         - test_timing.py::test_interbit_delay_where_the_lower_bit_moves_first
       * - the split at a turn always after the first extreme code
         - test_timing.py::test_a_short_false_top_code_before_the_true_one_is_found
+
+Model
+-----
+
+The noise term set the worst inter-bit delay
+   At ss_hot the model's worst inter-bit delay on the triangle read 11.71 ns against the
+   transistors' 9.36 ns, 25.03 % apart, where the other bit 1 edges of the model lay at 9.7 to
+   10.3 ns. The worst of some sixty edges was a falling edge of bit 0 whose small overdrive met a
+   noise excursion. ngspice runs the transistors without noise in a transient, so the two were not
+   compared on the same terms. The model bench now compares the model with its noise term off
+   (8.97 ns at ss_hot, 4.2 % from the transistors) and prints the figure with noise beside it as
+   interbit_noise_ns.
+
+The noise deck's operating point failed at ss_cold
+   benches/noise.sp found the comparator's threshold by sweeping the source up and then down. At
+   ss_cold the down sweep's operating point at the top of the range (0.5177 V) failed in gmin and
+   source stepping, and the model bench stopped. The model bench now passes the trip midpoint that
+   its own comparator run measured, and the deck searches only where no threshold is given.
+
+A comparator fault that the model could not fit
+   The first circuit fault for the model drew the comparator's two source resistors 14 um long
+   instead of 1.4 um. The hysteresis bench caught it (about 24 mV at tt), but the model bench
+   stopped: with a hysteresis over half an LSB the steps to 0.25 LSB past the trip centre never
+   trip, so the comparator's dynamics could not be fitted. A fault that only crashes the model moves
+   none of its figures, so it was replaced by the swapped digits of a threshold divider resistor
+   (tests/faults/network2_threshold_resistor.patch). Under it the ramp bench reads a DNL of
+   1.32 LSB at tt, and on the model bench at tt the transistors' worst inter-bit delay moves from
+   7.79 to 10.35 ns and the model's from 8.27 to 10.80 ns, 4.4 % apart, before the model's trim
+   search finds no clean code and the bench stops.
+
+The delay bench stops at ff_cold
+   `signoff sim signoff/rotac.toml delay --corner ff_cold` on the sources of 07213b6 stopped with a
+   time step too small in its glitch test at code 15, after all sixteen code sweeps had finished,
+   and a repeat stopped at the same point. The model's slimmer delay deck (model/decks/delay_codes.sp)
+   has no glitch test and runs through. Not mended; the delay bench is in `make blocks` only.
+
+Code 7's rise and fall split depends on the time step
+   In model/decks/delay_codes.sp the rise and fall delay of trim code 7 read 6.74/8.12, 6.96/8.21 and
+   7.01/8.01 ns at a maximum step of 1/40, 1/200 and 1/1000 of the nominal delay, where the delay
+   bench, whose glitch source adds breakpoints, reads 7.16/7.66 ns. Every other code agrees within
+   0.1 %, and the model takes the mean of rise and fall, which scatters by about 2 %.

@@ -423,8 +423,8 @@ def search_trim(front, part, parameters, turns, codes_tried=range(TRIM_CODES)):
 class Yield:
     first_clean: list  # each part's first clean code at the trim condition, None where none is clean
     kept: list
-    every_code: list  # each part shows every code with no false code over the limit at the corner
-    worst_false_ns: list
+    every_code: list  # each part shows every code at the corner
+    worst_false_ns: list  # each part's longest false code at the corner
     nominal: tuple  # first clean and kept code of the part without mismatch at the trim condition
 
 
@@ -448,7 +448,7 @@ def trim_yield(trimming, corner, count, seed, report=print):
             worst.append(math.inf)
             continue
         result = judge(front, part, kept, corner, turns)
-        every.append(result.clean)
+        every.append(not result.missing)
         worst.append(result.worst_false_ns)
     return Yield([first for first, _ in found], [kept for _, kept in found], every, worst, nominal_codes)
 

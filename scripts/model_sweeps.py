@@ -70,13 +70,37 @@ def yield_at(runs, corner, count, out, trimming):
     return corner, result
 
 
+def plot_yield(results, count, path):
+    """First clean codes at the trim condition, one bar group a corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    width = 0.8 / len(results)
+    for position, (corner, result) in enumerate(results):
+        counts = [result.first_clean.count(code) for code in range(rotac_model.TRIM_CODES)]
+        axes.bar(np.arange(rotac_model.TRIM_CODES) + (position - (len(results) - 1) / 2) * width, counts, width,
+                 label=f"{corner}: {sum(result.every_code) / count * 100:.1f} % show every code")
+    axes.set_xlabel("first clean trim code at the trim condition")
+    axes.set_ylabel(f"parts of {count}")
+    axes.set_xticks(range(rotac_model.TRIM_CODES))
+    axes.legend(fontsize=8)
+    axes.set_title("Trim yield, model, fixed-seed mismatch (make model-yield)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def summarise_yield(results, count):
-    lines = ["| Corner | Part without mismatch: first clean, kept | Parts | Every code after trim | No clean code | First clean codes (code: parts) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Corner | Part without mismatch: first clean, kept | Parts | Every code after trim | Also no false code over 0.5 ns | No clean code at the trim condition | First clean codes (code: parts) |",
+             "|---|---|---|---|---|---|---|"]
     for corner, result in results:
         firsts = [code for code in result.first_clean if code is not None]
         spread = ", ".join(f"{code}: {firsts.count(code)}" for code in sorted(set(firsts)))
+        clean = sum(every and worst <= rotac_model.FALSE_LIMIT_NS for every, worst in zip(result.every_code, result.worst_false_ns))
         lines.append(f"| {corner} | {result.nominal[0]}, {result.nominal[1]} | {count} | {sum(result.every_code) / count * 100:.1f} % | "
+                     f"{clean / count * 100:.1f} % | "
                      f"{result.first_clean.count(None)} | {spread} |")
     return "\n".join(lines)
 
@@ -123,7 +147,9 @@ def main():
             trims = trim_fits(arguments.runs, arguments.out, pool)
             futures = [pool.submit(yield_at, arguments.runs, corner, arguments.parts, arguments.out, trims[corner])
                        for corner in CORNERS]
-            table = summarise_yield([future.result() for future in futures], arguments.parts)
+            results = [future.result() for future in futures]
+            table = summarise_yield(results, arguments.parts)
+            plot_yield(results, arguments.parts, Path(arguments.out) / "trim_yield.png")
         else:
             futures = [pool.submit(ramp_at, arguments.runs, corner, arguments.parts, arguments.lsb_time, arguments.step,
                                    arguments.out) for corner in CORNERS]

@@ -15,7 +15,7 @@ from tests.test_model import ideal
 def test_yield_table_counts_parts_and_first_codes():
     result = rotac_model.Yield([7, 8, 7, None], [8, 9, 8, None], [True, True, False, False], [0.1, 0.2, 0.7, float("inf")], (7, 8))
     table = model_sweeps.summarise_yield([("tt", result)], 4)
-    assert "| tt | 7, 8 | 4 | 50.0 % | 1 | 7: 2, 8: 1 |" in table
+    assert "| tt | 7, 8 | 4 | 50.0 % | 50.0 % | 1 | 7: 2, 8: 1 |" in table
 
 
 def test_ramp_table_takes_the_worst_part():
@@ -45,3 +45,9 @@ def test_ramp_without_trim_codes_fails(tmp_path):
     (tmp_path / "runs" / "tt" / "parameters.json").write_text(json.dumps(rotac_model.to_record(ideal())))
     with pytest.raises(MeasureError):
         model_sweeps.ramp_at(tmp_path / "runs", "tt", 2, 1e-6, 0.5e-9, tmp_path / "out")
+
+
+def test_yield_plot_is_written(tmp_path):
+    result = rotac_model.Yield([7, 8, 7, None], [8, 9, 8, None], [True, True, False, False], [0.1, 0.2, 0.7, float("inf")], (7, 8))
+    model_sweeps.plot_yield([("tt", result), ("ss_hot", result)], 4, tmp_path / "yield.png")
+    assert (tmp_path / "yield.png").stat().st_size > 1000
