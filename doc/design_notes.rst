@@ -839,9 +839,10 @@ A comparator fault that the model could not fit
    trip, so the comparator's dynamics could not be fitted. A fault that only crashes the model moves
    none of its figures, so it was replaced by the swapped digits of a threshold divider resistor
    (tests/faults/network2_threshold_resistor.patch). Under it the ramp bench reads a DNL of
-   1.32 LSB at tt, and on the model bench at tt the transistors' worst inter-bit delay moves from
-   7.79 to 10.35 ns and the model's from 8.27 to 10.80 ns, 4.4 % apart, before the model's trim
-   search finds no clean code and the bench stops.
+   1.32 LSB at tt. On the model bench at tt the model's own DNL on its slow ramp reads 1.15 LSB
+   (0.09 to 0.12 LSB without the fault at ss_hot and ff_cold), the transistors' worst inter-bit
+   delay moves from 7.79 to 10.35 ns and the model's to 10.80 ns, 4.4 % apart, and then the
+   model's trim search finds no clean code and the bench stops.
 
 The delay bench stops at ff_cold
    `signoff sim signoff/rotac.toml delay --corner ff_cold` on the sources of 07213b6 stopped with a
