@@ -71,7 +71,8 @@ def main():
     corner = condition_from(os.environ)
     process = os.environ["SIGNOFF_PROCESS"]
     points, turns = converter.triangle_points(corner)
-    (folder / "condition.json").write_text(json.dumps({"header": corner.header, "netlist": corner.netlist, "params": corner.params}))
+    (folder / "condition.json").write_text(json.dumps({"header": corner.header, "netlist": corner.netlist, "params": corner.params,
+                                                       "spiceinit": os.environ.get("SPICE_USERINIT_DIR")}))
 
     # block runs and noise beside the transistor triangle
     print(f"block runs, noise and transistor triangle at {process}, {corner.vdd} V, {corner.temp} C", flush=True)

@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import json
+import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -40,6 +41,9 @@ def trimming_parameters(runs, corner, folder):
     from model.noise import estimate
 
     trimming = converter.Condition(run["header"], run["netlist"], *trim_condition, run["params"])
+    # find ngspice's start-up file where the model bench found it
+    if not os.environ.get("SPICE_USERINIT_DIR") and run.get("spiceinit"):
+        os.environ["SPICE_USERINIT_DIR"] = run["spiceinit"]
     measured = measure(trimming, folder / "blocks", 2, lambda line: print(f"{corner} trim condition: {line}", flush=True))
     measured.setdefault("vinlo", parameters.vinlo)
     noise = estimate(trimming, folder / "noise", measured["comparator"]["centre"])

@@ -10,6 +10,7 @@ bit below has settled, a common hold releases all bits together after a step, an
 equal-depth decoder turns the cleaned Gray code back into binary.
 
 The datasheet for placing the macro, with its plots, is `doc/datasheet.rst` (`make plots` remakes the plots).
+The behavioural model, its fit and its sweeps are described in `doc/model.rst`.
 
 ```
             VREF ──┬─────────────────┬──────────────────────────┐
@@ -63,7 +64,9 @@ corner. `make logic` and `make flow` run the control logic's testbench and its O
 `doc/control_logic.rst` describes. `make layout` draws the slice and extracts it, `make slice` runs
 `signoff run signoff/slice.toml`, the drawn slice's own sign-off, `make slice-bench CORNER=tt` runs
 its bench at one corner on the extracted slice, and `make rules` checks the slice against two of the
-kit's layout rules (see Layout rules).
+kit's layout rules (see Layout rules). `make model CORNER=tt` runs the model bench at one corner,
+`make model-corners` at every corner, and `make model-yield` and `make model-ramp` the model's
+trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
@@ -259,6 +262,8 @@ aims at. A second whole run in a clean clone of commit 250cc36 (the fast bench a
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck, schematic | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
+| model | command, schematic blocks and threshold-setting part | block runs at the corner (`model/decks/`), the noise estimate, the fit, then the threshold-setting part's transistors and the model on one 200 kHz triangle period; the worst inter-bit delay of each, the trim procedure and a slow ramp on the model (`doc/model.rst`) |
+| noise | deck, schematic | `.noise` of one comparator behind its own network at its threshold, referred to the source; an estimate, as ngspice has no transient noise |
 | slice | deck, one slice behind the network | the extracted slice in the bit 5 position, behind the schematic network with bits 4 to 1 held high (`signoff/slice.toml`); sweeps from 20 mV below to 14 mV above the code 32 transition at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate |
 
 The threshold-setting part (`benches/threshold.spice`) is the networks, the bias tree and the six
@@ -327,13 +332,14 @@ its axes swapped, and compare every violation's rule and place with the case's l
 | `analog/` | one block a file; `rotac.spice` is the top wiring, `blocks.spice` includes every block's schematic for runs outside the sign-off |
 | `layout/` | `slice.py`, the KLayout script that draws the bit slice, and `picture.py`, which draws `doc/layout.png` (`make layout-picture`) |
 | `benches/` | the decks, their post-processing, the threshold-setting part, the trimmed bench, the logic testbench (`logic/`), the crossing corners and the comparator candidate's configuration |
+| `model/` | the behavioural model (`rotac_model.py`), its block runs and fit (`fit.py`, `decks/`) and the noise estimate (`noise.py`) |
 | `rotac/` | measurement code: codes from waveforms, linearity, false codes, inter-bit delays, steps, the ngspice runner; `layout_rules.py` reads layouts for the rule checks, `fingers.py` joins the extracted slice's fingers |
 | `trim/trim.py` | the trim procedure |
-| `scripts/` | the main job, the step set at one corner, the settings trial, the planted-bug runner and the layout rule checks |
+| `scripts/` | the main job, the step set at one corner, the settings trial, the planted-bug runner, the layout rule checks, the datasheet's plots and the model's sweeps |
 | `rtl/` | the control logic |
 | `flow/` | the control logic's flow configuration, constraints and report reader |
 | `signoff/` | the sign-off configurations of the converter and of the drawn slice, their locked limits and the pending list |
-| `doc/` | the design review, the design notes, the control logic's guide and the slice's picture |
+| `doc/` | the datasheet and its plots, the model's guide, the design review, the design notes, the control logic's guide and the slice's picture |
 | `tests/` | tests of the measurement code; `cases/` holds their inputs, `faults/` the planted circuit, layout and logic faults, `mutations/` the planted bugs of the measurement code, each naming the test that must fail on it |
 
 `analog/network.spice` was first typed out by a sizing script that is not in the repository and
