@@ -58,8 +58,11 @@ class Cleanup:
 
 @dataclasses.dataclass
 class Mismatch:
+    """Offsets and weights of a part. The sigma of weight[k][j] is that of weight[k][j] / gain[k], so
+    it moves the transitions at the source; gain, base and threshold dividers are not varied."""
+
     offset_sigma: float  # volts at a comparator's inputs
-    weight_sigma: float  # relative, each weight and gain
+    weight_sigma: np.ndarray  # (6, 6) relative
 
 
 @dataclasses.dataclass
@@ -115,16 +118,16 @@ def population(parameters, count, seed):
     """count parts drawn with fixed seeds; part n is the same part at every condition."""
     offsets, weights = draws(count, seed)
     network, mismatch = parameters.network, parameters.mismatch
-    gain = network.gain[None, :] * (1 + mismatch.weight_sigma * weights[:, :, BITS])
-    weight = network.weight[None, :, :] * (1 + mismatch.weight_sigma * weights[:, :, :BITS])
+    gain = np.repeat(network.gain[None, :], count, axis=0)
+    weight = network.weight[None, :, :] * (1 + np.asarray(mismatch.weight_sigma)[None, :, :] * weights)
     offset = parameters.comparator.offset + mismatch.offset_sigma * offsets
     return Parts(gain, weight, offset)
 
 
 def draws(count, seed):
-    """Standard normal draws for the offsets (P, 6) and for the weights and gains (P, 6, 7)."""
+    """Standard normal draws for the offsets (P, 6) and for the weights (P, 6, 6)."""
     generator = np.random.default_rng(seed)
-    return generator.standard_normal((count, BITS)), generator.standard_normal((count, BITS, BITS + 1))
+    return generator.standard_normal((count, BITS)), generator.standard_normal((count, BITS, BITS))
 
 
 @dataclasses.dataclass
@@ -554,7 +557,7 @@ def _from_measured(measured, noise):
     hold = measured["hold"]
     cleanup_part = Cleanup((np.array(delay["rise"], float) + np.array(delay["fall"], float)) / 2,
                            hold["quiet"], hold["release_limit"])
-    mismatch = Mismatch(comparator["offset_sigma"], measured.get("weight_sigma") or 0.0)
+    mismatch = Mismatch(comparator["offset_sigma"], np.array(measured["weight_sigma_each"], float))
     condition = measured["condition"]
     vinlo = measured.get("vinlo", 0.1)
     parameters = Parameters(condition, vinlo, vinlo + CODES * lsb, net, comp, cleanup_part, mismatch)
@@ -573,7 +576,8 @@ def to_record(parameters, fit_error=None):
         "comparator": dataclasses.asdict(comparator),
         "cleanup": {"delay": cleanup_part.delay.tolist(), "quiet": cleanup_part.quiet,
                     "release_limit": cleanup_part.release_limit, "output": cleanup_part.output},
-        "mismatch": dataclasses.asdict(parameters.mismatch),
+        "mismatch": {"offset_sigma": parameters.mismatch.offset_sigma,
+                     "weight_sigma": np.asarray(parameters.mismatch.weight_sigma).tolist()},
         "noise_rms": parameters.noise_rms, "noise_bandwidth": parameters.noise_bandwidth,
         "fit_error": fit_error,
     }
@@ -585,4 +589,5 @@ def from_record(record):
     return Parameters(record["condition"], record["vinlo"], record["vinhi"], network, Comparator(**record["comparator"]),
                       Cleanup(np.array(cleanup_part["delay"], float), cleanup_part["quiet"], cleanup_part["release_limit"],
                               cleanup_part["output"]),
-                      Mismatch(**record["mismatch"]), record["noise_rms"], record["noise_bandwidth"])
+                      Mismatch(record["mismatch"]["offset_sigma"], np.array(record["mismatch"]["weight_sigma"], float)),
+                      record["noise_rms"], record["noise_bandwidth"])

@@ -26,7 +26,7 @@ def ideal(tau=1.5e-9, pole=4e-9, clamp=20e-3, latency=1e-9, hysteresis=1e-3, del
         delays = 1e-9 * 1.38 ** np.arange(16)
     cleanup = model.Cleanup(np.asarray(delays), 3e-9, 70e-9)
     return model.Parameters({"vdd": 1.2, "temp": 27, "process": "tt"}, 0.1, 0.9, network, comparator, cleanup,
-                            model.Mismatch(1e-3, 0.002))
+                            model.Mismatch(1e-3, np.triu(np.full((6, 6), 0.002), 1)))
 
 
 def test_follow_constant_input_decays_by_its_pole():
