@@ -62,11 +62,18 @@ def trim_fits(runs, out, pool):
     return {corner: fitted[corner_parameters(runs, corner).condition["process"]] for corner in CORNERS}
 
 
-def yield_at(runs, corner, count, out, trimming):
+def with_offset_sigma(parameters, sigma):
+    """The parameters with another comparator offset sigma, where one is given."""
+    if sigma is None:
+        return parameters
+    return dataclasses.replace(parameters, mismatch=dataclasses.replace(parameters.mismatch, offset_sigma=sigma))
+
+
+def yield_at(runs, corner, count, out, trimming, offset_sigma=None):
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
-    trimming = rotac_model.from_record(trimming)
-    parameters = corner_parameters(runs, corner)
+    trimming = with_offset_sigma(rotac_model.from_record(trimming), offset_sigma)
+    parameters = with_offset_sigma(corner_parameters(runs, corner), offset_sigma)
     result = rotac_model.trim_yield(trimming, parameters, count, SEED, report=lambda line: print(f"{corner}: {line}", flush=True))
     record = dataclasses.asdict(result)
     record["worst_false_ns"] = [value if np.isfinite(value) else None for value in record["worst_false_ns"]]
@@ -143,14 +150,16 @@ def main():
     parser.add_argument("--lsb-time", type=float, default=2e-6, help="ramp seconds a code")
     parser.add_argument("--step", type=float, default=0.5e-9, help="ramp time step")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--offset-sigma", type=float, help="comparator offset sigma at its inputs in volts, "
+                        "in place of the fitted estimate")
     arguments = parser.parse_args()
     Path(arguments.out).mkdir(parents=True, exist_ok=True)
 
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         if arguments.sweep == "yield":
             trims = trim_fits(arguments.runs, arguments.out, pool)
-            futures = [pool.submit(yield_at, arguments.runs, corner, arguments.parts, arguments.out, trims[corner])
-                       for corner in CORNERS]
+            futures = [pool.submit(yield_at, arguments.runs, corner, arguments.parts, arguments.out, trims[corner],
+                                   arguments.offset_sigma) for corner in CORNERS]
             results = [future.result() for future in futures]
             table = summarise_yield(results, arguments.parts)
             plot_yield(results, arguments.parts, Path(arguments.out) / "trim_yield.png")

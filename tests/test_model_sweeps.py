@@ -51,3 +51,10 @@ def test_yield_plot_is_written(tmp_path):
     result = rotac_model.Yield([7, 8, 7, None], [8, 9, 8, None], [True, True, False, False], [0.1, 0.2, 0.7, float("inf")], (7, 8))
     model_sweeps.plot_yield([("tt", result), ("ss_hot", result)], 4, tmp_path / "yield.png")
     assert (tmp_path / "yield.png").stat().st_size > 1000
+
+
+def test_offset_sigma_is_replaced_only_where_given():
+    parameters = ideal()
+    assert model_sweeps.with_offset_sigma(parameters, None) is parameters
+    assert model_sweeps.with_offset_sigma(parameters, 0.5e-3).mismatch.offset_sigma == 0.5e-3
+    assert parameters.mismatch.offset_sigma == 1e-3
