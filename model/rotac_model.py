@@ -428,16 +428,17 @@ class Yield:
     kept: list
     every_code: list  # each part shows every code at the corner
     worst_false_ns: list  # each part's longest false code at the corner
-    nominal: tuple  # first clean and kept code of the part without mismatch at the trim condition
+    nominal: tuple  # first clean and kept code of the part without mismatch or noise at the trim condition
 
 
 def trim_yield(trimming, corner, count, seed, report=print):
     """Trim count parts at the trim condition, then hold each part's code at the corner."""
     parts_trimming, parts_corner = population(trimming, count, seed), population(corner, count, seed)
     points, turns = triangle_points(trimming)
-    report("the part without mismatch at the trim condition")
-    front = run_front_end(trimming, nominal(trimming), points, seed=seed)
-    nominal_codes = search_trim(front, 0, trimming, turns)
+    report("the part without mismatch or noise at the trim condition, as the transistors run")
+    silent = dataclasses.replace(trimming, noise_rms=0.0)
+    front = run_front_end(silent, nominal(silent), points, seed=seed)
+    nominal_codes = search_trim(front, 0, silent, turns)
     report(f"{count} parts at the trim condition")
     front = run_front_end(trimming, parts_trimming, points, seed=seed)
     found = [search_trim(front, part, trimming, turns) for part in range(count)]

@@ -104,7 +104,7 @@ def plot_yield(results, count, path):
 
 
 def summarise_yield(results, count):
-    lines = ["| Corner | Part without mismatch: first clean, kept | Parts | Every code after trim | Also no false code over 0.5 ns | No clean code at the trim condition | First clean codes (code: parts) |",
+    lines = ["| Corner | Part without mismatch or noise: first clean, kept | Parts | Every code after trim | Also no false code over 0.5 ns | No clean code at the trim condition | First clean codes (code: parts) |",
              "|---|---|---|---|---|---|---|"]
     for corner, result in results:
         firsts = [code for code in result.first_clean if code is not None]
