@@ -11,7 +11,7 @@ LAYOUT ?= build/layout/slice.gds
 TOP ?= slice
 MODEL_RUNS ?= build/signoff/rotac.sim.model/spec/model
 PARTS ?= 1000
-RAMP_PARTS ?= 100
+RAMP_PARTS ?= 1000
 
 export PYTHON_EXE
 

@@ -95,4 +95,4 @@ Running it
    * - ``make model-yield``
      - 1,000 fixed-seed parts at every corner: trim at the trim condition, then the 200 kHz triangle at the corner with each part's own code
    * - ``make model-ramp``
-     - 100 fixed-seed parts at every corner on a ramp of 2 us a code at their kept trim code: code-density DNL and endpoint INL of D
+     - 1,000 fixed-seed parts at every corner on a ramp of 2 us a code at their kept trim code (code 15 for a part with no clean code): code-density DNL and endpoint INL of D
