@@ -516,7 +516,8 @@ def fit_dynamics(gain, tau, hysteresis, lsb, measured, rising):
     """Pole, clamp and latency of one edge direction that reproduce the bench's three delays.
 
     A grid over pole and clamp, refined twice around its best point; the latency is the mean
-    residual, never negative.
+    residual, never negative. The clamp stays above the hysteresis, or the state could never
+    reach the opposite trip.
     """
     names = [name for name in BENCH_STEPS if name.endswith("rise" if rising else "fall")]
     target = np.array([measured[name] for name in names])
@@ -530,7 +531,7 @@ def fit_dynamics(gain, tau, hysteresis, lsb, measured, rising):
         error[np.isnan(error)] = np.inf
         best = int(np.argmin(error))
         poles = np.geomspace(pole[best] / 1.6, pole[best] * 1.6, 12)
-        clamps = np.geomspace(clamp[best] / 1.6, clamp[best] * 1.6, 12)
+        clamps = np.maximum(np.geomspace(clamp[best] / 1.6, clamp[best] * 1.6, 12), hysteresis)
     return float(pole[best]), float(clamp[best]), float(latency[best]), float(error[best])
 
 
