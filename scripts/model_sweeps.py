@@ -132,12 +132,13 @@ def ramp_at(runs, corner, count, seconds_per_lsb, step, out):
 
 
 def summarise_ramp(results, seconds_per_lsb):
-    lines = [f"| Corner | Parts | Ramp | Worst DNL (LSB) | Worst INL (LSB) | INL within 1 LSB | Parts with a missing code |",
-             "|---|---|---|---|---|---|---|"]
+    lines = [f"| Corner | Parts | Ramp | Worst DNL (LSB) | Worst INL (LSB) | DNL within 0.5 LSB | INL within 1 LSB | Parts with a missing code |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner, items in results:
         lines.append(f"| {corner} | {len(items)} | {seconds_per_lsb * 1e6:.1f} us a code | "
                      f"{max(item.dnl_lsb for item in items):.2f} | {max(item.inl_lsb for item in items):.2f} | "
-                     f"{sum(item.inl_lsb <= 1 for item in items)} | {sum(bool(item.missing) for item in items)} |")
+                     f"{sum(item.dnl_lsb <= 0.5 for item in items)} | {sum(item.inl_lsb <= 1 for item in items)} | "
+                     f"{sum(bool(item.missing) for item in items)} |")
     return "\n".join(lines)
 
 

@@ -23,7 +23,7 @@ def test_ramp_table_takes_the_worst_part():
         return Linearity(np.ones(62), dnl, inl, missing, np.zeros(63))
 
     table = model_sweeps.summarise_ramp([("ss_hot", [item(0.2, 1.4, []), item(0.6, 0.3, [5])])], 2e-6)
-    assert "| ss_hot | 2 | 2.0 us a code | 0.60 | 1.40 | 1 | 1 |" in table
+    assert "| ss_hot | 2 | 2.0 us a code | 0.60 | 1.40 | 1 | 1 | 1 |" in table
     table = model_sweeps.summarise_ramp([("ss_hot", [item(0.6, 0.3, [5]), item(0.2, 1.4, [])])], 2e-6)
     assert "| 0.60 | 1.40 |" in table
 
