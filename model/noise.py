@@ -49,6 +49,8 @@ def cell_includes(netlist):
 
 
 def write_deck(condition, folder, threshold=None):
+    # ngspice runs in the deck's folder, so every include must be absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "noise.header.spice"
     header.write_text(condition.header_text())
@@ -91,7 +93,7 @@ def estimate(condition, folder, threshold=None):
     which says how the figures were made. A threshold in source volts, where known, replaces the
     deck's own search.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     path = write_deck(condition, folder, threshold)
 
     # clear the last run's output

@@ -284,3 +284,13 @@ def test_rppd_thermal_noise(tmp_path):
     expected = math.sqrt(4 * BOLTZMANN * 300.15 * resistance)
     print(f"rppd: {resistance:.1f} ohm, {columns['onoise_spectrum'][0] * 1e9:.3f} nV/rtHz, 4kTR gives {expected * 1e9:.3f}")
     assert np.allclose(columns["onoise_spectrum"], expected, rtol=5e-3)
+
+
+def test_deck_in_a_relative_folder_includes_by_absolute_path(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    condition = Condition(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.2, 27.0, {})
+    deck = model.write_deck(condition, Path("relative/noise"), 0.505).read_text()
+    assert f'.include "{tmp_path / "relative" / "noise" / "noise.header.spice"}"' in deck
+    assert ".csparam known=0.505" in deck
