@@ -234,6 +234,35 @@ schematic delay bench reads 3.1 ns. The likely cause is the wiring of the delay'
    has no glitch or release figures from this run. Use the plot for the shape of the curve and
    not for the delay of a code in the drawn macro, which is longer (see above).
 
+Trim yield
+~~~~~~~~~~
+
+How many parts show every code on the 200 kHz triangle once trimmed comes from the behavioural
+model (``doc/model.rst``), fitted from the schematic blocks at each corner in the CI run of
+3fdaae6. Each of 1,000 fixed-seed parts draws its comparator offsets and network weights, is
+trimmed at its process at 27 C and 1.2 V and then runs at the corner with its own kept code
+(``make model-yield``).
+
+======= ===================== ============================== ====================================
+Corner  Every code after trim Also no false code over 0.5 ns No clean code at the trim condition
+======= ===================== ============================== ====================================
+tt      19.4 %                17.4 %                         632 of 1,000
+ss_hot  14.3 %                12.5 %                         710 of 1,000
+ss_cold 0.5 %                 0.4 %                          710 of 1,000
+ff_cold 24.4 %                23.0 %                         597 of 1,000
+======= ===================== ============================== ====================================
+
+.. figure:: trim_yield.png
+
+   First clean trim codes at the trim condition over 1,000 fixed-seed parts, model, from
+   ``make model-yield`` on the fitted parameters of the CI run of 3fdaae6.
+
+Expect most parts to lose a narrow code. The comparator offset sigma that the model uses is the
+estimate from each device's share, 1.44 mV at the comparator's inputs (0.30 LSB at VIN), and
+ten fixed-seed Monte Carlo samples of the comparator read 0.96 mV. With 0.96 mV the model gives
+40.0 % (tt), 29.9 % (ss_hot), 2.8 % (ss_cold) and 49.6 % (ff_cold) clean parts. The model stands for the schematic slice, so these figures do not include the
+drawn slice's wiring.
+
 Specification limits
 --------------------
 
@@ -311,9 +340,9 @@ Binding rows, CI run of daf263a unless stated:
      - met
    * - model_delay
      - the model's worst inter-bit delay within 25 % of the transistors'
-     - no figure, the model is not built in this tree
-     - model
-     - not met
+     - 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 % (ff_cold), CI run of 3fdaae6
+     - model, schematic blocks and threshold-setting part
+     - met
 
 The schematic-slice figures of step_settle and supply_current are from the CI run of 49fec08.
 The drawn slice's own sign-off (``signoff/slice.toml``) holds its hysteresis behind one network
@@ -409,6 +438,15 @@ No row of the specification holds these samples, and they are not in the CI reco
 show that a part with mismatch can lose codes on a slow ramp at tt (ramp bench, schematic
 comparators, ``make plots`` on the sources of 07213b6).
 
+Over mismatch the model (1,000 fixed-seed parts on a ramp of 2 us a code, ``make model-ramp`` on
+the fitted parameters of the CI run of 3fdaae6) reads DNL within 0.5 LSB in 108 parts and endpoint
+INL within 1 LSB in 845 parts at tt, and 187 parts lose at least one code.
+
+Input-referred noise is an estimate from ``.noise`` of one comparator behind its network at its
+threshold (ngspice has no transient noise): 669 uV rms at the source at tt (0.054 LSB), 764 uV at
+ss_hot, 589 uV at ss_cold and 590 uV at ff_cold, over a noise bandwidth of 64 to 75 MHz (model bench
+in the CI run of 3fdaae6, schematic). About a third of it comes from the network's rppd resistors.
+
 Open items
 ~~~~~~~~~~
 
@@ -432,12 +470,8 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
      - the last transition spreads 1.6 LSB over the corners, from 61.75 to 63.37 LSB (ramp bench, schematic, CI run of 4350b72)
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter has not been run at the crossings
-   * - triangle_mismatch
-     - missing codes on the 200 kHz triangle over mismatch samples need the model, which is not built
-   * - fault_model_figure
-     - the planted fault that must move a figure of the model comes with the model
    * - ci_time
-     - the whole CI took 3.93 CPU hours and 56 minutes on 8 cores (CI run of daf263a) and 4.04 CPU hours and 59 minutes (CI run of 250cc36), against 4 CPU hours and 30 minutes
+     - the whole CI took 4.88 CPU hours and 65 minutes on 8 cores (CI run of 3fdaae6, with the model bench), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------

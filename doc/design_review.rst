@@ -86,8 +86,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R14
      - With the budgeted offsets many parts lose a narrow code on the 200 kHz triangle.
      - Serious
-     - None yet.
-     - Not built: the triangle over fixed-seed mismatch needs the fitted model (listed in signoff/pending).
+     - None yet. The trim-yield sweep on the model measures it (``doc/model.rst``).
+     - Not met. The model's trim-yield sweep over 1,000 fixed-seed parts on the parameters fitted in the CI run of 3fdaae6 (``make model-yield``): 17.4 % of parts clean after trim at tt, 12.5 % at ss_hot, 0.4 % at ss_cold and 23.0 % at ff_cold, with the comparator_dc offset sigma of 1.44 mV; 40.0, 29.9, 2.8 and 49.6 % with the Monte Carlo sigma of 0.96 mV. Narrow codes from the comparator offsets are the cause (R20, R23), and ss_cold loses most because the delay grows more than the codes from the trim condition (delay_tracking).
    * - R15
      - A binary current DAC cannot give delay steps of 1.4 at the landing codes.
      - Serious

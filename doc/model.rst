@@ -49,7 +49,8 @@ release limit lets go until they agree. The latches follow GD while the hold is 
 their Gray code decoded, 1 ns later (latch and decoder, not fitted).
 
 Mismatch. A part draws each comparator's offset from a normal distribution with the fitted sigma
-around the systematic offset, and each weight and gain from one with the fitted relative sigma.
+around the systematic offset, and each weight from one with its own fitted relative sigma, which
+is that of the weight referred to the source.
 Part n draws the same numbers at every condition, so a part is trimmed at the trim condition and
 then held at the corner, as in test.
 
@@ -96,3 +97,280 @@ Running it
      - 1,000 fixed-seed parts at every corner: trim at the trim condition, then the 200 kHz triangle at the corner with each part's own code
    * - ``make model-ramp``
      - 1,000 fixed-seed parts at every corner on a ramp of 2 us a code at their kept trim code (code 15 for a part with no clean code): code-density DNL and endpoint INL of D
+
+Agreement with the transistors
+------------------------------
+
+The model bench runs the threshold-setting part (``benches/threshold.spice``: the networks, the
+bias tree and the six schematic comparators with their cleanup gates as loads) on the same
+triangle period as the model, and takes the worst inter-bit delay of each from the raw bits, as
+the trimmed bench does. The model runs without its noise term here, because ngspice runs the
+transistors without noise. Figures from the model bench in the CI run of 3fdaae6, schematic blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - Error (limit 25 %)
+     - Model with noise (ns)
+     - Comparator fit, rms error (ns)
+   * - tt
+     - 7.79
+     - 7.33
+     - 5.9 %
+     - 8.27
+     - 0.10
+   * - ss_hot
+     - 9.36
+     - 8.97
+     - 4.2 %
+     - 11.71
+     - 0.21
+   * - ss_cold
+     - 8.95
+     - 9.34
+     - 4.4 %
+     - 10.26
+     - 1.16
+   * - ff_cold
+     - 6.75
+     - 6.28
+     - 7.0 %
+     - 6.77
+     - 0.62
+
+The worst delay is at every corner the one from bit 1 to bit 0, which sees the same swing from
++1 to -1 LSB at every edge of bit 1, so it is nearly the same at every carry. The transistor
+converter with the extracted slice reads a longer worst inter-bit delay (9.5 ns at tt in the
+trimmed bench of the CI run of daf263a), because the drawn slice's wiring slows the comparator;
+the model is fitted from the schematic blocks and does not see it.
+
+Trim codes
+----------
+
+The trim procedure (``trim/trim.py``) runs unchanged on the model: the model supplies each code's
+triangle result. For the part without mismatch or noise the model keeps the same codes as the
+transistor converter with the schematic slice, 8 at the tt and ss processes and 9 at ff (CI run of
+49fec08). The converter with the extracted slice keeps 4 and 5, because the drawn delay cell's
+ramp nodes carry 11 to 16 fF of wiring that the schematic delay cell, and so the model, does not
+have.
+
+The model at the corner is the model bench's own search at the corner's supply and temperature
+(CI run of 3fdaae6); the other columns search at the trim condition, as the trimmed bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model at the corner: first clean, kept
+     - Model without mismatch or noise at the trim condition: first clean, kept
+     - Transistors, schematic slice: kept (CI run of 49fec08)
+     - Transistors, extracted slice: first clean, kept (CI run of 3fdaae6)
+   * - tt
+     - 7, 8
+     - 7, 8
+     - 8
+     - 3, 4
+   * - ss_hot
+     - 8, 9
+     - 7, 8
+     - 8
+     - 3, 4
+   * - ss_cold
+     - 6, 7
+     - 7, 8
+     - 8
+     - 3, 4
+   * - ff_cold
+     - 8, 9
+     - 8, 9
+     - 9
+     - 4, 5
+
+Trim yield
+----------
+
+``make model-yield`` trims 1,000 fixed-seed parts at the trim condition of each corner's process
+and then runs each part on the 200 kHz triangle at the corner with its own kept code. A part
+counts when every code appears; the next column also asks that no false code lasts over 0.5 ns.
+
+Model, 1,000 parts at each corner, on the parameters that the model bench fitted in the CI run of
+3fdaae6 (``scripts/model_sweeps.py yield`` on that run's folders, as ``make model-yield`` runs it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Every code after trim
+     - Also no false code over 0.5 ns
+     - No clean code at the trim condition
+     - First clean codes (code: parts)
+   * - tt
+     - 19.4 %
+     - 17.4 %
+     - 632
+     - 6: 5, 7: 25, 8: 258, 9: 80
+   * - ss_hot
+     - 14.3 %
+     - 12.5 %
+     - 710
+     - 6: 39, 7: 32, 8: 219
+   * - ss_cold
+     - 0.5 %
+     - 0.4 %
+     - 710
+     - 6: 39, 7: 32, 8: 219
+   * - ff_cold
+     - 24.4 %
+     - 23.0 %
+     - 597
+     - 7: 8, 8: 89, 9: 238, 10: 68
+
+.. figure:: trim_yield.png
+
+   First clean trim codes at the trim condition over 1,000 fixed-seed parts, model, from
+   ``make model-yield`` on the fitted parameters of the CI run of 3fdaae6. Parts with no clean code
+   are not drawn.
+
+Most parts fail because a narrow code is shorter than the delay that hides the false codes at
+the carries. The comparator's offset sigma is the comparator_dc estimate, 1.44 mV at its inputs
+(3.8 mV at the source, 0.30 LSB) at tt, where ten fixed-seed Monte Carlo samples of the
+comparator read 0.96 mV (``make comparator-samples``). With 0.96 mV in its place
+(``scripts/model_sweeps.py yield ... --offset-sigma 0.96e-3``) the yield reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Every code after trim
+     - Also no false code over 0.5 ns
+     - No clean code at the trim condition
+     - First clean codes (code: parts)
+   * - tt
+     - 42.8 %
+     - 40.0 %
+     - 319
+     - 6: 2, 7: 30, 8: 468, 9: 181
+   * - ss_hot
+     - 32.0 %
+     - 29.9 %
+     - 458
+     - 6: 38, 7: 45, 8: 458, 9: 1
+   * - ss_cold
+     - 2.8 %
+     - 2.8 %
+     - 458
+     - 6: 38, 7: 45, 8: 458, 9: 1
+   * - ff_cold
+     - 51.2 %
+     - 49.6 %
+     - 273
+     - 7: 7, 8: 139, 9: 443, 10: 138
+
+The ss_cold column is the weakest at either sigma. The ss process is trimmed at 27 C and 1.2 V,
+and at -40 C and 1.08 V the delay has grown more than the narrow codes have, so codes that were
+wide enough at the trim condition are swallowed (see delay_tracking in ``signoff/pending``).
+
+Long ramp
+---------
+
+``make model-ramp`` runs the same 1,000 parts on a rising ramp of 2 us a code at each part's kept
+code (code 15 where a part has none) and takes DNL and endpoint INL from the code density of D.
+
+Model, 1,000 parts at each corner (``scripts/model_sweeps.py ramp`` on the fitted parameters of
+the CI run of 3fdaae6 and the codes the yield sweep kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst DNL (LSB)
+     - Worst INL (LSB)
+     - DNL within 0.5 LSB
+     - INL within 1 LSB
+     - Parts with a missing code
+   * - tt
+     - 2.01
+     - 2.02
+     - 108
+     - 845
+     - 187
+   * - ss_hot
+     - 1.98
+     - 2.05
+     - 111
+     - 858
+     - 166
+   * - ss_cold
+     - 2.00
+     - 2.07
+     - 114
+     - 848
+     - 205
+   * - ff_cold
+     - 2.06
+     - 2.09
+     - 111
+     - 829
+     - 185
+
+Without mismatch the model reads a DNL of 0.10 to 0.15 LSB at the four corners (model bench). With
+mismatch, DNL within 0.5 LSB holds in about one part in nine, and endpoint INL within 1 LSB in
+about five parts in six, so five samples all within 1 LSB, as the inl row asks, come out with
+about 43 % probability at tt. The five transistor samples of the ramp bench read DNL 0.82 to 1.13
+LSB and INL 0.88 to 1.23 LSB (``make plots`` and the CI run of daf263a), in line with this.
+
+Input-referred noise
+--------------------
+
+The noise is an estimate from ``.noise`` on one comparator behind its own network at its threshold
+(``benches/noise.sp``), referred to the source. ngspice has no transient or periodic noise, so no
+run shows its effect on the transistors. The network's rppd resistors make thermal noise in
+``.noise`` (a lone rppd gives exactly 4kTR, ``tests/test_noise.py``) and carry about a third of it.
+The model adds the noise to every comparator's input in the sweeps, and leaves it out where it
+is compared with the transistors.
+
+Estimate at each corner, from the model bench in the CI run of 3fdaae6 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rms at the source (uV)
+     - rms (LSB)
+     - noise bandwidth (MHz)
+     - share of the rppd resistors
+   * - tt
+     - 669
+     - 0.054
+     - 71
+     - 32 %
+   * - ss_hot
+     - 764
+     - 0.061
+     - 64
+     - 31 %
+   * - ss_cold
+     - 589
+     - 0.047
+     - 72
+     - 34 %
+   * - ff_cold
+     - 590
+     - 0.047
+     - 75
+     - 32 %
+
+What the model leaves out
+-------------------------
+
+* the comparators' kickback into the network nodes and VF, and the overshoot after a carry
+  (network_overshoot in ``signoff/pending``);
+* the pin's shift when the balance legs switch, and the spread of the end transitions with the
+  pin load's corners;
+* mismatch of the gains, the offset legs and the threshold dividers, and of the delay cells;
+* the wiring of the drawn slice;
+* the cleanup gates' own delays and the hold's assertion delay;
+* power-down and wake-up.

@@ -70,7 +70,7 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit daf263a (`signoff run
+The converter rows come from the whole `.ci/run` in a clean clone of commit 3fdaae6 (`signoff run
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
 with `SIGNOFF OPEN` and exit code 0. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
@@ -101,8 +101,8 @@ slice was drawn.
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
 | power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 32 codes missing (tt, trim 8); 30 at trim 4, the code tt trims to (`signoff sim` of the fast bench on the sources of 689369d) | fast | printed only |
-| model_delay | at most 25 % | | model | not built (pending) |
+| triangle_500k (stretch) | 0 | 30 codes missing at trim 4, the code tt trims to (tt); 32 at trim 8 in the CI run of daf263a | fast | printed only |
+| model_delay | at most 25 % | 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 (ff_cold); the model against the threshold-setting part's transistors, schematic blocks | model | met |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
@@ -237,13 +237,18 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit daf263a with an empty HOME, on 8 cores: 3377 s wall
-(56 min 17 s), 14092 s CPU user and 64 s system (14156 s, 3.93 CPU hours, within the 4 hour budget
-by 4 minutes). It ended with `SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS` for the slice.
-Drawing, extracting and judging the slice, its rule checks and its layout fault took about a
-minute of it. The trimmed bench still sets the wall time, one serial trim search a corner before
-the corner's runs, so a 2-core machine would need about two hours, against the 30 minutes that CI
-aims at. A second whole run in a clean clone of commit 250cc36 (the fast bench at trim code 4, documents) ended the same way, with exit code 0, in 3562 s wall and 14532 s CPU (14464 s user and 68 s system, 4.04 CPU hours, 2 minutes over the budget). The `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 3fdaae6 with an empty HOME, on 8 cores: 3876 s wall
+(64 min 36 s), 17484 s CPU user and 87 s system (17571 s, 4.88 CPU hours, 53 minutes over the 4
+hour budget). It ended with `SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS` for the slice,
+with every fault caught. The model bench, new in this run, took about 1,750 CPU s over the four
+corners: its block runs took 136 to 203 CPU s a corner (as it prints), the threshold-setting
+part's triangle period about 170 to 250 s, and the model itself under a minute. During the last
+15 minutes of the run the model's trim-yield and long-ramp sweeps ran beside it on the same
+machine with four processes, which lengthened the wall time and may have added to the CPU time.
+The trimmed bench still sets the wall time, one serial trim search a corner before the corner's
+runs, so a 2-core machine would need well over two hours, against the 30 minutes that CI aims at.
+Earlier whole runs: daf263a took 3377 s wall and 14156 s CPU (3.93 CPU hours), 250cc36 took 3562 s
+wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
