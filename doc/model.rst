@@ -144,8 +144,8 @@ transistors without noise. Figures from the model bench in the CI run of 3fdaae6
 The worst delay is at every corner the one from bit 1 to bit 0, which sees the same swing from
 +1 to -1 LSB at every edge of bit 1, so it is nearly the same at every carry. The transistor
 converter with the extracted slice reads a longer worst inter-bit delay (9.5 ns at tt in the
-trimmed bench of the CI run of daf263a), because the drawn slice's wiring slows the comparator;
-the model is fitted from the schematic blocks and does not see it.
+trimmed bench of the CI run of 3fdaae6). The drawn slice carries wiring that the schematic
+blocks, and so the model, do not have.
 
 Trim codes
 ----------
