@@ -540,7 +540,8 @@ CI run of 49fec08                   the same on commit 49fec08, before the drawn
 ``make bench BENCH=pd CORNER=tt``   ``signoff sim`` of the pd bench at tt (27 C and 125 C), on the sources of 07213b6
 ``make blocks`` and others          the block benches recorded in the README, each with the commit it ran on
 CI run of 3fdaae6                   the whole ``.ci/run`` in a clean clone of commit 3fdaae6, the first with the model
-                                    bench; every other figure of that run equals the CI run of daf263a
+                                    bench; its other figures equal those of the CI run of daf263a, except the
+                                    500 kHz triangle, run at trim 4 since 250cc36 (30 missing codes against 32)
 ``make model-yield``, ``-ramp``     ``scripts/model_sweeps.py`` on the parameters that the model bench fitted at each
                                     corner in the CI run of 3fdaae6 (model, ``doc/model.rst``), which also draws
                                     ``trim_yield.png``
