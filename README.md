@@ -70,7 +70,7 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit 3fdaae6 (`signoff run
+The converter rows come from the whole `.ci/run` in a clean clone of commit 5ca8598 (`signoff run
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
 with `SIGNOFF OPEN` and exit code 0. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
@@ -237,18 +237,18 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 3fdaae6 with an empty HOME, on 8 cores: 3876 s wall
-(64 min 36 s), 17484 s CPU user and 87 s system (17571 s, 4.88 CPU hours, 53 minutes over the 4
-hour budget). It ended with `SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS` for the slice,
-with every fault caught. The model bench, new in this run, took about 1,750 CPU s over the four
-corners: its block runs took 136 to 203 CPU s a corner (as it prints), the threshold-setting
-part's triangle period about 170 to 250 s, and the model itself under a minute. During the last
-15 minutes of the run the model's trim-yield and long-ramp sweeps ran beside it on the same
-machine with four processes, which lengthened the wall time and may have added to the CPU time.
-The trimmed bench still sets the wall time, one serial trim search a corner before the corner's
-runs, so a 2-core machine would need well over two hours, against the 30 minutes that CI aims at.
-Earlier whole runs: daf263a took 3377 s wall and 14156 s CPU (3.93 CPU hours), 250cc36 took 3562 s
-wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 5ca8598 with an empty HOME, on 8 cores and with
+nothing else running: 3920 s wall (65 min 20 s), 17548 s CPU user and 85 s system (17633 s, 4.90
+CPU hours, 54 minutes over the 4 hour budget). It ended with `SIGNOFF OPEN` and exit code 0, after
+`SIGNOFF PASS` for the slice, with every fault caught, and every figure equal to those of the
+first run with the model bench, on commit 3fdaae6 (3876 s wall, 17571 s CPU). The model bench
+takes about 1,750 CPU s over the four corners: its block runs 136 to 203 CPU s a corner (as it
+prints), the threshold-setting part's triangle period about 170 to 250 s, and the model itself
+under a minute. The trimmed bench still sets the wall time, one serial trim search a corner
+before the corner's runs, so a 2-core machine would need well over two hours, against the 30
+minutes that CI aims at. Earlier whole runs: daf263a took 3377 s wall and 14156 s CPU (3.93 CPU
+hours), 250cc36 took 3562 s wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in
+`signoff/pending`.
 
 ## Benches
 
