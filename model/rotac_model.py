@@ -403,16 +403,9 @@ def judge(front, part, trim, parameters, turns, rising=True):
 def interbit_delays(front, part, after=SETTLE, window=PAIR_WINDOW):
     """(delay, upper bit, time) for each edge of bit k with an edge of bit k-1 within window, as the
     transistor benches measure them."""
-    by_bit = [np.array([moment for moment, bit, _ in front.of_part(part) if bit == index and moment > after])
-              for index in range(BITS)]
-    found = []
-    for bit in range(BITS - 1, 0, -1):
-        lower = by_bit[bit - 1]
-        for moment in by_bit[bit]:
-            near = lower[np.abs(lower - moment) <= window]
-            if near.size:
-                found.append((float(np.min(np.abs(near - moment))), bit, float(moment)))
-    return found
+    crossings = [[moment for moment, bit, _ in front.of_part(part) if bit == index and moment > after]
+                 for index in range(BITS - 1, -1, -1)]
+    return timing.paired_delays(crossings, window)
 
 
 def search_trim(front, part, parameters, turns, codes_tried=range(TRIM_CODES)):

@@ -91,11 +91,15 @@ def interbit_delays(time, bits, vdd, window):
     bits are most significant first. A Gray bit formed from the pair pulses for exactly this time.
     Returns a list of (delay, upper bit, edge time of the upper bit).
     """
+    return paired_delays([edges(time, values, vdd / 2)[0] for values in bits], window)
+
+
+def paired_delays(crossings, window):
+    """Inter-bit delays from each bit's edge times, most significant first, as interbit_delays gives them."""
     found = []
-    crossings = [edges(time, values, vdd / 2)[0] for values in bits]
-    for position in range(len(bits) - 1):
-        upper, lower = crossings[position], crossings[position + 1]
-        bit = len(bits) - 1 - position
+    for position in range(len(crossings) - 1):
+        upper, lower = np.asarray(crossings[position]), np.asarray(crossings[position + 1])
+        bit = len(crossings) - 1 - position
         for moment in upper:
             near = lower[np.abs(lower - moment) <= window]
             if near.size:
