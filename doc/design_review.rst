@@ -32,7 +32,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
      - A multiplicative trim DAC: three bits scale the ramp current and one adds a capacitor.
-     - delay bench: adjacent ratios 1.31 to 1.39 at tt and 1.26 to 1.44 over the corners for codes 2 to 13, against 1.35 to 1.4. cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met.
+     - delay bench: adjacent ratios 1.31 to 1.39 at tt and 1.26 to 1.44 over the corners for codes 2 to 13, against 1.35 to 1.4. cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met. The model's landing-code prediction (``make model-yield`` on the parameters fitted in the CI run of 3fdaae6): the part without mismatch first runs clean at code 7 at the tt and ss processes and 8 at ff, and over 1,000 mismatched parts the first clean codes land from 6 to 10, with most parts at 8 and 9 (``doc/model.rst``).
    * - R4
      - A starved delay does not track the comparators' inter-bit delay over temperature.
      - Serious
@@ -117,7 +117,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious
      - Offset sigma held at 0.2 LSB, delay worked on (preamplifier gain near 4).
-     - comparator bench (`make blocks` on the sources of 4350b72): 6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.00 to 0.16 mV at every corner; offset sigma 0.96 mV over ten fixed-seed samples at tt (`make comparator-samples`), within 1 mV, while the devices' shares add to 1.44 mV (open, comparator_speed pending). inl in the CI run of 4350b72: 0.47 to 0.90 LSB in four samples, 1.76 LSB in the fifth (pending, three attempts in the design notes). Inter-bit delay in the same run: 7.9 ns at tt, 9.5 at ss_hot and 9.3 at ss_cold, against 11 ns at ss_hot.
+     - comparator bench (`make blocks` on the sources of 4350b72): 6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.00 to 0.16 mV at every corner; offset sigma 0.96 mV over ten fixed-seed samples at tt (`make comparator-samples`), within 1 mV, while the devices' shares add to 1.44 mV (open, comparator_speed pending). inl in the CI run of 4350b72: 0.47 to 0.90 LSB in four samples, 1.76 LSB in the fifth (pending, three attempts in the design notes). Inter-bit delay in the same run: 7.9 ns at tt, 9.5 at ss_hot and 9.3 at ss_cold, against 11 ns at ss_hot. Trim yield on the model (``make model-yield``, parameters of the CI run of 3fdaae6): 17.4 % of parts clean after trim at tt, 12.5 % at ss_hot, 0.4 % at ss_cold and 23.0 % at ff_cold, in the datasheet (see R14).
    * - R21
      - After a carry the network node overshoots and the shared threshold sags, so bit 0 flips falsely and code 32 narrows.
      - Serious
