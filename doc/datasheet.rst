@@ -471,7 +471,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter has not been run at the crossings
    * - ci_time
-     - the whole CI took 4.90 CPU hours and 65 minutes on 8 cores (CI run of 5ca8598, with the model bench), against 4 CPU hours and 30 minutes
+     - the whole CI took 5.14 CPU hours and 69 minutes on 8 cores (CI run of 819f4a4, with the model bench), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------

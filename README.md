@@ -70,7 +70,7 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit 5ca8598 (`signoff run
+The converter rows come from the whole `.ci/run` in a clean clone of commit 819f4a4 (`signoff run
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
 with `SIGNOFF OPEN` and exit code 0. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
@@ -237,11 +237,11 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 5ca8598 with an empty HOME, on 8 cores and with
-nothing else running: 3920 s wall (65 min 20 s), 17548 s CPU user and 85 s system (17633 s, 4.90
-CPU hours, 54 minutes over the 4 hour budget). It ended with `SIGNOFF OPEN` and exit code 0, after
+The whole `.ci/run` in a clean clone of commit 819f4a4 with an empty HOME, on 8 cores and with
+nothing else running: 4138 s wall (68 min 58 s), 18415 s CPU user and 93 s system (18508 s, 5.14
+CPU hours, 68 minutes over the 4 hour budget). It ended with `SIGNOFF OPEN` and exit code 0, after
 `SIGNOFF PASS` for the slice, with every fault caught, and every figure equal to those of the
-first run with the model bench, on commit 3fdaae6 (3876 s wall, 17571 s CPU). The model bench
+runs on commits 5ca8598 (3920 s wall, 17633 s CPU) and 3fdaae6 (3876 s wall, 17571 s CPU). The model bench
 takes about 1,750 CPU s over the four corners: its block runs 136 to 203 CPU s a corner (as it
 prints), the threshold-setting part's triangle period about 170 to 250 s, and the model itself
 under a minute. The trimmed bench still sets the wall time, one serial trim search a corner
