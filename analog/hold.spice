@@ -44,20 +44,8 @@ xdifferp1 differ upper vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xdifferp2 differ lower vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
 xdiffern1 differ upper differmid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
 xdiffern2 differmid lower vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
-xagreep agree differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
-xagreen agree differ vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
-
-* time the quiet after the last difference
-* The quiet node is cleared at once while any bit differs, then charges through an rppd resistor,
-* so the quiet time is a fixed fraction of an RC that moves with the networks' resistors.
-xquietclr quiet differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the capacitor at once against the resistor
-xquietsw quietr differ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
-xrquiet quietr quiet vss rppd w=0.5u l=50u $ 26 kOhm, a margin over a step's last stage beyond the cleanup delay; longer only adds to every step
-xcquiet quiet vss cap_cmim w=10u l=10u $ 150 fF
-xrequestp request quiet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
-xrequestn request quiet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
-xrequestbp requestb request vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
-xrequestbn requestb request vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xagreep agree differ vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates, release edge
+xagreen agree differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the hold driver's gates, assert edge
 
 * time the release limit while the hold is asserted
 xholdnp holdn hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
@@ -86,11 +74,13 @@ xtimeoutbp2 timeoutb timeout timeoutbmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0
 xtimeoutbn1 timeoutb passed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 xtimeoutbn2 timeoutb timeout vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 
-* drive the hold net: requested, not timed out, not powered down
-xdrivep1 drive1 requestb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
+* drive the hold net: some bit differs, not timed out, not powered down
+* Release as soon as every bit agrees, with no quiet time after. A quiet time would hide from D
+* a glitch that the delay lets through by less than that time, and the trim is judged on D.
+xdrivep1 drive1 agree vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
 xdrivep2 drive2 timeout drive1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
 xdrivep3 hold pd drive2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
-xdriven1 hold requestb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
+xdriven1 hold agree vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
 xdriven2 hold timeout vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
 xdriven3 hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
 
@@ -107,8 +97,8 @@ xtimedn timed wake vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=
 
 * clear the latches from power-down until the timer has run and the hold is open
 * clear is set by PD and reset by timed, holdn and pdb together, and awake keeps it reset until the
-* next power-down. With the limit masked, holdn rises only once every bit agrees and the quiet time
-* has passed, so the latches are open on a settled code when clear falls.
+* next power-down. With the limit masked, holdn rises only once every bit agrees, so the latches
+* are open on a settled code when clear falls.
 xclearp1 clearup awake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with each of the three below, six output stages
 xclearp2 clear timed clearup vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six output stages
 xclearp3 clear holdn clearup vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six output stages
@@ -132,9 +122,7 @@ xcw0 differ0 vss cparasitic c=1f
 xcwu upper vss cparasitic c=1f
 xcwl lower vss cparasitic c=1f
 xcwd differ vss cparasitic c=2f
-xcwa agree vss cparasitic c=1f
-xcwr request vss cparasitic c=1f
-xcwrb requestb vss cparasitic c=1f
+xcwa agree vss cparasitic c=3f
 xcwf fresh vss cparasitic c=1f
 xcwp passed vss cparasitic c=1f
 xcwt timeout vss cparasitic c=1f

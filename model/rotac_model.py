@@ -258,7 +258,6 @@ class Result:
 
     trim: int
     false_ns: float
-    delayed_false_ns: float
     missing: list
     shown: list
     false_codes: list
@@ -266,11 +265,11 @@ class Result:
 
     @property
     def clean(self):
-        return max(self.false_ns, self.delayed_false_ns) <= FALSE_LIMIT_NS and not self.missing
+        return self.false_ns <= FALSE_LIMIT_NS and not self.missing
 
     @property
     def worst_false_ns(self):
-        return max(self.false_ns, self.delayed_false_ns)
+        return self.false_ns
 
 
 def gray_edges(initial, events):
@@ -312,7 +311,7 @@ def code_of(gray_bits):
 
 
 def cleanup(initial, events, delay, parameters, end):
-    """The output code D and the code of the delayed Gray bits as intervals, from raw bit edges.
+    """The output code D as intervals, from raw bit edges.
 
     The common hold is asserted while any Gray bit differs from its delayed copy and for the quiet
     time after they all agree. Held longer than the release limit, it lets go until they agree.
@@ -329,7 +328,6 @@ def cleanup(initial, events, delay, parameters, end):
     request, timeout, hold = False, False, False
     quiet_end, limit_at = math.inf, math.inf
     shown = [(0.0, code_of(latch))]
-    copies = [(0.0, code_of(now_delayed))]
     position = 0
 
     def settle_hold(moment):
@@ -357,7 +355,6 @@ def cleanup(initial, events, delay, parameters, end):
                 now_gray[bit] = not now_gray[bit]
             else:
                 now_delayed[bit] = not now_delayed[bit]
-                copies.append((moment, code_of(now_delayed)))
             after = now_gray[bit] != now_delayed[bit]
             differ += int(after) - int(before)
             if differ and not before and after:
@@ -372,7 +369,7 @@ def cleanup(initial, events, delay, parameters, end):
             limit_at = math.inf
         settle_hold(moment)
 
-    return intervals(shown, end), intervals(copies, end)
+    return intervals(shown, end)
 
 
 def intervals(changes, end):
@@ -391,13 +388,11 @@ def triangle_points(parameters):
 
 
 def judge(front, part, trim, parameters, turns, rising=True):
-    """False and missing codes of one part at one trim code, on D and on the delayed Gray bits."""
+    """False and missing codes of one part at one trim code, on D as a part in test shows them."""
     delay = parameters.cleanup.delay[trim]
-    shown, copies = cleanup(front.initial[part], front.of_part(part), delay, parameters, front.end)
+    shown = cleanup(front.initial[part], front.of_part(part), delay, parameters, front.end)
     result = timing.track(shown, turns, rising, SETTLE, front.end)
-    delayed = timing.track(copies, turns, rising, SETTLE, front.end)
-    return Result(trim, timing.longest(result.false_codes) * 1e9, timing.longest(delayed.false_codes) * 1e9,
-                  result.missing, shown, result.false_codes)
+    return Result(trim, timing.longest(result.false_codes) * 1e9, result.missing, shown, result.false_codes)
 
 
 def interbit_delays(front, part, after=SETTLE, window=PAIR_WINDOW):
@@ -464,7 +459,7 @@ def ramp_linearity(parameters, parts, trims, seconds_per_lsb, step, seed):
     slope = (points[2][1] - points[1][1]) / (points[2][0] - points[1][0])
     results = []
     for part, trim in enumerate(trims):
-        shown, _ = cleanup(front.initial[part], front.of_part(part), parameters.cleanup.delay[trim], parameters, front.end)
+        shown = cleanup(front.initial[part], front.of_part(part), parameters.cleanup.delay[trim], parameters, front.end)
         results.append(linearity.ramp_linearity(shown, points[1][0], points[2][0], points[1][1], slope))
     return results
 

@@ -91,12 +91,3 @@ def ideal_code(volts, low, high, bits=BITS):
 def gray(code):
     return code ^ (code >> 1)
 
-
-def binary_from_gray(gray_bits, vdd):
-    """Binary bit waveforms (most significant first, at 0 or vdd) decoded from Gray bit waveforms."""
-    levels = [np.asarray(values, float) > vdd / 2 for values in gray_bits]
-    binary, running = [], np.zeros(levels[0].shape, bool)
-    for level in levels:
-        running = running ^ level
-        binary.append(vdd * running)
-    return binary

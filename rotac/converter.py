@@ -155,11 +155,7 @@ class TriangleStop:
     def __call__(self, time, vectors):
         if time[-1] < SETTLE + 50e-9:
             return False
-        return any(self.false(time, bits) for bits in
-                   ([vector(vectors, node) for node in DIGITS], codes.binary_from_gray([vector(vectors, node) for node in DELAYED], self.vdd)))
-
-    def false(self, time, bits):
-        shown = codes.intervals(time, bits, self.vdd)[:-1]
+        shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], self.vdd)[:-1]
         if not shown or shown[-1].end <= SETTLE:
             return False
         result = timing.track(shown, self.turns, self.rising, SETTLE, shown[-1].end)
@@ -177,24 +173,18 @@ class Triangle:
     currents: dict
     transitions_up: dict
     transitions_down: dict
-    delayed_false_ns: float = 0.0  # false codes of the delayed Gray bits, which the hold may hide from D
     shown: list = dataclasses.field(default_factory=list)
     false_codes: list = dataclasses.field(default_factory=list)
     source: list = dataclasses.field(default_factory=list)
 
     @property
     def clean(self):
-        """No false code on D or on the delayed Gray bits, and every code on D.
-
-        The trim search judges the delayed Gray bits too, because the hold's quiet time can hide a
-        glitch that the delay lets through, and the delay must filter the glitches on its own.
-        """
-        return (not self.halted and max(self.false_ns, self.delayed_false_ns) <= FALSE_LIMIT_NS
-                and not self.missing)
+        """No false code on D and every code on D, which is all that a part in test shows."""
+        return not self.halted and self.false_ns <= FALSE_LIMIT_NS and not self.missing
 
     @property
     def worst_false_ns(self):
-        return max(self.false_ns, self.delayed_false_ns)
+        return self.false_ns
 
     @property
     def ratio(self):
@@ -250,12 +240,9 @@ def measure_triangle(time, vectors, vdd, trim, halted, turns, points, rising=Tru
     cleanup = timing.cleanup_delay(time, [vector(vectors, node) for node in GRAY],
                                    [vector(vectors, node) for node in DELAYED], vdd, 100e-9)
     up, down = raw_transitions(time, raw_bits, vdd, points)
-    delayed = codes.intervals(time, codes.binary_from_gray([vector(vectors, node) for node in DELAYED], vdd), vdd)
-    delayed_false = timing.track(delayed, turns, rising, SETTLE, time[-1]).false_codes
     return Triangle(trim, halted, timing.longest(result.false_codes) * 1e9, result.missing,
                     max((delay for delay, _, _ in delays), default=0.0) * 1e9, cleanup * 1e9,
-                    mean_currents(time, vectors, SETTLE), up, down, timing.longest(delayed_false) * 1e9,
-                    shown, result.false_codes, points)
+                    mean_currents(time, vectors, SETTLE), up, down, shown, result.false_codes, points)
 
 
 def raw_transitions(time, raw_bits, vdd, points):

@@ -51,11 +51,3 @@ def test_ideal_code_ends_and_middle():
 def test_short_waveform_fails():
     with pytest.raises(MeasureError):
         codes.edges([0.0], [0.0], 0.6)
-
-
-def test_binary_from_gray():
-    vdd = 1.2
-    gray = [[vdd * ((value >> bit) & 1) for value in [0b000000, 0b010000, 0b110001]] for bit in range(5, -1, -1)]
-    binary = codes.binary_from_gray(gray, vdd)
-    decoded = [sum(int(binary[position][k] > 0.6) << (5 - position) for position in range(6)) for k in range(3)]
-    assert decoded == [0, 31, 33]

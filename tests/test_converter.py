@@ -54,8 +54,8 @@ def test_raw_transitions_on_rise_and_fall():
     assert 4 not in up
 
 
-def result(false_ns=0.2, missing=(), halted=False, delayed=0.0):
-    return converter.Triangle(3, halted, false_ns, list(missing), 5.0, 8.0, {}, {}, {}, delayed)
+def result(false_ns=0.2, missing=(), halted=False):
+    return converter.Triangle(3, halted, false_ns, list(missing), 5.0, 8.0, {}, {}, {})
 
 
 def test_triangle_result_is_clean_only_without_false_or_missing_codes():
@@ -63,7 +63,7 @@ def test_triangle_result_is_clean_only_without_false_or_missing_codes():
     assert not result(false_ns=0.7).clean
     assert not result(missing=[12]).clean
     assert not result(halted=True).clean
-    assert not result(delayed=3.0).clean
+    assert result(false_ns=0.5).clean and result(false_ns=0.5).worst_false_ns == pytest.approx(0.5)
 
 
 def test_stop_halts_on_a_long_false_code_only():
@@ -87,7 +87,9 @@ def test_stop_halts_on_a_long_false_code_only():
     assert not stop(*vectors(short))
     settling = [(0, 0), (25 * NS, 30)]
     assert not stop(*vectors(settling))
-    assert stop(*vectors(clean, delayed_glitch=True))
+
+    # a false code on the delayed Gray bits that D never shows leaves the run going
+    assert not stop(*vectors(clean, delayed_glitch=True))
 
 
 def triangle_vectors(carry_gaps, hold_delays, end=600 * NS):

@@ -24,7 +24,7 @@ def ideal(tau=1.5e-9, pole=4e-9, clamp=20e-3, latency=1e-9, hysteresis=1e-3, del
     comparator = model.Comparator(0.0, hysteresis, pole, pole, clamp, clamp, latency, latency)
     if delays is None:
         delays = 1e-9 * 1.38 ** np.arange(16)
-    cleanup = model.Cleanup(np.asarray(delays), 3e-9, 70e-9)
+    cleanup = model.Cleanup(np.asarray(delays), 0.4e-9, 70e-9)
     return model.Parameters({"vdd": 1.2, "temp": 27, "process": "tt"}, 0.1, 0.9, network, comparator, cleanup,
                             model.Mismatch(1e-3, np.triu(np.full((6, 6), 0.002), 1)))
 
@@ -70,11 +70,27 @@ def test_cleanup_hides_a_lagging_lower_bit_only_with_a_long_enough_delay():
     initial = np.array([True, True, True, True, True, False])  # code 31
     events = [(100e-9, 5, True), (103e-9, 4, False), (106e-9, 3, False), (109e-9, 2, False), (112e-9, 1, False),
               (118e-9, 0, False)]
-    shown, _ = model.cleanup(initial, events, 25e-9, parameters, 400e-9)
+    shown = model.cleanup(initial, events, 25e-9, parameters, 400e-9)
     assert [interval.code for interval in shown] == [31, 32]
-    shown, _ = model.cleanup(initial, events, 2e-9, parameters, 400e-9)
+    shown = model.cleanup(initial, events, 2e-9, parameters, 400e-9)
     assert {interval.code for interval in shown} - {31, 32}
 
+
+
+@pytest.mark.parametrize("quiet, hidden", [(3e-9, True), (0.4e-9, False)])
+def test_a_quiet_time_hides_from_d_a_glitch_that_passes_the_delay(quiet, hidden):
+    parameters = ideal()
+    parameters.cleanup.quiet = quiet
+    initial = np.array([True, True, True, True, True, False])  # code 31
+    # bit 0 lags bit 1 by 9 ns, so the G0 glitch outlasts a 7 ns delay by 2 ns
+    events = [(100e-9, 5, True), (100.5e-9, 4, False), (101e-9, 3, False), (101.5e-9, 2, False), (102e-9, 1, False),
+              (111e-9, 0, False)]
+    shown = model.cleanup(initial, events, 7e-9, parameters, 400e-9)
+    false = [interval for interval in shown if interval.code not in (31, 32)]
+    if hidden:
+        assert not false
+    else:
+        assert false and max(interval.duration for interval in false) > 5e-9
 
 def test_interbit_delays_take_the_nearest_lower_edge_either_way():
     front = model.FrontEnd(np.zeros((1, 6), bool), [[(300e-9, 5, True), (304e-9, 4, True), (400e-9, 3, True),
