@@ -129,29 +129,31 @@ the extracted slice at tt and trim code 4.
 .. figure:: steps.png
 
    The step set at tt and trim code 4, whole converter with the extracted slice, from ``make
-   steps CORNER=tt TRIM=4`` (``scripts/steps.py``) on the sources of 07213b6. Each step is placed
-   0.25 LSB from the transitions that the same run's triangle period found, and the set ends with
-   a step to 47.75 LSB that keeps rising. Every step settled. The slowest took 69.4 ns (63 to 21.25
-   LSB). Three steps showed a code off the input's path, the longest for 15.16 ns, and the
-   longest code held under 1 ns lasted 0.27 ns.
+   steps CORNER=tt TRIM=4`` (``scripts/steps.py``) on the sources of 07213b6, when the hold still
+   had a quiet time after agreement. Each step is placed 0.25 LSB from the transitions that the
+   same run's triangle period found, and the set ends with a step to 47.75 LSB that keeps rising.
+   Every step settled. The slowest took 69.4 ns (63 to 21.25 LSB). Three steps showed a code off
+   the input's path, the longest for 15.16 ns, and the longest code held under 1 ns lasted 0.27 ns.
 
-Time from each step to the settled code in the same run (tt, trim code 4, extracted slice):
+Time from each step to the settled code with the present hold, from the trimmed bench's step set
+at tt in the CI run of 3a6f895 (trim code 4, extracted slice). Four steps showed a code off the
+input's path, the longest for 15.1 ns:
 
 ============== ============= ============== =============
 Step (LSB)     Settled after Step (LSB)     Settled after
 ============== ============= ============== =============
-0 to 21.25     65.4 ns       21.25 to 0     22.1 ns
-0 to 30.75     35.3 ns       30.75 to 0     23.1 ns
-0 to 33.25     46.7 ns       33.25 to 0     21.0 ns
-0 to 42.75     67.7 ns       42.75 to 63    21.9 ns
-63 to 21.25    69.4 ns       21.25 to 63    22.0 ns
-63 to 30.75    47.9 ns       30.75 to 63    21.0 ns
-63 to 33.25    36.1 ns       33.25 to 63    22.8 ns
-63 to 0        23.2 ns       0 to 63        20.8 ns
+0 to 21.25     62.4 ns       21.25 to 0     19.1 ns
+0 to 30.75     32.5 ns       30.75 to 0     20.2 ns
+0 to 33.25     43.8 ns       33.25 to 0     18.1 ns
+0 to 42.75     64.5 ns       42.75 to 63    19.1 ns
+63 to 21.25    66.6 ns       21.25 to 63    19.1 ns
+63 to 30.75    45.0 ns       30.75 to 63    18.1 ns
+63 to 33.25    33.1 ns       33.25 to 63    20.0 ns
+63 to 0        20.3 ns       0 to 63        17.9 ns
 ============== ============= ============== =============
 
-The same steps take up to 83.9 ns at ss_hot and 83.5 ns at ss_cold, and 60.4 ns at ff_cold
-(trimmed bench, CI run of daf263a, extracted slice).
+The same steps take up to 80.04 ns at ss_hot, 79.2 ns at ss_cold and 60.3 ns at ff_cold (trimmed
+bench, CI run of 3a6f895, extracted slice).
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -171,17 +173,17 @@ while ``ready`` is high never comes from power-down or from the wake-up.
 ============ =============================== ===========================================================================
 Corner       First valid code after PD falls Run, view
 ============ =============================== ===========================================================================
-tt, 27 C     214.0 ns                        ``make bench BENCH=pd CORNER=tt`` on the sources of 07213b6, extracted slice
+tt, 27 C     214.0 ns                        ``signoff sim signoff/rotac.toml pd`` on the sources of 3a6f895, extracted slice
 tt, 125 C    221.7 ns                        the same run
-ss_hot       231 ns                          pd bench on the sources of 5a6c32a, schematic slice
-ss_cold      229 ns                          pd bench on the sources of 5a6c32a, schematic slice
-ff_cold      194 ns                          pd bench on the sources of 5a6c32a, schematic slice
+ss_hot       231.5 ns                        the same run
+ss_cold      229.4 ns                        the same run
+ff_cold      194.1 ns                        the same run
 ============ =============================== ===========================================================================
 
 The pd bench runs at trim code 8 and releases PD with the input at code 2 and again at code 21.
 In the tt run above, D showed 000000 until the first valid code and then only the input's code,
 apart from codes 16 and 17 for less than 0.003 ns after the release at code 21. The comparators
-had settled 100 to 135 ns after the release, and the latches were released after 213 ns at
+had settled 91 to 135 ns after the release, and the latches were released after 213 ns at
 27 C and 221 ns at 125 C.
 
 Trim
@@ -203,19 +205,22 @@ process, so each part is trimmed once in test at a fixed supply and temperature.
    and the inter-bit delays to move apart once supply and temperature leave the trim condition.
 
 The kept code is then held at every supply and temperature. The sign-off's trimmed bench repeats
-this search at each corner's process at 27 C and 1.2 V, then runs the corner with the kept code.
+this search at each corner's process at 27 C and 1.2 V, judging D alone as above, then runs the
+corner with the kept code. The common hold releases the latches as soon as every Gray bit agrees
+with its delayed copy, with no quiet time after, so a glitch that the delay lets through reaches D
+and the search sees it.
 The project starts the search's triangle just below the carry to code 32 (code 30 rising), where
 a code that is too short shows its false code within about 100 ns.
 
-Codes kept, trimmed bench in the CI run of daf263a, whole converter with the extracted slice:
+Codes kept, trimmed bench in the CI run of 3a6f895, whole converter with the extracted slice:
 
 ======= ======= ================ ========= ============================= ===================== ============================
 Corner  Process First clean code Kept code Delay ratio at trim condition Delay ratio at corner Largest inter-bit delay (ns)
 ======= ======= ================ ========= ============================= ===================== ============================
 tt      tt      3                4         1.42                          1.42                  9.5
-ss_hot  ss      3                4         1.46                          1.23                  12.0
-ss_cold ss      3                4         1.46                          1.72                  11.3
-ff_cold ff      4                5         1.76                          1.88                  8.0
+ss_hot  ss      3                4         1.45                          1.22                  11.9
+ss_cold ss      3                4         1.45                          1.74                  11.3
+ff_cold ff      4                5         1.76                          1.89                  8.0
 ======= ======= ================ ========= ============================= ===================== ============================
 
 The delay ratio is the kept code's cleanup delay divided by the largest inter-bit delay on the
@@ -238,30 +243,31 @@ Trim yield
 ~~~~~~~~~~
 
 How many parts show every code on the 200 kHz triangle once trimmed comes from the behavioural
-model (``doc/model.rst``), fitted from the schematic blocks at each corner in the CI run of
-3fdaae6. Each of 1,000 fixed-seed parts draws its comparator offsets and network weights, is
-trimmed at its process at 27 C and 1.2 V and then runs at the corner with its own kept code
-(``make model-yield``).
+model (``doc/model.rst``), fitted from the schematic blocks at each corner by the model bench on
+the sources of 3a6f895. Each of 1,000 fixed-seed parts draws its comparator offsets and network
+weights, is trimmed on D at its process at 27 C and 1.2 V and then runs at the corner with its own
+kept code (``make model-yield``).
 
 ======= ===================== ============================== ====================================
 Corner  Every code after trim Also no false code over 0.5 ns No clean code at the trim condition
 ======= ===================== ============================== ====================================
-tt      19.4 %                17.4 %                         632 of 1,000
-ss_hot  14.3 %                12.5 %                         710 of 1,000
-ss_cold 0.5 %                 0.4 %                          710 of 1,000
-ff_cold 24.4 %                23.0 %                         597 of 1,000
+tt      46.8 %                46.0 %                         290 of 1,000
+ss_hot  50.9 %                49.3 %                         282 of 1,000
+ss_cold 12.7 %                12.7 %                         282 of 1,000
+ff_cold 38.7 %                38.4 %                         353 of 1,000
 ======= ===================== ============================== ====================================
 
 .. figure:: trim_yield.png
 
    First clean trim codes at the trim condition over 1,000 fixed-seed parts, model, from
-   ``make model-yield`` on the fitted parameters of the CI run of 3fdaae6.
+   ``make model-yield`` on the parameters fitted on the sources of 3a6f895.
 
-Expect most parts to lose a narrow code. The comparator offset sigma that the model uses is the
-estimate from each device's share, 1.44 mV at the comparator's inputs (0.30 LSB at VIN), and
-ten fixed-seed Monte Carlo samples of the comparator read 0.96 mV. With 0.96 mV the model gives
-40.0 % (tt), 29.9 % (ss_hot), 2.8 % (ss_cold) and 49.6 % (ff_cold) clean parts. The model stands for the schematic slice, so these figures do not include the
-drawn slice's wiring.
+Expect about half of the parts to lose a narrow code, and most at ss_cold. The comparator offset
+sigma that the model uses is the estimate from each device's share, 1.44 mV at the comparator's
+inputs (0.30 LSB at VIN), and ten fixed-seed Monte Carlo samples of the comparator read 0.96 mV.
+With 0.96 mV the model gives 68.7 % (tt), 70.7 % (ss_hot), 21.2 % (ss_cold) and 66.7 % (ff_cold)
+clean parts. The model stands for the schematic slice, so these figures do not include the drawn
+slice's wiring.
 
 Specification limits
 --------------------
@@ -272,7 +278,7 @@ whole-converter benches (staircase, trimmed, fast, pd) simulate the extracted sl
 positions with the networks, bias tree, hold and decoder from their schematics. The
 threshold-setting benches (ramp, hysteresis) hold the schematic comparators and cleanup gates.
 
-Binding rows, CI run of daf263a unless stated:
+Binding rows, CI run of 3a6f895 unless stated:
 
 .. list-table::
    :header-rows: 1
@@ -320,22 +326,22 @@ Binding rows, CI run of daf263a unless stated:
      - met
    * - false_codes
      - no false code over 0.5 ns on that triangle, every corner
-     - longest 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.07 ns (ff_cold)
+     - longest 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 ns (ff_cold)
      - trimmed, extracted slice
      - met
    * - cleanup_delay
      - trimmed delay at least 1.2 times the largest inter-bit delay, every corner
-     - 1.42 (tt), 1.23 (ss_hot), 1.72 (ss_cold), 1.88 (ff_cold)
+     - 1.42 (tt), 1.22 (ss_hot), 1.74 (ss_cold), 1.89 (ff_cold), trimmed on D alone
      - trimmed, extracted slice
      - met
    * - step_settle
      - settled code within 80 ns of a step after trim, slow corners
-     - 83.9 (ss_hot) and 83.5 ns (ss_cold); the schematic slice reached 75.8 and 77.9 ns
+     - 80.04 (ss_hot) and 79.2 ns (ss_cold); the schematic slice reached 75.8 and 77.9 ns
      - trimmed, extracted slice
-     - not met
+     - not met at ss_hot
    * - supply_current
      - at most 750 uA at tt, 1.2 V, on the 200 kHz triangle
-     - 567 uA; 599 uA with the schematic slice
+     - 561 uA; 599 uA with the schematic slice
      - trimmed, extracted slice
      - met
    * - model_delay
@@ -349,7 +355,7 @@ The drawn slice's own sign-off (``signoff/slice.toml``) holds its hysteresis beh
 in the bit 5 position: 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold) and 4.16 mV (ff_cold), met,
 with no DRC violation and an LVS match, in the same CI run.
 
-Stretch rows, printed and never gating, CI run of daf263a:
+Stretch rows, printed and never gating, CI run of 3a6f895:
 
 .. list-table::
    :header-rows: 1
@@ -362,17 +368,17 @@ Stretch rows, printed and never gating, CI run of daf263a:
      - Status
    * - triangle_500k
      - no missing code on a 500 kHz triangle, tt
-     - 32 missing at trim 8; 30 at trim 4, the best (``signoff sim`` of the fast bench on the sources of 689369d)
+     - 0 missing at trim 4, the code that tt trims to, false codes of at most 0.10 ns
      - fast, extracted slice
-     - not met
+     - met
    * - power_down
      - VDD current below 1 uA in power-down at 125 C
-     - 2.84 (tt process, 1.2 V), 0.89 (ss, 1.08 V), 9.80 uA (ff, 1.32 V); best 0.89 uA
+     - 2.84 (tt process, 1.2 V), 0.89 (ss, 1.08 V), 9.79 uA (ff, 1.32 V); best 0.89 uA
      - pd, extracted slice
      - not met
 
 The project's own rows, held beside the specification's in ``signoff/rotac.toml``, CI run of
-daf263a, extracted slice:
+3a6f895, extracted slice:
 
 .. list-table::
    :header-rows: 1
@@ -384,24 +390,24 @@ daf263a, extracted slice:
      - Status
    * - step_out_of_path
      - no code off the input's path held over 0.5 ns on the step set
-     - 15.2 (tt), 19.8 (ss_hot), 0 (ss_cold), 1.2 ns (ff_cold)
+     - 15.1 (tt), 19.8 (ss_hot), 17.1 (ss_cold), 12.9 ns (ff_cold)
      - not met
    * - ramp_1us_update
      - a new code at least every 100 ns on a 1 us full-scale ramp
-     - 62.7 (tt), 63.6 (ss_hot), 68.1 (ss_cold), 63.3 ns (ff_cold)
+     - 36.8 (tt), 59.7 (ss_hot), 68.2 (ss_cold), 48.7 ns (ff_cold)
      - met
    * - ramp_1us_path
      - no code off the path held over 0.5 ns on that ramp
-     - 0.10 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 ns (ff_cold)
+     - 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 ns (ff_cold)
      - met
    * - pd_release_path
      - no code off the path held over 0.5 ns after power-down is released
-     - 0.003 (tt, ss_hot), 0.001 (ss_cold), 0.0004 ns (ff_cold)
+     - 0.002 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.0006 ns (ff_cold)
      - met
 
 Because of step_out_of_path, a step that ends just past a carry (for example from code 0 to 30.75
 LSB, or from 63 to 33.25 LSB) can leave the code next to the final one on D for up to 19.8 ns
-before the final code appears. A capture through the control logic, which needs two agreeing
+before the final code appears, at every corner. A capture through the control logic, which needs two agreeing
 samples 20 ns apart, can still take that neighbouring code.
 
 Static linearity at tt
@@ -439,8 +445,8 @@ show that a part with mismatch can lose codes on a slow ramp at tt (ramp bench, 
 comparators, ``make plots`` on the sources of 07213b6).
 
 Over mismatch the model (1,000 fixed-seed parts on a ramp of 2 us a code, ``make model-ramp`` on
-the fitted parameters of the CI run of 3fdaae6) reads DNL within 0.5 LSB in 108 parts and endpoint
-INL within 1 LSB in 845 parts at tt, and 187 parts lose at least one code.
+the parameters fitted on the sources of 3a6f895) reads DNL within 0.5 LSB in 108 parts and endpoint
+INL within 1 LSB in 847 parts at tt, and 174 parts lose at least one code.
 
 Input-referred noise is an estimate from ``.noise`` of one comparator behind its network at its
 threshold (ngspice has no transient noise): 669 uV rms at the source at tt (0.054 LSB), 764 uV at
@@ -463,7 +469,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - comparator_speed
      - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, comparator and comparator_dc benches on the sources of 74e2da1, ``make comparator-samples`` on those of 4350b72)
    * - delay_tracking
-     - the delay ratio falls from 1.46 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice, ``signoff sim`` on the layout of ef33dbb)
+     - the delay ratio falls from 1.45 at the trim condition to 1.22 at ss_hot (trimmed bench, extracted slice, CI run of 3a6f895)
    * - network_overshoot
      - the network nodes overshoot by 2.2 to 19.7 mV after a carry (schematic, ``make blocks`` on the sources of 4350b72)
    * - end_transitions
@@ -471,7 +477,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter has not been run at the crossings
    * - ci_time
-     - the whole CI took 5.14 CPU hours and 69 minutes on 8 cores (CI run of 819f4a4, with the model bench), against 4 CPU hours and 30 minutes
+     - the whole CI took 5.67 CPU hours and 76 minutes on 8 cores (CI run of 3a6f895), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------
@@ -481,9 +487,9 @@ On the 200 kHz triangle at tt, 1.2 V:
 ====== ================ ========================================================================
 Supply Current          Run, view
 ====== ================ ========================================================================
-VDD    567 uA           trimmed bench, CI run of daf263a, extracted slice
-VREF   207 uA           trimmed bench, CI run of daf263a, extracted slice
-IBIAS  10.1 uA          trimmed bench, CI run of daf263a, extracted slice
+VDD    561 uA           trimmed bench, CI run of 3a6f895, extracted slice
+VREF   207 uA           trimmed bench, CI run of 3a6f895, extracted slice
+IBIAS  10.1 uA          trimmed bench, CI run of 3a6f895, extracted slice
 VDD    546 to 581 uA    ``scripts/triangle.py`` on the sources of 07213b6, extracted slice, by quarter
 VREF   190 to 221 uA    ``scripts/triangle.py`` on the sources of 07213b6, extracted slice, by quarter
 IBIAS  10.07 uA         ``scripts/triangle.py`` on the sources of 07213b6, extracted slice
@@ -501,13 +507,13 @@ during power-down.
 ======= ============ ============= ===========================================================================
 Supply  tt, 27 C     tt, 125 C     Run, view
 ======= ============ ============= ===========================================================================
-VDD     0.35 uA      2.84 uA       ``make bench BENCH=pd CORNER=tt`` on the sources of 07213b6, extracted slice
+VDD     0.35 uA      2.84 uA       ``signoff sim signoff/rotac.toml pd`` on the sources of 3a6f895, extracted slice
 VREF    198 uA       194 uA        the same run
 IBIAS   10.12 uA     10.12 uA      the same run
 ======= ============ ============= ===========================================================================
 
-At 125 C the VDD current in power-down is 0.89 uA at the slow process and 1.08 V and 9.80 uA at
-the fast process and 1.32 V (pd bench, CI run of daf263a, extracted slice), so the stretch row
+At 125 C the VDD current in power-down is 0.89 uA at the slow process and 1.08 V and 9.79 uA at
+the fast process and 1.32 V (pd bench, CI run of 3a6f895, extracted slice), so the stretch row
 power_down is not met.
 
 Area
@@ -529,21 +535,23 @@ Sources of the figures
 =================================== ========================================================================================
 Run                                 What it is
 =================================== ========================================================================================
-CI run of daf263a                   the whole ``.ci/run`` in a clean clone of commit daf263a (``signoff run`` of
+CI run of 3a6f895                   the whole ``.ci/run`` in a clean clone of commit 3a6f895 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
                                     ended ``SIGNOFF OPEN``
+CI run of daf263a                   the same on commit daf263a, with the hold's former quiet time
 CI run of 49fec08                   the same on commit 49fec08, before the drawn slice replaced the schematic one
 ``make plots`` on 07213b6           the runs that ``make plots`` makes, each run once on the sources of 07213b6 (the
                                     ramp bench at tt, the delay bench at every corner, ``make triangle`` and ``make
                                     steps CORNER=tt TRIM=4``), from which ``scripts/plots.py`` draws every plot in
                                     this document but the layout picture
-``make bench BENCH=pd CORNER=tt``   ``signoff sim`` of the pd bench at tt (27 C and 125 C), on the sources of 07213b6
+``signoff sim`` on 3a6f895          ``signoff sim signoff/rotac.toml pd`` and ``model`` at every corner on the sources
+                                    of 3a6f895, the pd bench's figures the same as in the CI run
 ``make blocks`` and others          the block benches recorded in the README, each with the commit it ran on
 CI run of 3fdaae6                   the whole ``.ci/run`` in a clean clone of commit 3fdaae6, the first with the model
                                     bench; its other figures equal those of the CI run of daf263a, except the
                                     500 kHz triangle, run at trim 4 since 250cc36 (30 missing codes against 32)
 ``make model-yield``, ``-ramp``     ``scripts/model_sweeps.py`` on the parameters that the model bench fitted at each
-                                    corner in the CI run of 3fdaae6 (model, ``doc/model.rst``), which also draws
+                                    corner on the sources of 3a6f895 (model, ``doc/model.rst``), which also draws
                                     ``trim_yield.png``
 =================================== ========================================================================================
 

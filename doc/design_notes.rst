@@ -383,9 +383,10 @@ Common hold
 
 A hold with no quiet time showed codes off the path
    The hold was released as soon as every Gray bit agreed with its delayed copy, which can happen
-   while the last stage of a step is still deciding. The quiet node is now cleared while any bit
-   differs and charges through 33 kOhm of rppd into 150 fF afterwards, so the hold lasts about
-   4 ns (tt) to 5.3 ns (ss_hot) beyond the last agreement (hold bench).
+   while the last stage of a step is still deciding. A quiet time was added: the quiet node was
+   cleared while any bit differed and charged through 33 kOhm of rppd into 150 fF afterwards, so
+   the hold lasted about 4 ns (tt) to 5.3 ns (ss_hot) beyond the last agreement (hold bench). It
+   was removed again later, because it hid glitches from the trim (last entry of this section).
 
 The release limit never fired on a fast ramp
    The limit capacitor was cleared by the slow quiet node, which dipped enough on every code of
@@ -398,17 +399,48 @@ The quiet time was shorter than a step's last stage
    With a 4 ns quiet time the step from 0 to 30.75 showed 31 for 15.8 ns and the step from 63 to
    21.25 showed 20 for 12.8 ns at tt (trimmed bench at commit 5d25ec9): the last bit decided about
    19 ns after the other bits, more than the cleanup delay plus the quiet time. The quiet resistor
-   is 82 kOhm now, 8.4 ns at tt and 10.9 ns at ss_hot (hold bench), and both steps stay on their
-   path at tt and ss_hot. Note that the cleanup delay plus the quiet time must stay under the
-   triangle's shortest code (31 ns), which the hold bench's case with a 24 ns delay no longer
-   meets.
+   went to 82 kOhm, 8.4 ns at tt and 10.9 ns at ss_hot (hold bench), and both steps stayed on
+   their path at tt and ss_hot, but the cleanup delay plus the quiet time then exceeded the
+   triangle's shortest code (31 ns) in the hold bench's case with a 24 ns delay. The resistor was
+   cut to 26 kOhm for the steps' settling time (Steps take more than 80 ns at the slow corners).
 
 The hold hid glitches from the trim search
-   The trim search landed on a code whose delay was 1.03 times the largest inter-bit delay at tt: a
-   Gray glitch that the delay let through arrived while the hold was still asserted by its quiet
-   time, so D showed nothing (trimmed bench at commit 5d25ec9). The search now also counts the
-   false codes of the delayed Gray bits, so the delay must filter the glitches on its own, and the
-   kept code's ratio became 1.38 at tt.
+   A trim search judged on D alone, which is all that a part in test shows, kept code 3 at the tt
+   and ss processes, one below the codes reported, and at code 3 the cleanup delay was 1.03 times
+   the largest inter-bit delay at tt and 0.91 times at ss_hot. The hold's quiet time after
+   agreement (3.3 to 4.8 ns on the hold bench) kept the latches frozen through any Gray glitch
+   that outlasted the delay by less than that time, so D stayed clean at code 2, whose delay is
+   about 0.8 of the widest glitch. An earlier fix made the search count the false codes of the
+   delayed Gray bits too (trimmed bench at commit 5d25ec9, kept ratio 1.38 at tt), but a part in
+   test does not offer those nodes.
+
+   A quiet time cannot tell such a glitch from a step's last stage deciding just after agreement,
+   so it was removed. The hold now falls as soon as every bit agrees, 0.37, 0.61, 0.60 and
+   0.24 ns after the last copy at tt, ss_hot, ss_cold and ff_cold (hold bench, ``signoff sim
+   signoff/rotac.toml hold`` on the sources of commit 3a6f895), and the search judges D alone.
+   The trimmed bench on the same sources (``signoff sim`` at each corner, and the CI run of
+   3a6f895 with the same figures) stops codes 0 to 2 on D at the tt and ss processes (6.8 to
+   8.3 ns false codes) and codes 0 to 3 at ff (6.5 to 6.9 ns), and keeps 4, 4 and 5 as before.
+   At the corners the kept code gives cleanup_delay 1.42 (tt), 1.22 (ss_hot), 1.74 (ss_cold) and
+   1.89 (ff_cold), with no missing code and false codes of at most 0.16 ns. Every step pays the
+   quiet time no more: the slowest step takes 66.6, 80.04, 79.2 and 60.3 ns, against 69.4, 83.9,
+   83.5 and 60.4 ns before. A narrow code must now outlast
+   only the delay, so the 500 kHz triangle at trim 4 shows every code at tt (fast bench, CI run
+   of 3a6f895; 30 missing before), and the model's trim yield rose (``doc/model.rst``).
+
+   The cost is on the steps that end just past a carry. The last bit's decision that arrives just
+   after agreement is no longer covered, and codes off the path now show at every corner: 15.1
+   (tt), 19.8 (ss_hot), 17.1 (ss_cold) and 12.9 ns (ff_cold), against 15.2, 19.8, 0 and 1.2 ns
+   with the 26 kOhm quiet time. At ss_cold, 0 to 30.75 shows 31 for 17.1 ns, and 63 to 21.25 and
+   63 to 30.75 show 20 and 31 for 15.6 and 16.3 ns.
+
+   Shorter quiet times were tried on the old hold, with its quiet resistor at 5, 10 and 20 um
+   (scratch runs, not committed: a triangle window through the carry to 32 at the trim condition,
+   at code 2 for the tt and ss processes and code 3 for ff, and the ss_cold step set at trim 4
+   placed by the trimmed bench's ss_cold period). Every length leaves 0 to 30.75 showing 31 for 17.1 ns at ss_cold,
+   while 10 um already hides code 2 at the ss process (0.47 ns on D against 8.24 ns at 5 um) and
+   5 um hides code 3 at ff (0.08 ns, against 6.69 ns with no quiet time). No quiet time serves
+   both, so the hold keeps none, and step_out_of_path waits on a faster last stage.
 
 Code 63 after power-down
    After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at
@@ -583,10 +615,11 @@ Steps slower with the extracted slice (open)
    it read 1.16 on the first layout, whose search landed on a code with less margin (delay
    tracking, pending).
 
-   Codes off the path on the steps that end 0.25 LSB past a carry now show at tt and ss_hot too,
+   Codes off the path on the steps that end 0.25 LSB past a carry then showed at tt and ss_hot too,
    13.5 to 19.8 ns long (0 to 30.75 shows 31, 63 to 33.25 shows 32, 63 to 21.25 shows 20, and 0
-   to 42.75 shows 43 at ss_hot), and none at ss_cold: the last stage outlasts the cleanup delay
-   and the quiet time at more corners.
+   to 42.75 shows 43 at ss_hot), and none at ss_cold: the last stage outlasted the cleanup delay
+   and the quiet time at more corners. Since the quiet time was removed they show at every corner
+   (Common hold, The hold hid glitches from the trim search).
 
 Block benches at the crossings of the ranges
 --------------------------------------------

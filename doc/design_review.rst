@@ -27,17 +27,17 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
      - Fast networks and comparators, the whole step set in the trimmed bench.
-     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice in the CI run of daf263a: 83.9 and 83.5 ns, not met (pending), and 69.4 ns at tt; the slice's wiring slows every ripple stage. The comparator is slower than its budget (R20).
+     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice and the hold released on agreement (R33), CI run of 3a6f895: 80.04 ns at ss_hot, not met (pending), 79.2 ns at ss_cold and 66.6 ns at tt; the slice's wiring slows every ripple stage. The comparator is slower than its budget (R20).
    * - R3
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
      - A multiplicative trim DAC: three bits scale the ramp current and one adds a capacitor.
-     - delay bench: adjacent ratios 1.31 to 1.39 at tt and 1.26 to 1.44 over the corners for codes 2 to 13, against 1.35 to 1.4. cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met. The model's landing-code prediction (``make model-yield`` on the parameters fitted in the CI run of 3fdaae6): the part without mismatch first runs clean at code 7 at the tt and ss processes and 8 at ff, and over 1,000 mismatched parts the first clean codes land from 6 to 10, with most parts at 8 and 9 (``doc/model.rst``).
+     - delay bench: adjacent ratios 1.31 to 1.39 at tt and 1.26 to 1.44 over the corners for codes 2 to 13, against 1.35 to 1.4. cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met. The model's landing-code prediction (``make model-yield`` on the parameters fitted on the sources of 3a6f895): the part without mismatch first runs clean at code 7 at the tt and ss processes and 8 at ff, and over 1,000 mismatched parts the first clean codes land from 5 to 10, with most parts at 8 and 9 (``doc/model.rst``).
    * - R4
      - A starved delay does not track the comparators' inter-bit delay over temperature.
      - Serious
      - None that works yet: the ramp current comes from the bias tree, the trip is a PMOS threshold.
-     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met; the ratio still falls from the trim condition to ss_hot, from 1.67 to 1.42 (delay_tracking pending). With the extracted slice (CI run of daf263a) it falls from 1.46 to 1.23 at ss_hot, 0.03 above the limit. Open.
+     - delay bench: at a fixed code the delay at ss_hot is 0.80 to 1.03 of its trim-condition value, the wrong way. cleanup_delay at every corner in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met; the ratio still falls from the trim condition to ss_hot, from 1.67 to 1.42 (delay_tracking pending). With the extracted slice (CI run of 3a6f895) it falls from 1.45 to 1.22 at ss_hot, 0.02 above the limit. Open.
    * - R5
      - Hysteresis set by the thermal voltage falls under 2 mV cold.
      - Serious
@@ -52,7 +52,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Independent delays release Gray bits in a mismatched order on a step, showing codes outside the input's path.
      - Serious
      - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy.
-     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice (CI run of daf263a): 15.2 ns at tt, 19.8 at ss_hot, 0 at ss_cold, 1.2 at ff_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice and no quiet time (CI run of 3a6f895): 15.1 ns at tt, 19.8 at ss_hot, 17.1 at ss_cold, 12.9 at ff_cold (pending).
    * - R8
      - VF of 0.35 V needs a negative offset leg for bit 0.
      - Minor
@@ -81,13 +81,13 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R13
      - After a step the last decision can outlast the cleanup delay, and a code outside the path is shown.
      - Serious
-     - A quiet time after the last disagreement (R17).
-     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice (CI run of daf263a): 15.2 ns at tt, 19.8 at ss_hot, 0 at ss_cold, 1.2 at ff_cold (pending).
+     - A quiet time after the last disagreement (R17), since removed (R33).
+     - As R7. Not met.
    * - R14
      - With the budgeted offsets many parts lose a narrow code on the 200 kHz triangle.
      - Serious
      - None yet. The trim-yield sweep on the model measures it (``doc/model.rst``).
-     - Not met. The model's trim-yield sweep over 1,000 fixed-seed parts on the parameters fitted in the CI run of 3fdaae6 (``make model-yield``): 17.4 % of parts clean after trim at tt, 12.5 % at ss_hot, 0.4 % at ss_cold and 23.0 % at ff_cold, with the comparator_dc offset sigma of 1.44 mV; 40.0, 29.9, 2.8 and 49.6 % with the Monte Carlo sigma of 0.96 mV. Narrow codes from the comparator offsets are the cause (R20, R23), and ss_cold loses most because the delay grows more than the codes from the trim condition (delay_tracking).
+     - Not met. The model's trim-yield sweep over 1,000 fixed-seed parts on the parameters fitted on the sources of 3a6f895 (``make model-yield``): 46.0 % of parts clean after trim at tt, 49.3 % at ss_hot, 12.7 % at ss_cold and 38.4 % at ff_cold, with the comparator_dc offset sigma of 1.44 mV; 68.7, 70.7, 21.2 and 66.7 % with the Monte Carlo sigma of 0.96 mV. Narrow codes from the comparator offsets are the cause (R20, R23), and ss_cold loses most because the delay grows more than the codes from the trim condition (delay_tracking).
    * - R15
      - A binary current DAC cannot give delay steps of 1.4 at the landing codes.
      - Serious
@@ -101,8 +101,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R17
      - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
      - Serious
-     - The quiet node is cleared while any bit differs and runs for a quiet time after the last agreement (3.3 ns at tt and 4.6 ns at ss_hot with the 26 kOhm resistor, hold bench), so the hold covers the cleanup delay plus the quiet time after the last regular edge. A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
-     - hold bench: the step case is held from the first edge to the last copy at every corner. step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice (CI run of daf263a): 15.2 ns at tt, 19.8 at ss_hot, 0 at ss_cold, 1.2 at ff_cold (pending).
+     - A quiet time after the last agreement covered the late edge until it was removed (R33). The hold now falls 0.24 to 0.61 ns after agreement (hold bench), and the last stage itself must end within the cleanup delay. A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
+     - hold bench on the sources of 3a6f895: the step case releases once before its late G0 edge at every corner. step_out_of_path as R7, not met.
    * - R18
      - A 70 ns release limit has about 6 % margin over ripple plus delay.
      - Serious
@@ -117,7 +117,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious
      - Offset sigma held at 0.2 LSB, delay worked on (preamplifier gain near 4).
-     - comparator bench (`make blocks` on the sources of 4350b72): 6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.00 to 0.16 mV at every corner; offset sigma 0.96 mV over ten fixed-seed samples at tt (`make comparator-samples`), within 1 mV, while the devices' shares add to 1.44 mV (open, comparator_speed pending). inl in the CI run of 4350b72: 0.47 to 0.90 LSB in four samples, 1.76 LSB in the fifth (pending, three attempts in the design notes). Inter-bit delay in the same run: 7.9 ns at tt, 9.5 at ss_hot and 9.3 at ss_cold, against 11 ns at ss_hot. Trim yield on the model (``make model-yield``, parameters of the CI run of 3fdaae6): 17.4 % of parts clean after trim at tt, 12.5 % at ss_hot, 0.4 % at ss_cold and 23.0 % at ff_cold, in the datasheet (see R14).
+     - comparator bench (`make blocks` on the sources of 4350b72): 6.4 ns at 1 LSB and 11.3 ns after overload at ss_hot against 5 and 6.5 ns, hysteresis 2.0 to 2.4 mV at VIN, systematic offset 0.00 to 0.16 mV at every corner; offset sigma 0.96 mV over ten fixed-seed samples at tt (`make comparator-samples`), within 1 mV, while the devices' shares add to 1.44 mV (open, comparator_speed pending). inl in the CI run of 4350b72: 0.47 to 0.90 LSB in four samples, 1.76 LSB in the fifth (pending, three attempts in the design notes). Inter-bit delay in the same run: 7.9 ns at tt, 9.5 at ss_hot and 9.3 at ss_cold, against 11 ns at ss_hot. Trim yield on the model (``make model-yield``, parameters fitted on the sources of 3a6f895): 46.0 % of parts clean after trim at tt, 49.3 % at ss_hot, 12.7 % at ss_cold and 38.4 % at ff_cold, in the datasheet (see R14).
    * - R21
      - After a carry the network node overshoots and the shared threshold sags, so bit 0 flips falsely and code 32 narrows.
      - Serious
@@ -137,7 +137,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The quiet time is counted after agreement, so every step pays the cleanup delay and then the quiet time; the steps took 82.2 and 84.6 ns at ss_hot and ss_cold.
      - Serious
      - A shorter last stage, so the quiet time after agreement shrinks to a margin.
-     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice (CI run of daf263a) 83.9 and 83.5 ns, not met (pending).
+     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice and no quiet time (R33, CI run of 3a6f895): 80.04 ns at ss_hot, not met (pending), and 79.2 ns at ss_cold.
    * - R25
      - After power-down, D showed code 63 for 28 to 74 ns before the input's code, and the pd bench dropped the codes off the path.
      - Serious
@@ -157,7 +157,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - A quiet time restarted by every G edge has almost no room on the triangle at ss_hot.
      - Serious
      - The quiet time stays after agreement and shrinks to a margin.
-     - Kept after agreement and shortened to 2.4 to 4.8 ns over the corners (hold bench); after the triangle codes of the hold bench's stimulus the hold now releases at every corner. triangle_codes in the CI run of 49fec08: 0 at every corner, false codes at most 0.16 ns.
+     - Kept after agreement and shortened to 2.4 to 4.8 ns, then removed (R33). After the triangle codes of the hold bench's stimulus the hold releases at every corner. triangle_codes in the CI run of 3a6f895: 0 at every corner, false codes at most 0.16 ns.
    * - R29
      - Agreement plus a quiet time hides only codes shorter than about 24 ns, and the release limit then lets the wrong code through.
      - Serious
@@ -178,3 +178,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Medium
      - Supply table from the measured figures.
      - supply_current in the CI run of 49fec08: 599 uA at tt, met; each comparator draws 83 uA at tt (comparator bench).
+   * - R33
+     - Trimmed on D alone, code 3 was kept (1.03 at tt, 0.91 at ss_hot): the quiet time hid glitches that passed the delay.
+     - Serious
+     - Quiet time removed.
+     - trimmed bench judging D, CI run of 3a6f895: cleanup_delay 1.22 to 1.89, met.

@@ -44,7 +44,8 @@ ngspice has no transient or periodic noise.
 
 Cleanup. G_k = B_k xor B_k+1 (bit 5 against a low), GD_k follows G_k once it has held for the
 trimmed delay, and a shorter pulse never reaches GD_k. The hold is asserted while any G_k differs
-from its GD_k and for the quiet time after they all agree. A hold asserted for longer than the
+from its GD_k and falls once they all agree, after the hold's release time (0.24 to 0.61 ns on the
+hold bench; the model calls it the quiet time). A hold asserted for longer than the
 release limit lets go until they agree. The latches follow GD while the hold is low, and D is
 their Gray code decoded, 1 ns later (latch and decoder, not fitted).
 
@@ -74,7 +75,7 @@ Fitted parameters
      - ``comparator_steps.sp``: steps of -1 to +1, -1 to +0.25 and -16 to +1 LSB around the trip centre and their mirror images, behind the comparator's own network; the model's own copy of that bench is fitted to the six delays
    * - inertial delay at each trim code
      - ``delay_codes.sp``: mean of the rising and falling delay
-   * - quiet time, release limit
+   * - quiet (release) time after agreement, release limit
      - ``hold_times.sp``
    * - weight sigma
      - the kit's rppd mismatch data through each resistor's share of every weight
@@ -151,14 +152,16 @@ Trim codes
 ----------
 
 The trim procedure (``trim/trim.py``) runs unchanged on the model: the model supplies each code's
-triangle result. For the part without mismatch or noise the model keeps the same codes as the
-transistor converter with the schematic slice, 8 at the tt and ss processes and 9 at ff (CI run of
-49fec08). The converter with the extracted slice keeps 4 and 5, because the drawn delay cell's
-ramp nodes carry 11 to 16 fF of wiring that the schematic delay cell, and so the model, does not
-have.
+triangle result, judged on D alone as a part in test is. For the part without mismatch or noise
+the model keeps the same codes as the transistor converter with the schematic slice, 8 at the tt
+and ss processes and 9 at ff (CI run of 49fec08). The converter with the extracted slice keeps 4
+and 5, because the drawn delay cell's ramp nodes carry 11 to 16 fF of wiring that the schematic
+delay cell, and so the model, does not have.
 
-The model at the corner is the model bench's own search at the corner's supply and temperature
-(CI run of 3fdaae6); the other columns search at the trim condition, as the trimmed bench does.
+The model at the corner is the model bench's own search at the corner's supply and temperature;
+the other columns search at the trim condition, as the trimmed bench does. The model columns are
+from ``signoff sim signoff/rotac.toml model`` and ``make model-yield``, both on the sources of
+commit 3a6f895.
 
 .. list-table::
    :header-rows: 1
@@ -167,14 +170,14 @@ The model at the corner is the model bench's own search at the corner's supply a
      - Model at the corner: first clean, kept
      - Model without mismatch or noise at the trim condition: first clean, kept
      - Transistors, schematic slice: kept (CI run of 49fec08)
-     - Transistors, extracted slice: first clean, kept (CI run of 3fdaae6)
+     - Transistors, extracted slice: first clean, kept (trimmed bench on the sources of 3a6f895)
    * - tt
      - 7, 8
      - 7, 8
      - 8
      - 3, 4
    * - ss_hot
-     - 8, 9
+     - 7, 8
      - 7, 8
      - 8
      - 3, 4
@@ -196,8 +199,9 @@ Trim yield
 and then runs each part on the 200 kHz triangle at the corner with its own kept code. A part
 counts when every code appears; the next column also asks that no false code lasts over 0.5 ns.
 
-Model, 1,000 parts at each corner, on the parameters that the model bench fitted in the CI run of
-3fdaae6 (``scripts/model_sweeps.py yield`` on that run's folders, as ``make model-yield`` runs it):
+Model, 1,000 parts at each corner, on the parameters that the model bench fitted on the sources
+of commit 3a6f895 (``scripts/model_sweeps.py yield`` on that run's folders, as ``make model-yield``
+runs it):
 
 .. list-table::
    :header-rows: 1
@@ -208,34 +212,34 @@ Model, 1,000 parts at each corner, on the parameters that the model bench fitted
      - No clean code at the trim condition
      - First clean codes (code: parts)
    * - tt
-     - 19.4 %
-     - 17.4 %
-     - 632
-     - 6: 5, 7: 25, 8: 258, 9: 80
+     - 46.8 %
+     - 46.0 %
+     - 290
+     - 5: 24, 6: 67, 7: 14, 8: 457, 9: 147, 10: 1
    * - ss_hot
-     - 14.3 %
-     - 12.5 %
-     - 710
-     - 6: 39, 7: 32, 8: 219
+     - 50.9 %
+     - 49.3 %
+     - 282
+     - 5: 96, 6: 69, 7: 67, 8: 486
    * - ss_cold
-     - 0.5 %
-     - 0.4 %
-     - 710
-     - 6: 39, 7: 32, 8: 219
+     - 12.7 %
+     - 12.7 %
+     - 282
+     - 5: 96, 6: 69, 7: 67, 8: 486
    * - ff_cold
-     - 24.4 %
-     - 23.0 %
-     - 597
-     - 7: 8, 8: 89, 9: 238, 10: 68
+     - 38.7 %
+     - 38.4 %
+     - 353
+     - 6: 40, 7: 17, 8: 120, 9: 356, 10: 114
 
 .. figure:: trim_yield.png
 
    First clean trim codes at the trim condition over 1,000 fixed-seed parts, model, from
-   ``make model-yield`` on the fitted parameters of the CI run of 3fdaae6. Parts with no clean code
-   are not drawn.
+   ``make model-yield`` on the fitted parameters of the model bench on the sources of commit
+   3a6f895. Parts with no clean code are not drawn.
 
-Most parts fail because a narrow code is shorter than the delay that hides the false codes at
-the carries. The comparator's offset sigma is the comparator_dc estimate, 1.44 mV at its inputs
+About half of the parts fail at tt and ss_hot, and most at ss_cold, because a narrow code is
+shorter than the delay that hides the false codes at the carries. The comparator's offset sigma is the comparator_dc estimate, 1.44 mV at its inputs
 (3.8 mV at the source, 0.30 LSB) at tt, where ten fixed-seed Monte Carlo samples of the
 comparator read 0.96 mV (``make comparator-samples``). With 0.96 mV in its place
 (``scripts/model_sweeps.py yield ... --offset-sigma 0.96e-3``) the yield reads:
@@ -249,25 +253,25 @@ comparator read 0.96 mV (``make comparator-samples``). With 0.96 mV in its place
      - No clean code at the trim condition
      - First clean codes (code: parts)
    * - tt
-     - 42.8 %
-     - 40.0 %
-     - 319
-     - 6: 2, 7: 30, 8: 468, 9: 181
+     - 70.7 %
+     - 68.7 %
+     - 105
+     - 5: 7, 6: 60, 7: 12, 8: 591, 9: 225
    * - ss_hot
-     - 32.0 %
-     - 29.9 %
-     - 458
-     - 6: 38, 7: 45, 8: 458, 9: 1
+     - 73.3 %
+     - 70.7 %
+     - 119
+     - 5: 62, 6: 46, 7: 77, 8: 694, 9: 2
    * - ss_cold
-     - 2.8 %
-     - 2.8 %
-     - 458
-     - 6: 38, 7: 45, 8: 458, 9: 1
+     - 21.3 %
+     - 21.2 %
+     - 119
+     - 5: 62, 6: 46, 7: 77, 8: 694, 9: 2
    * - ff_cold
-     - 51.2 %
-     - 49.6 %
-     - 273
-     - 7: 7, 8: 139, 9: 443, 10: 138
+     - 66.9 %
+     - 66.7 %
+     - 158
+     - 6: 13, 7: 17, 8: 196, 9: 477, 10: 139
 
 The ss_cold column is the weakest at either sigma. The ss process is trimmed at 27 C and 1.2 V,
 and at -40 C and 1.08 V the delay has grown more than the narrow codes have, so codes that were
@@ -279,8 +283,8 @@ Long ramp
 ``make model-ramp`` runs the same 1,000 parts on a rising ramp of 2 us a code at each part's kept
 code (code 15 where a part has none) and takes DNL and endpoint INL from the code density of D.
 
-Model, 1,000 parts at each corner (``scripts/model_sweeps.py ramp`` on the fitted parameters of
-the CI run of 3fdaae6 and the codes the yield sweep kept):
+Model, 1,000 parts at each corner (``scripts/model_sweeps.py ramp`` on the same fitted parameters
+and the codes the yield sweep kept):
 
 .. list-table::
    :header-rows: 1
@@ -295,26 +299,26 @@ the CI run of 3fdaae6 and the codes the yield sweep kept):
      - 2.01
      - 2.02
      - 108
-     - 845
-     - 187
+     - 847
+     - 174
    * - ss_hot
      - 1.98
      - 2.05
      - 111
-     - 858
-     - 166
+     - 857
+     - 160
    * - ss_cold
      - 2.00
      - 2.07
      - 114
-     - 848
-     - 205
+     - 849
+     - 185
    * - ff_cold
      - 2.06
      - 2.09
      - 111
-     - 829
-     - 185
+     - 833
+     - 183
 
 Without mismatch the model reads a DNL of 0.10 to 0.15 LSB at the four corners (model bench). With
 mismatch, DNL within 0.5 LSB holds in about one part in nine, and endpoint INL within 1 LSB in

@@ -70,7 +70,7 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit 819f4a4 (`signoff run
+The converter rows come from the whole `.ci/run` in a clean clone of commit 3a6f895 (`signoff run
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
 with `SIGNOFF OPEN` and exit code 0. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
@@ -91,31 +91,32 @@ slice was drawn.
 | hysteresis | 2 to 6 mV | 2.71 to 2.96 (tt), 2.53 to 2.75 (ss_hot), 2.72 to 2.94 (ss_cold), 2.68 to 2.98 (ff_cold) | hysteresis | met |
 | slice_hysteresis | 2 to 6 mV | 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold), 4.16 (ff_cold) | slice (`signoff/slice.toml`) | met |
 | triangle_codes | 0 | 0 at every corner | trimmed | met |
-| false_codes | at most 0.5 ns | 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
-| cleanup_delay | at least 1.2 | 1.42 (tt), 1.23 (ss_hot), 1.72 (ss_cold), 1.88 (ff_cold) | trimmed | met |
-| step_settle | at most 80 ns | 83.9 (ss_hot), 83.5 (ss_cold) | trimmed | not met (pending) |
-| supply_current | at most 750 uA | 567 (tt) | trimmed | met |
+| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.42 (tt), 1.22 (ss_hot), 1.74 (ss_cold), 1.89 (ff_cold), the trim judged on D alone | trimmed | met |
+| step_settle | at most 80 ns | 80.04 (ss_hot), 79.2 (ss_cold) | trimmed | not met at ss_hot (pending) |
+| supply_current | at most 750 uA | 561 (tt) | trimmed | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
 | route_violations | 0 | 0 | flow | met |
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
 | power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 30 codes missing at trim 4, the code tt trims to (tt); 32 at trim 8 in the CI run of daf263a | fast | printed only |
+| triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns | fast | met, printed only |
 | model_delay | at most 25 % | 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 (ff_cold); the model against the threshold-setting part's transistors, schematic blocks | model | met |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 15.2 (tt), 19.8 (ss_hot), 0 (ss_cold), 1.2 (ff_cold) | not met (pending) |
-| ramp_1us_update | at most 100 ns | 62.7 (tt), 63.6 (ss_hot), 68.1 (ss_cold), 63.3 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.13 (ss_cold), 0.06 (ff_cold) | met |
-| pd_release_path | at most 0.5 ns | 0.003 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.0004 (ff_cold) | met |
+| step_out_of_path | at most 0.5 ns | 15.1 (tt), 19.8 (ss_hot), 17.1 (ss_cold), 12.9 (ff_cold) | not met (pending) |
+| ramp_1us_update | at most 100 ns | 36.8 (tt), 59.7 (ss_hot), 68.2 (ss_cold), 48.7 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
+| pd_release_path | at most 0.5 ns | 0.002 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.0006 (ff_cold) | met |
 
-The rows that the extracted slice moved, against the schematic's figures of the CI run of commit
-49fec08. The margin is the distance to the limit on the side that binds, and a negative margin is
-a row not met.
+The rows that the extracted slice moved, in the CI run of commit daf263a against the schematic's
+figures of the CI run of commit 49fec08, both with the hold's former quiet time after agreement.
+The margin is the distance to the limit on the side that binds, and a negative margin is a row not
+met.
 
 | Row | Corner | Schematic | Extracted | Limit | Margin left |
 |---|---|---|---|---|---|
@@ -142,21 +143,23 @@ input pair's well. Their figures moved by 0.05 LSB or mV at most, except the fir
 1.13 LSB against 0.94. Step settling, codes off the path and the trim are discussed in
 `doc/design_notes.rst` (Steps slower with the extracted slice).
 
-Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V. With the
-extracted slice it keeps trim code 4 at tt, ss_hot and ss_cold (first clean code 3) and trim code
-5 (first clean code 4) at ff_cold, where the schematic kept 8 and 9. At the trim condition the
-kept code's delay is 1.42 times the largest inter-bit delay at tt, 1.46 at the ss process and 1.76
-at the ff process. At the corners the largest inter-bit delay is 9.5 ns at tt, 12.0 ns at ss_hot,
-11.3 ns at ss_cold and 8.0 ns at ff_cold (8.0, 9.6, 9.3 and 6.9 ns on the schematic). VREF draws
-207 uA and IBIAS 10.1 uA beside the supply current at tt. Steps settle in 69.4 ns at tt and
-60.4 ns at ff_cold. After power-down is released, D goes from 000000 to the input's code and shows
-no other code for longer than 0.003 ns (pd bench).
+Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V, and
+judges each code on D alone, as a part in test is trimmed. With the extracted slice it keeps trim
+code 4 at tt, ss_hot and ss_cold (first clean code 3) and trim code 5 (first clean code 4) at
+ff_cold, where the schematic kept 8 and 9. At the trim condition the kept code's delay is 1.42
+times the largest inter-bit delay at tt, 1.45 at the ss process and 1.76 at the ff process. At the
+corners the largest inter-bit delay is 9.5 ns at tt, 11.9 ns at ss_hot, 11.3 ns at ss_cold and
+8.0 ns at ff_cold (8.0, 9.6, 9.3 and 6.9 ns on the schematic). VREF draws 207 uA and IBIAS 10.1 uA
+beside the supply current at tt. Steps settle in 66.6 ns at tt and 60.3 ns at ff_cold. After
+power-down is released, D goes from 000000 to the input's code and shows no other code for longer
+than 0.004 ns (pd bench).
 
 Block figures at every corner, from `signoff sim` on the schematic, before the blocks' estimated
 wire loads were dropped for the drawn slice (not rerun since): the comparator and
 comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
-delay has not changed since), the hold and pd benches on those of 5a6c32a, and the network bench
-on those of 4350b72 (`make blocks`, not rerun since). The offset sigma over samples is from `make
+delay has not changed since), and the network bench on those of 4350b72 (`make blocks`, not rerun
+since). The hold bench (schematic hold) and the pd bench (whole converter, extracted slice) ran on
+the sources of 3a6f895. The offset sigma over samples is from `make
 comparator-samples` on the sources of 4350b72; the power-down clamps added since do not act while
 the comparator runs.
 
@@ -176,10 +179,10 @@ the comparator runs.
 | delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
 | delay at code 14, rise (ns) | 73.9 | 80.4 | 126.9 | 55.7 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
-| hold quiet time after agreement (ns) | 3.3 | 4.6 | 4.8 | 2.4 |
-| hold release limit (ns) | 72 | 92 | 98 | 56 |
+| hold release after agreement (ns) | 0.37 | 0.61 | 0.60 | 0.24 |
+| hold release limit (ns) | 72 | 91 | 97 | 55 |
 | wake-up, PD falling to the latches' release (ns, hold bench) | 212 | 229 | 226 | 193 |
-| first valid code after PD falls, release at code 2 (ns, pd bench) | 214 | 231 | 229 | 194 |
+| first valid code after PD falls, release at code 2 (ns, pd bench) | 214 | 232 | 229 | 194 |
 | network time constant, largest (ns) | 1.82 | 2.05 | 2.27 | 1.76 |
 | network node overshoot after a carry (mV) | 8.2 | 2.2 | 19.7 | 14.5 |
 | threshold excursion after a carry (mV) | 4.9 | 2.6 | 6.2 | 6.8 |
@@ -237,18 +240,19 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 819f4a4 with an empty HOME, on 8 cores and with
-nothing else running: 4138 s wall (68 min 58 s), 18415 s CPU user and 93 s system (18508 s, 5.14
-CPU hours, 68 minutes over the 4 hour budget). It ended with `SIGNOFF OPEN` and exit code 0, after
-`SIGNOFF PASS` for the slice, with every fault caught, and every figure equal to those of the
-runs on commits 5ca8598 (3920 s wall, 17633 s CPU) and 3fdaae6 (3876 s wall, 17571 s CPU). The model bench
-takes about 1,750 CPU s over the four corners: its block runs 136 to 203 CPU s a corner (as it
-prints), the threshold-setting part's triangle period about 170 to 250 s, and the model itself
-under a minute. The trimmed bench still sets the wall time, one serial trim search a corner
-before the corner's runs, so a 2-core machine would need well over two hours, against the 30
-minutes that CI aims at. Earlier whole runs: daf263a took 3377 s wall and 14156 s CPU (3.93 CPU
-hours), 250cc36 took 3562 s wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in
-`signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 3a6f895 with an empty HOME, on 8 cores: 4562 s
+wall (76 min 2 s), 20287 s CPU user and 110 s system (20396 s, 5.67 CPU hours, 100 minutes over
+the 4 hour budget). Its first minutes (the install and the tests) overlapped the end of a
+whole-converter run outside CI, whose CPU time is not in these figures. It ended with
+`SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS` for the slice, with every fault caught. The
+run of 819f4a4, before the hold lost its quiet time, took 4138 s wall and 18508 s CPU with nothing
+else running, and those of 5ca8598 and 3fdaae6 17633 and 17571 s CPU. The model bench takes about
+1,750 CPU s over the four corners: its block runs 136 to 203 CPU s a corner (as it prints), the
+threshold-setting part's triangle period about 170 to 250 s, and the model itself under a minute.
+The trimmed bench still sets the wall time, one serial trim search a corner before the corner's
+runs, so a 2-core machine would need well over two hours, against the 30 minutes that CI aims at.
+Earlier whole runs: daf263a took 3377 s wall and 14156 s CPU (3.93 CPU hours), 250cc36 took 3562 s
+wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
@@ -263,7 +267,7 @@ hours), 250cc36 took 3562 s wall and 14532 s CPU (4.04 CPU hours). The `ci_time`
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
 | comparator_dc | deck, schematic | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
 | delay | deck, schematic | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
-| hold | deck, schematic | quiet time, a step's last stage, triangle codes, the release limit on a fast ramp, power-down and the wake-up timer |
+| hold | deck, schematic | assertion and release after agreement, a step's last stage, triangle codes, the release limit on a fast ramp, power-down and the wake-up timer |
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck, schematic | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
