@@ -76,7 +76,6 @@ def test_cleanup_hides_a_lagging_lower_bit_only_with_a_long_enough_delay():
     assert {interval.code for interval in shown} - {31, 32}
 
 
-
 @pytest.mark.parametrize("quiet, hidden", [(3e-9, True), (0.4e-9, False)])
 def test_a_quiet_time_hides_from_d_a_glitch_that_passes_the_delay(quiet, hidden):
     parameters = ideal()
