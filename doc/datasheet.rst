@@ -406,9 +406,9 @@ The project's own rows, held beside the specification's in ``signoff/rotac.toml`
      - met
 
 Because of step_out_of_path, a step that ends just past a carry (for example from code 0 to 30.75
-LSB, or from 63 to 33.25 LSB) can leave the code next to the final one on D for up to 19.8 ns
-before the final code appears, at every corner. A capture through the control logic, which needs two agreeing
-samples 20 ns apart, can still take that neighbouring code.
+LSB, or from 63 to 33.25 LSB) can leave the code next to the final one on D for up to 19.8 ns before
+the final code appears, at every corner. A capture through the control logic, which needs two
+agreeing samples 20 ns apart, can still take that neighbouring code.
 
 Static linearity at tt
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -238,11 +238,11 @@ runs it):
    ``make model-yield`` on the fitted parameters of the model bench on the sources of commit
    3a6f895. Parts with no clean code are not drawn.
 
-About half of the parts fail at tt and ss_hot, and most at ss_cold, because a narrow code is
-shorter than the delay that hides the false codes at the carries. The comparator's offset sigma is the comparator_dc estimate, 1.44 mV at its inputs
-(3.8 mV at the source, 0.30 LSB) at tt, where ten fixed-seed Monte Carlo samples of the
-comparator read 0.96 mV (``make comparator-samples``). With 0.96 mV in its place
-(``scripts/model_sweeps.py yield ... --offset-sigma 0.96e-3``) the yield reads:
+About half of the parts fail at tt and ss_hot, and most at ss_cold, because a narrow code is shorter
+than the delay that hides the false codes at the carries. The comparator's offset sigma is the
+comparator_dc estimate, 1.44 mV at its inputs (3.8 mV at the source, 0.30 LSB) at tt, where ten
+fixed-seed Monte Carlo samples of the comparator read 0.96 mV (``make comparator-samples``). With
+0.96 mV in its place (``scripts/model_sweeps.py yield ... --offset-sigma 0.96e-3``) the yield reads:
 
 .. list-table::
    :header-rows: 1

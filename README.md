@@ -100,7 +100,7 @@ slice was drawn.
 | route_violations | 0 | 0 | flow | met |
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
-| power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.80 (ff_cold) | pd | printed only |
+| power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.79 (ff_cold) | pd | printed only |
 | triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns | fast | met, printed only |
 | model_delay | at most 25 % | 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 (ff_cold); the model against the threshold-setting part's transistors, schematic blocks | model | met |
 
