@@ -15,7 +15,7 @@ xaoin3 x nor vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xcw1 nor vss cparasitic c=1f
 .ends hold_compare
 
-.subckt hold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold clear ibias pd vdd vss
+.subckt hold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 c5 c4 c3 c2 c1 c0 hold clear ibias pd vdd vss
 
 * compare every bit
 xcompare5 g5 gd5 differ5 vdd vss hold_compare
@@ -74,15 +74,127 @@ xtimeoutbp2 timeoutb timeout timeoutbmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0
 xtimeoutbn1 timeoutb passed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 xtimeoutbn2 timeoutb timeout vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 
-* drive the hold net: some bit differs, not timed out, not powered down
-* Release as soon as every bit agrees, with no quiet time after. A quiet time would hide from D
-* a glitch that the delay lets through by less than that time, and the trim is judged on D.
-xdrivep1 drive1 agree vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
-xdrivep2 drive2 timeout drive1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
-xdrivep3 hold pd drive2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.86p ad=1.86p ps=12.62u pd=12.62u $ three in series, six latches and a long net
-xdriven1 hold agree vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
-xdriven2 hold timeout vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
-xdriven3 hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
+* mark the bits whose delayed copy has left the latched code
+xchange5 gd5 c5 changed5 vdd vss hold_compare
+xchange4 gd4 c4 changed4 vdd vss hold_compare
+xchange3 gd3 c3 changed3 vdd vss hold_compare
+xchange2 gd2 c2 changed2 vdd vss hold_compare
+xchange1 gd1 c1 changed1 vdd vss hold_compare
+xchange0 gd0 c0 changed0 vdd vss hold_compare
+
+* open the latches at once when such a bit turns back
+* A bit whose copy has already changed and whose gray bit now differs from it again carried a glitch
+* that outlasted the delay. The latches open so that D shows it, whatever the quiet time, and close
+* again as soon as the latch has taken the copy, because the bit is then no longer marked. Clear
+* blocks it through the wake-up, where the comparators' first codes must stay hidden.
+xupokp1 upokm1 differ5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xupokp2 upokm1 changed5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xupokp3 upokm2 differ4 upokm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xupokp4 upokm2 changed4 upokm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xupokp5 upok differ3 upokm2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xupokp6 upok changed3 upokm2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xupokn1 upok differ5 upokn5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xupokn2 upokn5 changed5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xupokn3 upok differ4 upokn4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xupokn4 upokn4 changed4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xupokn5 upok differ3 upokn3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xupokn6 upokn3 changed3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlowokp1 lowokm1 differ2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xlowokp2 lowokm1 changed2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xlowokp3 lowokm2 differ1 lowokm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xlowokp4 lowokm2 changed1 lowokm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xlowokp5 lowok differ0 lowokm2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xlowokp6 lowok changed0 lowokm2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three pairs in series
+xlowokn1 lowok differ2 lowokn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlowokn2 lowokn2 changed2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlowokn3 lowok differ1 lowokn1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlowokn4 lowokn1 changed1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlowokn5 lowok differ0 lowokn0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlowokn6 lowokn0 changed0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xescapep1 escapem upok vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with clear
+xescapep2 escapem lowok vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with clear
+xescapep3 escape clear escapem vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, doubled
+xescapen1 escape upok escapen vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
+xescapen2 escapen lowok vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
+xescapen3 escape clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
+* time the quiet time from the first lasting agreement of each hold
+* The quiet node charges while every bit agrees and is emptied at once by a difference. An
+* agreement that has lasted as long as the agreed copy's delay sets started, which keeps the node
+* charging through a late decision and is reset only once the hold has fallen. The agreements
+* between ripple stages, a few tenths of a nanosecond, end before the copy rises and do not count.
+xagreedbp agreedb agree vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
+xagreedbn agreedb agree vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
+xagreedp agreed agreedb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
+xagreedn agreed agreedb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
+xcagreedb agreedb vss cparasitic c=5f
+xcagreed agreed vss cparasitic c=5f
+xstartbp1 startbm started vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xstartbp2 startedb hold startbm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xstartbp3 startedb agree startbm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xstartbp4 startedb agreed startbm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xstartbn1 startedb hold startbn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xstartbn2 startbn1 agree startbn2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xstartbn3 startbn2 agreed vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xstartbn4 startedb started vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xstartp1 startm startedb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xstartp2 started holdn startm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xstartn1 started startedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xstartn2 started holdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xchargep1 chargem agree vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xchargep2 chargeb started chargem vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xchargen1 chargeb agree vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xchargen2 chargeb started vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xquietclr quiet chargeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the capacitor at once against the resistor
+xquietsw quietr chargeb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
+xrquiet quietr quiet vss rppd w=0.5u l=50u $ 26 kOhm with 150 fF, a margin over a step's last decision after agreement
+xcquiet quiet vss cap_cmim w=10u l=10u $ 150 fF
+xbusyp busy quiet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
+xbusyn busy quiet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
+
+* arm the quiet time only after a rest
+* The rest node charges while the hold is low and is emptied while it is asserted; armed copies its
+* trip while the hold is low and keeps it through the hold. A code of a fast ramp follows the last
+* one within the rest time and is released as soon as its bits agree, while a step from a settled
+* input gets the quiet time.
+xrestsw restr hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small against the resistor
+xrestclr rest hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the capacitor within a nanosecond
+xrrest restr rest vss rppd w=0.5u l=190u $ 97 kOhm with 150 fF, 9.7 ns at tt (hold bench), above the few ns between a fast ramp's codes and below the 20 ns a settled step rests
+xcrest rest vss cap_cmim w=10u l=10u $ 150 fF
+xrestlessp restless rest vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, limits the crossbar current on the slow ramp
+xrestlessn restless rest vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, trip near half vdd
+xrestedp rested restless vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xrestedn rested restless vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xarmbp1 armbm1 rested vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two pairs in series
+xarmbp2 armbm1 holdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two pairs in series
+xarmbp3 armedb armed armbm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two pairs in series
+xarmbp4 armedb hold armbm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two pairs in series
+xarmbn1 armedb rested armbn1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xarmbn2 armbn1 holdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xarmbn3 armedb armed armbn2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xarmbn4 armbn2 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xarmedp armed armedb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xarmedn armed armedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
+* request the hold while a bit differs, and keep it through an armed quiet time
+xrequestp1 requestm differ vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with the three
+xrequestp2 requestb hold requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
+xrequestp3 requestb busy requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
+xrequestp4 requestb armed requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
+xrequestn1 requestb differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ assert edge
+xrequestn2 requestb hold requestn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xrequestn3 requestn1 busy requestn2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xrequestn4 requestn2 armed vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+
+* drive the hold net: requested, no bit turned back, not timed out, not powered down
+xdrivep1 drive1 requestb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.48p ad=2.48p ps=16.62u pd=16.62u $ four in series, six latches and a long net
+xdrivep2 drive2 escape drive1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.48p ad=2.48p ps=16.62u pd=16.62u $ four in series, six latches and a long net
+xdrivep3 drive3 timeout drive2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.48p ad=2.48p ps=16.62u pd=16.62u $ four in series, six latches and a long net
+xdrivep4 hold pd drive3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.48p ad=2.48p ps=16.62u pd=16.62u $ four in series, six latches and a long net
+xdriven1 hold requestb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
+xdriven2 hold escape vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
+xdriven3 hold timeout vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ release edge reaches all latches at once
+xdriven4 hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static clamp only
 
 * time the wake-up from power-down
 * A copy of the bias tree's line empties the wake capacitor from vdd. The current only flows once the
@@ -123,6 +235,26 @@ xcwu upper vss cparasitic c=1f
 xcwl lower vss cparasitic c=1f
 xcwd differ vss cparasitic c=2f
 xcwa agree vss cparasitic c=3f
+xcwch5 changed5 vss cparasitic c=1f
+xcwch4 changed4 vss cparasitic c=1f
+xcwch3 changed3 vss cparasitic c=1f
+xcwch2 changed2 vss cparasitic c=1f
+xcwch1 changed1 vss cparasitic c=1f
+xcwch0 changed0 vss cparasitic c=1f
+xcwuo upok vss cparasitic c=1f
+xcwlo lowok vss cparasitic c=1f
+xcwe escape vss cparasitic c=1f
+xcwsb startedb vss cparasitic c=1f
+xcwst started vss cparasitic c=1f
+xcwq quiet vss cparasitic c=1f
+xcwcb chargeb vss cparasitic c=1f
+xcwrs rest vss cparasitic c=1f
+xcwrl restless vss cparasitic c=1f
+xcwrd rested vss cparasitic c=1f
+xcwab armedb vss cparasitic c=1f
+xcwar armed vss cparasitic c=1f
+xcwbz busy vss cparasitic c=1f
+xcwrq requestb vss cparasitic c=2f
 xcwf fresh vss cparasitic c=1f
 xcwp passed vss cparasitic c=1f
 xcwt timeout vss cparasitic c=1f

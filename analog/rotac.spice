@@ -14,7 +14,7 @@ xslice1 vp1 vf1 b2 TRIM3 TRIM2 TRIM1 TRIM0 hold clear icmp1 idly1 PD b1 g1 gd1 c
 xslice0 vp0 vf0 b1 TRIM3 TRIM2 TRIM1 TRIM0 hold clear icmp0 idly0 PD b0 g0 gd0 c0 VDD VSS slice
 
 * common hold and decoder
-xhold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold clear IBIAS PD VDD VSS hold
+xhold g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 c5 c4 c3 c2 c1 c0 hold clear IBIAS PD VDD VSS hold
 xdecode c5 c4 c3 c2 c1 c0 D5 D4 D3 D2 D1 D0 VDD VSS decode
 
 * estimated wire loads between slices

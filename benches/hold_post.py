@@ -20,7 +20,8 @@ LONE = [(95 * NS, 190 * NS), (195 * NS, 290 * NS)]
 STEP = (295 * NS, 355 * NS)
 TRIANGLE = (395 * NS, 535 * NS)
 POWER_DOWN = (555 * NS, 605 * NS)
-WAKE = (595 * NS, 1000 * NS)
+WAKE = (595 * NS, 875 * NS)
+STUCK = (875 * NS, 1000 * NS)
 RAMP = (1005 * NS, 2000 * NS)
 
 
@@ -48,6 +49,21 @@ def lone_edge(time, columns, vdd, start, end):
     return rises[0] - gray[0], falls[0] - copy[0]
 
 
+def arm_and_rest(time, columns, vdd, start, end):
+    """Around a lone edge: from its copy to started rising, and from the hold's fall to armed rising."""
+    copy = crossings(time, columns["v(gd0)"], vdd, start, end)[0]
+    fall = releases(time, columns, vdd, start, end)
+    started_times, started_states = crossings(time, columns["v(xdut.started)"], vdd, start, end)
+    armed_times, armed_states = crossings(time, columns["v(xdut.armed)"], vdd, start, end)
+    if copy.size != 1 or fall.size != 1:
+        raise MeasureError(f"the lone edge near {start / NS:.0f} ns needs one GD0 edge and one hold fall")
+    started = started_times[started_states & (started_times > copy[0])]
+    armed = armed_times[armed_states & (armed_times > fall[0])]
+    if started.size == 0 or armed.size == 0:
+        raise MeasureError(f"after the lone edge near {start / NS:.0f} ns started or armed never rises")
+    return started[0] - copy[0], armed[0] - fall[0]
+
+
 def releases(time, columns, vdd, start, end):
     """Times where the hold falls between start and end."""
     times, states = crossings(time, columns["v(hold)"], vdd, start, end)
@@ -64,26 +80,29 @@ def unreleased_codes(time, columns, vdd, start, end):
 
 
 def release_limit(time, columns, vdd, start, end):
-    """Time from the first G edge of the fast ramp to the hold's first fall, and the longest frozen stretch."""
+    """Time from the first G edge to the hold's first fall, and the longest frozen stretch."""
     changes = gray_edges(time, columns, GRAY, vdd, start, end)
     if changes.size == 0:
-        raise MeasureError("the ramp section holds no G edge")
+        raise MeasureError(f"no G edge between {start / NS:.0f} and {end / NS:.0f} ns")
     times, states = crossings(time, columns["v(hold)"], vdd, changes[0], end)
     rises, falls = times[states], times[~states]
     if falls.size == 0:
-        raise MeasureError("the hold never falls on the fast ramp")
+        raise MeasureError(f"the hold never falls between {start / NS:.0f} and {end / NS:.0f} ns")
     frozen = [falls[0] - changes[0]] + [float(np.min(falls[falls > rise]) - rise) for rise in rises if np.any(falls > rise)]
     return falls[0] - changes[0], max(frozen)
 
 
 def measure(folder, vdd):
-    names = [*GRAY, *DELAYED, "v(hold)", "v(clear)", "v(pd)", "idd"]
+    names = [*GRAY, *DELAYED, "v(hold)", "v(clear)", "v(pd)", "v(xdut.started)", "v(xdut.armed)", "idd"]
     time, columns = read_wrdata(folder / "hold.txt", names)
 
     # lone edges
     lone = [lone_edge(time, columns, vdd, start, end) for start, end in LONE]
     figure("assert_ns", max(delay for delay, _ in lone) / NS)
     figure("quiet_ns", min(quiet for _, quiet in lone) / NS)
+    timers = [arm_and_rest(time, columns, vdd, start, end) for start, end in LONE]
+    figure("arm_ns", max(arm for arm, _ in timers) / NS)
+    figure("rest_ns", max(rest for _, rest in timers) / NS)
 
     # the step that passes code 31
     first = gray_edges(time, columns, GRAY, vdd, *STEP)
@@ -113,10 +132,9 @@ def measure(folder, vdd):
         raise MeasureError(f"clear must fall once after power-down, and changes {cleared[0].size} times")
     figure("wake_ns", (cleared[0][0] - asserted[0][1]) / NS)
 
-    # fast ramp
-    limit, frozen = release_limit(time, columns, vdd, *RAMP)
-    figure("release_limit_ns", limit / NS)
-    figure("ramp_frozen_ns", frozen / NS)
+    # a bit that differs past the limit, then the fast ramp
+    figure("release_limit_ns", release_limit(time, columns, vdd, *STUCK)[0] / NS)
+    figure("ramp_frozen_ns", release_limit(time, columns, vdd, *RAMP)[1] / NS)
     idle = (time > 50 * NS) & (time < 99 * NS)
     figure("idle_ua", float(np.mean(columns["idd"][idle])) * 1e6)
 

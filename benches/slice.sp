@@ -51,8 +51,9 @@ xlow low low_level vbench 0 sg13g2_buf_1 $ stands for the common hold, which kee
 xnext b4 b nextgray vdd 0 gray_input $ slice 4 takes bit 5 as its bup
 xwire_b b 0 cparasitic c=8f $ as xwire_b5 in the top
 
-* load G and GD with the common hold's compare gate
+* load G, GD and C with the common hold's compare gates
 xhold_input g gd differ vdd 0 hold_compare $ as xcompare5 in the hold
+xhold_change gd c changed vdd 0 hold_compare $ as xchange5 in the hold
 
 * load C with two decoder inputs and the wire
 xfirst5 c 0 first5 vdd 0 decode_xor $ as in the decoder

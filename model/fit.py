@@ -33,7 +33,7 @@ NETWORK_COLUMNS = ([f"v(vp{bit})" for bit in range(BITS)] + [f"v(vf{bit})" for b
 WEIGHT_TOLERANCE = 0.1  # relative distance from the ideal R-2R weight that marks a broken run
 STEP_NAMES = {("lsb", True): "lsb_rise", ("lsb", False): "lsb_fall", ("quarter", True): "quarter_rise",
               ("quarter", False): "quarter_fall", ("overload", True): "overload_rise", ("overload", False): "overload_fall"}
-HOLD_RAMP = (305e-9, 650e-9)  # the fast ramp of hold_times.sp
+HOLD_STUCK = (295e-9, 500e-9)  # the bit of hold_times.sp that differs past the release limit
 RPPD_MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
 RPPD_SHEET = 260.0  # typical, as the weight sigma depends on ratios only
 RPPD_WIDTH_OFFSET = 0.012e-6  # the kit's rppd subcircuit and its model each add 6 nm
@@ -203,11 +203,14 @@ def trim_delays(folder, vdd):
 
 
 def hold_times(folder, vdd):
-    time, columns = read_wrdata(folder / "hold_times.txt", [*hold_post.GRAY, *hold_post.DELAYED, "v(hold)"])
+    time, columns = read_wrdata(folder / "hold_times.txt",
+                                [*hold_post.GRAY, *hold_post.DELAYED, "v(hold)", "v(xdut.started)", "v(xdut.armed)"])
     lone = [hold_post.lone_edge(time, columns, vdd, start, end) for start, end in hold_post.LONE]
-    limit, _ = hold_post.release_limit(time, columns, vdd, *HOLD_RAMP)
+    timers = [hold_post.arm_and_rest(time, columns, vdd, start, end) for start, end in hold_post.LONE]
+    limit, _ = hold_post.release_limit(time, columns, vdd, *HOLD_STUCK)
     return {"quiet": float(min(quiet for _, quiet in lone)), "assert": float(max(delay for delay, _ in lone)),
-            "release_limit": float(limit)}
+            "release_limit": float(limit), "arm": float(max(arm for arm, _ in timers)),
+            "rest": float(max(rest for _, rest in timers))}
 
 
 # rppd mismatch

@@ -53,6 +53,8 @@ class Cleanup:
     delay: np.ndarray  # (16,) inertial delay at each trim code, seconds
     quiet: float
     release_limit: float
+    arm: float  # agreement that starts the quiet time for the rest of a hold
+    rest: float  # time released before a hold that arms its quiet time
     output: float = 1.0e-9  # latch and decoder, not fitted
 
 
@@ -314,10 +316,15 @@ def cleanup(initial, events, delay, parameters, end):
     """The output code D as intervals, from raw bit edges.
 
     The common hold is asserted while any Gray bit differs from its delayed copy and for the quiet
-    time after they all agree. Held longer than the release limit, it lets go until they agree.
-    The latches follow the delayed bits while the hold is low.
+    time after they all agree, where the hold was last released at least the rest time before it
+    rose. An agreement that lasts the arm time starts the quiet time for the rest of the hold, so a
+    bit that decides later holds the latches until it agrees but does not start it again.
+    A bit that turns back while its delayed copy differs from the latch opens the latches at once,
+    then the hold is asserted again. Held longer than the release limit, the hold lets go until
+    every bit agrees. The latches follow the delayed bits while the hold is low.
     """
     quiet, limit, output = parameters.cleanup.quiet, parameters.cleanup.release_limit, parameters.cleanup.output
+    arm, rest = parameters.cleanup.arm, parameters.cleanup.rest
     gray, toggles = gray_edges(initial, events)
     delayed = [inertial(gray[bit], toggles[bit], delay) for bit in range(BITS)]
     timeline = sorted([(moment, 0, bit) for bit in range(BITS) for moment in toggles[bit]]
@@ -325,49 +332,72 @@ def cleanup(initial, events, delay, parameters, end):
 
     now_gray, now_delayed, latch = list(gray), list(gray), list(gray)
     differ = 0
-    request, timeout, hold = False, False, False
-    quiet_end, limit_at = math.inf, math.inf
+    hold, timeout, started, quiet_done, armed = False, False, False, False, False
+    quiet_end, armed_at, limit_at, released_at = math.inf, math.inf, math.inf, -math.inf
     shown = [(0.0, code_of(latch))]
     position = 0
 
-    def settle_hold(moment):
-        nonlocal hold, limit_at
-        wanted = request and not timeout
-        if wanted and not hold:
-            limit_at = moment + limit
-        if not wanted:
-            limit_at = math.inf
-            if hold or latch != now_delayed:
-                latch[:] = now_delayed
-                shown.append((moment + output, code_of(latch)))
-        hold = wanted
+    def follow(moment):
+        if latch != now_delayed:
+            latch[:] = now_delayed
+            shown.append((moment + output, code_of(latch)))
+
+    def release(moment):
+        nonlocal hold, started, quiet_done, quiet_end, armed_at, limit_at, released_at
+        hold, started, quiet_done = False, False, False
+        quiet_end, armed_at, limit_at, released_at = math.inf, math.inf, math.inf, moment
+        follow(moment)
+
+    def assert_hold(moment):
+        nonlocal hold, limit_at, armed
+        if not hold:
+            hold, limit_at, armed = True, moment + limit, moment - released_at >= rest
 
     while True:
         edge = timeline[position][0] if position < len(timeline) else math.inf
-        moment = min(edge, quiet_end, limit_at)
+        moment = min(edge, quiet_end, armed_at, limit_at)
         if moment == math.inf or moment > end:
             break
-        if moment == edge:
-            _, kind, bit = timeline[position]
-            position += 1
-            before = now_gray[bit] != now_delayed[bit]
-            if kind == 0:
-                now_gray[bit] = not now_gray[bit]
-            else:
-                now_delayed[bit] = not now_delayed[bit]
-            after = now_gray[bit] != now_delayed[bit]
-            differ += int(after) - int(before)
-            if differ and not before and after:
-                request, quiet_end = True, math.inf
-            elif not differ and before:
-                timeout, quiet_end = False, moment + quiet
-        elif moment == quiet_end:
-            request, quiet_end = False, math.inf
+
+        # quiet time, its start and the release limit
+        if moment == armed_at:
+            started, armed_at = True, math.inf
+            continue
+        if moment == quiet_end:
+            quiet_done, quiet_end = True, math.inf
+            if not differ:
+                release(moment)
+            continue
+        if moment == limit_at:
+            release(moment)
+            timeout = True
+            continue
+
+        # a gray bit or its delayed copy
+        _, kind, bit = timeline[position]
+        position += 1
+        before = now_gray[bit] != now_delayed[bit]
+        if kind == 0:
+            now_gray[bit] = not now_gray[bit]
         else:
-            if differ:
-                timeout = True
-            limit_at = math.inf
-        settle_hold(moment)
+            now_delayed[bit] = not now_delayed[bit]
+        after = now_gray[bit] != now_delayed[bit]
+        differ += int(after) - int(before)
+        if timeout:
+            follow(moment)
+            timeout = differ > 0
+            continue
+        if after and not before:
+            if hold and kind == 0 and now_delayed[bit] != latch[bit]:
+                release(moment)
+            assert_hold(moment)
+            if not started:
+                quiet_end, armed_at = math.inf, math.inf
+        elif before and not differ and hold:
+            if quiet_done or not armed:
+                release(moment)
+            elif not started:
+                quiet_end, armed_at = moment + quiet, moment + arm
 
     return intervals(shown, end)
 
@@ -546,7 +576,7 @@ def _from_measured(measured, noise):
     delay = measured["delay"]
     hold = measured["hold"]
     cleanup_part = Cleanup((np.array(delay["rise"], float) + np.array(delay["fall"], float)) / 2,
-                           hold["quiet"], hold["release_limit"])
+                           hold["quiet"], hold["release_limit"], hold["arm"], hold["rest"])
     mismatch = Mismatch(comparator["offset_sigma"], np.array(measured["weight_sigma_each"], float))
     condition = measured["condition"]
     vinlo = measured.get("vinlo", 0.1)
@@ -565,7 +595,8 @@ def to_record(parameters, fit_error=None):
         "network": {name: np.asarray(getattr(parameters.network, name)).tolist() for name in ("gain", "weight", "base", "vf", "tau")},
         "comparator": dataclasses.asdict(comparator),
         "cleanup": {"delay": cleanup_part.delay.tolist(), "quiet": cleanup_part.quiet,
-                    "release_limit": cleanup_part.release_limit, "output": cleanup_part.output},
+                    "release_limit": cleanup_part.release_limit, "arm": cleanup_part.arm, "rest": cleanup_part.rest,
+                    "output": cleanup_part.output},
         "mismatch": {"offset_sigma": parameters.mismatch.offset_sigma,
                      "weight_sigma": np.asarray(parameters.mismatch.weight_sigma).tolist()},
         "noise_rms": parameters.noise_rms, "noise_bandwidth": parameters.noise_bandwidth,
@@ -578,6 +609,6 @@ def from_record(record):
     cleanup_part = record["cleanup"]
     return Parameters(record["condition"], record["vinlo"], record["vinhi"], network, Comparator(**record["comparator"]),
                       Cleanup(np.array(cleanup_part["delay"], float), cleanup_part["quiet"], cleanup_part["release_limit"],
-                              cleanup_part["output"]),
+                              cleanup_part["arm"], cleanup_part["rest"], cleanup_part["output"]),
                       Mismatch(record["mismatch"]["offset_sigma"], np.array(record["mismatch"]["weight_sigma"], float)),
                       record["noise_rms"], record["noise_bandwidth"])

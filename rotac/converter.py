@@ -26,8 +26,9 @@ END_LSB = 31.5
 FALSE_LIMIT_NS = 0.5
 PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is another transition
 
-# step set in LSB, each level a step from the one before (0 and 63 mean the range ends)
-STEP_LEVELS = [0, 21.25, 0, 30.75, 0, 33.25, 0, 42.75, 63, 21.25, 63, 30.75, 63, 33.25, 63, 0, 63, 0]
+# step set in LSB, each level a step from the one before (0 and 63 mean the range ends, and a level
+# of x.5 the centre of code x)
+STEP_LEVELS = [0, 21.25, 0, 30.75, 0, 30.5, 0, 33.25, 0, 42.75, 63, 21.25, 63, 30.75, 63, 33.25, 63, 0, 63, 0]
 STEP_WINDOW = 100e-9
 # a step to just below 48 that keeps rising at the triangle's slope
 RISING_STEP = (47.75, 8)
@@ -270,7 +271,8 @@ def raw_transitions(time, raw_bits, vdd, points):
 
 
 def step_levels(condition, up, down):
-    """Source volts of each step level, 0.25 LSB from the corner's own transition levels."""
+    """Source volts of each step level, 0.25 LSB from the corner's own transition levels, or half-way
+    between them for a code centre."""
     levels = {}
     for value in {*STEP_LEVELS, RISING_STEP[0]}:
         if value in (0, codes.CODES - 1):
@@ -278,7 +280,9 @@ def step_levels(condition, up, down):
             continue
         code = int(np.floor(value))
         fraction = value - code
-        if fraction < 0.5:
+        if fraction == 0.5:
+            levels[value] = 0.5 * (_transition(up, down, code) + _transition(up, down, code + 1))
+        elif fraction < 0.5:
             levels[value] = _transition(up, down, code) + fraction * condition.lsb
         else:
             levels[value] = _transition(up, down, code + 1) - (1 - fraction) * condition.lsb

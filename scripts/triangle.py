@@ -15,7 +15,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from benches.trimmed import BENCH_OPTIONS, COLD_CORNER_STEP  # noqa: E402
+from benches.trimmed import BENCH_OPTIONS, SHORT_STEP  # noqa: E402
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError  # noqa: E402
 
@@ -77,7 +77,7 @@ def prepare(folder, corner_name="tt", slice_netlist=EXTRACTED):
     startup.mkdir(exist_ok=True)
     (startup / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
     os.environ["SPICE_USERINIT_DIR"] = str(startup)
-    step = COLD_CORNER_STEP if corner["temp"] < 0 else converter.Condition.step
+    step = SHORT_STEP if corner["temp"] < 0 else converter.Condition.step
     return converter.Condition(str(header), str(netlist), float(corner["vdd"]), float(corner["temp"]),
                                dict(corner["params"]), BENCH_OPTIONS, step)
 

@@ -14,10 +14,11 @@ CONDITION = converter.Condition("header", "netlist", VDD, 27.0, {"vinlo": LOW, "
 
 
 def test_step_levels_sit_a_quarter_lsb_from_the_transitions():
-    up = {21: 0.3700, 31: 0.4900, 33: 0.5150, 43: 0.6400, 48: 0.7000}
-    down = {21: 0.3600, 31: 0.4800, 33: 0.5050, 43: 0.6300, 48: 0.6900}
+    up = {21: 0.3700, 30: 0.4770, 31: 0.4900, 33: 0.5150, 43: 0.6400, 48: 0.7000}
+    down = {21: 0.3600, 30: 0.4670, 31: 0.4800, 33: 0.5050, 43: 0.6300, 48: 0.6900}
     levels = converter.step_levels(CONDITION, up, down)
     assert levels[21.25] == pytest.approx(0.3650 + 0.25 * LSB)
+    assert levels[30.5] == pytest.approx(0.5 * (0.4720 + 0.4850))
     assert levels[42.75] == pytest.approx(0.6350 - 0.25 * LSB)
     assert levels[30.75] == pytest.approx(0.4850 - 0.25 * LSB)
     assert levels[47.75] == pytest.approx(0.6950 - 0.25 * LSB)
@@ -142,7 +143,7 @@ def test_step_points_judge_every_level_change():
     points, expected, rising = converter.step_points(CONDITION, levels)
     assert [(start, final) for _, start, final in expected][:3] == [(0, 21.25), (21.25, 0), (0, 30.75)]
     assert len(expected) == len(converter.STEP_LEVELS) - 1
-    assert {(0, 63), (63, 0), (63, 33.25), (0, 42.75)} <= {(start, final) for _, start, final in expected}
+    assert {(0, 63), (63, 0), (63, 33.25), (0, 42.75), (0, 30.5)} <= {(start, final) for _, start, final in expected}
     assert converter.source_at(points, rising + 2 * NS) == pytest.approx(CONDITION.level(47.75), abs=0.1 * LSB)
     assert points[-1][1] == pytest.approx(CONDITION.level(55.75))
 

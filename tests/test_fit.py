@@ -196,23 +196,26 @@ def test_trim_delays_without_a_code_fail(tmp_path):
         fit.trim_delays(tmp_path, VDD)
 
 
-def hold_record(folder, lone=((1.0, 5.0), (1.0, 5.0)), limit=80.0, end=650.0):
-    """G0 and GD0 lone edges at 100/105 and 200/205 ns, then the fast ramp from 300 ns."""
+def hold_record(folder, lone=((1.0, 5.0), (1.0, 5.0)), limit=80.0, end=500.0):
+    """G0 and GD0 lone edges at 100/105 and 200/205 ns, then G5 from 300 ns with its copy at 450 ns."""
     time = np.arange(0, end * 1e-9, 0.05e-9)
-    step = 15.625
     columns = {}
     for bit in range(6):
-        first, period = 300 + 2 ** bit * step, 2 ** (bit + 1) * step
-        ramp = [first + k * period for k in range(int((end - first) // period) + 1)]
-        lone_edges = [100.0, 200.0] if bit == 0 else []
-        copies = [105.0, 205.0] if bit == 0 else []
-        columns[f"v(g{bit})"] = VDD * (np.searchsorted(np.sort(lone_edges + ramp), time * 1e9, side="right") % 2)
-        columns[f"v(gd{bit})"] = VDD * (np.searchsorted(np.sort(copies + [m + 20 for m in ramp]), time * 1e9, side="right") % 2)
-    intervals = [(100 + lone[0][0], 105 + lone[0][1]), (200 + lone[1][0], 205 + lone[1][1]), (316.625, 300 + step + limit)]
+        edges = {0: [100.0, 200.0], 5: [300.0, 455.0]}.get(bit, [])
+        copies = {0: [105.0, 205.0], 5: [450.0, 460.0]}.get(bit, [])
+        columns[f"v(g{bit})"] = VDD * (np.searchsorted(np.sort(edges), time * 1e9, side="right") % 2)
+        columns[f"v(gd{bit})"] = VDD * (np.searchsorted(np.sort(copies), time * 1e9, side="right") % 2)
+    intervals = [(100 + lone[0][0], 105 + lone[0][1]), (200 + lone[1][0], 205 + lone[1][1]), (301.0, 300 + limit)]
     hold = np.zeros(time.shape)
     for rise, fall in intervals:
         hold[(time >= rise * 1e-9) & (time < fall * 1e-9)] = VDD
     columns["v(hold)"] = hold
+    # started 0.8 ns after each lone copy until the hold falls, armed low for 12 ns after it falls
+    started, armed = np.zeros(time.shape), np.full(time.shape, VDD)
+    for copy, (_, quiet) in zip([105.0, 205.0], lone):
+        started[(time >= (copy + 0.8) * 1e-9) & (time < (copy + quiet) * 1e-9)] = VDD
+        armed[(time >= (copy + quiet) * 1e-9) & (time < (copy + quiet + 12.0) * 1e-9)] = 0.0
+    columns["v(xdut.started)"], columns["v(xdut.armed)"] = started, armed
     write(folder / "hold_times.txt", time, columns)
 
 
@@ -224,6 +227,8 @@ def test_hold_times_take_the_longer_assertion_and_the_shorter_quiet(tmp_path, lo
     assert result["assert"] == pytest.approx(1.5e-9, abs=0.1e-9)
     assert result["quiet"] == pytest.approx(3.0e-9, abs=0.1e-9)
     assert result["release_limit"] == pytest.approx(72e-9, abs=0.1e-9)
+    assert result["arm"] == pytest.approx(0.8e-9, abs=0.1e-9)
+    assert result["rest"] == pytest.approx(12e-9, abs=0.1e-9)
 
 
 def test_hold_times_of_a_hold_that_never_releases_fail(tmp_path):

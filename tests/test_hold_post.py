@@ -13,8 +13,9 @@ RAMP_STEP = 15.625
 
 # bit: edge times in ns of G and of GD, as the bench makes them before its ramp
 GRAY = {0: [100, 200, 318.8, 360, 400, 462], 1: [300, 301.5, 431, 540], 2: [301.5, 303, 493, 540],
-        3: [303, 305.6, 570, 700], 4: [305.6, 360], 5: []}
-DELAYED = {0: [105, 205, 330.8, 372, 424, 486], 1: [455, 552], 2: [517, 552], 3: [650, 712], 4: [317.6, 372], 5: []}
+        3: [303, 305.6, 570, 700], 4: [305.6, 360], 5: [880, 994]}
+DELAYED = {0: [105, 205, 330.8, 372, 424, 486], 1: [455, 552], 2: [517, 552], 3: [650, 712], 4: [317.6, 372],
+           5: [990, 999]}
 
 
 RAMP_START, END = 1000, 2050
@@ -29,16 +30,19 @@ def toggles(time, moments):
     return VDD * (np.searchsorted(np.sort(moments), time / NS, side="right") % 2)
 
 
-def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0, wake_ns=210.0, clear_pd=VDD):
-    """A hold bench record whose hold is high over intervals (ns) and over the fast ramp as the limit sets it."""
+def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, frozen_ns=31.0, pd_level=0.0, wake_ns=210.0, clear_pd=VDD,
+              timers=((0.8, 12.0), (0.8, 12.0))):
+    """A hold bench record whose hold is high over intervals (ns), over the stuck bit until the limit and
+    over the start of the fast ramp for frozen_ns. Around each lone edge started rises timers[k][0] after
+    the copy, and armed is low from the hold's fall for timers[k][1]."""
     time = np.arange(0, END * NS, 0.05e-9)
     columns = {}
     for bit in range(6):
         columns[f"v(g{bit})"] = toggles(time, GRAY[bit] + ramp_edges(bit))
         columns[f"v(gd{bit})"] = toggles(time, DELAYED[bit] + ramp_edges(bit, 20.0))
     ramp_start = RAMP_START + RAMP_STEP
-    intervals = list(intervals) + [(ramp_start + 1, ramp_start + limit_ns)]
-    moment = ramp_start + limit_ns + 2
+    intervals = list(intervals) + [(881, 880 + limit_ns), (995, 999 + quiet_ns), (ramp_start + 1, ramp_start + frozen_ns)]
+    moment = ramp_start + frozen_ns + 2
     while moment < END - 10:
         intervals.append((moment, moment + quiet_ns))
         moment += RAMP_STEP
@@ -49,7 +53,14 @@ def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, pd_level=0.0, wake
     hold[pd > 0] = pd_level
     clear = np.where((time > 560 * NS) & (time < (600 + wake_ns) * NS), VDD, 0.0)
     clear[pd > 0] = clear_pd
-    columns.update({"v(hold)": hold, "v(clear)": clear, "v(pd)": pd, "idd": np.full(time.shape, 2e-8)})
+    started, armed = np.zeros(time.shape), np.full(time.shape, VDD)
+    for (edge, copy), (arm, rest) in zip([(100, 105), (200, 205)], timers):
+        inside = (time >= edge * NS) & (time < edge * NS + 50 * NS)
+        fall = time[inside][np.argmax(np.diff(hold[inside], prepend=hold[inside][0]) < 0)]
+        started[(time >= (copy + arm) * NS) & (time < fall)] = VDD
+        armed[(time >= fall) & (time < fall + rest * NS)] = 0.0
+    columns.update({"v(hold)": hold, "v(clear)": clear, "v(pd)": pd, "v(xdut.started)": started, "v(xdut.armed)": armed,
+                    "idd": np.full(time.shape, 2e-8)})
     write(folder / "hold.txt", time, columns)
 
 
@@ -74,6 +85,8 @@ def test_hold_figures_of_a_good_hold(tmp_path, capsys):
     out = capsys.readouterr().out
     assert figures(out, "assert_ns") == [pytest.approx(1.5, abs=0.1)]
     assert figures(out, "quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+    assert figures(out, "arm_ns") == [pytest.approx(0.8, abs=0.1)]
+    assert figures(out, "rest_ns") == [pytest.approx(12.0, abs=0.1)]
     assert figures(out, "step_releases") == [0]
     assert figures(out, "step_quiet_ns") == [pytest.approx(4.0, abs=0.1)]
     assert figures(out, "triangle_unreleased") == [0]
@@ -81,7 +94,7 @@ def test_hold_figures_of_a_good_hold(tmp_path, capsys):
     assert figures(out, "pd_clear_mv") == [pytest.approx(1200, abs=1e-3)]
     assert figures(out, "wake_ns") == [pytest.approx(210.0, abs=0.1)]
     assert figures(out, "release_limit_ns") == [pytest.approx(80.0, abs=0.1)]
-    assert figures(out, "ramp_frozen_ns") == [pytest.approx(80.0, abs=0.1)]
+    assert figures(out, "ramp_frozen_ns") == [pytest.approx(31.0, abs=0.1)]
     assert figures(out, "idle_ua") == [pytest.approx(0.02, abs=1e-6)]
 
 
@@ -97,11 +110,13 @@ def test_a_quiet_time_that_outlasts_a_triangle_code_is_caught(tmp_path, capsys):
     assert figures(capsys.readouterr().out, "triangle_unreleased") == [3]
 
 
-@pytest.mark.parametrize("limits", [(60.0, 90.0), (90.0, 60.0)])
-def test_release_limit_is_the_first_fall_of_the_ramp(tmp_path, capsys, limits):
-    hold_file(tmp_path, good_intervals(), limit_ns=limits[0])
+@pytest.mark.parametrize("limit, frozen", [(60.0, 90.0), (90.0, 60.0)])
+def test_release_limit_is_taken_on_the_stuck_bit_and_frozen_time_on_the_ramp(tmp_path, capsys, limit, frozen):
+    hold_file(tmp_path, good_intervals(), limit_ns=limit, frozen_ns=frozen)
     post.measure(tmp_path, VDD)
-    assert figures(capsys.readouterr().out, "release_limit_ns") == [pytest.approx(limits[0], abs=0.1)]
+    out = capsys.readouterr().out
+    assert figures(out, "release_limit_ns") == [pytest.approx(limit, abs=0.1)]
+    assert figures(out, "ramp_frozen_ns") == [pytest.approx(frozen, abs=0.1)]
 
 
 def test_a_hold_left_high_in_power_down_shows(tmp_path, capsys):
@@ -117,6 +132,21 @@ def test_assert_time_is_the_longer_and_quiet_time_the_shorter_lone_edge(tmp_path
     out = capsys.readouterr().out
     assert figures(out, "assert_ns") == [pytest.approx(2.5, abs=0.1)]
     assert figures(out, "quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+
+
+@pytest.mark.parametrize("timers", [((0.6, 10.0), (1.2, 14.0)), ((1.2, 14.0), (0.6, 10.0))])
+def test_arm_and_rest_times_are_the_longer_of_the_lone_edges(tmp_path, capsys, timers):
+    hold_file(tmp_path, good_intervals(quiet_ns=4.0), timers=timers)
+    post.measure(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert figures(out, "arm_ns") == [pytest.approx(1.2, abs=0.1)]
+    assert figures(out, "rest_ns") == [pytest.approx(14.0, abs=0.1)]
+
+
+def test_an_armed_node_that_never_rises_again_fails(tmp_path):
+    hold_file(tmp_path, good_intervals(quiet_ns=4.0), timers=((0.8, 12.0), (0.8, 500.0)))
+    with pytest.raises(MeasureError, match="never rises"):
+        post.measure(tmp_path, VDD)
 
 
 def test_a_clear_that_drops_in_power_down_shows_and_fails(tmp_path, capsys):

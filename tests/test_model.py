@@ -24,7 +24,7 @@ def ideal(tau=1.5e-9, pole=4e-9, clamp=20e-3, latency=1e-9, hysteresis=1e-3, del
     comparator = model.Comparator(0.0, hysteresis, pole, pole, clamp, clamp, latency, latency)
     if delays is None:
         delays = 1e-9 * 1.38 ** np.arange(16)
-    cleanup = model.Cleanup(np.asarray(delays), 0.4e-9, 70e-9)
+    cleanup = model.Cleanup(np.asarray(delays), 0.4e-9, 70e-9, 0.6e-9, 10e-9)
     return model.Parameters({"vdd": 1.2, "temp": 27, "process": "tt"}, 0.1, 0.9, network, comparator, cleanup,
                             model.Mismatch(1e-3, np.triu(np.full((6, 6), 0.002), 1)))
 
@@ -76,8 +76,8 @@ def test_cleanup_hides_a_lagging_lower_bit_only_with_a_long_enough_delay():
     assert {interval.code for interval in shown} - {31, 32}
 
 
-@pytest.mark.parametrize("quiet, hidden", [(3e-9, True), (0.4e-9, False)])
-def test_a_quiet_time_hides_from_d_a_glitch_that_passes_the_delay(quiet, hidden):
+@pytest.mark.parametrize("quiet", [3e-9, 0.4e-9])
+def test_a_glitch_that_passes_the_delay_shows_on_d_whatever_the_quiet_time(quiet):
     parameters = ideal()
     parameters.cleanup.quiet = quiet
     initial = np.array([True, True, True, True, True, False])  # code 31
@@ -86,10 +86,49 @@ def test_a_quiet_time_hides_from_d_a_glitch_that_passes_the_delay(quiet, hidden)
               (111e-9, 0, False)]
     shown = model.cleanup(initial, events, 7e-9, parameters, 400e-9)
     false = [interval for interval in shown if interval.code not in (31, 32)]
-    if hidden:
-        assert not false
-    else:
-        assert false and max(interval.duration for interval in false) > 5e-9
+    print(f"quiet {quiet * 1e9:.1f} ns: {[(interval.code, round(interval.duration * 1e9, 2)) for interval in false]}")
+    assert false and max(interval.duration for interval in false) > 5e-9
+
+
+def late_step(quiet):
+    """A step from code 0 to code 30 whose bit 0 falls 3 ns after every delayed bit has agreed."""
+    parameters = ideal()
+    parameters.cleanup.quiet = quiet
+    initial = np.zeros(6, bool)
+    events = [(103e-9, 4, True), (103.2e-9, 3, True), (103.4e-9, 2, True), (103.6e-9, 1, True), (103.6e-9, 0, True),
+              (113e-9, 0, False)]
+    return model.cleanup(initial, events, 7e-9, parameters, 400e-9)
+
+
+def test_a_late_decision_within_the_quiet_time_stays_off_d():
+    shown = late_step(4e-9)
+    print(f"quiet 4 ns: {[(interval.code, round(interval.start * 1e9, 2)) for interval in shown]}")
+    assert [interval.code for interval in shown] == [0, 30]
+    # the copy of bit 0 agrees at 120 ns, after the quiet time has run out, so the latches open at once
+    assert shown[-1].start == pytest.approx(121e-9, abs=0.01e-9)
+
+
+def test_a_late_decision_after_a_short_quiet_time_shows_on_d():
+    shown = late_step(0.4e-9)
+    print(f"quiet 0.4 ns: {[(interval.code, round(interval.duration * 1e9, 2)) for interval in shown]}")
+    assert [interval.code for interval in shown] == [0, 31, 30]
+    # shown from the release at 110.4 ns until the copy of bit 0 at 120 ns, which is released at once
+    # because its hold rose within the rest time of that release
+    assert shown[1].duration == pytest.approx(9.6e-9, abs=0.01e-9)
+
+
+def test_the_quiet_time_follows_a_rest_and_not_a_fast_code():
+    parameters = ideal()
+    parameters.cleanup.quiet = 3e-9
+    # code 1 after a long rest, then code 2 only 5 ns after code 1 was released, within the 10 ns rest time
+    events = [(100e-9, 0, True), (115e-9, 1, True), (115e-9, 0, False)]
+    shown = model.cleanup(np.zeros(6, bool), events, 7e-9, parameters, 300e-9)
+    print(f"codes and starts: {[(interval.code, round(interval.start * 1e9, 2)) for interval in shown]}")
+    assert [interval.code for interval in shown] == [0, 1, 2]
+    # code 1 after its copy (107 ns), the quiet time and the output; code 2 right after its copy (122 ns)
+    assert shown[1].start == pytest.approx(111e-9, abs=0.01e-9)
+    assert shown[2].start == pytest.approx(123e-9, abs=0.01e-9)
+
 
 def test_interbit_delays_take_the_nearest_lower_edge_either_way():
     front = model.FrontEnd(np.zeros((1, 6), bool), [[(300e-9, 5, True), (304e-9, 4, True), (400e-9, 3, True),

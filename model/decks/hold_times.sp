@@ -1,4 +1,4 @@
-ROTAC hold timing: lone edges and the start of the fast ramp
+ROTAC hold timing: lone edges and the release limit
 
 * supplies: the hold alone on vdd, bench parts on vbench
 vdd vdd 0 {vdd}
@@ -12,13 +12,13 @@ rbias_source vbias_supply ibias 10meg
 xbias ibias pd vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench vbench 0 bias
 
 * hold under test, loaded by the six cleanup latches and the bias line's wire
-xdut g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 hold clear ibias pd vdd 0 hold
-xload5 0 0 0 hold c5g c5 clear vdd 0 cleanup
-xload4 0 0 0 hold c4g c4 clear vdd 0 cleanup
-xload3 0 0 0 hold c3g c3 clear vdd 0 cleanup
-xload2 0 0 0 hold c2g c2 clear vdd 0 cleanup
-xload1 0 0 0 hold c1g c1 clear vdd 0 cleanup
-xload0 0 0 0 hold c0g c0 clear vdd 0 cleanup
+xdut g5 g4 g3 g2 g1 g0 gd5 gd4 gd3 gd2 gd1 gd0 c5 c4 c3 c2 c1 c0 hold clear ibias pd vdd 0 hold
+xload5 0 0 gd5 hold c5g c5 clear vdd 0 cleanup
+xload4 0 0 gd4 hold c4g c4 clear vdd 0 cleanup
+xload3 0 0 gd3 hold c3g c3 clear vdd 0 cleanup
+xload2 0 0 gd2 hold c2g c2 clear vdd 0 cleanup
+xload1 0 0 gd1 hold c1g c1 clear vdd 0 cleanup
+xload0 0 0 gd0 hold c0g c0 clear vdd 0 cleanup
 
 * gray bits and their delayed copies through kit buffers
 xg5 g5 g5_level vbench 0 sg13g2_buf_1
@@ -35,40 +35,26 @@ xgd1 gd1 gd1_level vbench 0 sg13g2_buf_1
 xgd0 gd0 gd0_level vbench 0 sg13g2_buf_1
 
 * lone edges of G0 at 100 and 200 ns, each copy 5 ns later
-vg5_steps g5_steps 0 0
-vg4_steps g4_steps 0 0
-vg3_steps g3_steps 0 0
-vg2_steps g2_steps 0 0
-vg1_steps g1_steps 0 0
-vg0_steps g0_steps 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-vgd5_steps gd5_steps 0 0
-vgd4_steps gd4_steps 0 0
-vgd3_steps gd3_steps 0 0
-vgd2_steps gd2_steps 0 0
-vgd1_steps gd1_steps 0 0
-vgd0_steps gd0_steps 0 pwl(0 0 105n 0 105.1n {vdd} 205n {vdd} 205.1n 0)
+* 300 ns: G5 differs from its copy for 150 ns, so only the release limit lets the latches follow
+vg5_steps g5_level 0 pwl(0 0 300n 0 300.1n {vdd} 455n {vdd} 455.1n 0)
+vg4_steps g4_level 0 0
+vg3_steps g3_level 0 0
+vg2_steps g2_level 0 0
+vg1_steps g1_level 0 0
+vg0_steps g0_level 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
+vgd5_steps gd5_level 0 pwl(0 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0)
+vgd4_steps gd4_level 0 0
+vgd3_steps gd3_level 0 0
+vgd2_steps gd2_level 0 0
+vgd1_steps gd1_level 0 0
+vgd0_steps gd0_level 0 pwl(0 0 105n 0 105.1n {vdd} 205n {vdd} 205.1n 0)
 vpd pd_level 0 0
-
-* the start of the 1 us full-scale ramp, from 300 ns: a Gray count every 15.625 ns, each copy 20 ns later, so some
-* bit always differs and only the release limit lets the latches follow
-vg0_ramp g0_level g0_steps pulse(0 {vdd} 315.625n 0.1n 0.1n 31.15n 62.5n)
-vg1_ramp g1_level g1_steps pulse(0 {vdd} 331.25n 0.1n 0.1n 62.4n 125n)
-vg2_ramp g2_level g2_steps pulse(0 {vdd} 362.5n 0.1n 0.1n 124.9n 250n)
-vg3_ramp g3_level g3_steps pulse(0 {vdd} 425n 0.1n 0.1n 249.9n 500n)
-vg4_ramp g4_level g4_steps pulse(0 {vdd} 550n 0.1n 0.1n 499.9n 1000n)
-vg5_ramp g5_level g5_steps pulse(0 {vdd} 800n 0.1n 0.1n 999.9n 2000n)
-vgd0_ramp gd0_level gd0_steps pulse(0 {vdd} 335.625n 0.1n 0.1n 31.15n 62.5n)
-vgd1_ramp gd1_level gd1_steps pulse(0 {vdd} 351.25n 0.1n 0.1n 62.4n 125n)
-vgd2_ramp gd2_level gd2_steps pulse(0 {vdd} 382.5n 0.1n 0.1n 124.9n 250n)
-vgd3_ramp gd3_level gd3_steps pulse(0 {vdd} 445n 0.1n 0.1n 249.9n 500n)
-vgd4_ramp gd4_level gd4_steps pulse(0 {vdd} 570n 0.1n 0.1n 499.9n 1000n)
-vgd5_ramp gd5_level gd5_steps pulse(0 {vdd} 820n 0.1n 0.1n 999.9n 2000n)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold)
-tran 0.1n 650n
-wrdata hold_times.txt v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold)
+save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold) v(xdut.started) v(xdut.armed)
+tran 0.1n 500n
+wrdata hold_times.txt v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(gd0) v(gd1) v(gd2) v(gd3) v(gd4) v(gd5) v(hold) v(xdut.started) v(xdut.armed)
 .endc
 .end
