@@ -16,11 +16,11 @@ PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
 KEPT_WINDOW = 600e-9  # the kept code's run at the trim condition away from the corner: through the carry to 32 and on
 BENCH_OPTIONS = ""
-# The cold corners' own runs and every trim search start at a 0.1 ns maximum step. At 0.2 ns the
-# period stopped with a time step too small at 2.6 us at ff_cold (trim 9) and at 1.26 us at
-# ss_cold (trim 8), the ff search's trim 8 at 3.45 us, and the tt search's trims 3 and 4 at 1.11
-# and 2.01 us; each ran through at 0.1 ns. The sign-off counts a bench that printed such a stop
-# as one without figures, even where the repeat at a shorter step ran through.
+# Every run of this bench starts at a 0.1 ns maximum step. At 0.2 ns the period stopped with a time
+# step too small at 2.6 us at ff_cold (trim 9), at 1.26 us at ss_cold (trim 8) and at 2.0 us at
+# ss_hot (trim 4), the ff search's trim 8 at 3.45 us, and the tt search's trims 3 and 4 at 1.11 and
+# 2.01 us; each ran through at 0.1 ns. The sign-off counts a bench that printed such a stop as one
+# without figures, even where the repeat at a shorter step ran through.
 SHORT_STEP = "0.1n"
 
 
@@ -29,9 +29,8 @@ def conditions(environment):
     params = {name: float(environment[f"SIGNOFF_{name.upper()}"]) for name in PARAMETERS}
     corner = converter.Condition(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), params, BENCH_OPTIONS)
-    trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"], step=SHORT_STEP)
-    if corner.temp < 0:
-        corner = dataclasses.replace(corner, step=SHORT_STEP)
+    corner = dataclasses.replace(corner, step=SHORT_STEP)
+    trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
     return corner, trimming
 
 

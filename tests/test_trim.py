@@ -100,7 +100,7 @@ def test_without_the_kept_run_the_search_stops_at_the_first_clean_code():
     assert [code for code, _ in outcome.tried] == [0, 1, 2, 3, 4, 5]
 
 
-def test_the_cold_corner_runs_and_every_search_start_at_the_shorter_step():
+def test_every_run_starts_at_the_shorter_step():
     import benches.trimmed as trimmed
 
     environment = {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "netlist", "SIGNOFF_VDD": "1.32", "SIGNOFF_TEMP": "-40",
@@ -114,10 +114,10 @@ def test_the_cold_corner_runs_and_every_search_start_at_the_shorter_step():
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125"})
-    assert (corner.step, trimming.step) == ("0.2n", "0.1n")
+    assert (corner.step, trimming.step) == ("0.1n", "0.1n")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"})
-    assert (corner.step, trimming.step) == ("0.2n", "0.1n")
+    assert (corner.step, trimming.step) == ("0.1n", "0.1n")
 
 
 def corner_figures(capsys, settle, outside=(0.0, 0.0), ramp_outside=(0.0, 0.0)):
