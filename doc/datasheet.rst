@@ -29,8 +29,8 @@ codes are removed after the comparators:
 * The raw bits are Gray-coded, so that one input step changes one Gray bit.
 * Each Gray bit passes an inertial delay, set by TRIM[3:0], that lets an edge through only once
   it has stayed put for longer than the slowest bit below can take to settle.
-* A common hold keeps all six latches closed until the bits agree after a step, then releases
-  them together.
+* A common hold keeps all six latches closed until the bits agree after a step, and for a short
+  quiet time after that, then releases them together.
 * A decoder of equal depth on every output turns the cleaned Gray code back into binary.
 
 The input VIN is specified at the source, ahead of a 1 kOhm source resistance, and the code is
@@ -113,9 +113,13 @@ Normal operation
 ~~~~~~~~~~~~~~~~
 
 With PD low the macro converts continuously. A code change on a slow input reaches D once the
-inertial delay and the hold have passed, and a step of the input settles in the times listed
-under Specification limits (step_settle). The two plots below are from the whole converter with
-the extracted slice at tt and trim code 4.
+inertial delay and the hold have passed, and a step of the input settles in the times listed under
+Specification limits (step_settle). After every Gray bit agrees with its delayed copy, the hold
+keeps the latches closed for a quiet time of 2.7 to 5.5 ns (hold bench, ff_cold to ss_cold), so a
+last comparator that decides just then does not show the code beside the final one. The quiet time
+is skipped where the hold was released less than 7.4 to 13.4 ns before (the rest time, hold bench),
+as on a fast ramp, so each of its codes reaches D as soon as its bits agree. The two plots below
+are from the whole converter with the extracted slice at tt and trim code 4.
 
 .. figure:: triangle.png
 
@@ -135,25 +139,28 @@ the extracted slice at tt and trim code 4.
    Every step settled. The slowest took 69.4 ns (63 to 21.25 LSB). Three steps showed a code off
    the input's path, the longest for 15.16 ns, and the longest code held under 1 ns lasted 0.27 ns.
 
-Time from each step to the settled code with the present hold, from the trimmed bench's step set
-at tt in the CI run of 3a6f895 (trim code 4, extracted slice). Four steps showed a code off the
-input's path, the longest for 15.1 ns:
+Time from each step to the settled code, from the trimmed bench's step set at tt in the CI run
+of c941e16 (trim code 4, extracted slice). Two steps showed a code off the input's path, 0 to
+30.75 LSB (31 for 11.5 ns) and 63 to 33.25 LSB (32 for 12.0 ns):
 
 ============== ============= ============== =============
 Step (LSB)     Settled after Step (LSB)     Settled after
 ============== ============= ============== =============
-0 to 21.25     62.4 ns       21.25 to 0     19.1 ns
-0 to 30.75     32.5 ns       30.75 to 0     20.2 ns
-0 to 33.25     43.8 ns       33.25 to 0     18.1 ns
-0 to 42.75     64.5 ns       42.75 to 63    19.1 ns
-63 to 21.25    66.6 ns       21.25 to 63    19.1 ns
-63 to 30.75    45.0 ns       30.75 to 63    18.1 ns
-63 to 33.25    33.1 ns       33.25 to 63    20.0 ns
-63 to 0        20.3 ns       0 to 63        17.9 ns
+0 to 21.25     62.8 ns       21.25 to 0     22.5 ns
+0 to 30.75     32.7 ns       30.75 to 0     23.6 ns
+0 to 30.5      30.6 ns       30.5 to 0      23.6 ns
+0 to 33.25     44.0 ns       33.25 to 0     21.6 ns
+0 to 42.75     65.0 ns       42.75 to 63    22.5 ns
+63 to 21.25    67.0 ns       21.25 to 63    22.5 ns
+63 to 30.75    45.3 ns       30.75 to 63    21.5 ns
+63 to 33.25    33.4 ns       33.25 to 63    23.4 ns
+63 to 0        23.7 ns       0 to 63        21.3 ns
 ============== ============= ============== =============
 
-The same steps take up to 80.04 ns at ss_hot, 79.2 ns at ss_cold and 60.3 ns at ff_cold (trimmed
-bench, CI run of 3a6f895, extracted slice).
+A level of 30.5 LSB is the centre of code 30, half-way between the transitions that the run's
+triangle found. The step set at the other corners was not run to the end on the present hold. In
+scratch runs at ss_hot (trim 4) the step from code 0 to the centre of code 30 settled 36.2 ns after
+the step with no code off its path.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -173,11 +180,11 @@ while ``ready`` is high never comes from power-down or from the wake-up.
 ============ =============================== ===========================================================================
 Corner       First valid code after PD falls Run, view
 ============ =============================== ===========================================================================
-tt, 27 C     214.0 ns                        ``signoff sim signoff/rotac.toml pd`` on the sources of 3a6f895, extracted slice
+tt, 27 C     214.0 ns                        pd bench, CI run of c941e16, extracted slice
 tt, 125 C    221.7 ns                        the same run
-ss_hot       231.5 ns                        the same run
-ss_cold      229.4 ns                        the same run
-ff_cold      194.1 ns                        the same run
+ss_hot       231.6 ns                        the same run
+ss_cold      229.5 ns                        the same run
+ff_cold      194.2 ns                        the same run
 ============ =============================== ===========================================================================
 
 The pd bench runs at trim code 8 and releases PD with the input at code 2 and again at code 21.
@@ -206,21 +213,22 @@ process, so each part is trimmed once in test at a fixed supply and temperature.
 
 The kept code is then held at every supply and temperature. The sign-off's trimmed bench repeats
 this search at each corner's process at 27 C and 1.2 V, judging D alone as above, then runs the
-corner with the kept code. The common hold releases the latches as soon as every Gray bit agrees
-with its delayed copy, with no quiet time after, so a glitch that the delay lets through reaches D
-and the search sees it.
+corner with the kept code. A Gray bit that turns back while its delayed copy differs from the
+latched code opens the latches at once, whatever the hold's quiet time, so a glitch that the delay
+lets through reaches D and the search sees it.
 The project starts the search's triangle just below the carry to code 32 (code 30 rising), where
 a code that is too short shows its false code within about 100 ns.
 
-Codes kept, trimmed bench in the CI run of 3a6f895, whole converter with the extracted slice:
+Codes kept, trimmed bench in the CI run of c941e16, whole converter with the extracted slice. The
+search ran to the end at every process; only tt then ran at its corner:
 
 ======= ======= ================ ========= ============================= ===================== ============================
 Corner  Process First clean code Kept code Delay ratio at trim condition Delay ratio at corner Largest inter-bit delay (ns)
 ======= ======= ================ ========= ============================= ===================== ============================
-tt      tt      3                4         1.42                          1.42                  9.5
-ss_hot  ss      3                4         1.45                          1.22                  11.9
-ss_cold ss      3                4         1.45                          1.74                  11.3
-ff_cold ff      4                5         1.76                          1.89                  8.0
+tt      tt      3                4         1.43                          1.43                  9.5
+ss_hot  ss      3                4         not run                       not run               not run
+ss_cold ss      3                4         not run                       not run               not run
+ff_cold ff      4                5         not run                       not run               not run
 ======= ======= ================ ========= ============================= ===================== ============================
 
 The delay ratio is the kept code's cleanup delay divided by the largest inter-bit delay on the
@@ -244,28 +252,29 @@ Trim yield
 
 How many parts show every code on the 200 kHz triangle once trimmed comes from the behavioural
 model (``doc/model.rst``), fitted from the schematic blocks at each corner by the model bench on
-the sources of 3a6f895. Each of 1,000 fixed-seed parts draws its comparator offsets and network
+the sources of c941e16. Each of 1,000 fixed-seed parts draws its comparator offsets and network
 weights, is trimmed on D at its process at 27 C and 1.2 V and then runs at the corner with its own
 kept code (``make model-yield``).
 
 ======= ===================== ============================== ====================================
 Corner  Every code after trim Also no false code over 0.5 ns No clean code at the trim condition
 ======= ===================== ============================== ====================================
-tt      46.8 %                46.0 %                         290 of 1,000
-ss_hot  50.9 %                49.3 %                         282 of 1,000
-ss_cold 12.7 %                12.7 %                         282 of 1,000
-ff_cold 38.7 %                38.4 %                         353 of 1,000
+tt      29.1 %                28.8 %                         435 of 1,000
+ss_hot  32.5 %                30.7 %                         515 of 1,000
+ss_cold 5.9 %                 5.8 %                          515 of 1,000
+ff_cold 29.6 %                29.4 %                         442 of 1,000
 ======= ===================== ============================== ====================================
 
 .. figure:: trim_yield.png
 
    First clean trim codes at the trim condition over 1,000 fixed-seed parts, model, from
-   ``make model-yield`` on the parameters fitted on the sources of 3a6f895.
+   ``make model-yield`` on the parameters fitted on the sources of c941e16.
 
-Expect about half of the parts to lose a narrow code, and most at ss_cold. The comparator offset
+Expect about seven parts in ten to lose a narrow code, and most at ss_cold, since a code must
+outlast the delay and the hold's quiet time. The comparator offset
 sigma that the model uses is the estimate from each device's share, 1.44 mV at the comparator's
 inputs (0.30 LSB at VIN), and ten fixed-seed Monte Carlo samples of the comparator read 0.96 mV.
-With 0.96 mV the model gives 68.7 % (tt), 70.7 % (ss_hot), 21.2 % (ss_cold) and 66.7 % (ff_cold)
+With 0.96 mV the model gives 57.8 % (tt), 55.3 % (ss_hot), 15.9 % (ss_cold) and 60.2 % (ff_cold)
 clean parts. The model stands for the schematic slice, so these figures do not include the drawn
 slice's wiring.
 
@@ -278,7 +287,8 @@ whole-converter benches (staircase, trimmed, fast, pd) simulate the extracted sl
 positions with the networks, bias tree, hold and decoder from their schematics. The
 threshold-setting benches (ramp, hysteresis) hold the schematic comparators and cleanup gates.
 
-Binding rows, CI run of 3a6f895 unless stated:
+Binding rows, CI run of c941e16 unless stated (its trimmed bench reached its time-out at ss_hot,
+ss_cold and ff_cold, so those corners have no trimmed figures on the present hold):
 
 .. list-table::
    :header-rows: 1
@@ -321,27 +331,27 @@ Binding rows, CI run of 3a6f895 unless stated:
      - met
    * - triangle_codes
      - every code on the 200 kHz triangle after trim, every corner
-     - 0 missing at every corner
+     - 0 missing at tt; the other corners not run to the end on the present hold
      - trimmed, extracted slice
-     - met
+     - met at tt
    * - false_codes
      - no false code over 0.5 ns on that triangle, every corner
-     - longest 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 ns (ff_cold)
+     - longest 0.12 ns at tt; the other corners not run to the end on the present hold
      - trimmed, extracted slice
-     - met
+     - met at tt
    * - cleanup_delay
      - trimmed delay at least 1.2 times the largest inter-bit delay, every corner
-     - 1.42 (tt), 1.22 (ss_hot), 1.74 (ss_cold), 1.89 (ff_cold), trimmed on D alone
+     - 1.43 at tt, trimmed on D alone; the other corners not run to the end on the present hold
      - trimmed, extracted slice
-     - met
+     - met at tt
    * - step_settle
      - settled code within 80 ns of a step after trim, slow corners
-     - 80.04 (ss_hot) and 79.2 ns (ss_cold); the schematic slice reached 75.8 and 77.9 ns
+     - ss_hot and ss_cold not run to the end on the present hold (67.0 ns at tt); the schematic slice reached 75.8 and 77.9 ns
      - trimmed, extracted slice
-     - not met at ss_hot
+     - not measured
    * - supply_current
      - at most 750 uA at tt, 1.2 V, on the 200 kHz triangle
-     - 561 uA; 599 uA with the schematic slice
+     - 578 uA; 599 uA with the schematic slice
      - trimmed, extracted slice
      - met
    * - model_delay
@@ -355,7 +365,7 @@ The drawn slice's own sign-off (``signoff/slice.toml``) holds its hysteresis beh
 in the bit 5 position: 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold) and 4.16 mV (ff_cold), met,
 with no DRC violation and an LVS match, in the same CI run.
 
-Stretch rows, printed and never gating, CI run of 3a6f895:
+Stretch rows, printed and never gating, CI run of c941e16:
 
 .. list-table::
    :header-rows: 1
@@ -373,12 +383,12 @@ Stretch rows, printed and never gating, CI run of 3a6f895:
      - met
    * - power_down
      - VDD current below 1 uA in power-down at 125 C
-     - 2.84 (tt process, 1.2 V), 0.89 (ss, 1.08 V), 9.79 uA (ff, 1.32 V); best 0.89 uA
+     - 2.89 (tt process, 1.2 V), 0.90 (ss, 1.08 V), 10.07 uA (ff, 1.32 V); best 0.90 uA
      - pd, extracted slice
      - not met
 
 The project's own rows, held beside the specification's in ``signoff/rotac.toml``, CI run of
-3a6f895, extracted slice:
+c941e16, extracted slice:
 
 .. list-table::
    :header-rows: 1
@@ -390,24 +400,24 @@ The project's own rows, held beside the specification's in ``signoff/rotac.toml`
      - Status
    * - step_out_of_path
      - no code off the input's path held over 0.5 ns on the step set
-     - 15.1 (tt), 19.8 (ss_hot), 17.1 (ss_cold), 12.9 ns (ff_cold)
-     - not met
+     - 12.0 ns at tt; the other corners not run to the end on the present hold
+     - not met at tt
    * - ramp_1us_update
      - a new code at least every 100 ns on a 1 us full-scale ramp
-     - 36.8 (tt), 59.7 (ss_hot), 68.2 (ss_cold), 48.7 ns (ff_cold)
-     - met
+     - 48.4 ns at tt; the other corners not run to the end on the present hold
+     - met at tt
    * - ramp_1us_path
      - no code off the path held over 0.5 ns on that ramp
-     - 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 ns (ff_cold)
-     - met
+     - 0.10 ns at tt; the other corners not run to the end on the present hold
+     - met at tt
    * - pd_release_path
      - no code off the path held over 0.5 ns after power-down is released
-     - 0.002 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.0006 ns (ff_cold)
+     - 0.002 (tt), 0.002 (ss_hot), 0.001 (ss_cold), 0.0006 ns (ff_cold)
      - met
 
-Because of step_out_of_path, a step that ends just past a carry (for example from code 0 to 30.75
-LSB, or from 63 to 33.25 LSB) can leave the code next to the final one on D for up to 19.8 ns before
-the final code appears, at every corner. A capture through the control logic, which needs two
+Because of step_out_of_path, a step that ends just past a carry can leave the code next to the
+final one on D before the final code appears: at tt, 0 to 30.75 LSB shows 31 for 11.5 ns and 63 to
+33.25 LSB shows 32 for 12.0 ns. A capture through the control logic, which needs two
 agreeing samples 20 ns apart, can still take that neighbouring code.
 
 Static linearity at tt
@@ -445,8 +455,8 @@ show that a part with mismatch can lose codes on a slow ramp at tt (ramp bench, 
 comparators, ``make plots`` on the sources of 07213b6).
 
 Over mismatch the model (1,000 fixed-seed parts on a ramp of 2 us a code, ``make model-ramp`` on
-the parameters fitted on the sources of 3a6f895) reads DNL within 0.5 LSB in 108 parts and endpoint
-INL within 1 LSB in 847 parts at tt, and 174 parts lose at least one code.
+the parameters fitted on the sources of c941e16) reads DNL within 0.5 LSB in 108 parts and endpoint
+INL within 1 LSB in 846 parts at tt, and 178 parts lose at least one code.
 
 Input-referred noise is an estimate from ``.noise`` of one comparator behind its network at its
 threshold (ngspice has no transient noise): 669 uV rms at the source at tt (0.054 LSB), 764 uV at
@@ -469,7 +479,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - comparator_speed
      - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, comparator and comparator_dc benches on the sources of 74e2da1, ``make comparator-samples`` on those of 4350b72)
    * - delay_tracking
-     - the delay ratio falls from 1.45 at the trim condition to 1.22 at ss_hot (trimmed bench, extracted slice, CI run of 3a6f895)
+     - the delay ratio fell from 1.45 at the trim condition to 1.22 at ss_hot (trimmed bench, extracted slice, CI run of 3a6f895, with the hold before c941e16; not run to the end on the present hold)
    * - network_overshoot
      - the network nodes overshoot by 2.2 to 19.7 mV after a carry (schematic, ``make blocks`` on the sources of 4350b72)
    * - end_transitions
@@ -477,7 +487,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter has not been run at the crossings
    * - ci_time
-     - the whole CI took 5.67 CPU hours and 76 minutes on 8 cores (CI run of 3a6f895), against 4 CPU hours and 30 minutes
+     - the whole CI took 10.03 CPU hours and 111 minutes on 8 cores and stopped at the trimmed bench's time-out (CI run of c941e16), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------
@@ -487,9 +497,9 @@ On the 200 kHz triangle at tt, 1.2 V:
 ====== ================ ========================================================================
 Supply Current          Run, view
 ====== ================ ========================================================================
-VDD    561 uA           trimmed bench, CI run of 3a6f895, extracted slice
-VREF   207 uA           trimmed bench, CI run of 3a6f895, extracted slice
-IBIAS  10.1 uA          trimmed bench, CI run of 3a6f895, extracted slice
+VDD    578 uA           trimmed bench, CI run of c941e16, extracted slice
+VREF   207 uA           trimmed bench, CI run of c941e16, extracted slice
+IBIAS  10.1 uA          trimmed bench, CI run of c941e16, extracted slice
 VDD    546 to 581 uA    ``scripts/triangle.py`` on the sources of 07213b6, extracted slice, by quarter
 VREF   190 to 221 uA    ``scripts/triangle.py`` on the sources of 07213b6, extracted slice, by quarter
 IBIAS  10.07 uA         ``scripts/triangle.py`` on the sources of 07213b6, extracted slice
@@ -507,13 +517,13 @@ during power-down.
 ======= ============ ============= ===========================================================================
 Supply  tt, 27 C     tt, 125 C     Run, view
 ======= ============ ============= ===========================================================================
-VDD     0.35 uA      2.84 uA       ``signoff sim signoff/rotac.toml pd`` on the sources of 3a6f895, extracted slice
+VDD     0.35 uA      2.89 uA       pd bench, CI run of c941e16, extracted slice
 VREF    198 uA       194 uA        the same run
 IBIAS   10.12 uA     10.12 uA      the same run
 ======= ============ ============= ===========================================================================
 
-At 125 C the VDD current in power-down is 0.89 uA at the slow process and 1.08 V and 9.79 uA at
-the fast process and 1.32 V (pd bench, CI run of 3a6f895, extracted slice), so the stretch row
+At 125 C the VDD current in power-down is 0.90 uA at the slow process and 1.08 V and 10.07 uA at
+the fast process and 1.32 V (pd bench, CI run of c941e16, extracted slice), so the stretch row
 power_down is not met.
 
 Area
@@ -535,23 +545,25 @@ Sources of the figures
 =================================== ========================================================================================
 Run                                 What it is
 =================================== ========================================================================================
-CI run of 3a6f895                   the whole ``.ci/run`` in a clean clone of commit 3a6f895 (``signoff run`` of
+CI run of c941e16                   the whole ``.ci/run`` in a clean clone of commit c941e16 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
-                                    ended ``SIGNOFF OPEN``
+                                    ended ``SIGNOFF FAIL`` at the trimmed bench's time-out at ss_hot, ss_cold and
+                                    ff_cold
+CI run of 3a6f895                   the same on commit 3a6f895, with the hold released on agreement alone
 CI run of daf263a                   the same on commit daf263a, with the hold's former quiet time
 CI run of 49fec08                   the same on commit 49fec08, before the drawn slice replaced the schematic one
 ``make plots`` on 07213b6           the runs that ``make plots`` makes, each run once on the sources of 07213b6 (the
                                     ramp bench at tt, the delay bench at every corner, ``make triangle`` and ``make
                                     steps CORNER=tt TRIM=4``), from which ``scripts/plots.py`` draws every plot in
                                     this document but the layout picture
-``signoff sim`` on 3a6f895          ``signoff sim signoff/rotac.toml pd`` and ``model`` at every corner on the sources
-                                    of 3a6f895, the pd bench's figures the same as in the CI run
+``signoff sim`` on c941e16          ``signoff sim signoff/rotac.toml hold`` and ``model`` at every corner on the
+                                    sources of c941e16
 ``make blocks`` and others          the block benches recorded in the README, each with the commit it ran on
 CI run of 3fdaae6                   the whole ``.ci/run`` in a clean clone of commit 3fdaae6, the first with the model
                                     bench; its other figures equal those of the CI run of daf263a, except the
                                     500 kHz triangle, run at trim 4 since 250cc36 (30 missing codes against 32)
 ``make model-yield``, ``-ramp``     ``scripts/model_sweeps.py`` on the parameters that the model bench fitted at each
-                                    corner on the sources of 3a6f895 (model, ``doc/model.rst``), which also draws
+                                    corner on the sources of c941e16 (model, ``doc/model.rst``), which also draws
                                     ``trim_yield.png``
 =================================== ========================================================================================
 

@@ -439,8 +439,47 @@ The hold hid glitches from the trim search
    at code 2 for the tt and ss processes and code 3 for ff, and the ss_cold step set at trim 4
    placed by the trimmed bench's ss_cold period). Every length leaves 0 to 30.75 showing 31 for 17.1 ns at ss_cold,
    while 10 um already hides code 2 at the ss process (0.47 ns on D against 8.24 ns at 5 um) and
-   5 um hides code 3 at ff (0.08 ns, against 6.69 ns with no quiet time). No quiet time serves
-   both, so the hold keeps none, and step_out_of_path waits on a faster last stage.
+   5 um hides code 3 at ff (0.08 ns, against 6.69 ns with no quiet time). No quiet time that the
+   hold times from agreement alone serves both (next entry).
+
+The hold released on agreement showed a step's last decision
+   With no quiet time, the step from code 0 to the centre of code 30 at ss_hot showed 31 for
+   14.3 ns: every Gray bit agreed 18.8 ns after the step and bit 0 decided 2.3 ns later (a scratch
+   step run with the hold's inner nodes saved, not committed, on the sources of d13ffa0 at trim 4).
+   The trimmed bench's step set read 17.1 ns at ss_cold and 12.9 ns at ff_cold (CI run of
+   3a6f895), where the 26 kOhm quiet time had read 0 and 1.2 ns.
+
+   The quiet time is back, with three changes so that it hides neither a glitch from the trim nor
+   a code of a fast input:
+
+   * A Gray bit that turns back while its delayed copy differs from the latched code carried a
+     glitch that outlasted the delay, so the latches open at once and D shows it, quiet time or
+     not. Six compare gates of GD against C and two AOI222 gates find such a bit.
+   * An agreement that lasts 0.6 to 1.6 ns (a slow copy of agree) starts the quiet time for the
+     rest of the hold. A bit that decides during it keeps the hold until its own copy agrees, and the
+     latches then open at once, so that step pays no second quiet time. Agreements between ripple
+     stages, 0.1 to 0.4 ns in scratch runs of the same step, do not start it.
+   * The quiet time is armed only where the hold was released at least the rest time before it
+     rose (97 kOhm and 150 fF, 7.4 to 13.4 ns). A code of the 500 kHz triangle or the 1 us ramp
+     follows the last release within a few nanoseconds and is released on agreement.
+
+   The hold bench (``signoff sim signoff/rotac.toml hold`` on the sources of c941e16) reads a
+   quiet time of 3.8, 5.3, 5.5 and 2.7 ns at tt, ss_hot, ss_cold and ff_cold, releases the step's
+   late G0 0.39 to 0.94 ns after its copy with no release before it, and keeps the release limit
+   at 56 to 97 ns. In scratch runs at ss_hot (trim 4) the step from 0 to the centre of code 30
+   now shows no code off its path and settles 36.2 ns after the step, and the trim search's runs
+   at code 2 show false codes of 5.80 ns (tt) and 6.92 ns (ss process) on D. In the CI run of
+   c941e16 every search stops the same codes as before on D (0 to 2 at the tt and ss processes,
+   2.8 to 6.9 ns false codes, and 0 to 3 at ff) and keeps 4, 4 and 5; at tt cleanup_delay reads
+   1.43 and the 500 kHz triangle shows every code. The trimmed bench then reached its time-out at
+   ss_hot, ss_cold and ff_cold, so the step set at those corners has not been run to the end on
+   this hold. At tt, 0 to 30.75 still shows 31 for 11.5 ns: its bit 0 decides 3.5 ns after
+   agreement, beyond the 2.9 ns quiet time at tt, as it did with the 26 kOhm quiet time before.
+
+   The cost is the trim yield. A narrow code must again outlast the delay and the quiet time on
+   the 200 kHz triangle, where each code rests long enough to arm it, so the model's clean parts
+   fell from 46.0, 49.3, 12.7 and 38.4 % to 28.8, 30.7, 5.8 and 29.4 % at tt, ss_hot, ss_cold and
+   ff_cold (``doc/model.rst``).
 
 Code 63 after power-down
    After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at

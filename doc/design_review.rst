@@ -27,7 +27,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
      - Fast networks and comparators, the whole step set in the trimmed bench.
-     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice and the hold released on agreement (R33), CI run of 3a6f895: 80.04 ns at ss_hot, not met (pending), 79.2 ns at ss_cold and 66.6 ns at tt; the slice's wiring slows every ripple stage. The comparator is slower than its budget (R20).
+     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice and the hold released on agreement (R33), CI run of 3a6f895: 80.04 ns at ss_hot, not met (pending), 79.2 ns at ss_cold and 66.6 ns at tt; the slice's wiring slows every ripple stage. With the present hold (R34), CI run of c941e16: 67.0 ns at tt, the slow corners not run to the end. The comparator is slower than its budget (R20).
    * - R3
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
@@ -52,7 +52,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Independent delays release Gray bits in a mismatched order on a step, showing codes outside the input's path.
      - Serious
      - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy.
-     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice and no quiet time (CI run of 3a6f895): 15.1 ns at tt, 19.8 at ss_hot, 17.1 at ss_cold, 12.9 at ff_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice and no quiet time (CI run of 3a6f895): 15.1 ns at tt, 19.8 at ss_hot, 17.1 at ss_cold, 12.9 at ff_cold. With the present hold (R34, CI run of c941e16): 12.0 ns at tt (pending), the other corners not run to the end.
    * - R8
      - VF of 0.35 V needs a negative offset leg for bit 0.
      - Minor
@@ -81,13 +81,13 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R13
      - After a step the last decision can outlast the cleanup delay, and a code outside the path is shown.
      - Serious
-     - A quiet time after the last disagreement (R17), since removed (R33).
+     - A quiet time after agreement (R17), armed after a rest and started once per hold (R34).
      - As R7. Not met.
    * - R14
      - With the budgeted offsets many parts lose a narrow code on the 200 kHz triangle.
      - Serious
      - None yet. The trim-yield sweep on the model measures it (``doc/model.rst``).
-     - Not met. The model's trim-yield sweep over 1,000 fixed-seed parts on the parameters fitted on the sources of 3a6f895 (``make model-yield``): 46.0 % of parts clean after trim at tt, 49.3 % at ss_hot, 12.7 % at ss_cold and 38.4 % at ff_cold, with the comparator_dc offset sigma of 1.44 mV; 68.7, 70.7, 21.2 and 66.7 % with the Monte Carlo sigma of 0.96 mV. Narrow codes from the comparator offsets are the cause (R20, R23), and ss_cold loses most because the delay grows more than the codes from the trim condition (delay_tracking).
+     - Not met. The model's trim-yield sweep over 1,000 fixed-seed parts on the parameters fitted on the sources of c941e16 (``make model-yield``): 28.8 % of parts clean after trim at tt, 30.7 % at ss_hot, 5.8 % at ss_cold and 29.4 % at ff_cold, with the comparator_dc offset sigma of 1.44 mV; 57.8, 55.3, 15.9 and 60.2 % with the Monte Carlo sigma of 0.96 mV. Narrow codes from the comparator offsets are the cause (R20, R23), and they must outlast the hold's quiet time too (R34), and ss_cold loses most because the delay grows more than the codes from the trim condition (delay_tracking).
    * - R15
      - A binary current DAC cannot give delay steps of 1.4 at the landing codes.
      - Serious
@@ -101,8 +101,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R17
      - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
      - Serious
-     - A quiet time after the last agreement covered the late edge until it was removed (R33). The hold now falls 0.24 to 0.61 ns after agreement (hold bench), and the last stage itself must end within the cleanup delay. A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
-     - hold bench on the sources of 3a6f895: the step case releases once before its late G0 edge at every corner. step_out_of_path as R7, not met.
+     - A quiet time after agreement covers the late edge: 3.8 to 5.5 ns at tt, ss_hot and ss_cold, 2.7 ns at ff_cold (hold bench on the sources of c941e16), armed after a rest and started once per hold (R34). A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
+     - hold bench on the sources of c941e16: the step case does not release before its late G0 edge, and releases 0.39 to 0.94 ns after that edge's copy, at every corner. step_out_of_path as R7.
    * - R18
      - A 70 ns release limit has about 6 % margin over ripple plus delay.
      - Serious
@@ -137,7 +137,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The quiet time is counted after agreement, so every step pays the cleanup delay and then the quiet time; the steps took 82.2 and 84.6 ns at ss_hot and ss_cold.
      - Serious
      - A shorter last stage, so the quiet time after agreement shrinks to a margin.
-     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice and no quiet time (R33, CI run of 3a6f895): 80.04 ns at ss_hot, not met (pending), and 79.2 ns at ss_cold.
+     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice and no quiet time (R33, CI run of 3a6f895): 80.04 ns at ss_hot, not met (pending), and 79.2 ns at ss_cold; not run to the end on the present hold (R34).
    * - R25
      - After power-down, D showed code 63 for 28 to 74 ns before the input's code, and the pd bench dropped the codes off the path.
      - Serious
@@ -157,7 +157,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - A quiet time restarted by every G edge has almost no room on the triangle at ss_hot.
      - Serious
      - The quiet time stays after agreement and shrinks to a margin.
-     - Kept after agreement and shortened to 2.4 to 4.8 ns, then removed (R33). After the triangle codes of the hold bench's stimulus the hold releases at every corner. triangle_codes in the CI run of 3a6f895: 0 at every corner, false codes at most 0.16 ns.
+     - Kept after agreement (2.7 to 5.5 ns, hold bench on the sources of c941e16) and skipped where the hold was released less than the rest time before (R34). After the triangle codes of the hold bench's stimulus the hold releases at every corner. triangle_codes in the CI run of c941e16: 0 at tt, false codes at most 0.12 ns; the other corners not run to the end.
    * - R29
      - Agreement plus a quiet time hides only codes shorter than about 24 ns, and the release limit then lets the wrong code through.
      - Serious
@@ -181,5 +181,10 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R33
      - Trimmed on D alone, code 3 was kept (1.03 at tt, 0.91 at ss_hot): the quiet time hid glitches that passed the delay.
      - Serious
-     - Quiet time removed.
-     - trimmed bench judging D, CI run of 3a6f895: cleanup_delay 1.22 to 1.89, met.
+     - Quiet time removed; R34 restored it with a glitch that turns back opening the latches.
+     - trimmed bench judging D, CI run of c941e16: codes 0 to 2 (tt and ss processes) and 0 to 3 (ff) stop on D with false codes of 2.8 to 6.9 ns, and 4, 4 and 5 are kept as before; cleanup_delay 1.43 at tt.
+   * - R34
+     - Released on agreement, a step's late decision showed 31 for 14.3 ns at ss_hot.
+     - Serious
+     - Quiet time after rests, once per hold; a returning glitch opens the latches.
+     - step_out_of_path: 12.0 ns at tt, CI run of c941e16; slow corners unfinished.

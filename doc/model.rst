@@ -44,10 +44,14 @@ ngspice has no transient or periodic noise.
 
 Cleanup. G_k = B_k xor B_k+1 (bit 5 against a low), GD_k follows G_k once it has held for the
 trimmed delay, and a shorter pulse never reaches GD_k. The hold is asserted while any G_k differs
-from its GD_k and falls once they all agree, after the hold's release time (0.24 to 0.61 ns on the
-hold bench; the model calls it the quiet time). A hold asserted for longer than the
-release limit lets go until they agree. The latches follow GD while the hold is low, and D is
-their Gray code decoded, 1 ns later (latch and decoder, not fitted).
+from its GD_k. Once they all agree it stays asserted for the quiet time, where the hold rose at
+least the rest time after its last release, and falls at once otherwise. An agreement that lasts
+the arm time starts the quiet time for the rest of that hold, so a bit that decides during the
+quiet time keeps the hold until its own copy agrees and is then released at once. A bit whose
+GD_k has left the latched code and whose G_k turns back opens the latches at once, and the hold
+is then asserted again. A hold asserted for longer than the release limit lets go until they
+agree. The latches follow GD while the hold is low, and D is their Gray code decoded, 1 ns later
+(latch and decoder, not fitted).
 
 Mismatch. A part draws each comparator's offset from a normal distribution with the fitted sigma
 around the systematic offset, and each weight from one with its own fitted relative sigma, which
@@ -75,8 +79,8 @@ Fitted parameters
      - ``comparator_steps.sp``: steps of -1 to +1, -1 to +0.25 and -16 to +1 LSB around the trip centre and their mirror images, behind the comparator's own network; the model's own copy of that bench is fitted to the six delays
    * - inertial delay at each trim code
      - ``delay_codes.sp``: mean of the rising and falling delay
-   * - quiet (release) time after agreement, release limit
-     - ``hold_times.sp``
+   * - quiet time, arm time, rest time, release limit
+     - ``hold_times.sp``: two lone edges of G0, then G5 left apart from its copy past the limit
    * - weight sigma
      - the kit's rppd mismatch data through each resistor's share of every weight
    * - noise rms and bandwidth
@@ -161,7 +165,7 @@ delay cell, and so the model, does not have.
 The model at the corner is the model bench's own search at the corner's supply and temperature;
 the other columns search at the trim condition, as the trimmed bench does. The model columns are
 from ``signoff sim signoff/rotac.toml model`` and ``make model-yield``, both on the sources of
-commit 3a6f895.
+commit c941e16.
 
 .. list-table::
    :header-rows: 1
@@ -170,14 +174,14 @@ commit 3a6f895.
      - Model at the corner: first clean, kept
      - Model without mismatch or noise at the trim condition: first clean, kept
      - Transistors, schematic slice: kept (CI run of 49fec08)
-     - Transistors, extracted slice: first clean, kept (trimmed bench on the sources of 3a6f895)
+     - Transistors, extracted slice: first clean, kept (trimmed bench search in the CI run of c941e16)
    * - tt
      - 7, 8
      - 7, 8
      - 8
      - 3, 4
    * - ss_hot
-     - 7, 8
+     - 8, 9
      - 7, 8
      - 8
      - 3, 4
@@ -192,6 +196,10 @@ commit 3a6f895.
      - 9
      - 4, 5
 
+At ss_hot the model's own search stops code 7, whose delay (8.42 ns) falls 0.55 ns short of the
+model's widest glitch there. The glitch now opens the latches and shows on D; the 0.61 ns release
+time of the hold before c941e16 hid it, and the search kept 8.
+
 Trim yield
 ----------
 
@@ -200,7 +208,7 @@ and then runs each part on the 200 kHz triangle at the corner with its own kept 
 counts when every code appears; the next column also asks that no false code lasts over 0.5 ns.
 
 Model, 1,000 parts at each corner, on the parameters that the model bench fitted on the sources
-of commit 3a6f895 (``scripts/model_sweeps.py yield`` on that run's folders, as ``make model-yield``
+of commit c941e16 (``scripts/model_sweeps.py yield`` on that run's folders, as ``make model-yield``
 runs it):
 
 .. list-table::
@@ -212,34 +220,35 @@ runs it):
      - No clean code at the trim condition
      - First clean codes (code: parts)
    * - tt
-     - 46.8 %
-     - 46.0 %
-     - 290
-     - 5: 24, 6: 67, 7: 14, 8: 457, 9: 147, 10: 1
+     - 29.1 %
+     - 28.8 %
+     - 435
+     - 6: 5, 7: 62, 8: 367, 9: 131
    * - ss_hot
-     - 50.9 %
-     - 49.3 %
-     - 282
-     - 5: 96, 6: 69, 7: 67, 8: 486
+     - 32.5 %
+     - 30.7 %
+     - 515
+     - 6: 85, 7: 65, 8: 333, 9: 2
    * - ss_cold
-     - 12.7 %
-     - 12.7 %
-     - 282
-     - 5: 96, 6: 69, 7: 67, 8: 486
+     - 5.9 %
+     - 5.8 %
+     - 515
+     - 6: 85, 7: 65, 8: 333, 9: 2
    * - ff_cold
-     - 38.7 %
-     - 38.4 %
-     - 353
-     - 6: 40, 7: 17, 8: 120, 9: 356, 10: 114
+     - 29.6 %
+     - 29.4 %
+     - 442
+     - 7: 10, 8: 112, 9: 335, 10: 101
 
 .. figure:: trim_yield.png
 
    First clean trim codes at the trim condition over 1,000 fixed-seed parts, model, from
    ``make model-yield`` on the fitted parameters of the model bench on the sources of commit
-   3a6f895. Parts with no clean code are not drawn.
+   c941e16. Parts with no clean code are not drawn.
 
-About half of the parts fail at tt and ss_hot, and most at ss_cold, because a narrow code is shorter
-than the delay that hides the false codes at the carries. The comparator's offset sigma is the
+About seven parts in ten fail at tt, ss_hot and ff_cold, and most at ss_cold, because a narrow
+code is shorter than the delay that hides the false codes at the carries plus the hold's quiet
+time, which the 200 kHz triangle's codes rest long enough to arm. The comparator's offset sigma is the
 comparator_dc estimate, 1.44 mV at its inputs (3.8 mV at the source, 0.30 LSB) at tt, where ten
 fixed-seed Monte Carlo samples of the comparator read 0.96 mV (``make comparator-samples``). With
 0.96 mV in its place (``scripts/model_sweeps.py yield ... --offset-sigma 0.96e-3``) the yield reads:
@@ -253,25 +262,25 @@ fixed-seed Monte Carlo samples of the comparator read 0.96 mV (``make comparator
      - No clean code at the trim condition
      - First clean codes (code: parts)
    * - tt
-     - 70.7 %
-     - 68.7 %
-     - 105
-     - 5: 7, 6: 60, 7: 12, 8: 591, 9: 225
+     - 59.1 %
+     - 57.8 %
+     - 175
+     - 6: 2, 7: 52, 8: 531, 9: 240
    * - ss_hot
-     - 73.3 %
-     - 70.7 %
-     - 119
-     - 5: 62, 6: 46, 7: 77, 8: 694, 9: 2
+     - 57.8 %
+     - 55.3 %
+     - 266
+     - 6: 66, 7: 64, 8: 601, 9: 2, 10: 1
    * - ss_cold
-     - 21.3 %
-     - 21.2 %
-     - 119
-     - 5: 62, 6: 46, 7: 77, 8: 694, 9: 2
+     - 16.0 %
+     - 15.9 %
+     - 266
+     - 6: 66, 7: 64, 8: 601, 9: 2, 10: 1
    * - ff_cold
-     - 66.9 %
-     - 66.7 %
-     - 158
-     - 6: 13, 7: 17, 8: 196, 9: 477, 10: 139
+     - 60.3 %
+     - 60.2 %
+     - 184
+     - 7: 9, 8: 152, 9: 488, 10: 167
 
 The ss_cold column is the weakest at either sigma. The ss process is trimmed at 27 C and 1.2 V,
 and at -40 C and 1.08 V the delay has grown more than the narrow codes have, so codes that were
@@ -299,26 +308,26 @@ and the codes the yield sweep kept):
      - 2.01
      - 2.02
      - 108
-     - 847
-     - 174
+     - 846
+     - 178
    * - ss_hot
      - 1.98
      - 2.05
      - 111
-     - 857
-     - 160
+     - 858
+     - 165
    * - ss_cold
      - 2.00
      - 2.07
      - 114
      - 849
-     - 185
+     - 197
    * - ff_cold
      - 2.06
      - 2.09
      - 111
-     - 833
-     - 183
+     - 831
+     - 185
 
 Without mismatch the model reads a DNL of 0.10 to 0.15 LSB at the four corners (model bench). With
 mismatch, DNL within 0.5 LSB holds in about one part in nine, and endpoint INL within 1 LSB in

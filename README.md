@@ -22,7 +22,7 @@ VIN ─1k─ pin ──────┼──► R-2R net k ◄─┘ (supplied f
                   ┌───── slice k (x6) ─────┴─────────────────────────────────┐
  IBIAS ─► bias ──►│ comparator ─B[k]─► XOR(B[k+1]) ─G[k]─► inertial delay(TRIM) ─GD[k]─► latch ─C[k]─┼─► decode ─► D[5:0]
  PD ─────► tree   └──────────────────────────────────────────────────────────┘      ▲
-                                          G[5:0], GD[5:0] ─► common hold ─ hold ─────┘
+                                   G[5:0], GD[5:0], C[5:0] ─► common hold ─ hold ─────┘
 ```
 
 ## Ports
@@ -70,9 +70,12 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit 3a6f895 (`signoff run
+The converter rows come from the whole `.ci/run` in a clean clone of commit c941e16 (`signoff run
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
-with `SIGNOFF OPEN` and exit code 0. None of this is a sign-off. The whole-converter benches
+with `SIGNOFF FAIL`: the trimmed bench, every run of which now starts at a 0.1 ns step, reached
+its 90-minute time-out at ss_hot, ss_cold and ff_cold, so those corners have no trimmed figures
+on the present hold yet. The time-out is now 150 minutes (commit ed36ef3). The other benches ran
+to the end on the same circuits. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
 networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
 holds the slice as "extracted by the project", and the sign-off lists every other cell as
@@ -90,17 +93,17 @@ slice was drawn.
 | inl | at most 1 LSB, 5 samples at tt | 1.13, 0.88, 1.23, 0.98 and 1.05 | ramp | not met (pending) |
 | hysteresis | 2 to 6 mV | 2.71 to 2.96 (tt), 2.53 to 2.75 (ss_hot), 2.72 to 2.94 (ss_cold), 2.68 to 2.98 (ff_cold) | hysteresis | met |
 | slice_hysteresis | 2 to 6 mV | 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold), 4.16 (ff_cold) | slice (`signoff/slice.toml`) | met |
-| triangle_codes | 0 | 0 at every corner | trimmed | met |
-| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.14 (ss_cold), 0.07 (ff_cold) | trimmed | met |
-| cleanup_delay | at least 1.2 | 1.42 (tt), 1.22 (ss_hot), 1.74 (ss_cold), 1.89 (ff_cold), the trim judged on D alone | trimmed | met |
-| step_settle | at most 80 ns | 80.04 (ss_hot), 79.2 (ss_cold) | trimmed | not met at ss_hot (pending) |
-| supply_current | at most 750 uA | 561 (tt) | trimmed | met |
+| triangle_codes | 0 | 0 (tt); ss_hot, ss_cold and ff_cold not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
+| false_codes | at most 0.5 ns | 0.12 (tt); the other corners not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
+| cleanup_delay | at least 1.2 | 1.43 (tt), the trim judged on D alone; the other corners not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
+| step_settle | at most 80 ns | ss_hot and ss_cold not run to the end on the present hold; 67.0 (tt) | trimmed | not measured (pending) |
+| supply_current | at most 750 uA | 578 (tt) | trimmed | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
 | route_violations | 0 | 0 | flow | met |
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
-| power_down (stretch) | below 1 uA at 125 C | 2.84 (tt), 0.89 (ss_hot, ss_cold), 9.79 (ff_cold) | pd | printed only |
+| power_down (stretch) | below 1 uA at 125 C | 2.89 (tt), 0.90 (ss_hot, ss_cold), 10.07 (ff_cold) | pd | printed only |
 | triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns | fast | met, printed only |
 | model_delay | at most 25 % | 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 (ff_cold); the model against the threshold-setting part's transistors, schematic blocks | model | met |
 
@@ -108,10 +111,10 @@ Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 15.1 (tt), 19.8 (ss_hot), 17.1 (ss_cold), 12.9 (ff_cold) | not met (pending) |
-| ramp_1us_update | at most 100 ns | 36.8 (tt), 59.7 (ss_hot), 68.2 (ss_cold), 48.7 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
-| pd_release_path | at most 0.5 ns | 0.002 (tt), 0.003 (ss_hot), 0.001 (ss_cold), 0.0006 (ff_cold) | met |
+| step_out_of_path | at most 0.5 ns | 12.0 (tt); the other corners not run to the end on the present hold | not met at tt (pending) |
+| ramp_1us_update | at most 100 ns | 48.4 (tt); the other corners not run to the end on the present hold | met at tt, not measured elsewhere |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt); the other corners not run to the end on the present hold | met at tt, not measured elsewhere |
+| pd_release_path | at most 0.5 ns | 0.002 (tt), 0.002 (ss_hot), 0.001 (ss_cold), 0.0006 (ff_cold) | met |
 
 The rows that the extracted slice moved, in the CI run of commit daf263a against the schematic's
 figures of the CI run of commit 49fec08, both with the hold's former quiet time after agreement.
@@ -158,8 +161,9 @@ Block figures at every corner, from `signoff sim` on the schematic, before the b
 wire loads were dropped for the drawn slice (not rerun since): the comparator and
 comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
 delay has not changed since), and the network bench on those of 4350b72 (`make blocks`, not rerun
-since). The hold bench (schematic hold) and the pd bench (whole converter, extracted slice) ran on
-the sources of 3a6f895. The offset sigma over samples is from `make
+since). The hold bench (schematic hold) ran on the sources of c941e16 (`signoff sim
+signoff/rotac.toml hold`), and the pd bench (whole converter, extracted slice) in the CI run of
+c941e16. The offset sigma over samples is from `make
 comparator-samples` on the sources of 4350b72; the power-down clamps added since do not act while
 the comparator runs.
 
@@ -179,8 +183,11 @@ the comparator runs.
 | delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
 | delay at code 14, rise (ns) | 73.9 | 80.4 | 126.9 | 55.7 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
-| hold release after agreement (ns) | 0.37 | 0.61 | 0.60 | 0.24 |
-| hold release limit (ns) | 72 | 91 | 97 | 55 |
+| hold quiet time after agreement, after a rest (ns) | 3.8 | 5.3 | 5.5 | 2.7 |
+| hold agreement that starts the quiet time (ns) | 0.9 | 1.6 | 1.4 | 0.6 |
+| hold rest that arms the quiet time (ns) | 9.7 | 12.5 | 13.4 | 7.4 |
+| hold release after a late decision's copy (ns) | 0.59 | 0.94 | 0.94 | 0.39 |
+| hold release limit (ns) | 72 | 91 | 97 | 56 |
 | wake-up, PD falling to the latches' release (ns, hold bench) | 212 | 229 | 226 | 193 |
 | first valid code after PD falls, release at code 2 (ns, pd bench) | 214 | 232 | 229 | 194 |
 | network time constant, largest (ns) | 1.82 | 2.05 | 2.27 | 1.76 |
@@ -240,19 +247,18 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 3a6f895 with an empty HOME, on 8 cores: 4562 s
-wall (76 min 2 s), 20287 s CPU user and 110 s system (20396 s, 5.67 CPU hours, 100 minutes over
-the 4 hour budget). Its first minutes (the install and the tests) overlapped the end of a
-whole-converter run outside CI, whose CPU time is not in these figures. It ended with
-`SIGNOFF OPEN` and exit code 0, after `SIGNOFF PASS` for the slice, with every fault caught. The
-run of 819f4a4, before the hold lost its quiet time, took 4138 s wall and 18508 s CPU with nothing
-else running, and those of 5ca8598 and 3fdaae6 17633 and 17571 s CPU. The model bench takes about
-1,750 CPU s over the four corners: its block runs 136 to 203 CPU s a corner (as it prints), the
-threshold-setting part's triangle period about 170 to 250 s, and the model itself under a minute.
-The trimmed bench still sets the wall time, one serial trim search a corner before the corner's
-runs, so a 2-core machine would need well over two hours, against the 30 minutes that CI aims at.
-Earlier whole runs: daf263a took 3377 s wall and 14156 s CPU (3.93 CPU hours), 250cc36 took 3562 s
-wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit c941e16 with an empty HOME, on 8 cores: 6635 s wall
+(1 h 50 min 35 s), 35890 s CPU user and 207 s system (36097 s, 10.03 CPU hours). For about an hour of
+its run it shared the cores with runs outside CI (a trimmed bench left running, the hold and model
+benches and the model's yield sweeps), whose CPU time is not in these figures but whose load
+stretched the wall time. It ended with `SIGNOFF FAIL` at the trimmed bench's 90-minute time-out
+(see Results), after `SIGNOFF PASS` for the slice, with every fault caught. The CPU time grew
+from the 5.67 hours of 3a6f895 because every trimmed run now starts at a 0.1 ns step. A run of
+the present commit had not finished when these figures were written. The trimmed bench sets the
+wall time, one serial trim search a corner before the corner's runs, so a 2-core machine would
+need several hours, against the 30 minutes that CI aims at. Earlier whole runs: 3a6f895 took
+4562 s wall and 20396 s CPU, 819f4a4 4138 s and 18508 s, daf263a 3377 s and 14156 s. The
+`ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
@@ -267,7 +273,7 @@ wall and 14532 s CPU (4.04 CPU hours). The `ci_time` row stays in `signoff/pendi
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
 | comparator_dc | deck, schematic | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
 | delay | deck, schematic | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
-| hold | deck, schematic | assertion and release after agreement, a step's last stage, triangle codes, the release limit on a fast ramp, power-down and the wake-up timer |
+| hold | deck, schematic | assertion, quiet, arm and rest times around lone edges, a step's late last decision, triangle codes, the release limit on a bit held apart from its copy, a fast ramp, power-down and the wake-up timer |
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck, schematic | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
