@@ -19,8 +19,8 @@ BENCH_OPTIONS = ""
 # Every run of this bench starts at a 0.1 ns maximum step. At 0.2 ns the period stopped with a time
 # step too small at 2.6 us at ff_cold (trim 9), at 1.26 us at ss_cold (trim 8) and at 2.0 us at
 # ss_hot (trim 4), the ff search's trim 8 at 3.45 us, and the tt search's trims 3 and 4 at 1.11 and
-# 2.01 us; each ran through at 0.1 ns. The sign-off counts a bench that printed such a stop as one
-# without figures, even where the repeat at a shorter step ran through.
+# 2.01 us. The sign-off counts a bench that printed such a stop as one without figures, even where
+# the repeat at a shorter step ran through.
 SHORT_STEP = "0.1n"
 
 
