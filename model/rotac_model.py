@@ -333,7 +333,7 @@ def cleanup(initial, events, delay, parameters, end):
     now_gray, now_delayed, latch = list(gray), list(gray), list(gray)
     differ = 0
     hold, timeout, started, quiet_done, armed = False, False, False, False, False
-    quiet_end, armed_at, limit_at, released_at = math.inf, math.inf, math.inf, -math.inf
+    quiet_end, start_at, limit_at, released_at = math.inf, math.inf, math.inf, -math.inf
     shown = [(0.0, code_of(latch))]
     position = 0
 
@@ -343,9 +343,9 @@ def cleanup(initial, events, delay, parameters, end):
             shown.append((moment + output, code_of(latch)))
 
     def release(moment):
-        nonlocal hold, started, quiet_done, quiet_end, armed_at, limit_at, released_at
+        nonlocal hold, started, quiet_done, quiet_end, start_at, limit_at, released_at
         hold, started, quiet_done = False, False, False
-        quiet_end, armed_at, limit_at, released_at = math.inf, math.inf, math.inf, moment
+        quiet_end, start_at, limit_at, released_at = math.inf, math.inf, math.inf, moment
         follow(moment)
 
     def assert_hold(moment):
@@ -355,13 +355,13 @@ def cleanup(initial, events, delay, parameters, end):
 
     while True:
         edge = timeline[position][0] if position < len(timeline) else math.inf
-        moment = min(edge, quiet_end, armed_at, limit_at)
+        moment = min(edge, quiet_end, start_at, limit_at)
         if moment == math.inf or moment > end:
             break
 
         # quiet time, its start and the release limit
-        if moment == armed_at:
-            started, armed_at = True, math.inf
+        if moment == start_at:
+            started, start_at = True, math.inf
             continue
         if moment == quiet_end:
             quiet_done, quiet_end = True, math.inf
@@ -392,12 +392,12 @@ def cleanup(initial, events, delay, parameters, end):
                 release(moment)
             assert_hold(moment)
             if not started:
-                quiet_end, armed_at = math.inf, math.inf
+                quiet_end, start_at = math.inf, math.inf
         elif before and not differ and hold:
             if quiet_done or not armed:
                 release(moment)
             elif not started:
-                quiet_end, armed_at = moment + quiet, moment + arm
+                quiet_end, start_at = moment + quiet, moment + arm
 
     return intervals(shown, end)
 
