@@ -15,7 +15,7 @@ from trim.trim import search  # noqa: E402
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
 KEPT_WINDOW = 600e-9  # the kept code's run at the trim condition away from the corner: through the carry to 32 and on
-BENCH_OPTIONS = ""
+BENCH_OPTIONS = "klu"  # the same figures as the default solver for about a quarter less CPU time
 # Every run of this bench starts at a 0.1 ns maximum step. At 0.2 ns the period stopped with a time
 # step too small at 2.6 us at ff_cold (trim 9), at 1.26 us at ss_cold (trim 8) and at 2.0 us at
 # ss_hot (trim 4), the ff search's trim 8 at 3.45 us, and the tt search's trims 3 and 4 at 1.11 and
@@ -41,9 +41,9 @@ def print_triangle(label, result):
         print(f"  false code {interval.code} at {interval.start * 1e9:.1f} ns for {interval.duration * 1e9:.2f} ns", flush=True)
 
 
-def print_steps(corner, levels, steps):
-    for (moment, start, final), took in zip(converter.step_points(corner, levels)[1], steps.settle_ns):
-        print(f"step {start} -> {final} LSB at {moment * 1e9:.0f} ns: {took:.1f} ns", flush=True)
+def print_steps(steps):
+    for (start, final), took in zip(steps.moves, steps.settle_ns):
+        print(f"step {start} -> {final} LSB: {took:.1f} ns", flush=True)
 
 
 def main():
@@ -85,10 +85,10 @@ def main():
     print(f"trim {outcome.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
     figure("trim_ratio", kept.cleanup_ns / first.interbit_ns)
 
-    report(corner, levels, result, steps, ramp)
+    report(result, steps, ramp)
 
 
-def report(corner, levels, result, steps, ramp):
+def report(result, steps, ramp):
     """Print the corner's figures: its triangle period, the step set and the 1 us ramp."""
     print_triangle("triangle at the corner", result)
     figure("codes_missing", len(result.missing))
@@ -99,7 +99,7 @@ def report(corner, levels, result, steps, ramp):
     for name, microamps in result.currents.items():
         figure(f"{name}_ua", microamps)
 
-    print_steps(corner, levels, steps)
+    print_steps(steps)
     figure("step_ns", max(steps.settle_ns))
     figure("unsettled_steps", steps.unsettled)
     figure("out_of_path_codes", steps.outside)

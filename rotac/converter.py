@@ -2,6 +2,8 @@
 
 import dataclasses
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,13 @@ START_LSB = 30.5  # the triangle starts at the centre of code 30, rising, so a s
 # The period runs on past its start, so that the last rise crosses transition 31 at every corner
 # even where it sits at the start level and was already passed while the converter settled.
 END_LSB = 31.5
+SPLIT_LSB = 28.5  # the falling half is split at the centre of code 28, clear of the carries to 24 and 32
+PREROLL_LSB = 3  # a piece that starts mid-range tracks three codes first, so its window starts as the period's does
+MARGIN_LSB = 1  # a piece runs one code past its window, so a false code that starts inside is seen whole
+WAKE_LSB = 42.5  # every Gray bit is high at code 42
+WAKE_STEP = 130e-9  # a later piece steps from WAKE_LSB to its own start here
+WAKE_SETTLE = 300e-9  # and starts moving here
+SCREEN_LSB = 4.5  # with an early stop the later pieces wait until the first has passed the carry to 32 by three codes
 FALSE_LIMIT_NS = 0.5
 PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is another transition
 
@@ -91,7 +100,7 @@ def deck(condition, folder, name, trim, points, tstop, saves, step="0.2n"):
 STEPS_TRIED = ("0.2n", "0.1n", "0.05n")  # maximum steps, tried in turn where a run stops with a time step too small
 
 
-def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None):
+def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
     """Run one whole-converter transient, at a shorter maximum step where the first one stops.
 
     The kit's compiled models retry a failed step from the diverged point, so a run that stops
@@ -102,7 +111,7 @@ def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=Non
     for attempt, step in enumerate(tried):
         path = deck(condition, folder, name if attempt == 0 else f"{name}_step{step}", trim, points, points[-1][0], saves, step)
         try:
-            return ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report)
+            return ngspice.transient(path, points[-1][0], stop, cancel=cancel, report=report, every=every)
         except MeasureError as error:
             if "timestep too small" not in str(error).lower() or step == tried[-1]:
                 raise
@@ -116,14 +125,19 @@ def vector(vectors, node):
     raise MeasureError(f"the run saved no vector {node}")
 
 
-def mean_currents(time, vectors, start):
-    """Mean current drawn from each supply after start, in uA."""
-    window = time >= start
+def charges(time, vectors, start, end):
+    """Charge drawn from each supply from start to end, in coulombs, and the span it covers."""
+    window = (time >= start) & (time <= end)
     if np.count_nonzero(window) < 2:
         raise MeasureError("the run ends before its currents can be averaged")
     span = time[window][-1] - time[window][0]
-    return {name: -float(np.trapezoid(vector(vectors, branch)[window], time[window])) / span * 1e6
-            for name, branch in SUPPLIES.items()}
+    return {name: -float(np.trapezoid(vector(vectors, branch)[window], time[window])) for name, branch in SUPPLIES.items()}, span
+
+
+def mean_currents(time, vectors, start):
+    """Mean current drawn from each supply after start, in uA."""
+    drawn, span = charges(time, vectors, start, np.inf)
+    return {name: charge / span * 1e6 for name, charge in drawn.items()}
 
 
 def source_at(points, moment):
@@ -148,19 +162,20 @@ def triangle_points(condition):
 
 
 class TriangleStop:
-    """Halts a triangle run at its first false code longer than the limit."""
+    """Halts a triangle run at its first false code longer than the limit that starts from start to end."""
 
-    def __init__(self, vdd, turns, rising=True):
-        self.vdd, self.turns, self.rising = vdd, turns, rising
+    def __init__(self, vdd, turns, rising=True, start=SETTLE, end=np.inf, moving=SETTLE):
+        self.vdd, self.turns, self.rising, self.start, self.end, self.moving = vdd, turns, rising, start, end, moving
 
     def __call__(self, time, vectors):
-        if time[-1] < SETTLE + 50e-9:
+        if time[-1] < self.start + 50e-9:
             return False
         shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], self.vdd)[:-1]
-        if not shown or shown[-1].end <= SETTLE:
+        if not shown or shown[-1].end <= self.start:
             return False
-        result = timing.track(shown, self.turns, self.rising, SETTLE, shown[-1].end)
-        return timing.longest(result.false_codes) > FALSE_LIMIT_NS * 1e-9
+        result = timing.track(shown, self.turns, self.rising, self.moving, shown[-1].end)
+        inside = [interval for interval in result.false_codes if self.start <= interval.start < self.end]
+        return timing.longest(inside) > FALSE_LIMIT_NS * 1e-9
 
 
 @dataclasses.dataclass
@@ -206,14 +221,14 @@ def segment_points(condition, first, last):
             (SETTLE + duration + TRAILER / 2, end)]
 
 
-def shape(points):
-    """The turning points of a source, and whether it first rises after the settling time."""
+def shape(points, moving=SETTLE):
+    """The turning points of a source after it starts moving, and whether it first rises then."""
     turns = [moment for (moment, level), (_, before), (_, after) in zip(points[1:-1], points[:-2], points[2:])
-             if (level - before) * (after - level) < 0]
-    later = [level for moment, level in points if moment > SETTLE]
+             if moment > moving and (level - before) * (after - level) < 0]
+    later = [level for moment, level in points if moment > moving]
     if not later:
         raise MeasureError("the source does not move after the settling time")
-    return turns, later[0] > source_at(points, SETTLE)
+    return turns, later[0] > source_at(points, moving)
 
 
 def truncate(points, end):
@@ -222,42 +237,207 @@ def truncate(points, end):
     return kept + [(end, source_at(points, end))]
 
 
+@dataclasses.dataclass
+class Piece:
+    """One run of a triangle period: its source, and the window it answers for, in run time."""
+
+    points: list
+    start: float
+    end: float
+    offset: float  # the period's time less the run's
+    delays_from: float  # edges from here count for the delays
+    moving: float = SETTLE  # the source follows the period from here
+
+
+def piece(condition, period, first, last, preroll=0.0, margin=0.0):
+    """The run that answers for the period from first to last.
+
+    The run that starts where the period starts is the period's own first part. Every other run
+    starts at the low end, steps to WAKE_LSB so that every delay line has seen an edge, steps to
+    the source's level preroll before first, settles there and then follows the period until margin
+    after last. A delay line's first edge after the operating point is about 4 ns longer than the
+    others, and the falling delays after it recover over a few hundred ns.
+    """
+    begin, finish = first - preroll, min(last + margin, period[-1][0])
+    low, level = condition.params["vinlo"], source_at(period, begin)
+    if first == SETTLE:
+        moving, head = SETTLE, [(0, low), (20e-9, low), (20e-9 + EDGE, level), (SETTLE, level)]
+    else:
+        wake = condition.level(WAKE_LSB)
+        moving, head = WAKE_SETTLE, [(0, low), (20e-9, low), (20e-9 + EDGE, wake), (WAKE_STEP, wake),
+                                     (WAKE_STEP + EDGE, level), (WAKE_SETTLE, level)]
+    offset = begin - moving
+    points = head + [(moment - offset, value) for moment, value in period if begin < moment < finish]
+    points.append((finish - offset, source_at(period, finish)))
+    start = first - offset
+    return Piece(points, start, last - offset, offset, 0.0 if first == SETTLE else start, moving)
+
+
+def period_pieces(condition):
+    """One triangle period as four runs side by side: the rise from code 30 to the top end, the fall
+    to the centre of code 28, the fall on to the bottom end and the rise to the centre of code 31.
+
+    The fall from the top end and the rise from the bottom end start where the whole period holds
+    its input within one code, and the fall through code 28 first tracks PREROLL_LSB codes.
+    """
+    period, (peak, trough) = triangle_points(condition)
+    code_time = 0.5 / TRIANGLE_HZ / codes.CODES
+    split = peak + (codes.CODES - 1 - SPLIT_LSB) * code_time
+    end = period[-1][0]
+    margin = MARGIN_LSB * code_time
+    return [piece(condition, period, SETTLE, peak, margin=margin),
+            piece(condition, period, peak, split, margin=margin),
+            piece(condition, period, split, trough, PREROLL_LSB * code_time, margin),
+            piece(condition, period, trough, end)]
+
+
+class _Either:
+    """Set once any of its events is set."""
+
+    def __init__(self, *events):
+        self.events = [event for event in events if event is not None]
+
+    def is_set(self):
+        return any(event.is_set() for event in self.events)
+
+
 def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None, report=None):
-    """The 200 kHz full-scale triangle through the whole converter at one trim code: one period, or given points."""
-    if points is None:
-        points, _ = triangle_points(condition)
-    turns, rising = shape(points)
-    name = f"triangle_trim{trim}" if len(turns) == 2 else f"part_trim{trim}_{'rising' if rising else 'falling'}_{points[-1][1]:.4f}"
-    stop = TriangleStop(condition.vdd, turns, rising) if early_stop else None
-    time, vectors, halted = simulate(condition, folder, name, trim, points, DIGITS + RAW + GRAY + DELAYED, stop, cancel, report)
-    return measure_triangle(time, vectors, condition.vdd, trim, halted, turns, points, rising)
+    """The 200 kHz full-scale triangle through the whole converter at one trim code.
+
+    A whole period runs as period_pieces side by side; given points run as one. With early_stop,
+    a piece that shows a long false code halts and ends the others, and the later pieces start
+    only once the first has passed SCREEN_LSB, where a short delay shows first.
+    """
+    saves = DIGITS + RAW + GRAY + DELAYED
+    if points is not None:
+        turns, rising = shape(points)
+        name = f"part_trim{trim}_{'rising' if rising else 'falling'}_{points[-1][1]:.4f}"
+        stop = TriangleStop(condition.vdd, turns, rising) if early_stop else None
+        time, vectors, halted = simulate(condition, folder, name, trim, points, saves, stop, cancel, report)
+        return measure_triangle(time, vectors, condition.vdd, trim, halted, points)
+
+    pieces = period_pieces(condition)
+    halt, opened = threading.Event(), threading.Event()
+    screen = pieces[0].start + SCREEN_LSB * 0.5 / TRIANGLE_HZ / codes.CODES
+
+    def watch(reached):
+        if reached >= screen:
+            opened.set()
+        if report is not None:
+            report(reached)
+
+    def run(index):
+        part = pieces[index]
+        if early_stop and index > 0:
+            while not (opened.wait(0.5) or halt.is_set()):
+                if cancel is not None and cancel.is_set():
+                    raise ngspice.Cancelled(f"trim {trim} was not needed")
+            if halt.is_set():
+                return None
+        turns, rising = shape(part.points, part.moving)
+        stop = TriangleStop(condition.vdd, turns, rising, part.start, part.end, part.moving) if early_stop else None
+        try:
+            time, vectors, halted = simulate(condition, folder, f"triangle_trim{trim}_{index + 1}", trim, part.points, saves,
+                                             stop, _Either(cancel, halt), watch if index == 0 else report, 5.0 if index == 0 else 60.0)
+            if halted:
+                halt.set()
+        except ngspice.Cancelled:
+            if cancel is not None and cancel.is_set():
+                raise
+            return None
+        except BaseException:
+            halt.set()
+            raise
+        finally:
+            if index == 0:
+                opened.set()
+        return measure_piece(time, vectors, condition.vdd, halted, part)
+
+    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+        parts = list(pool.map(run, range(len(pieces))))
+    return combine(trim, [part for part in parts if part is not None], triangle_points(condition)[0])
 
 
-def measure_triangle(time, vectors, vdd, trim, halted, turns, points, rising=True):
+@dataclasses.dataclass
+class Part:
+    """What one piece showed in its window, in the period's time."""
+
+    halted: bool
+    false_codes: list
+    seen: set
+    interbit: list
+    cleanup: list  # each bit's G-to-GD delays
+    charges: dict
+    span: float
+    up: dict
+    down: dict
+    shown: list
+
+
+def measure_piece(time, vectors, vdd, halted, part):
+    turns, rising = shape(part.points, part.moving)
+    end = min(part.end, time[-1])
+
+    def inside(moment):
+        return part.start <= moment < part.end
+
+    def shifted(interval):
+        return codes.Interval(interval.start + part.offset, interval.end + part.offset, interval.code)
+
     shown = codes.intervals(time, [vector(vectors, node) for node in DIGITS], vdd)
-    result = timing.track(shown, turns, rising, SETTLE, time[-1])
+    result = timing.track(shown, turns, rising, part.moving, time[-1])
+    seen = {interval.code for interval in result.shown
+            if min(interval.end, end) - max(interval.start, part.start) > codes.APPEARS_NS * 1e-9}
     raw_bits = [vector(vectors, node) for node in RAW]
-    delays = timing.interbit_delays(time, raw_bits, vdd, PAIR_WINDOW)
-    cleanup = timing.cleanup_delay(time, [vector(vectors, node) for node in GRAY],
-                                   [vector(vectors, node) for node in DELAYED], vdd, 100e-9)
-    up, down = raw_transitions(time, raw_bits, vdd, points)
-    return Triangle(trim, halted, timing.longest(result.false_codes) * 1e9, result.missing,
-                    max((delay for delay, _, _ in delays), default=0.0) * 1e9, cleanup * 1e9,
-                    mean_currents(time, vectors, SETTLE), up, down, shown, result.false_codes, points)
+    interbit = [delay for delay, _, moment in timing.interbit_delays(time, raw_bits, vdd, PAIR_WINDOW)
+                if part.delays_from <= moment < part.end]
+    cleanup = timing.bit_delays(time, [vector(vectors, node) for node in GRAY],
+                                [vector(vectors, node) for node in DELAYED], vdd, 100e-9, part.delays_from, part.end)
+    drawn, span = charges(time, vectors, part.start, end)
+    up, down = raw_transitions(time, raw_bits, vdd, part.points, part.start, part.end, part.moving)
+    window = [codes.Interval(max(i.start, part.start), min(i.end, end), i.code) for i in shown
+              if i.end > part.start and i.start < end]
+    return Part(halted, [shifted(interval) for interval in result.false_codes if inside(interval.start)], seen,
+                interbit, cleanup, drawn, span, up, down, [shifted(interval) for interval in window])
 
 
-def raw_transitions(time, raw_bits, vdd, points):
+def combine(trim, parts, source):
+    """One period's figures from its pieces, in the period's order."""
+    false = [interval for part in parts for interval in part.false_codes]
+    seen = set().union(*(part.seen for part in parts))
+    span = sum(part.span for part in parts)
+    up, down = {}, {}
+    for part in parts:
+        for code, volts in part.up.items():
+            up.setdefault(code, volts)
+        for code, volts in part.down.items():
+            down.setdefault(code, volts)
+    per_bit = [sum((part.cleanup[bit] for part in parts), []) for bit in range(len(GRAY))]
+    return Triangle(trim, any(part.halted for part in parts), timing.longest(false) * 1e9,
+                    [code for code in range(codes.CODES) if code not in seen],
+                    max((delay for part in parts for delay in part.interbit), default=0.0) * 1e9,
+                    timing.shortest_median(per_bit) * 1e9,
+                    {name: sum(part.charges[name] for part in parts) / span * 1e6 for name in SUPPLIES},
+                    up, down, [interval for part in parts for interval in part.shown], false, source)
+
+
+def measure_triangle(time, vectors, vdd, trim, halted, points):
+    """The figures of one run, over everything after the settling time."""
+    return combine(trim, [measure_piece(time, vectors, vdd, halted, Piece(points, SETTLE, np.inf, 0.0, 0.0))], points)
+
+
+def raw_transitions(time, raw_bits, vdd, points, start=SETTLE, end=np.inf, moving=SETTLE):
     """Source volts where the raw comparator code first rises into each code while the source rises,
-    and first falls out of it while the source falls, after the settling time.
+    and first falls out of it while the source falls, from start to end.
 
     The raw code's own false codes (a lower bit that answers late) are taken out first.
     """
-    turns, rising = shape(points)
-    shown = timing.track(codes.intervals(time, raw_bits, vdd), turns, rising, SETTLE, time[-1]).shown
+    turns, rising = shape(points, moving)
+    shown = timing.track(codes.intervals(time, raw_bits, vdd), turns, rising, moving, time[-1]).shown
     up, down = {}, {}
     for before, after in zip(shown[:-1], shown[1:]):
         moment = after.start
-        if moment <= SETTLE:
+        if moment <= max(start, moving) or moment >= end:
             continue
         volts = source_at(points, moment)
         slope = source_at(points, moment + 1e-9) - source_at(points, moment - 1e-9)
@@ -295,8 +475,12 @@ def _transition(up, down, code):
     return 0.5 * (up[code] + down[code])
 
 
+STEP_RUNS = (slice(0, 7), slice(6, 13), slice(12, 19), slice(18, 20))  # STEP_LEVELS side by side, each from an end of the range
+
+
 @dataclasses.dataclass
 class Steps:
+    moves: list  # (start, final) of every step, in STEP_LEVELS order
     settle_ns: list
     outside: int
     outside_ns: float
@@ -304,29 +488,52 @@ class Steps:
     rising_outside_ns: float
 
 
-def step_points(condition, levels):
-    """The step set, each level held for STEP_WINDOW, then the step that keeps rising.
+def step_points(condition, levels, sequence=STEP_LEVELS, rising=True, wake=False):
+    """A run of the step set, each level held for STEP_WINDOW after the settling time, then with
+    rising the step that keeps rising. With wake the run first steps to WAKE_LSB, as a later piece
+    of the period does.
 
     Returns the points, the (time, start, final) of every step and the start of the rising step.
     """
-    points, moment, expected = [(0, levels[STEP_LEVELS[0]])], SETTLE, []
-    for start, final in zip(STEP_LEVELS[:-1], STEP_LEVELS[1:]):
+    low, first = condition.params["vinlo"], levels[sequence[0]]
+    points, moment, expected = [(0, low), (20e-9, low), (20e-9 + EDGE, first)], SETTLE, []
+    if wake:
+        level = condition.level(WAKE_LSB)
+        points = [(0, low), (20e-9, low), (20e-9 + EDGE, level), (WAKE_STEP, level), (WAKE_STEP + EDGE, first)]
+        moment = WAKE_SETTLE
+    for start, final in zip(sequence[:-1], sequence[1:]):
         points += [(moment, levels[start]), (moment + EDGE, levels[final])]
         expected.append((moment, start, final))
         moment += STEP_WINDOW
+    if not rising:
+        return points + [(moment, levels[sequence[-1]])], expected, None
     target, rise = RISING_STEP
     slope = 2 * (condition.params["vinhi"] - condition.params["vinlo"]) * TRIANGLE_HZ
-    points += [(moment, levels[STEP_LEVELS[-1]]), (moment + EDGE, levels[target]),
+    points += [(moment, levels[sequence[-1]]), (moment + EDGE, levels[target]),
                (moment + EDGE + rise * condition.lsb / slope, levels[target] + rise * condition.lsb),
                (moment + EDGE + rise * condition.lsb / slope + STEP_WINDOW, levels[target] + rise * condition.lsb)]
     return points, expected, moment
 
 
 def steps(condition, folder, trim, levels, cancel=None):
-    """The step set and the rising step through the whole converter."""
-    points, expected, rising = step_points(condition, levels)
-    time, vectors, _ = simulate(condition, folder, f"steps_trim{trim}", trim, points, DIGITS, cancel=cancel)
-    return measure_steps(time, vectors, condition, points, expected, rising)
+    """The step set and the rising step through the whole converter, as STEP_RUNS side by side.
+
+    Each run starts settled at an end of the range, where the whole set holds its input for
+    STEP_WINDOW after a step that settles within it, and every run after the first wakes its
+    delay lines first.
+    """
+    def run(index):
+        sequence = STEP_LEVELS[STEP_RUNS[index]]
+        last = index == len(STEP_RUNS) - 1
+        points, expected, rising = step_points(condition, levels, sequence, last, wake=index > 0)
+        time, vectors, _ = simulate(condition, folder, f"steps_trim{trim}_{index + 1}", trim, points, DIGITS, cancel=cancel)
+        return measure_steps(time, vectors, condition, points, expected, rising)
+
+    with ThreadPoolExecutor(max_workers=len(STEP_RUNS)) as pool:
+        runs = list(pool.map(run, range(len(STEP_RUNS))))
+    return Steps([move for result in runs for move in result.moves], [took for result in runs for took in result.settle_ns],
+                 sum(result.outside for result in runs), max(result.outside_ns for result in runs),
+                 sum(result.unsettled for result in runs), max(result.rising_outside_ns for result in runs))
 
 
 def measure_steps(time, vectors, condition, points, expected, rising):
@@ -342,8 +549,9 @@ def measure_steps(time, vectors, condition, points, expected, rising):
             settle.append(STEP_WINDOW * 1e9)
         else:
             settle.append(took * 1e9)
-    ahead = ahead_of_source(shown, points, condition, rising, points[-1][0])
-    return Steps(settle, len(outside), timing.longest(outside) * 1e9, unsettled, timing.longest(ahead) * 1e9)
+    ahead = ahead_of_source(shown, points, condition, rising, points[-1][0]) if rising is not None else []
+    return Steps([(start, final) for _, start, final in expected], settle, len(outside), timing.longest(outside) * 1e9,
+                 unsettled, timing.longest(ahead) * 1e9)
 
 
 def ahead_of_source(shown, points, condition, start, end):

@@ -107,32 +107,41 @@ def paired_delays(crossings, window):
     return found
 
 
-def hold_delays(time, before, after, vdd, window):
-    """For each edge of after, the time since the last edge of before, within window: the delay of a cell."""
+def hold_delays(time, before, after, vdd, window, start=-np.inf, end=np.inf):
+    """For each edge of after, the time since the last edge of before, within window: the delay of a cell.
+
+    Only an edge of before from start to end counts.
+    """
     cause, _, _ = edges(time, before, vdd / 2)
     effect, _, _ = edges(time, after, vdd / 2)
     delays = []
     for moment in effect:
         earlier = cause[(cause < moment) & (cause >= moment - window)]
-        if earlier.size:
+        if earlier.size and start <= earlier[-1] < end:
             delays.append(float(moment - earlier[-1]))
     return delays
 
 
-def cleanup_delay(time, grays, delayed, vdd, window):
+def bit_delays(time, grays, delayed, vdd, window, start=-np.inf, end=np.inf):
+    """Each bit's G-to-GD delays, for Gray edges from start to end."""
+    return [hold_delays(time, gray, copy, vdd, window, start, end) for gray, copy in zip(grays, delayed)]
+
+
+def shortest_median(per_bit):
     """The shortest of the bits' median G-to-GD delays: the delay that the worst bit gives.
 
     A median within each bit keeps out a GD edge that a new G edge precedes by a hair. A bit
-    whose copy never moves in the run (a run stopped early) gives no delay.
+    whose copy never moves (a run stopped early) gives no delay.
     """
-    medians = []
-    for gray, copy in zip(grays, delayed):
-        delays = hold_delays(time, gray, copy, vdd, window)
-        if delays:
-            medians.append(float(np.median(delays)))
+    medians = [float(np.median(delays)) for delays in per_bit if delays]
     if not medians:
         raise MeasureError("no delayed Gray bit ever follows its Gray bit")
     return min(medians)
+
+
+def cleanup_delay(time, grays, delayed, vdd, window):
+    """The shortest of the bits' median G-to-GD delays over a whole run."""
+    return shortest_median(bit_delays(time, grays, delayed, vdd, window))
 
 
 def step_response(shown, step_time, end, start_code, final_code):

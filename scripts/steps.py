@@ -28,7 +28,7 @@ def main():
 
     # run the step set
     steps = converter.steps(condition, folder, trim, levels)
-    print_steps(condition, levels, steps)
+    print_steps(steps)
     print(f"slowest step {max(steps.settle_ns):.1f} ns, {steps.outside} code(s) off the path on the step set, "
           f"the longest {steps.outside_ns:.2f} ns, ahead on the rising step {steps.rising_outside_ns:.2f} ns, "
           f"{steps.unsettled} unsettled, after {clock.monotonic() - started:.0f} s")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from rotac import converter
+from rotac import codes, converter
 from rotac.waves import MeasureError
 from tests.helpers import VDD, bit_waves, code_waves
 
@@ -125,7 +125,7 @@ def triangle_vectors(carry_gaps, hold_delays, end=600 * NS):
 def test_measured_triangle_takes_the_largest_interbit_and_the_shortest_cleanup(gaps):
     time, vectors = triangle_vectors(gaps, (gaps[1] + 5, gaps[0] + 5))
     points = [(0, LOW), (converter.SETTLE, LOW), (600 * NS, HIGH)]
-    measured = converter.measure_triangle(time, vectors, VDD, 5, False, [], points)
+    measured = converter.measure_triangle(time, vectors, VDD, 5, False, points)
     assert measured.interbit_ns == pytest.approx(6.0, abs=0.05)
     assert measured.cleanup_ns == pytest.approx(8.0, abs=0.05)
     assert measured.currents == {"idd": pytest.approx(400.0), "iref": pytest.approx(120.0), "ibias": pytest.approx(10.0)}
@@ -135,7 +135,7 @@ def test_measured_triangle_without_a_supply_fails():
     time, vectors = triangle_vectors((3, 6), (8, 8))
     del vectors["vref_source#branch"]
     with pytest.raises(MeasureError):
-        converter.measure_triangle(time, vectors, VDD, 5, False, [], [(0, LOW), (600 * NS, HIGH)])
+        converter.measure_triangle(time, vectors, VDD, 5, False, [(0, LOW), (600 * NS, HIGH)])
 
 
 def test_step_points_judge_every_level_change():
@@ -216,7 +216,7 @@ def test_raw_transitions_of_a_period_that_starts_mid_range():
 def test_a_run_that_stops_is_repeated_at_a_shorter_step(tmp_path, monkeypatch):
     steps = []
 
-    def transient(path, tstop, stop=None, cancel=None, report=None):
+    def transient(path, tstop, stop=None, cancel=None, report=None, every=60.0):
         steps.append(next(line.split()[1] for line in path.read_text().splitlines() if line.startswith(".tran")))
         if len(steps) == 1:
             raise converter.MeasureError("run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 3e-07")
@@ -233,7 +233,7 @@ def test_a_run_that_stops_is_repeated_at_a_shorter_step(tmp_path, monkeypatch):
 def test_a_run_starts_at_its_condition_step(tmp_path, monkeypatch):
     steps = []
 
-    def transient(path, tstop, stop=None, cancel=None, report=None):
+    def transient(path, tstop, stop=None, cancel=None, report=None, every=60.0):
         steps.append(next(line.split()[1] for line in path.read_text().splitlines() if line.startswith(".tran")))
         raise converter.MeasureError("run.sp: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 3e-07")
 
@@ -247,7 +247,7 @@ def test_a_run_starts_at_its_condition_step(tmp_path, monkeypatch):
 
 
 def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
-    def transient(path, tstop, stop=None, cancel=None, report=None):
+    def transient(path, tstop, stop=None, cancel=None, report=None, every=60.0):
         raise converter.MeasureError("run.sp: ngspice died (exit 1)")
 
     header = tmp_path / "header.spice"
@@ -256,3 +256,189 @@ def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
     monkeypatch.setattr(converter.ngspice, "transient", transient)
     with pytest.raises(converter.MeasureError):
         converter.simulate(condition, tmp_path, "run", 8, [(0, LOW), (1e-6, HIGH)], ["d0"])
+
+
+def test_period_pieces_cover_the_period_once_with_its_own_source():
+    period, (peak, trough) = converter.triangle_points(CONDITION)
+    pieces = converter.period_pieces(CONDITION)
+    code_time = 2.5e-6 / 64
+    assert [part.start + part.offset for part in pieces] == pytest.approx([converter.SETTLE, peak, peak + 34.5 * code_time, trough])
+    assert [part.end + part.offset for part in pieces] == pytest.approx([peak, peak + 34.5 * code_time, trough, period[-1][0]])
+    assert [part.start - part.moving for part in pieces] == pytest.approx([0, 0, 3 * code_time, 0], abs=1e-15)
+    assert [part.moving for part in pieces] == [converter.SETTLE] + [converter.WAKE_SETTLE] * 3
+    for part in pieces:
+        assert part.points[0] == (0, LOW)
+        for moment in np.linspace(part.moving, part.points[-1][0], 41):
+            assert converter.source_at(part.points, moment) == pytest.approx(converter.source_at(period, moment + part.offset), abs=1e-9)
+        assert part.points[-1][0] < part.moving + 3 * code_time + 1.4e-6
+        rises = converter.source_at(period, part.start + part.offset + 1e-9) > converter.source_at(period, part.start + part.offset)
+        assert converter.shape(part.points, part.moving)[1] == rises
+    assert [part.delays_from for part in pieces] == [0.0] + [part.start for part in pieces[1:]]
+    assert [level for _, level in pieces[0].points[:5]] == pytest.approx([level for _, level in period[:5]])
+    assert [moment for moment, _ in pieces[0].points[:5]] == pytest.approx([moment for moment, _ in period[:5]])
+    assert pieces[-1].points[-1][0] + pieces[-1].offset == pytest.approx(period[-1][0])
+    assert pieces[1].points[-1][0] - pieces[1].end == pytest.approx(code_time)
+
+
+def test_later_pieces_wake_every_delay_line_before_they_move():
+    for part in converter.period_pieces(CONDITION)[1:]:
+        levels = [converter.source_at(part.points, moment) for moment in (10e-9, 100e-9, part.moving - 1e-9)]
+        shown = [codes.ideal_code(level, LOW, HIGH) for level in levels]
+        grays = [codes.gray(code) for code in shown]
+        assert shown[:2] == [0, 42]
+        assert (grays[1] | grays[2]) == 63
+        assert converter.shape(part.points, part.moving)[0] == [moment for moment in converter.shape(part.points, 0)[0] if moment > part.moving]
+
+
+@pytest.mark.parametrize("gaps, delays", [((3, 6), (9, 8)), ((6, 3), (8, 9))])
+def test_pieces_of_a_run_give_the_figures_of_the_whole_run(gaps, delays):
+    time, vectors = triangle_vectors(gaps, delays)
+    points = [(0, LOW), (converter.SETTLE, LOW), (600 * NS, HIGH)]
+    whole = converter.measure_triangle(time, vectors, VDD, 5, False, points)
+    first = converter.Piece(points, converter.SETTLE, 350 * NS, 0.0, 0.0)
+    second = converter.Piece(points, 350 * NS, np.inf, 0.0, 350 * NS)
+    parts = [converter.measure_piece(time, vectors, VDD, False, part) for part in (first, second)]
+    assert parts[0].interbit and not parts[1].interbit
+    assert [len(delays) for delays in parts[1].cleanup] == [0, 1, 0, 0, 0, 0]
+    combined = converter.combine(5, parts, points)
+    assert (combined.interbit_ns, combined.cleanup_ns, combined.missing) == (whole.interbit_ns, whole.cleanup_ns, whole.missing)
+    assert combined.currents == pytest.approx(whole.currents)
+    assert (combined.interbit_ns, combined.cleanup_ns) == (pytest.approx(6.0, abs=0.05), pytest.approx(8.0, abs=0.05))
+    backwards = converter.combine(5, parts[::-1], points)
+    assert (backwards.interbit_ns, backwards.cleanup_ns) == (combined.interbit_ns, combined.cleanup_ns)
+
+
+def test_a_false_code_counts_whole_in_the_piece_where_it_starts():
+    time, vectors = triangle_vectors((3, 6), (8, 8))
+    _, digits = code_waves([(0, 31), (300 * NS, 30), (302.5 * NS, 31), (320 * NS, 32)], 600 * NS)
+    vectors.update({f"v({node})": wave for node, wave in zip(converter.DIGITS, digits)})
+    points = [(0, LOW), (converter.SETTLE, LOW), (600 * NS, HIGH)]
+    early = converter.Piece(points, converter.SETTLE, 301 * NS, 0.0, 0.0)
+    late = converter.Piece(points, 301 * NS, np.inf, 0.0, 301 * NS)
+    parts = [converter.measure_piece(time, vectors, VDD, False, part) for part in (early, late)]
+    assert timing_longest(parts[0].false_codes) == pytest.approx(2.5 * NS, abs=0.1 * NS)
+    assert parts[1].false_codes == []
+    assert 32 not in parts[0].seen and 32 in parts[1].seen
+    assert converter.combine(5, parts, points).false_ns == pytest.approx(2.5, abs=0.1)
+
+
+def timing_longest(intervals):
+    return max((interval.end - interval.start for interval in intervals), default=0.0)
+
+
+def fake_part(time, vectors, vdd, halted, part):
+    return converter.Part(halted, [], set(), [1e-9], [[10e-9]] * 6, dict.fromkeys(converter.SUPPLIES, 1e-12), 1e-6, {}, {}, [])
+
+
+def test_a_piece_that_halts_ends_the_others(tmp_path, monkeypatch):
+    import threading
+    halted_once = threading.Event()
+
+    def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
+        if name.endswith("_1"):
+            report(1e-6)
+        if name.endswith("_2"):
+            halted_once.set()
+            return "time", "vectors", True
+        for _ in range(500):
+            if cancel.is_set():
+                raise converter.ngspice.Cancelled(name)
+            threading.Event().wait(0.01)
+        raise AssertionError("a piece ran on after another halted")
+
+    monkeypatch.setattr(converter, "simulate", simulate)
+    monkeypatch.setattr(converter, "measure_piece", fake_part)
+    result = converter.triangle(CONDITION, tmp_path, 2)
+    assert result.halted and not result.clean and halted_once.is_set()
+
+
+@pytest.mark.parametrize("halts", [True, False])
+def test_later_pieces_wait_for_the_first_to_pass_the_carry_to_32(tmp_path, monkeypatch, halts):
+    started = []
+
+    def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
+        started.append(name[-1])
+        if name.endswith("_1"):
+            assert every <= 5.0
+            screen = converter.SETTLE + 4.5 * 2.5e-6 / 64
+            report(screen - 1e-9)
+            assert started == ["1"]
+            if halts:
+                return "time", "vectors", True
+            report(screen + 1e-9)
+            for _ in range(500):
+                if len(started) == 4:
+                    break
+                threading.Event().wait(0.01)
+        return "time", "vectors", False
+
+    import threading
+    monkeypatch.setattr(converter, "simulate", simulate)
+    monkeypatch.setattr(converter, "measure_piece", fake_part)
+    result = converter.triangle(CONDITION, tmp_path, 2)
+    assert result.halted == halts
+    assert sorted(started) == (["1"] if halts else ["1", "2", "3", "4"])
+
+
+def test_a_cancelled_search_run_stops_every_piece(tmp_path, monkeypatch):
+    import threading
+    cancel = threading.Event()
+    cancel.set()
+
+    def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
+        assert cancel.is_set()
+        raise converter.ngspice.Cancelled(name)
+
+    monkeypatch.setattr(converter, "simulate", simulate)
+    with pytest.raises(converter.ngspice.Cancelled):
+        converter.triangle(CONDITION, tmp_path, 2, cancel=cancel)
+
+
+def test_a_period_without_an_early_stop_runs_every_piece_at_once(tmp_path, monkeypatch):
+    import threading
+    barrier = threading.Barrier(4, timeout=5)
+
+    def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
+        assert stop is None
+        barrier.wait()
+        return "time", "vectors", False
+
+    monkeypatch.setattr(converter, "simulate", simulate)
+    monkeypatch.setattr(converter, "measure_piece", fake_part)
+    assert not converter.triangle(CONDITION, tmp_path, 2, early_stop=False).halted
+
+
+def test_step_runs_take_every_step_once_in_order_from_an_end_of_the_range():
+    levels = {value: CONDITION.level(value) for value in {*converter.STEP_LEVELS, converter.RISING_STEP[0]}}
+    moves, risings = [], []
+    for number, part in enumerate(converter.STEP_RUNS):
+        sequence = converter.STEP_LEVELS[part]
+        assert sequence[0] in (0, 63)
+        points, expected, rising = converter.step_points(CONDITION, levels, sequence, number == len(converter.STEP_RUNS) - 1, number > 0)
+        assert points[0] == (0, LOW)
+        assert expected[0][0] == (converter.WAKE_SETTLE if number else converter.SETTLE)
+        assert converter.source_at(points, expected[0][0]) == pytest.approx(levels[sequence[0]])
+        if number:
+            assert converter.source_at(points, 100e-9) == pytest.approx(CONDITION.level(converter.WAKE_LSB))
+        moves += [(start, final) for _, start, final in expected]
+        risings.append(rising)
+    assert moves == list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
+    assert risings[:-1] == [None] * (len(risings) - 1) and risings[-1] is not None
+
+
+def test_steps_keep_the_order_of_the_step_set(tmp_path, monkeypatch):
+    def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
+        return name, None, False
+
+    def measure_steps(time, vectors, condition, points, expected, rising):
+        number = int(time.rsplit("_", 1)[1])
+        return converter.Steps([(start, final) for _, start, final in expected], [10.0 * number] * len(expected), number,
+                               float(number), 0, 5.0 if rising is not None else 0.0)
+
+    levels = {value: CONDITION.level(value) for value in {*converter.STEP_LEVELS, converter.RISING_STEP[0]}}
+    monkeypatch.setattr(converter, "simulate", simulate)
+    monkeypatch.setattr(converter, "measure_steps", measure_steps)
+    result = converter.steps(CONDITION, tmp_path, 4, levels)
+    assert result.moves == list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
+    assert result.settle_ns == [10.0] * 6 + [20.0] * 6 + [30.0] * 6 + [40.0]
+    assert (result.outside, result.outside_ns, result.rising_outside_ns) == (10, 4.0, 5.0)

@@ -169,3 +169,15 @@ def test_cleanup_delay_of_a_bit_is_its_median():
     changes = [(10 * NS, 1, 1), (17 * NS, 0, 1), (30 * NS, 1, 0), (37 * NS, 0, 0), (50 * NS, 1, 1), (69 * NS, 0, 1)]
     time, waves = bit_waves(changes, 0, 90 * NS, bits=2)
     assert timing.cleanup_delay(time, [waves[0]], [waves[1]], VDD, 25 * NS) == pytest.approx(7 * NS, abs=0.05 * NS)
+
+
+def test_delays_count_only_gray_edges_inside_the_window():
+    # G edges at 10, 30 and 50 ns with copies 7, 7 and 19 ns later
+    changes = [(10 * NS, 1, 1), (17 * NS, 0, 1), (30 * NS, 1, 0), (37 * NS, 0, 0), (50 * NS, 1, 1), (69 * NS, 0, 1)]
+    time, waves = bit_waves(changes, 0, 90 * NS, bits=2)
+    assert timing.hold_delays(time, waves[0], waves[1], VDD, 25 * NS, 25 * NS) == pytest.approx([7 * NS, 19 * NS], abs=0.05 * NS)
+    assert timing.hold_delays(time, waves[0], waves[1], VDD, 25 * NS, 0, 30 * NS) == pytest.approx([7 * NS], abs=0.05 * NS)
+    per_bit = timing.bit_delays(time, [waves[0], waves[0]], [waves[1], waves[1]], VDD, 25 * NS, 40 * NS)
+    assert timing.shortest_median(per_bit) == pytest.approx(19 * NS, abs=0.05 * NS)
+    with pytest.raises(MeasureError):
+        timing.shortest_median([[], []])

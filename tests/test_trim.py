@@ -125,13 +125,11 @@ def corner_figures(capsys, settle, outside=(0.0, 0.0), ramp_outside=(0.0, 0.0)):
     import benches.trimmed as trimmed
     from rotac import converter
 
-    params = {"vref": 0.8, "ibias": 1e-5, "rsrc": 1000.0, "vinlo": 0.1, "vinhi": 0.9, "trimtemp": 27.0, "trimvdd": 1.2}
-    corner = converter.Condition("header", "netlist", 1.08, 125.0, params)
-    levels = {value: corner.level(value) for value in {*converter.STEP_LEVELS, converter.RISING_STEP[0]}}
+    moves = list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
     result = converter.Triangle(8, False, 0.1, [], 9.5, 13.5, {"idd": 600.0}, {}, {})
-    steps = converter.Steps(list(settle), 0, outside[0], 0, outside[1])
+    steps = converter.Steps(moves[:len(settle)], list(settle), 0, outside[0], 0, outside[1])
     ramp = converter.Ramp(66.0, ramp_outside[0], ramp_outside[1], [])
-    trimmed.report(corner, levels, result, steps, ramp)
+    trimmed.report(result, steps, ramp)
     printed = {}
     for line in capsys.readouterr().out.splitlines():
         name, equals, value = line.partition(" = ")
