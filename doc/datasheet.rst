@@ -8,10 +8,12 @@ path in the digital part can sample it at any moment without a conversion reques
 flag. On steps that end just past a carry this does not yet hold (row step_out_of_path under
 Specification limits).
 
-Every figure below names the run that produced it and whether it comes from the schematic, from
-the drawn bit slice after extraction, or from a mix of the two. The runs are listed under Sources
-of the figures. None of the figures is a sign-off. The last whole sign-off run ended open, and
-the rows shown below as not met still fail.
+Every figure below names the run that produced it and whether it comes from the schematic, from the
+drawn bit slice after extraction, or from a mix of the two. The runs are listed under Sources of
+the figures. The extracted slice is simulated with its parallel fingers joined into the kit's
+multi-finger devices; simulate it the same way, since the delays depend on it. None of the figures
+is a sign-off. The last whole sign-off run ended open, and the rows shown below as not met still
+fail.
 
 Operation
 ---------
@@ -169,6 +171,10 @@ Asserting PD removes every bias current, pulls each raw bit low and clears every
 so D reads 000000 for as long as PD is high. VREF keeps feeding the networks during power-down,
 so the reference source still carries their load.
 
+Hold PD high while VDD, VREF and IBIAS come up. With PD low during power-up, D can show codes that
+the input never had before it settles, so D is valid only once PD has been released and the wake-up
+time below has passed. The control logic resets ``pd`` high.
+
 After PD falls, the latches stay cleared until a wake-up timer that follows the bias tree's
 settling has run and every Gray bit agrees with its delayed copy. D then moves from 000000 to
 the code of the input, and any other code on the way lasts far less than a nanosecond (row
@@ -209,7 +215,9 @@ process, so each part is trimmed once in test at a fixed supply and temperature.
    stop at its first false code.
 #. Step TRIM up by one (1, 2, 3, ...) until the first clean code.
 #. Keep the first clean code plus one, and store it. The extra step leaves margin for the delay
-   and the inter-bit delays to move apart once supply and temperature leave the trim condition.
+   and the inter-bit delays to move apart once supply and temperature leave the trim condition. On
+   the drawn slice code 8 is shorter than code 7, so a part whose first clean code is 7 gets no
+   such margin.
 
 The kept code is then held at every supply and temperature. The sign-off's trimmed bench repeats
 this search at each corner's process at 27 C and 1.2 V, judging D alone as above, then runs the
@@ -232,11 +240,15 @@ ff_cold ff      4                5         not run                       not run
 ======= ======= ================ ========= ============================= ===================== ============================
 
 The delay ratio is the kept code's cleanup delay divided by the largest inter-bit delay on the
-triangle. On the schematic slice the same search kept codes 8 and 9 (CI run of 49fec08). The
-extracted slice keeps lower codes because its delay is longer at the same code. At code 4 and tt
-the triangle run (see Normal operation) reads a cleanup delay of 13.3 ns in the extracted slice, where the
-schematic delay bench reads 3.1 ns. The likely cause is the wiring of the delay's ramp nodes,
-11.1 and 15.7 fF in the extracted slice against the 1 fF that the schematic carried.
+triangle. The cleanup delay is each bit's median G-to-GD delay over both edges on the triangle, and
+the smallest of these over the six bits. The rising edge is the shorter one (about 10.9 ns against
+13.6 ns at code 4 and tt, in the trim search's run of code 4 in the CI run of ed36ef3). The widest
+glitches are low pulses on a Gray bit, which meet the falling delay. On the schematic slice the
+same search kept codes 8 and 9 (CI run of 49fec08). The extracted slice keeps lower codes because
+its delay is longer at the same code. At code 4 and tt the triangle run (see Normal operation)
+reads a cleanup delay of 13.3 ns, the median of both edges, in the extracted slice, where the
+schematic delay bench reads 3.1 ns. The likely cause is the wiring of the delay's ramp nodes, 11.1
+and 15.7 fF in the extracted slice against the 1 fF that the schematic carried.
 
 .. figure:: delay_trim.png
 
@@ -244,8 +256,8 @@ schematic delay bench reads 3.1 ns. The likely cause is the wiring of the delay'
    sweep of every code (``signoff sim signoff/rotac.toml delay`` in ``make plots`` on the sources
    of 07213b6), schematic cell without wiring. The run at ff_cold stops with "timestep too small"
    later in the bench, in its glitch test at code 15, after every sweep has finished, so ff_cold
-   has no glitch or release figures from this run. Use the plot for the shape of the curve and
-   not for the delay of a code in the drawn macro, which is longer (see above).
+   has no glitch or release figures from this run. The drawn slice's delay is longer than this
+   curve and falls from code 7 to code 8.
 
 Trim yield
 ~~~~~~~~~~
@@ -351,7 +363,7 @@ ss_cold and ff_cold, so those corners have no trimmed figures on the present hol
      - not measured
    * - supply_current
      - at most 750 uA at tt, 1.2 V, on the 200 kHz triangle
-     - 578 uA; 599 uA with the schematic slice
+     - 578 uA from VDD (VREF and IBIAS under Supply current); 599 uA with the schematic slice
      - trimmed, extracted slice
      - met
    * - model_delay
@@ -485,7 +497,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - end_transitions
      - the last transition spreads 1.6 LSB over the corners, from 61.75 to 63.37 LSB (ramp bench, schematic, CI run of 4350b72)
    * - crossings
-     - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter has not been run at the crossings
+     - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter misses cleanup_delay at typical transistors, 1.08 V and 125 C, and has not been run at the other crossings
    * - ci_time
      - the whole CI took 10.03 CPU hours and 111 minutes on 8 cores and stopped at the trimmed bench's time-out (CI run of c941e16), against 4 CPU hours and 30 minutes
 

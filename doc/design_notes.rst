@@ -792,6 +792,27 @@ The benches did not fit CI
    trim search runs one code at a time away from the trim condition and times the kept code on a
    600 ns window there.
 
+CI ran past its two hours
+   With every trimmed run at a 0.1 ns step (about 330 to 410 CPU s per microsecond with the KLU
+   solver, 450 s without), the CI of commit 20bc99f did not finish within the 7,200 s that a
+   landing allows. Each slow and fast corner ran its trim search, then its whole 5.3 us period,
+   then the step set, one after the other. The trimmed bench now runs each period and the step
+   set as two pieces side by side (``rotac/converter.py``), and in the search the second piece
+   starts only once the first has passed the carry to 32.
+   The first pieces did not read the whole period's cleanup delay. A delay line's first edge after
+   the operating point takes about 15 ns at code 4 and tt, against 10.9 (rising) and 13.6 ns
+   (falling) later, and the falling delays after it come back over some 300 ns. A piece that
+   started settled at the top end took such edges into its window, and because each bit's median
+   sits between the rising and the falling population, bit 4 read 15.07 ns against 13.66 ns. A
+   later piece now first steps to code 42, where every Gray bit is high, and back to its own start.
+   With 200 ns from that step to the piece's start, four pieces at tt and trim 4 read 13.596 ns
+   against 13.598 ns over the whole period of the CI run of ed36ef3, a largest inter-bit delay of
+   9.501 against 9.497 ns, a longest false code of 0.120 against 0.117 ns and every transition
+   within 18 uV. With 170 ns (``signoff sim`` of commit fd8e809) the first falling delays of bit 0
+   in each later piece read 13.48 to 13.55 ns, and the period's cleanup delay 13.48 ns, so the
+   piece now waits 250 ns. The two pieces of the present bench read 13.594 ns, 9.495 ns and
+   0.112 ns at tt and trim 4, with every transition within 3 uV (a scratch run of the period
+   alone on the sources of the commit that made them two), in 1,230 s wall.
 Step levels placed by a false code
    The step levels came from the first time the raw code reached each code, and the period starts
    with a step to code 30, so every transition below 31 was read at that step, and the lower bit

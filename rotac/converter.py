@@ -29,8 +29,8 @@ SPLIT_LSB = 28.5  # the falling half is split at the centre of code 28, clear of
 PREROLL_LSB = 3  # a piece that starts mid-range tracks three codes first, so its window starts as the period's does
 MARGIN_LSB = 1  # a piece runs one code past its window, so a false code that starts inside is seen whole
 WAKE_LSB = 42.5  # every Gray bit is high at code 42
-WAKE_STEP = 130e-9  # a later piece steps from WAKE_LSB to its own start here
-WAKE_SETTLE = 300e-9  # and starts moving here
+WAKE_STEP = 170e-9  # a later piece steps from WAKE_LSB to its own start here
+WAKE_SETTLE = 420e-9  # and starts moving here, once the falling delays have recovered from the wake's edges
 SCREEN_LSB = 4.5  # with an early stop the later pieces wait until the first has passed the carry to 32 by three codes
 FALSE_LIMIT_NS = 0.5
 PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is another transition
@@ -274,21 +274,16 @@ def piece(condition, period, first, last, preroll=0.0, margin=0.0):
 
 
 def period_pieces(condition):
-    """One triangle period as four runs side by side: the rise from code 30 to the top end, the fall
-    to the centre of code 28, the fall on to the bottom end and the rise to the centre of code 31.
+    """One triangle period as two runs side by side: the rise from code 30 over the top end down to
+    the centre of code 28, and the fall on over the bottom end up to the centre of code 31.
 
-    The fall from the top end and the rise from the bottom end start where the whole period holds
-    its input within one code, and the fall through code 28 first tracks PREROLL_LSB codes.
+    The second run first tracks PREROLL_LSB codes of the fall.
     """
     period, (peak, trough) = triangle_points(condition)
     code_time = 0.5 / TRIANGLE_HZ / codes.CODES
     split = peak + (codes.CODES - 1 - SPLIT_LSB) * code_time
-    end = period[-1][0]
-    margin = MARGIN_LSB * code_time
-    return [piece(condition, period, SETTLE, peak, margin=margin),
-            piece(condition, period, peak, split, margin=margin),
-            piece(condition, period, split, trough, PREROLL_LSB * code_time, margin),
-            piece(condition, period, trough, end)]
+    return [piece(condition, period, SETTLE, split, margin=MARGIN_LSB * code_time),
+            piece(condition, period, split, period[-1][0], PREROLL_LSB * code_time)]
 
 
 class _Either:
@@ -475,7 +470,7 @@ def _transition(up, down, code):
     return 0.5 * (up[code] + down[code])
 
 
-STEP_RUNS = (slice(0, 7), slice(6, 13), slice(12, 19), slice(18, 20))  # STEP_LEVELS side by side, each from an end of the range
+STEP_RUNS = (slice(0, 13), slice(12, 20))  # STEP_LEVELS side by side, each from an end of the range
 
 
 @dataclasses.dataclass

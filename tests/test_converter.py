@@ -262,22 +262,24 @@ def test_period_pieces_cover_the_period_once_with_its_own_source():
     period, (peak, trough) = converter.triangle_points(CONDITION)
     pieces = converter.period_pieces(CONDITION)
     code_time = 2.5e-6 / 64
-    assert [part.start + part.offset for part in pieces] == pytest.approx([converter.SETTLE, peak, peak + 34.5 * code_time, trough])
-    assert [part.end + part.offset for part in pieces] == pytest.approx([peak, peak + 34.5 * code_time, trough, period[-1][0]])
-    assert [part.start - part.moving for part in pieces] == pytest.approx([0, 0, 3 * code_time, 0], abs=1e-15)
-    assert [part.moving for part in pieces] == [converter.SETTLE] + [converter.WAKE_SETTLE] * 3
-    for part in pieces:
+    split = peak + 34.5 * code_time
+    assert [part.start + part.offset for part in pieces] == pytest.approx([converter.SETTLE, split])
+    assert [part.end + part.offset for part in pieces] == pytest.approx([split, period[-1][0]])
+    assert [part.start - part.moving for part in pieces] == pytest.approx([0, 3 * code_time], abs=1e-15)
+    assert [part.moving for part in pieces] == [converter.SETTLE, converter.WAKE_SETTLE]
+    for part, turn in zip(pieces, (peak, trough)):
         assert part.points[0] == (0, LOW)
-        for moment in np.linspace(part.moving, part.points[-1][0], 41):
+        for moment in np.linspace(part.moving, part.points[-1][0], 81):
             assert converter.source_at(part.points, moment) == pytest.approx(converter.source_at(period, moment + part.offset), abs=1e-9)
-        assert part.points[-1][0] < part.moving + 3 * code_time + 1.4e-6
-        rises = converter.source_at(period, part.start + part.offset + 1e-9) > converter.source_at(period, part.start + part.offset)
-        assert converter.shape(part.points, part.moving)[1] == rises
-    assert [part.delays_from for part in pieces] == [0.0] + [part.start for part in pieces[1:]]
+        assert part.points[-1][0] < part.moving + 3 * code_time + 2.7e-6
+        turns, rising = converter.shape(part.points, part.moving)
+        assert [moment + part.offset for moment in turns] == pytest.approx([turn])
+        assert rising == (part is pieces[0])
+    assert [part.delays_from for part in pieces] == [0.0, pieces[1].start]
     assert [level for _, level in pieces[0].points[:5]] == pytest.approx([level for _, level in period[:5]])
     assert [moment for moment, _ in pieces[0].points[:5]] == pytest.approx([moment for moment, _ in period[:5]])
     assert pieces[-1].points[-1][0] + pieces[-1].offset == pytest.approx(period[-1][0])
-    assert pieces[1].points[-1][0] - pieces[1].end == pytest.approx(code_time)
+    assert pieces[0].points[-1][0] - pieces[0].end == pytest.approx(code_time)
 
 
 def test_later_pieces_wake_every_delay_line_before_they_move():
@@ -337,14 +339,13 @@ def test_a_piece_that_halts_ends_the_others(tmp_path, monkeypatch):
     def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
         if name.endswith("_1"):
             report(1e-6)
-        if name.endswith("_2"):
-            halted_once.set()
-            return "time", "vectors", True
-        for _ in range(500):
-            if cancel.is_set():
-                raise converter.ngspice.Cancelled(name)
-            threading.Event().wait(0.01)
-        raise AssertionError("a piece ran on after another halted")
+            for _ in range(500):
+                if cancel.is_set():
+                    raise converter.ngspice.Cancelled(name)
+                threading.Event().wait(0.01)
+            raise AssertionError("a piece ran on after another halted")
+        halted_once.set()
+        return "time", "vectors", True
 
     monkeypatch.setattr(converter, "simulate", simulate)
     monkeypatch.setattr(converter, "measure_piece", fake_part)
@@ -367,7 +368,7 @@ def test_later_pieces_wait_for_the_first_to_pass_the_carry_to_32(tmp_path, monke
                 return "time", "vectors", True
             report(screen + 1e-9)
             for _ in range(500):
-                if len(started) == 4:
+                if len(started) == 2:
                     break
                 threading.Event().wait(0.01)
         return "time", "vectors", False
@@ -377,7 +378,7 @@ def test_later_pieces_wait_for_the_first_to_pass_the_carry_to_32(tmp_path, monke
     monkeypatch.setattr(converter, "measure_piece", fake_part)
     result = converter.triangle(CONDITION, tmp_path, 2)
     assert result.halted == halts
-    assert sorted(started) == (["1"] if halts else ["1", "2", "3", "4"])
+    assert sorted(started) == (["1"] if halts else ["1", "2"])
 
 
 def test_a_cancelled_search_run_stops_every_piece(tmp_path, monkeypatch):
@@ -396,7 +397,7 @@ def test_a_cancelled_search_run_stops_every_piece(tmp_path, monkeypatch):
 
 def test_a_period_without_an_early_stop_runs_every_piece_at_once(tmp_path, monkeypatch):
     import threading
-    barrier = threading.Barrier(4, timeout=5)
+    barrier = threading.Barrier(2, timeout=5)
 
     def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
         assert stop is None
@@ -440,5 +441,5 @@ def test_steps_keep_the_order_of_the_step_set(tmp_path, monkeypatch):
     monkeypatch.setattr(converter, "measure_steps", measure_steps)
     result = converter.steps(CONDITION, tmp_path, 4, levels)
     assert result.moves == list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
-    assert result.settle_ns == [10.0] * 6 + [20.0] * 6 + [30.0] * 6 + [40.0]
-    assert (result.outside, result.outside_ns, result.rising_outside_ns) == (10, 4.0, 5.0)
+    assert result.settle_ns == [10.0] * 12 + [20.0] * 7
+    assert (result.outside, result.outside_ns, result.rising_outside_ns) == (3, 2.0, 5.0)

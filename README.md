@@ -97,7 +97,7 @@ slice was drawn.
 | false_codes | at most 0.5 ns | 0.12 (tt); the other corners not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
 | cleanup_delay | at least 1.2 | 1.43 (tt), the trim judged on D alone; the other corners not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
 | step_settle | at most 80 ns | ss_hot and ss_cold not run to the end on the present hold; 67.0 (tt) | trimmed | not measured (pending) |
-| supply_current | at most 750 uA | 578 (tt) | trimmed | met |
+| supply_current | at most 750 uA | 578 uA from VDD (VREF and IBIAS under Supply current in the datasheet) (tt) | trimmed | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
 | route_violations | 0 | 0 | flow | met |
@@ -267,7 +267,7 @@ need several hours, against the 30 minutes that CI aims at. Earlier whole runs: 
 | staircase | deck, whole converter, extracted slice | 16 code centres, 100 ns each; codes read at the end of each step |
 | ramp | deck, threshold-setting part, schematic comparators | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
 | hysteresis | deck, threshold-setting part, schematic comparators | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
-| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp |
+| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes) |
 | fast | deck, whole converter, extracted slice | 500 kHz triangle at trim code 4, the code that tt trims to (trim code 8 until commit daf263a) |
 | pd | deck, whole converter, extracted slice | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
