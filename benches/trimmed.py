@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rotac import converter  # noqa: E402
 from rotac.waves import MeasureError, figure  # noqa: E402
-from trim.trim import search  # noqa: E402
+from trim.trim import CODES, search  # noqa: E402
 
 PARAMETERS = ("vref", "ibias", "rsrc", "vinlo", "vinhi", "trimtemp", "trimvdd")
 SEARCH_WORKERS = 2
@@ -41,6 +42,53 @@ def print_triangle(label, result):
         print(f"  false code {interval.code} at {interval.start * 1e9:.1f} ns for {interval.duration * 1e9:.2f} ns", flush=True)
 
 
+class Ahead:
+    """The corner's runs of a code, started while the search still runs the code below it.
+
+    Once a code passes the carry to 32 on D at the trim condition it is most likely the first clean
+    code, so the period, the 1 us ramp and the kept window of the next code start at once. A code
+    that then fails drops the runs started for it.
+    """
+
+    def __init__(self, corner, trimming, folder):
+        self.corner, self.trimming, self.folder = corner, trimming, folder
+        self.pool = ThreadPoolExecutor(max_workers=3 * 4)
+        self.lock = threading.Lock()
+        self.runs = {}
+
+    def start(self, code):
+        code = min(code, CODES[-1])
+        with self.lock:
+            if code in self.runs:
+                return self.runs[code][1]
+            cancel = threading.Event()
+            points, _ = converter.triangle_points(self.trimming)
+            futures = {"corner": self.pool.submit(converter.triangle, self.corner, self.folder / "corner", code, False, cancel),
+                       "ramp": self.pool.submit(converter.ramp, self.corner, self.folder / "ramp", code, cancel),
+                       "kept": self.pool.submit(converter.triangle, self.trimming, self.folder / "kept", code, False, cancel,
+                                                converter.truncate(points, converter.SETTLE + KEPT_WINDOW))}
+            self.runs[code] = (cancel, futures)
+            return futures
+
+    def drop(self, code):
+        with self.lock:
+            cancel, _ = self.runs.pop(min(code, CODES[-1]), (None, None))
+        if cancel is not None:
+            cancel.set()
+
+    def take(self, code):
+        """The runs of the kept code; every other code's runs are stopped."""
+        futures = self.start(code)
+        for other in [other for other in list(self.runs) if other != code]:
+            self.drop(other)
+        return futures
+
+    def close(self):
+        for code in list(self.runs):
+            self.runs[code][0].set()
+        self.pool.shutdown(wait=True)
+
+
 def print_steps(steps):
     for (start, final), took in zip(steps.moves, steps.settle_ns):
         print(f"step {start} -> {final} LSB: {took:.1f} ns", flush=True)
@@ -53,33 +101,43 @@ def main():
 
     # search at the trim condition
     # Where the corner is the trim condition, the kept code's period there is the corner's own, so
-    # the search runs two codes at a time and keeps that run. Elsewhere it runs one code at a time.
+    # the search runs two codes at a time and keeps that run. Elsewhere it runs one code at a time,
+    # and the corner's runs of the next code start as soon as a code passes the carry to 32.
     workers = SEARCH_WORKERS if same else 1
-    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
-    outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
-                     report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
-    if outcome.kept is None:
-        raise MeasureError("no trim code runs clean on the triangle at the trim condition")
-    first = dict(outcome.tried)[outcome.first_clean]
-    figure("first_clean_code", outcome.first_clean)
-    figure("trim_code", outcome.kept)
-    figure("trim_interbit_ns", first.interbit_ns)
+    ahead = None if same else Ahead(corner, trimming, folder)
 
-    # hold the code at the corner: its period, the fast ramp, then the steps placed by its transitions
-    print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {outcome.kept}", flush=True)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        ramp = pool.submit(converter.ramp, corner, folder / "ramp", outcome.kept)
-        if same:
-            kept, result = outcome.kept_result, outcome.kept_result
-        else:
-            points, _ = converter.triangle_points(trimming)
-            kept = pool.submit(converter.triangle, trimming, folder / "kept", outcome.kept, False,
-                               points=converter.truncate(points, converter.SETTLE + KEPT_WINDOW))
-            result = converter.triangle(corner, folder / "corner", outcome.kept, early_stop=False)
-            kept = kept.result()
-        levels = converter.step_levels(corner, result.transitions_up, result.transitions_down)
-        steps = pool.submit(converter.steps, corner, folder / "steps", outcome.kept, levels).result()
-        ramp = ramp.result()
+    def run(code, cancel):
+        screened = None if same else (lambda: ahead.start(code + 1))
+        result = converter.triangle(trimming, folder / "search", code, cancel=cancel, screened=screened)
+        if ahead is not None and not result.clean:
+            ahead.drop(code + 1)
+        return result
+
+    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
+    try:
+        outcome = search(run, report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
+        if outcome.kept is None:
+            raise MeasureError("no trim code runs clean on the triangle at the trim condition")
+        first = dict(outcome.tried)[outcome.first_clean]
+        figure("first_clean_code", outcome.first_clean)
+        figure("trim_code", outcome.kept)
+        figure("trim_interbit_ns", first.interbit_ns)
+
+        # hold the code at the corner: its period, the fast ramp, then the steps placed by its transitions
+        print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {outcome.kept}", flush=True)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            if same:
+                ramp = pool.submit(converter.ramp, corner, folder / "ramp", outcome.kept)
+                kept, result = outcome.kept_result, outcome.kept_result
+            else:
+                runs = ahead.take(outcome.kept)
+                ramp, kept, result = runs["ramp"], runs["kept"].result(), runs["corner"].result()
+            levels = converter.step_levels(corner, result.transitions_up, result.transitions_down)
+            steps = converter.steps(corner, folder / "steps", outcome.kept, levels)
+            ramp = ramp.result()
+    finally:
+        if ahead is not None:
+            ahead.close()
     if kept.halted or kept.false_ns > converter.FALSE_LIMIT_NS:
         raise MeasureError(f"the kept code {outcome.kept} shows a false code at the trim condition")
     print(f"trim {outcome.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)

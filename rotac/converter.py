@@ -31,7 +31,7 @@ MARGIN_LSB = 1  # a piece runs one code past its window, so a false code that st
 WAKE_LSB = 42.5  # every Gray bit is high at code 42
 WAKE_STEP = 170e-9  # a later piece steps from WAKE_LSB to its own start here
 WAKE_SETTLE = 420e-9  # and starts moving here, once the falling delays have recovered from the wake's edges
-SCREEN_LSB = 4.5  # with an early stop the later pieces wait until the first has passed the carry to 32 by three codes
+SCREEN_LSB = 6.5  # with an early stop the later pieces wait until the first has passed the carry to 32 by five codes, by which a false code there has halted it
 FALSE_LIMIT_NS = 0.5
 PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is another transition
 
@@ -296,12 +296,13 @@ class _Either:
         return any(event.is_set() for event in self.events)
 
 
-def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None, report=None):
+def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None, report=None, screened=None):
     """The 200 kHz full-scale triangle through the whole converter at one trim code.
 
     A whole period runs as period_pieces side by side; given points run as one. With early_stop,
     a piece that shows a long false code halts and ends the others, and the later pieces start
-    only once the first has passed SCREEN_LSB, where a short delay shows first.
+    only once the first has passed SCREEN_LSB, where a short delay shows first. screened() is
+    called once the first piece has passed it without a halt.
     """
     saves = DIGITS + RAW + GRAY + DELAYED
     if points is not None:
@@ -312,12 +313,20 @@ def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None,
         return measure_triangle(time, vectors, condition.vdd, trim, halted, points)
 
     pieces = period_pieces(condition)
-    halt, opened = threading.Event(), threading.Event()
+    halt, opened, passed = threading.Event(), threading.Event(), threading.Lock()
     screen = pieces[0].start + SCREEN_LSB * 0.5 / TRIANGLE_HZ / codes.CODES
+
+    def open_screen():
+        with passed:
+            if opened.is_set():
+                return
+            opened.set()
+        if screened is not None and not halt.is_set() and not (cancel is not None and cancel.is_set()):
+            screened()
 
     def watch(reached):
         if reached >= screen:
-            opened.set()
+            open_screen()
         if report is not None:
             report(reached)
 
@@ -345,7 +354,7 @@ def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None,
             raise
         finally:
             if index == 0:
-                opened.set()
+                open_screen()
         return measure_piece(time, vectors, condition.vdd, halted, part)
 
     with ThreadPoolExecutor(max_workers=len(pieces)) as pool:

@@ -361,7 +361,7 @@ def test_later_pieces_wait_for_the_first_to_pass_the_carry_to_32(tmp_path, monke
         started.append(name[-1])
         if name.endswith("_1"):
             assert every <= 5.0
-            screen = converter.SETTLE + 4.5 * 2.5e-6 / 64
+            screen = converter.SETTLE + 6.5 * 2.5e-6 / 64
             report(screen - 1e-9)
             assert started == ["1"]
             if halts:
@@ -374,11 +374,13 @@ def test_later_pieces_wait_for_the_first_to_pass_the_carry_to_32(tmp_path, monke
         return "time", "vectors", False
 
     import threading
+    screened = []
     monkeypatch.setattr(converter, "simulate", simulate)
     monkeypatch.setattr(converter, "measure_piece", fake_part)
-    result = converter.triangle(CONDITION, tmp_path, 2)
+    result = converter.triangle(CONDITION, tmp_path, 2, screened=lambda: screened.append(len(started)))
     assert result.halted == halts
     assert sorted(started) == (["1"] if halts else ["1", "2"])
+    assert screened == ([] if halts else [1])
 
 
 def test_a_cancelled_search_run_stops_every_piece(tmp_path, monkeypatch):

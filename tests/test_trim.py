@@ -159,3 +159,44 @@ def test_corner_figures_name_the_supply_current_and_ratio(capsys):
     assert printed["idd_ua"] == 600.0
     assert printed["delay_ratio"] == pytest.approx(13.5 / 9.5, rel=1e-5)
     assert printed["interbit_ns"] == 9.5
+
+
+def test_the_corner_runs_start_once_a_code_and_the_kept_code_stops_the_others(tmp_path, monkeypatch):
+    import threading
+    import benches.trimmed as trimmed
+    from rotac import converter
+
+    started, stopped = [], []
+
+    def blocking(kind):
+        def run(condition, folder, code, *args, **kwargs):
+            cancel = kwargs.get("cancel") if "cancel" in kwargs else next(arg for arg in args if isinstance(arg, threading.Event))
+            started.append((kind, code))
+            for _ in range(500):
+                if cancel.is_set():
+                    stopped.append((kind, code))
+                    raise converter.ngspice.Cancelled(kind)
+                if (kind, code) in finished:
+                    return (kind, code)
+                threading.Event().wait(0.01)
+            raise AssertionError("a run was neither finished nor stopped")
+        return run
+
+    finished = set()
+    monkeypatch.setattr(converter, "triangle", blocking("triangle"))
+    monkeypatch.setattr(converter, "ramp", blocking("ramp"))
+    params = {"vinlo": 0.1, "vinhi": 0.9}
+    condition = converter.Condition("header", "netlist", 1.08, 125.0, params)
+    ahead = trimmed.Ahead(condition, condition, tmp_path)
+    first = ahead.start(4)
+    assert ahead.start(4) is first
+    ahead.start(5)
+    ahead.start(16)
+    finished.update({("triangle", 4), ("ramp", 4)})
+    runs = ahead.take(4)
+    assert runs is first
+    assert runs["corner"].result() == ("triangle", 4) and runs["ramp"].result() == ("ramp", 4)
+    assert runs["kept"].result() == ("triangle", 4)
+    ahead.close()
+    assert sorted({code for _, code in stopped}) == [5, 15]
+    assert sorted(started) == sorted([(kind, code) for code in (4, 5, 15) for kind in ("triangle", "ramp", "triangle")])
