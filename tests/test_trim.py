@@ -109,12 +109,14 @@ def test_every_run_starts_at_the_shorter_step():
     corner, trimming = trimmed.conditions(environment)
     assert (corner.step, corner.vdd, corner.temp) == ("0.1n", 1.32, -40.0)
     assert (trimming.step, trimming.vdd, trimming.temp) == ("0.1n", 1.2, 27.0)
+    assert (corner.later_step, trimming.later_step) == ("0.05n", "")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
+    assert corner.later_step == ""
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
