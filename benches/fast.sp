@@ -8,6 +8,9 @@ ROTAC 500 kHz triangle
 vsource vsource 0 pwl(0 {vinlo} 100n {vinlo} 1100n {vinhi} 2100n {vinlo})
 vpd pd_level 0 0
 
+* the sparse solver for larger circuits: the same figures for about a quarter less CPU time
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

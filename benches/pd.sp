@@ -13,6 +13,9 @@ vsource vsource 0 pwl(0 {vinlo} 10n {vinlo} 11n {vinlo+21.5*lsb} 200n {vinlo+21.
 * power-down held 1 us, released at code 2; then 140 ns, released at code 21
 vpd pd_level 0 pwl(0 0 120n 0 121n {vdd} 1120n {vdd} 1121n 0 1480n 0 1481n {vdd} 1620n {vdd} 1621n 0)
 
+* the sparse solver for larger circuits: the same figures for about a quarter less CPU time
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,6 +17,9 @@ vsource vsource 0 pwl(0 {vinlo+(c0+0.5)*lsb}
 + 1500n {vinlo+(c14+0.5)*lsb} 1501n {vinlo+(c15+0.5)*lsb})
 vpd pd_level 0 0
 
+* the sparse solver for larger circuits: the same figures for about a quarter less CPU time
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

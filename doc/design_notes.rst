@@ -798,7 +798,12 @@ CI ran past its two hours
    landing allows. Each slow and fast corner ran its trim search, then its whole 5.3 us period,
    then the step set, one after the other. The trimmed bench now runs each period and the step
    set as two pieces side by side (``rotac/converter.py``), and in the search the second piece
-   starts only once the first has passed the carry to 32.
+   starts only once the first has passed the carry to 32. Away from the trim condition the
+   corner's runs of the next code start as soon as a search code passes that carry, because a
+   code that passes it is nearly always the first clean code.
+   The staircase, pd and fast decks run with KLU too. On ``signoff sim`` of those benches at every
+   corner they read the same codes, wake-up times and currents as with the default solver to four
+   digits or better. The model bench keeps the default solver, because KLU does not run .noise.
    The first pieces did not read the whole period's cleanup delay. A delay line's first edge after
    the operating point takes about 15 ns at code 4 and tt, against 10.9 (rising) and 13.6 ns
    (falling) later, and the falling delays after it come back over some 300 ns. A piece that
@@ -840,6 +845,10 @@ A run stopped by "timestep too small" at ff_cold
    (trim 8, "trouble with node vref") and ran through at 0.1 ns, and the sign-off gave no value at
    ss_cold (trimmed bench at commit 8a4818b, `signoff sim`), so the runs of both cold corners now
    start at 0.1 ns.
+   With the period in two pieces and the KLU solver, the later piece of the ff_cold period (trim 5)
+   stopped at 1.70 us at 0.1 ns, again with trouble at node vref (whole CI run of commit 97c3cc3),
+   while every other trimmed run of that CI ran through. That piece now starts at 0.05 ns, the
+   deck of the repeat.
 
 The pd bench stopped at ff_cold
    With the comparator's power-down clamps, the pd bench at ff_cold stopped with a time step too
