@@ -142,27 +142,29 @@ are from the whole converter with the extracted slice at tt and trim code 4.
    the input's path, the longest for 15.16 ns, and the longest code held under 1 ns lasted 0.27 ns.
 
 Time from each step to the settled code, from the trimmed bench's step set at tt in the CI run
-of c941e16 (trim code 4, extracted slice). Two steps showed a code off the input's path, 0 to
-30.75 LSB (31 for 11.5 ns) and 63 to 33.25 LSB (32 for 12.0 ns):
+of 97c3cc3 (trim code 4, extracted slice). Two steps showed a code off the input's path, 0 to
+30.75 LSB (31 for 11.4 ns) and 63 to 33.25 LSB (32 for 12.0 ns):
 
 ============== ============= ============== =============
 Step (LSB)     Settled after Step (LSB)     Settled after
 ============== ============= ============== =============
-0 to 21.25     62.8 ns       21.25 to 0     22.5 ns
-0 to 30.75     32.7 ns       30.75 to 0     23.6 ns
-0 to 30.5      30.6 ns       30.5 to 0      23.6 ns
-0 to 33.25     44.0 ns       33.25 to 0     21.6 ns
-0 to 42.75     65.0 ns       42.75 to 63    22.5 ns
-63 to 21.25    67.0 ns       21.25 to 63    22.5 ns
-63 to 30.75    45.3 ns       30.75 to 63    21.5 ns
-63 to 33.25    33.4 ns       33.25 to 63    23.4 ns
-63 to 0        23.7 ns       0 to 63        21.3 ns
+0 to 21.25     63.0 ns       21.25 to 0     22.6 ns
+0 to 30.75     32.8 ns       30.75 to 0     23.8 ns
+0 to 30.5      30.6 ns       30.5 to 0      23.8 ns
+0 to 33.25     44.3 ns       33.25 to 0     21.6 ns
+0 to 42.75     65.2 ns       42.75 to 63    22.5 ns
+63 to 21.25    67.2 ns       21.25 to 63    22.6 ns
+63 to 30.75    45.6 ns       30.75 to 63    21.6 ns
+63 to 33.25    33.6 ns       33.25 to 63    23.5 ns
+63 to 0        23.8 ns       0 to 63        21.4 ns
 ============== ============= ============== =============
 
 A level of 30.5 LSB is the centre of code 30, half-way between the transitions that the run's
-triangle found. The step set at the other corners was not run to the end on the present hold. In
-scratch runs at ss_hot (trim 4) the step from code 0 to the centre of code 30 settled 36.2 ns after
-the step with no code off its path.
+triangle found. In the same run the slowest step took 80.7 ns at ss_hot, 80.9 ns at ss_cold (both
+0 to 42.75 LSB) and 60.1 ns at ff_cold (63 to 21.25 LSB). The step from 0 to the centre of code 30
+settled after 36.0, 43.3 and 28.9 ns there with no code off its path. At ss_cold no step showed a
+code off its path. At ss_hot 63 to 33.25, 0 to 30.75 and 0 to 42.75 LSB showed 32, 31 and 43 for
+15.5, 14.9 and 12.5 ns, and at ff_cold 0 to 30.75 LSB showed 31 for 13.0 ns.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -227,16 +229,16 @@ lets through reaches D and the search sees it.
 The project starts the search's triangle just below the carry to code 32 (code 30 rising), where
 a code that is too short shows its false code within about 100 ns.
 
-Codes kept, trimmed bench in the CI run of c941e16, whole converter with the extracted slice. The
-search ran to the end at every process; only tt then ran at its corner:
+Codes kept, trimmed bench in the CI run of 97c3cc3, whole converter with the extracted slice (at
+ff_cold as the bench printed it after a repeat at a shorter step, which the sign-off did not take):
 
 ======= ======= ================ ========= ============================= ===================== ============================
 Corner  Process First clean code Kept code Delay ratio at trim condition Delay ratio at corner Largest inter-bit delay (ns)
 ======= ======= ================ ========= ============================= ===================== ============================
 tt      tt      3                4         1.43                          1.43                  9.5
-ss_hot  ss      3                4         not run                       not run               not run
-ss_cold ss      3                4         not run                       not run               not run
-ff_cold ff      4                5         not run                       not run               not run
+ss_hot  ss      3                4         1.45                          1.23                  12.0
+ss_cold ss      3                4         1.45                          1.75                  11.3
+ff_cold ff      4                5         1.76                          1.89                  8.0
 ======= ======= ================ ========= ============================= ===================== ============================
 
 The delay ratio is the kept code's cleanup delay divided by the largest inter-bit delay on the
@@ -299,8 +301,9 @@ whole-converter benches (staircase, trimmed, fast, pd) simulate the extracted sl
 positions with the networks, bias tree, hold and decoder from their schematics. The
 threshold-setting benches (ramp, hysteresis) hold the schematic comparators and cleanup gates.
 
-Binding rows, CI run of c941e16 unless stated (its trimmed bench reached its time-out at ss_hot,
-ss_cold and ff_cold, so those corners have no trimmed figures on the present hold):
+Binding rows, CI run of 97c3cc3, whose other benches read the same figures as the CI run of
+c941e16. At ff_cold the trimmed figures are those that the bench printed after a repeat at a
+shorter step, which the sign-off did not take:
 
 .. list-table::
    :header-rows: 1
@@ -343,24 +346,24 @@ ss_cold and ff_cold, so those corners have no trimmed figures on the present hol
      - met
    * - triangle_codes
      - every code on the 200 kHz triangle after trim, every corner
-     - 0 missing at tt; the other corners not run to the end on the present hold
+     - 0 missing at every corner
      - trimmed, extracted slice
-     - met at tt
+     - met
    * - false_codes
      - no false code over 0.5 ns on that triangle, every corner
-     - longest 0.12 ns at tt; the other corners not run to the end on the present hold
+     - longest 0.11 (tt), 0.16 (ss_hot), 0.15 (ss_cold), 0.07 ns (ff_cold)
      - trimmed, extracted slice
-     - met at tt
+     - met
    * - cleanup_delay
      - trimmed delay at least 1.2 times the largest inter-bit delay, every corner
-     - 1.43 at tt, trimmed on D alone; the other corners not run to the end on the present hold
+     - 1.43 (tt), 1.23 (ss_hot), 1.75 (ss_cold), 1.89 (ff_cold), trimmed on D alone
      - trimmed, extracted slice
-     - met at tt
+     - met at tt, ss_hot, ss_cold and ff_cold; not met at typical transistors, 1.08 V and 125 C
    * - step_settle
      - settled code within 80 ns of a step after trim, slow corners
-     - ss_hot and ss_cold not run to the end on the present hold (67.0 ns at tt); the schematic slice reached 75.8 and 77.9 ns
+     - 80.7 (ss_hot) and 80.9 ns (ss_cold), 0 to 42.75 LSB (67.2 ns at tt); the schematic slice reached 75.8 and 77.9 ns
      - trimmed, extracted slice
-     - not measured
+     - not met
    * - supply_current
      - at most 750 uA at tt, 1.2 V, on the 200 kHz triangle
      - 578 uA from VDD (VREF and IBIAS under Supply current); 599 uA with the schematic slice
@@ -400,7 +403,7 @@ Stretch rows, printed and never gating, CI run of c941e16:
      - not met
 
 The project's own rows, held beside the specification's in ``signoff/rotac.toml``, CI run of
-c941e16, extracted slice:
+97c3cc3 (ff_cold as above), except pd_release_path from the CI run of c941e16, extracted slice:
 
 .. list-table::
    :header-rows: 1
@@ -412,23 +415,23 @@ c941e16, extracted slice:
      - Status
    * - step_out_of_path
      - no code off the input's path held over 0.5 ns on the step set
-     - 12.0 ns at tt; the other corners not run to the end on the present hold
-     - not met at tt
+     - 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 13.0 ns (ff_cold)
+     - not met
    * - ramp_1us_update
      - a new code at least every 100 ns on a 1 us full-scale ramp
-     - 48.4 ns at tt; the other corners not run to the end on the present hold
-     - met at tt
+     - 48.5 (tt), 64.6 (ss_hot), 72.6 (ss_cold), 47.3 ns (ff_cold)
+     - met
    * - ramp_1us_path
      - no code off the path held over 0.5 ns on that ramp
-     - 0.10 ns at tt; the other corners not run to the end on the present hold
-     - met at tt
+     - 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.06 ns (ff_cold)
+     - met
    * - pd_release_path
      - no code off the path held over 0.5 ns after power-down is released
      - 0.002 (tt), 0.002 (ss_hot), 0.001 (ss_cold), 0.0006 ns (ff_cold)
      - met
 
 Because of step_out_of_path, a step that ends just past a carry can leave the code next to the
-final one on D before the final code appears: at tt, 0 to 30.75 LSB shows 31 for 11.5 ns and 63 to
+final one on D before the final code appears: at tt, 0 to 30.75 LSB shows 31 for 11.4 ns and 63 to
 33.25 LSB shows 32 for 12.0 ns. A capture through the control logic, which needs two
 agreeing samples 20 ns apart, can still take that neighbouring code.
 
@@ -491,7 +494,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - comparator_speed
      - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, comparator and comparator_dc benches on the sources of 74e2da1, ``make comparator-samples`` on those of 4350b72)
    * - delay_tracking
-     - the delay ratio fell from 1.45 at the trim condition to 1.22 at ss_hot (trimmed bench, extracted slice, CI run of 3a6f895, with the hold before c941e16; not run to the end on the present hold)
+     - the delay ratio falls from 1.45 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice, CI run of 97c3cc3)
    * - network_overshoot
      - the network nodes overshoot by 2.2 to 19.7 mV after a carry (schematic, ``make blocks`` on the sources of 4350b72)
    * - end_transitions
@@ -499,7 +502,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter misses cleanup_delay at typical transistors, 1.08 V and 125 C, and has not been run at the other crossings
    * - ci_time
-     - the whole CI took 10.03 CPU hours and 111 minutes on 8 cores and stopped at the trimmed bench's time-out (CI run of c941e16), against 4 CPU hours and 30 minutes
+     - the whole CI took 11.89 CPU hours and 132 minutes on 8 cores (CI run of 97c3cc3, with a repeat at ff_cold and partly shared with other runs), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------
@@ -557,6 +560,10 @@ Sources of the figures
 =================================== ========================================================================================
 Run                                 What it is
 =================================== ========================================================================================
+CI run of 97c3cc3                   the whole ``.ci/run`` in a clean clone of commit 97c3cc3 (``signoff run`` of
+                                    ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
+                                    ended ``SIGNOFF FAIL``: at ff_cold a period piece was repeated at a shorter step,
+                                    so the sign-off took no trimmed figure there
 CI run of c941e16                   the whole ``.ci/run`` in a clean clone of commit c941e16 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
                                     ended ``SIGNOFF FAIL`` at the trimmed bench's time-out at ss_hot, ss_cold and

@@ -70,12 +70,13 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit c941e16 (`signoff run
-signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. It ended
-with `SIGNOFF FAIL`: the trimmed bench, every run of which now starts at a 0.1 ns step, reached
-its 90-minute time-out at ss_hot, ss_cold and ff_cold, so those corners have no trimmed figures
-on the present hold yet. The time-out is now 150 minutes (commit ed36ef3). The other benches ran
-to the end on the same circuits. None of this is a sign-off. The whole-converter benches
+The converter rows come from the whole `.ci/run` in a clean clone of commit 97c3cc3 (`signoff run
+signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below, on the
+same circuits as today. It ended with `SIGNOFF FAIL`: at ff_cold the later piece of the trimmed
+bench's period stopped with a time step too small and was repeated at 0.05 ns, so the sign-off
+took no trimmed figure there (that piece now starts at 0.05 ns), and the rows step_settle and inl
+are not met. The ff_cold figures below are those that the bench printed after the repeat. The
+other benches' figures equal those of the CI run of c941e16. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
 networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
 holds the slice as "extracted by the project", and the sign-off lists every other cell as
@@ -93,10 +94,10 @@ slice was drawn.
 | inl | at most 1 LSB, 5 samples at tt | 1.13, 0.88, 1.23, 0.98 and 1.05 | ramp | not met (pending) |
 | hysteresis | 2 to 6 mV | 2.71 to 2.96 (tt), 2.53 to 2.75 (ss_hot), 2.72 to 2.94 (ss_cold), 2.68 to 2.98 (ff_cold) | hysteresis | met |
 | slice_hysteresis | 2 to 6 mV | 4.43 (tt), 4.63 (ss_hot), 2.94 (ss_cold), 4.16 (ff_cold) | slice (`signoff/slice.toml`) | met |
-| triangle_codes | 0 | 0 (tt); ss_hot, ss_cold and ff_cold not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
-| false_codes | at most 0.5 ns | 0.12 (tt); the other corners not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
-| cleanup_delay | at least 1.2 | 1.43 (tt), the trim judged on D alone; the other corners not run to the end on the present hold | trimmed | met at tt, not measured elsewhere |
-| step_settle | at most 80 ns | ss_hot and ss_cold not run to the end on the present hold; 67.0 (tt) | trimmed | not measured (pending) |
+| triangle_codes | 0 | 0 at every corner | trimmed | met |
+| false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.15 (ss_cold), 0.07 (ff_cold) | trimmed | met |
+| cleanup_delay | at least 1.2 | 1.43 (tt), 1.23 (ss_hot), 1.75 (ss_cold), 1.89 (ff_cold), the trim judged on D alone | trimmed | met at tt, ss_hot, ss_cold and ff_cold; not met at typical transistors, 1.08 V and 125 C |
+| step_settle | at most 80 ns | 80.7 (ss_hot), 80.9 (ss_cold); 67.2 (tt), 60.1 (ff_cold) | trimmed | not met (pending) |
 | supply_current | at most 750 uA | 578 uA from VDD (VREF and IBIAS under Supply current in the datasheet) (tt) | trimmed | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
@@ -104,16 +105,16 @@ slice was drawn.
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
 | power_down (stretch) | below 1 uA at 125 C | 2.89 (tt), 0.90 (ss_hot, ss_cold), 10.07 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns | fast | met, printed only |
+| triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns (CI run of c941e16; 0.096 ns with KLU, `signoff sim` of the fast bench on 5a5589c with the KLU decks); in the CI run of 97c3cc3 the deck had not finished after 30 minutes | fast | met, printed only |
 | model_delay | at most 25 % | 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 (ff_cold); the model against the threshold-setting part's transistors, schematic blocks | model | met |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 12.0 (tt); the other corners not run to the end on the present hold | not met at tt (pending) |
-| ramp_1us_update | at most 100 ns | 48.4 (tt); the other corners not run to the end on the present hold | met at tt, not measured elsewhere |
-| ramp_1us_path | at most 0.5 ns | 0.10 (tt); the other corners not run to the end on the present hold | met at tt, not measured elsewhere |
+| step_out_of_path | at most 0.5 ns | 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 13.0 (ff_cold) | not met (pending) |
+| ramp_1us_update | at most 100 ns | 48.5 (tt), 64.6 (ss_hot), 72.6 (ss_cold), 47.3 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
 | pd_release_path | at most 0.5 ns | 0.002 (tt), 0.002 (ss_hot), 0.001 (ss_cold), 0.0006 (ff_cold) | met |
 
 The rows that the extracted slice moved, in the CI run of commit daf263a against the schematic's
@@ -247,18 +248,23 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit c941e16 with an empty HOME, on 8 cores: 6635 s wall
-(1 h 50 min 35 s), 35890 s CPU user and 207 s system (36097 s, 10.03 CPU hours). For about an hour of
-its run it shared the cores with runs outside CI (a trimmed bench left running, the hold and model
-benches and the model's yield sweeps), whose CPU time is not in these figures but whose load
-stretched the wall time. It ended with `SIGNOFF FAIL` at the trimmed bench's 90-minute time-out
-(see Results), after `SIGNOFF PASS` for the slice, with every fault caught. The CPU time grew
-from the 5.67 hours of 3a6f895 because every trimmed run now starts at a 0.1 ns step. A run of
-the present commit had not finished when these figures were written. The trimmed bench sets the
-wall time, one serial trim search a corner before the corner's runs, so a 2-core machine would
-need several hours, against the 30 minutes that CI aims at. Earlier whole runs: 3a6f895 took
-4562 s wall and 20396 s CPU, 819f4a4 4138 s and 18508 s, daf263a 3377 s and 14156 s. The
-`ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit 97c3cc3 with an empty HOME and a copy of `shared/`
+beside it, on 8 cores: 7892 s wall (2 h 11 min 32 s), 42558 s CPU user and 247 s system (42806 s,
+11.89 CPU hours). It ended with `SIGNOFF FAIL` (see Results), after `SIGNOFF PASS` for the slice,
+with every fault caught (399 s). Two things stretched its wall time beyond what the present
+commit needs. At ff_cold the later piece of the period ran twice, at 0.1 ns until it stopped at
+1.70 us and again at 0.05 ns, and the step set waited for it. For its last 50 minutes the cores
+were shared with two sign-off runs outside CI (the trimmed bench at ff_cold, and the staircase,
+pd and fast decks with KLU), whose CPU time is not in these figures. Since that run the later
+piece at ff_cold starts at 0.05 ns, the corner's runs at ss_hot, ss_cold and ff_cold start while
+the search's clean code still runs, and the staircase, pd and fast decks run with KLU, which
+together take about 3,600 CPU s and the wait for each search's whole period off the run. The
+present commit has not been run as a whole CI. The trimmed bench sets the wall time. At ff_cold
+it waits on four codes that stop on D, one after the other, before the period of the first clean
+code. A 2-core machine would need about 5.5 hours, against the 4 CPU hours that CI may take and
+the 30 minutes it aims at. Earlier whole runs: c941e16 took 6635 s wall and 36097 s CPU and
+stopped at the trimmed bench's 90-minute time-out, 3a6f895 4562 s and 20396 s, 819f4a4 4138 s and
+18508 s, daf263a 3377 s and 14156 s. The `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
@@ -267,7 +273,7 @@ need several hours, against the 30 minutes that CI aims at. Earlier whole runs: 
 | staircase | deck, whole converter, extracted slice | 16 code centres, 100 ns each; codes read at the end of each step |
 | ramp | deck, threshold-setting part, schematic comparators | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
 | hysteresis | deck, threshold-setting part, schematic comparators | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
-| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes) |
+| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes). Away from the trim condition the corner's runs of the next code start as soon as a search code passes the carry to 32, and stop if that code fails later |
 | fast | deck, whole converter, extracted slice | 500 kHz triangle at trim code 4, the code that tt trims to (trim code 8 until commit daf263a) |
 | pd | deck, whole converter, extracted slice | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
