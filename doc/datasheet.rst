@@ -303,7 +303,8 @@ threshold-setting benches (ramp, hysteresis) hold the schematic comparators and 
 
 Binding rows, CI run of 97c3cc3, whose other benches read the same figures as the CI run of
 c941e16. At ff_cold the trimmed figures are those that the bench printed after a repeat at a
-shorter step, which the sign-off did not take:
+shorter step, which the sign-off did not take; ``signoff sim`` of the trimmed bench at ff_cold on
+5a5589c, which starts that piece at the shorter step, took the same values without a stop:
 
 .. list-table::
    :header-rows: 1

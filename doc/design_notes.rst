@@ -818,6 +818,7 @@ CI ran past its two hours
    piece now waits 250 ns. The two pieces of the present bench read 13.594 ns, 9.495 ns and
    0.112 ns at tt and trim 4, with every transition within 3 uV (a scratch run of the period
    alone on the sources of the commit that made them two), in 1,230 s wall.
+
 Step levels placed by a false code
    The step levels came from the first time the raw code reached each code, and the period starts
    with a step to code 30, so every transition below 31 was read at that step, and the lower bit

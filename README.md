@@ -75,8 +75,10 @@ signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time 
 same circuits as today. It ended with `SIGNOFF FAIL`: at ff_cold the later piece of the trimmed
 bench's period stopped with a time step too small and was repeated at 0.05 ns, so the sign-off
 took no trimmed figure there (that piece now starts at 0.05 ns), and the rows step_settle and inl
-are not met. The ff_cold figures below are those that the bench printed after the repeat. The
-other benches' figures equal those of the CI run of c941e16. None of this is a sign-off. The whole-converter benches
+are not met. The ff_cold figures below are those that the bench printed after the repeat, and
+the same values that `signoff sim signoff/rotac.toml trimmed --corner ff_cold` on commit 5a5589c,
+which starts that piece at 0.05 ns, took without a stop. The other benches' figures equal those of
+the CI run of c941e16. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
 networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
 holds the slice as "extracted by the project", and the sign-off lists every other cell as
