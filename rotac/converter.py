@@ -238,6 +238,13 @@ def truncate(points, end):
     return kept + [(end, source_at(points, end))]
 
 
+def wake_head(condition, level):
+    """The start of a later run: from the low end to WAKE_LSB, where every delay line sees an
+    edge, and at WAKE_STEP to level."""
+    low, wake = condition.params["vinlo"], condition.level(WAKE_LSB)
+    return [(0, low), (20e-9, low), (20e-9 + EDGE, wake), (WAKE_STEP, wake), (WAKE_STEP + EDGE, level)]
+
+
 @dataclasses.dataclass
 class Piece:
     """One run of a triangle period: its source, and the window it answers for, in run time."""
@@ -264,9 +271,7 @@ def piece(condition, period, first, last, preroll=0.0, margin=0.0):
     if first == SETTLE:
         moving, head = SETTLE, [(0, low), (20e-9, low), (20e-9 + EDGE, level), (SETTLE, level)]
     else:
-        wake = condition.level(WAKE_LSB)
-        moving, head = WAKE_SETTLE, [(0, low), (20e-9, low), (20e-9 + EDGE, wake), (WAKE_STEP, wake),
-                                     (WAKE_STEP + EDGE, level), (WAKE_SETTLE, level)]
+        moving, head = WAKE_SETTLE, wake_head(condition, level) + [(WAKE_SETTLE, level)]
     offset = begin - moving
     points = head + [(moment - offset, value) for moment, value in period if begin < moment < finish]
     points.append((finish - offset, source_at(period, finish)))
@@ -504,9 +509,7 @@ def step_points(condition, levels, sequence=STEP_LEVELS, rising=True, wake=False
     low, first = condition.params["vinlo"], levels[sequence[0]]
     points, moment, expected = [(0, low), (20e-9, low), (20e-9 + EDGE, first)], SETTLE, []
     if wake:
-        level = condition.level(WAKE_LSB)
-        points = [(0, low), (20e-9, low), (20e-9 + EDGE, level), (WAKE_STEP, level), (WAKE_STEP + EDGE, first)]
-        moment = WAKE_SETTLE
+        points, moment = wake_head(condition, first), WAKE_SETTLE
     for start, final in zip(sequence[:-1], sequence[1:]):
         points += [(moment, levels[start]), (moment + EDGE, levels[final])]
         expected.append((moment, start, final))
