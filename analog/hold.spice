@@ -123,8 +123,12 @@ xescapen3 escape clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * agreement that has lasted as long as the agreed copy's delay sets started, which keeps the node
 * charging through a late decision and is reset only once the hold has fallen. The agreements
 * between ripple stages, a few tenths of a nanosecond, end before the copy rises and do not count.
+* The copy is held low while the hold is low, so the agreement of the rest before a step cannot
+* count for a ripple stage's agreement just after the hold rises.
 xagreedbp agreedb agree vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
-xagreedbn agreedb agree vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
+xagreedbh agreedb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ resets the copy while the hold is low
+xagreedbn agreedb agree agreedbm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
+xagreedbg agreedbm hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with the slow device, small against it
 xagreedp agreed agreedb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
 xagreedn agreed agreedb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, slow copy of agree
 xcagreedb agreedb vss cparasitic c=5f

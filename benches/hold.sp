@@ -36,8 +36,10 @@ xgd0 gd0 gd0_level vbench 0 sg13g2_buf_1
 
 * single events up to 1000 ns
 * 100 and 200 ns: a lone edge of G0, its copy 5 ns later.
-* 300 ns: the step from code 0 to 30.75, which passes 31. Glitches on G1 to G3 by 5.6 ns, G4
-* settles at 305.6 ns and its copy follows 12 ns later, the last stage turns G0 at 318.8 ns.
+* 300 ns: the step from code 0 to 30.75, which passes 31. G0 glitches for 0.5 ns and every bit
+* agrees for 0.2 ns, as between the first ripple stages once the hold has risen, then glitches on
+* G1 to G3 by 5.6 ns, G4 settles at 305.6 ns and its copy follows 12 ns later, the last stage turns
+* G0 at 318.8 ns.
 * 400 to 493 ns: codes of the 200 kHz triangle every 31 ns, each copy 24 ns later.
 * 560 to 600 ns: power-down while G3 differs from its copy, then the wake-up timer runs.
 * 880 ns: G5 differs from its copy for 110 ns, so only the release limit lets the latches follow.
@@ -45,8 +47,8 @@ vg5_steps g5_steps 0 pwl(0 0 880n 0 880.1n {vdd} 994n {vdd} 994.1n 0)
 vg4_steps g4_steps 0 pwl(0 0 305.6n 0 305.7n {vdd} 360n {vdd} 360.1n 0)
 vg3_steps g3_steps 0 pwl(0 0 303n 0 303.1n {vdd} 305.6n {vdd} 305.7n 0 570n 0 570.1n {vdd} 700n {vdd} 700.1n 0)
 vg2_steps g2_steps 0 pwl(0 0 301.5n 0 301.6n {vdd} 303n {vdd} 303.1n 0 493n 0 493.1n {vdd} 540n {vdd} 540.1n 0)
-vg1_steps g1_steps 0 pwl(0 0 300n 0 300.1n {vdd} 301.5n {vdd} 301.6n 0 431n 0 431.1n {vdd} 540n {vdd} 540.1n 0)
-vg0_steps g0_steps 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 318.8n 0 318.9n {vdd} 360n {vdd} 360.1n 0
+vg1_steps g1_steps 0 pwl(0 0 300.7n 0 300.8n {vdd} 301.5n {vdd} 301.6n 0 431n 0 431.1n {vdd} 540n {vdd} 540.1n 0)
+vg0_steps g0_steps 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 300.5n {vdd} 300.6n 0 318.8n 0 318.9n {vdd} 360n {vdd} 360.1n 0
 + 400n 0 400.1n {vdd} 462n {vdd} 462.1n 0)
 vgd5_steps gd5_steps 0 pwl(0 0 990n 0 990.1n {vdd} 999n {vdd} 999.1n 0)
 vgd4_steps gd4_steps 0 pwl(0 0 317.6n 0 317.7n {vdd} 372n {vdd} 372.1n 0)
