@@ -481,6 +481,57 @@ The hold released on agreement showed a step's last decision
    fell from 46.0, 49.3, 12.7 and 38.4 % to 28.8, 30.7, 5.8 and 29.4 % at tt, ss_hot, ss_cold and
    ff_cold (``doc/model.rst``).
 
+The quiet time ran out during a step's ripple
+   At ff_cold the step from 0 to 30.75 still showed 31 for 13.0 ns (CI run of 97c3cc3), where the
+   26 kOhm quiet time had shown none. The slow copy of agree kept the agreement of the rest before
+   the step for 0.6 ns after agree fell, and the hold had risen by then, so an agreement of 0.1 ns
+   between the first ripple stages set started 0.7 ns after the first Gray edge. The quiet time then
+   ran during the ripple, and when every bit agreed 15 ns later the hold fell at once, before bit 0
+   decided (a scratch step run with the hold's nodes saved, not committed, at trim 5).
+
+   The copy's first stage is now a NAND with the hold, so the copy stays low while the hold is low
+   and an agreement must last the arm time within the hold. The hold bench's step now begins with a
+   0.5 ns G0 glitch and 0.2 ns of agreement once the hold has risen; at tt it reads step_releases 1
+   on the former hold and 0 on this one (``signoff sim signoff/rotac.toml hold --corner tt``).
+
+   Scratch runs of the step set (not committed; the trimmed bench's levels at each corner from the
+   CI run of 97c3cc3, trims 4, 4, 4 and 5, each step 100 ns, the second run started from code 0
+   without the wake-up) give the codes off the path, in ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - tt, 26 kOhm / now
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - 0 to 30.75
+        - 14.71 / 11.45
+        - 19.17 / 14.71
+        - 0 / 0
+        - 0 / 0
+      * - 0 to 42.75
+        - 0 / 0
+        - 16.78 / 12.38
+        - 0 / 0
+        - 0 / 0
+      * - 63 to 21.25
+        - 13.49 / 0
+        - 15.73 / 0
+        - 0 / 0
+        - 1.23 / 1.56
+      * - 63 to 33.25
+        - 15.18 / 11.97
+        - 19.82 / 15.45
+        - 0 / 0
+        - 0 / 0
+
+   Every other step shows none with either hold, so each step that the 26 kOhm hold kept on its
+   path stays on it at every corner. The ones left decide after the quiet time: at tt bit 0 of 0 to
+   30.75 turns 3.4 ns after agreement, where the quiet time ends after 2.9 ns, and at ss_hot 6.1 ns
+   after, against about 4 ns.
+
 Code 63 after power-down
    After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at
    tt, 125 C, circuits of commit 4350b72). Every comparator comes out of power-down reading high,
