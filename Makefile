@@ -15,7 +15,7 @@ RAMP_PARTS ?= 1000
 
 export PYTHON_EXE
 
-.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules model model-corners model-yield model-ramp plots
+.PHONY: all triangle test pytest signoff bench setup mutations blocks comparator-samples crossings settings logic flow comparator-candidate steps gds layout layout-picture slice slice-bench rules model model-corners model-yield model-ramp plots trim-curve
 
 all: triangle
 
@@ -36,15 +36,16 @@ layout: setup gds
 	signoff extract signoff/slice.toml slice -D joined=
 	$(PYTHON) -m rotac.fingers build/extracted/slice.spice build/extracted/slice_joined.spice
 
-# The delay bench at ff_cold stops with a time step too small in its glitch test, after its sweeps,
-# so its exit is not taken here. The plot needs only the sweeps, and scripts/plots.py fails on any
-# sweep file that is missing.
 plots: setup layout
 	signoff sim $(CONFIG) ramp --corner tt -j $(JOBS) --out build/datasheet/ramp
-	-signoff sim $(CONFIG) delay --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/datasheet/delay
+	signoff sim $(CONFIG) slice_trim --corner tt,ss_hot,ff_cold -j $(JOBS) --out build/datasheet/slice_trim
 	$(PYTHON) scripts/triangle.py build/datasheet/triangle
 	$(PYTHON) scripts/steps.py tt 4 build/datasheet/steps
 	$(PYTHON) scripts/plots.py
+
+trim-curve: setup layout
+	signoff sim $(CONFIG) slice_trim --corner tt,ss_hot,ff_cold -j $(JOBS) --out build/datasheet/slice_trim
+	$(PYTHON) scripts/plots.py --only delay
 
 layout-picture: gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/slice.gds -rd png=doc/layout.png

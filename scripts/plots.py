@@ -18,13 +18,14 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-import benches.delay_post as delay_post  # noqa: E402
+import benches.slice_trim as slice_trim  # noqa: E402
 from rotac import codes, linearity  # noqa: E402
 from rotac.waves import MeasureError, read_wrdata  # noqa: E402
 
 RUNS = ROOT / "build" / "datasheet"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TRIM_CODES = 16
+TRIM_CORNERS = (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff"))  # one corner of each process
 TRIM = 4  # the code that the trim search keeps at tt on the extracted slice
 SETTLE = 150e-9  # the whole-converter runs hold the input still this long before it moves
 SIZE, DPI = (6, 4), 100
@@ -77,14 +78,10 @@ def ramp_result(path, params):
     return result, (result.transitions - params["vinlo"]) / ideal_lsb, endpoint_inl(result.transitions)
 
 
-def trim_delays(folder, vdd):
-    """Rising and falling delay of every trim code, in ns, from the delay bench's sweep files."""
-    delays = {"rise": [], "fall": []}
-    for code in range(TRIM_CODES):
-        result = delay_post.sweep(Path(folder), code, vdd)
-        for edge in delays:
-            delays[edge].append(result[edge] * 1e9)
-    return {edge: np.array(values) for edge, values in delays.items()}
+def trim_delays(folder, corner):
+    """Rising and falling delay of every trim code, in ns, from the slice_trim bench's curve at a corner."""
+    rise, fall = slice_trim.read_curve(Path(folder) / "spec" / "slice_trim" / corner / slice_trim.CURVE)
+    return {"rise": np.array(rise), "fall": np.array(fall)}
 
 
 def source_points(deck):
@@ -235,18 +232,20 @@ def plot_ramp(folder, output, commit, params):
 
 def plot_delay(folder, output, commit):
     figure, axis = new_figure()
-    for corner in CORNERS:
-        delays = trim_delays(Path(folder) / "spec" / "delay" / corner, corner_parameters(corner)["vdd"])
-        mean = (delays["rise"] + delays["fall"]) / 2
-        print(f"delay {corner}: code 0 {mean[0]:.2f} ns, code {TRIM} {mean[TRIM]:.2f} ns, code 15 {mean[-1]:.1f} ns", flush=True)
-        axis.semilogy(range(TRIM_CODES), mean, marker="o", markersize=3, label=corner)
+    for corner, process in TRIM_CORNERS:
+        delays = trim_delays(folder, corner)
+        for edge, style in (("rise", "-"), ("fall", "--")):
+            print(f"trim curve {process}, {edge}: code 0 {delays[edge][0]:.2f} ns, code {TRIM} {delays[edge][TRIM]:.2f} ns, "
+                  f"code 7 {delays[edge][7]:.2f} ns, code 8 {delays[edge][8]:.2f} ns, code 15 {delays[edge][-1]:.1f} ns", flush=True)
+            axis.semilogy(range(TRIM_CODES), delays[edge], linestyle=style, marker="o", markersize=3,
+                          label=f"{process} process, {'rising' if edge == 'rise' else 'falling'}")
     axis.set_xlabel("TRIM[3:0]")
-    axis.set_ylabel("delay, mean of rise and fall (ns)")
+    axis.set_ylabel("G to GD delay (ns)")
     axis.set_xticks(range(TRIM_CODES))
     axis.grid(True, which="both", color="0.9")
-    axis.set_title("Inertial delay against trim code")
+    axis.set_title("Drawn slice delay against trim code, 27 C, 1.2 V")
     axis.legend(fontsize=8)
-    finish(figure, f"signoff sim delay, its sweep of every code at each corner, on the sources of {commit}; schematic delay cell",
+    finish(figure, f"signoff sim slice_trim at each process's trim condition, on the sources of {commit}; extracted slice",
            Path(output) / "delay_trim.png")
 
 
@@ -303,20 +302,28 @@ def plot_steps(folder, output, commit, params):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from the runs that make them.")
     parser.add_argument("--ramp", default=RUNS / "ramp", type=Path, help="signoff sim ramp --corner tt --out folder")
-    parser.add_argument("--delay", default=RUNS / "delay", type=Path, help="signoff sim delay, every corner, --out folder")
+    parser.add_argument("--delay", default=RUNS / "slice_trim", type=Path,
+                        help="signoff sim slice_trim at tt, ss_hot and ff_cold, --out folder")
     parser.add_argument("--triangle", default=RUNS / "triangle", type=Path, help="scripts/triangle.py folder")
     parser.add_argument("--steps", default=RUNS / "steps", type=Path, help="scripts/steps.py tt folder")
     parser.add_argument("--output", default=ROOT / "doc", type=Path)
     parser.add_argument("--sources", help="commit of the sources the runs were made on (default: HEAD)")
+    parser.add_argument("--only", choices=("ramp", "delay", "triangle", "steps"), action="append",
+                        help="draw only these plots (default: all)")
     options = parser.parse_args(arguments)
+    chosen = set(options.only or ("ramp", "delay", "triangle", "steps"))
     commit = options.sources or sources_commit()
     params = corner_parameters("tt")
     options.output.mkdir(parents=True, exist_ok=True)
 
-    plot_ramp(options.ramp, options.output, commit, params)
-    plot_delay(options.delay, options.output, commit)
-    plot_triangle(options.triangle, options.output, commit, params)
-    plot_steps(options.steps, options.output, commit, params)
+    if "ramp" in chosen:
+        plot_ramp(options.ramp, options.output, commit, params)
+    if "delay" in chosen:
+        plot_delay(options.delay, options.output, commit)
+    if "triangle" in chosen:
+        plot_triangle(options.triangle, options.output, commit, params)
+    if "steps" in chosen:
+        plot_steps(options.steps, options.output, commit, params)
 
 
 if __name__ == "__main__":

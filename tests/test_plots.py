@@ -1,7 +1,6 @@
 """Datasheet plot arithmetic and its inputs"""
 
 import os
-import shutil
 from pathlib import Path
 
 import matplotlib.image
@@ -12,7 +11,7 @@ from rotac.codes import Interval
 from rotac.waves import MeasureError
 from scripts import plots
 from tests.helpers import VDD, code_waves
-from tests.test_delay_post import sweep_file
+from benches import slice_trim
 
 CASES = Path(__file__).parent / "cases"
 PARAMS = {"vdd": VDD, "vinlo": 0.1, "vinhi": 0.9}
@@ -37,10 +36,11 @@ def ramp_file(path, widths, start=200e-9):
     return path
 
 
-def delay_sweeps(folder, rise, fall):
-    folder.mkdir(parents=True, exist_ok=True)
-    for code, (up, down) in enumerate(zip(rise, fall)):
-        sweep_file(folder, code, up * 1e-9, down * 1e-9)
+def trim_curves(folder, rise, fall):
+    for corner, _ in plots.TRIM_CORNERS:
+        place = folder / "spec" / "slice_trim" / corner
+        place.mkdir(parents=True, exist_ok=True)
+        slice_trim.write_curve(place / slice_trim.CURVE, [r * 1e-9 for r in rise], [f * 1e-9 for f in fall])
     return folder
 
 
@@ -95,26 +95,19 @@ def test_ramp_refuses_a_garbled_file():
 
 
 def test_trim_delays_read_every_code(tmp_path):
-    print("delay sweeps: 16 codes read back by edge, fall slower than rise")
+    print("trim curves: 16 codes read back by edge, fall slower than rise")
     rise = [1.0 * 1.35 ** code for code in range(16)]
     fall = [1.1 * 1.35 ** code for code in range(16)]
-    delays = plots.trim_delays(delay_sweeps(tmp_path, rise, fall), VDD)
-    assert delays["rise"] == pytest.approx(rise, rel=1e-3)
-    assert delays["fall"] == pytest.approx(fall, rel=1e-3)
+    delays = plots.trim_delays(trim_curves(tmp_path, rise, fall), "ss_hot")
+    assert delays["rise"] == pytest.approx(rise, rel=1e-5)
+    assert delays["fall"] == pytest.approx(fall, rel=1e-5)
 
 
-def test_trim_delays_refuse_a_missing_code(tmp_path):
-    delay_sweeps(tmp_path, [1.0] * 16, [1.0] * 16)
-    (tmp_path / "sweep7.txt").unlink()
-    with pytest.raises(MeasureError, match="sweep7.txt: no such file"):
-        plots.trim_delays(tmp_path, VDD)
-
-
-def test_trim_delays_refuse_a_garbled_sweep(tmp_path):
-    delay_sweeps(tmp_path, [1.0] * 16, [1.0] * 16)
-    shutil.copy(CASES / "delay_garbled.txt", tmp_path / "sweep3.txt")
-    with pytest.raises(MeasureError):
-        plots.trim_delays(tmp_path, VDD)
+def test_trim_delays_refuse_a_missing_corner(tmp_path):
+    trim_curves(tmp_path, [1.0] * 16, [1.0] * 16)
+    (tmp_path / "spec" / "slice_trim" / "ff_cold" / slice_trim.CURVE).unlink()
+    with pytest.raises(MeasureError, match="no trim curve"):
+        plots.trim_delays(tmp_path, "ff_cold")
 
 
 def test_source_points_of_a_deck(tmp_path):
@@ -227,12 +220,17 @@ def test_saved_run_refuses_a_run_that_stopped(tmp_path):
 
 
 def test_delay_plot_is_drawn_at_its_size(tmp_path):
-    print("delay plot: 600 x 400 pixels from four corners' sweeps")
-    for corner in plots.CORNERS:
-        delay_sweeps(tmp_path / "spec" / "delay" / corner, [1.3 ** code for code in range(16)],
-                     [1.2 * 1.3 ** code for code in range(16)])
+    print("delay plot: 600 x 400 pixels from three processes' trim curves")
+    trim_curves(tmp_path, [1.3 ** code for code in range(16)], [1.2 * 1.3 ** code for code in range(16)])
     plots.plot_delay(tmp_path, tmp_path, "0000000")
     assert matplotlib.image.imread(tmp_path / "delay_trim.png").shape[:2] == (400, 600)
+
+
+def test_only_draws_the_chosen_plot(tmp_path):
+    print("plots --only delay: the trim curve alone, with no other run present")
+    trim_curves(tmp_path / "runs", [1.3 ** code for code in range(16)], [1.2 * 1.3 ** code for code in range(16)])
+    plots.main(["--only", "delay", "--delay", str(tmp_path / "runs"), "--output", str(tmp_path), "--sources", "0000000"])
+    assert [path.name for path in tmp_path.glob("*.png")] == ["delay_trim.png"]
 
 
 def test_plots_fail_on_a_missing_run(tmp_path):
