@@ -217,9 +217,9 @@ process, so each part is trimmed once in test at a fixed supply and temperature.
    stop at its first false code.
 #. Step TRIM up by one (1, 2, 3, ...) until the first clean code.
 #. Keep the first clean code plus one, and store it. The extra step leaves margin for the delay
-   and the inter-bit delays to move apart once supply and temperature leave the trim condition. On
-   the drawn slice code 8 is shorter than code 7, so a part whose first clean code is 7 gets no
-   such margin.
+   and the inter-bit delays to move apart once supply and temperature leave the trim condition.
+   Each step up lengthens the drawn slice's delay 1.23 to 1.55 times on both edges (see the trim
+   curve below).
 
 The kept code is then held at every supply and temperature. The sign-off's trimmed bench repeats
 this search at each corner's process at 27 C and 1.2 V, judging D alone as above, then runs the
@@ -247,19 +247,19 @@ the smallest of these over the six bits. The rising edge is the shorter one (abo
 13.6 ns at code 4 and tt, in the trim search's run of code 4 in the CI run of ed36ef3). The widest
 glitches are low pulses on a Gray bit, which meet the falling delay. On the schematic slice the
 same search kept codes 8 and 9 (CI run of 49fec08). The extracted slice keeps lower codes because
-its delay is longer at the same code. At code 4 and tt the triangle run (see Normal operation)
-reads a cleanup delay of 13.3 ns, the median of both edges, in the extracted slice, where the
-schematic delay bench reads 3.1 ns. The likely cause is the wiring of the delay's ramp nodes, 11.1
-and 15.7 fF in the extracted slice against the 1 fF that the schematic carried.
+its delay is longer at the same code: its ramp nodes carry 11 fF (rising) and 16 fF (falling) of
+wiring, which the schematic delay cell does not have. At code 4 and tt the drawn slice's delay is
+11.5 ns rising and 14.4 ns falling (slice_trim bench), against 4.3 and 3.5 ns on the schematic
+delay bench (``signoff sim signoff/rotac.toml delay --corner tt`` on the sources of f9bc75e). The
+trim 3 capacitors are sized on the drawn ramps, so on the schematic cell alone code 8 is 3.5
+(rising) and 5.5 (falling) times code 7.
 
 .. figure:: delay_trim.png
 
-   Delay of the inertial delay cell against TRIM at the four corners, from the delay bench's
-   sweep of every code (``signoff sim signoff/rotac.toml delay`` in ``make plots`` on the sources
-   of 07213b6), schematic cell without wiring. The run at ff_cold stops with "timestep too small"
-   later in the bench, in its glitch test at code 15, after every sweep has finished, so ff_cold
-   has no glitch or release figures from this run. The drawn slice's delay is longer than this
-   curve and falls from code 7 to code 8.
+   Rising and falling G-to-GD delay of the drawn slice against TRIM at the trim condition (27 C,
+   1.2 V) of the tt, ss and ff processes, from the slice_trim bench: the extracted slice in the
+   bit 3 position, loaded as in the top level (``make trim-curve`` on the sources of f9bc75e).
+   Each code's delay is 1.23 to 1.55 times the code below's on both edges (trim_monotonic).
 
 Trim yield
 ~~~~~~~~~~

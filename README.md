@@ -63,7 +63,8 @@ stage (`analog/comparator_decision.spice`, not used in the converter) through it
 corner. `make logic` and `make flow` run the control logic's testbench and its OpenROAD flow, which
 `doc/control_logic.rst` describes. `make layout` draws the slice and extracts it, `make slice` runs
 `signoff run signoff/slice.toml`, the drawn slice's own sign-off, `make slice-bench CORNER=tt` runs
-its bench at one corner on the extracted slice, and `make rules` checks the slice against two of the
+its bench at one corner on the extracted slice, `make trim-curve` runs the slice_trim bench at tt,
+ss_hot and ff_cold and draws the datasheet's trim curve, and `make rules` checks the slice against two of the
 kit's layout rules (see Layout rules). `make model CORNER=tt` runs the model bench at one corner,
 `make model-corners` at every corner, and `make model-yield` and `make model-ramp` the model's
 trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
@@ -281,6 +282,7 @@ stopped at the trimmed bench's 90-minute time-out, 3a6f895 4562 s and 20396 s, 8
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
 | comparator_dc | deck, schematic | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
 | delay | deck, schematic | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
+| slice_trim | command, one slice, extracted | the extracted slice in the bit 3 position at the trim condition of the corner's process (27 C, 1.2 V), BUP from a standard-cell inverter, G, GD and C loaded as in the top level: every trim code's rising and falling G to GD delay, and the smallest step from a code to the next |
 | hold | deck, schematic | assertion, quiet, arm and rest times around lone edges, a step's late last decision, triangle codes, the release limit on a bit held apart from its copy, a fast ramp, power-down and the wake-up timer |
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
