@@ -60,8 +60,8 @@ ROWS = [
         ("ntap", "vdd"),
     ]),
     ("delay_caps", "c", None, [
-        ("xrisetrimcap", "cmim", 30, 10.5, 1, "rise", "risex"),
-        ("xfalltrimcap", "cmim", 30, 12.1, 1, "fall", "fallx"),
+        ("xrisetrimcap", "cmim", 9.35, 9.35, 1, "rise", "risex"),
+        ("xfalltrimcap", "cmim", 9.35, 9.35, 1, "fall", "fallx"),
     ]),
     ("delay_logic", "n", None, [
         ("ptap", "vss"),
