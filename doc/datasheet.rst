@@ -217,9 +217,9 @@ process, so each part is trimmed once in test at a fixed supply and temperature.
    stop at its first false code.
 #. Step TRIM up by one (1, 2, 3, ...) until the first clean code.
 #. Keep the first clean code plus one, and store it. The extra step leaves margin for the delay
-   and the inter-bit delays to move apart once supply and temperature leave the trim condition.
-   Each step up lengthens the drawn slice's delay 1.23 to 1.55 times on both edges (see the trim
-   curve below).
+   and the inter-bit delays to move apart once supply and temperature leave the trim condition. On
+   the drawn slice code 8 is shorter than code 7 (see the trim curve below), so a part whose first
+   clean code is 7 gets no such margin.
 
 The kept code is then held at every supply and temperature. The sign-off's trimmed bench repeats
 this search at each corner's process at 27 C and 1.2 V, judging D alone as above, then runs the
@@ -249,17 +249,17 @@ glitches are low pulses on a Gray bit, which meet the falling delay. On the sche
 same search kept codes 8 and 9 (CI run of 49fec08). The extracted slice keeps lower codes because
 its delay is longer at the same code: its ramp nodes carry 11 fF (rising) and 16 fF (falling) of
 wiring, which the schematic delay cell does not have. At code 4 and tt the drawn slice's delay is
-11.5 ns rising and 14.4 ns falling (slice_trim bench), against 4.3 and 3.5 ns on the schematic
-delay bench (``signoff sim signoff/rotac.toml delay --corner tt`` on the sources of f9bc75e). The
-trim 3 capacitors are sized on the drawn ramps, so on the schematic cell alone code 8 is 3.5
-(rising) and 5.5 (falling) times code 7.
+10.9 ns rising and 13.7 ns falling (slice_trim bench), against 4.3 and 3.5 ns on the schematic
+delay bench (``signoff sim signoff/rotac.toml delay --corner tt``).
 
 .. figure:: delay_trim.png
 
    Rising and falling G-to-GD delay of the drawn slice against TRIM at the trim condition (27 C,
    1.2 V) of the tt, ss and ff processes, from the slice_trim bench: the extracted slice in the
-   bit 3 position, loaded as in the top level (``make trim-curve`` on the sources of f9bc75e).
-   Each code's delay is 1.23 to 1.55 times the code below's on both edges (trim_monotonic).
+   bit 3 position, loaded as in the top level (``make trim-curve`` on the sources of 05b6468).
+   Code 8, the code 0 current with the trim 3 capacitor, falls to 0.41 to 0.46 of code 7 on the
+   falling edge, because the capacitor was sized without the drawn ramps' wiring (trim_monotonic,
+   pending).
 
 Trim yield
 ~~~~~~~~~~

@@ -342,7 +342,7 @@ Delays depended on the time since the last edge
 
 The step from code 7 to 8 was 1.46 to 1.55
    The trim 3 capacitor was 143 fF and went to 131 fF, sized for 1.37 on the schematic cell by
-   calculation from the measured step. On the drawn slice that size fell short (Bit slice layout,
+   calculation from the measured step. On the drawn slice that size falls short (Bit slice layout,
    Code 8 shorter than code 7 on the drawn slice).
 
 The delay shrinks when the comparators slow down (open)
@@ -686,26 +686,29 @@ The comparator's output chain beside the decision pair
    preamplifier outputs rose from 25.1 and 22.8 fF to 32.8 and 28.6 fF and the buffer output from
    16.9 to 20.2 fF, so the change was dropped.
 
-Code 8 shorter than code 7 on the drawn slice
+Code 8 shorter than code 7 on the drawn slice (open)
    The 131 fF trim 3 capacitors were sized against the schematic ramp's own 11 fF. The drawn ramps
    carry 11 fF (rising) and 16 fF (falling) of wiring besides, so adding the capacitor at code 8
-   multiplied the code 0 delay only about four times, while codes 0 to 7 scale the current up to
+   multiplies the code 0 delay only about four times, while codes 0 to 7 scale the current up to
    about eight times. On the slice_trim bench (extracted slice, trim condition of each process)
-   code 8 read 13.46 and 14.98 ns against 28.03 and 34.30 ns at code 7 at tt (rise, fall), 0.44 of
+   code 8 reads 13.46 and 14.98 ns against 28.03 and 34.30 ns at code 7 at tt (rise, fall), 0.44 of
    code 7 on the falling edge at tt, 0.46 at the ss process and 0.41 at the ff process. A part whose
-   first clean code is 7 was kept at a code shorter than code 5. No corner without mismatch reached
+   first clean code is 7 is kept at a code shorter than code 5. No corner without mismatch reaches
    it: their first clean codes are 3 and 4.
 
-   The capacitors are now 30 x 10.5 um (476 fF) on the rising ramp and 30 x 12.1 um (548 fF) on
-   the falling one, sized on the drawn slice for a step of 1.37 at tt by resizing them in the
-   extracted netlist (scratch runs, not committed). In the same row the slice grows from 160.18 to
-   162.93 um high. On the new layout (``make trim-curve`` on the sources of f9bc75e) code 8 over
-   code 7 reads 1.36 and 1.34 at tt, 1.46 and 1.45 at the ss process and 1.26 and 1.23 at the ff
-   process, and every step over all codes lies between 1.23 (ff, code 8) and 1.55 (ss, code 4),
-   on both edges. Codes 0 to 7 are
-   about 5 % slower than before (code 4 at tt: 11.52 and 14.38 ns against 10.95 and 13.67 ns) from
-   the wiring of the larger plates. The schematic delay cell has no ramp wiring, so on the delay
-   bench code 8 is now 3.5 (rise) and 5.5 (fall) times code 7 at tt.
+   Attempt 1, left out: capacitors of 30 x 10.5 um (476 fF) on the rising ramp and 30 x 12.1 um
+   (548 fF) on the falling one, sized on the drawn slice for a step of 1.37 at tt by resizing them
+   in the extracted netlist (scratch runs, not committed), in the same row (slice 162.93 um high
+   against 160.18). On that layout (``make trim-curve`` on the sources of f9bc75e) every step over
+   all codes lay between 1.23 (ff, code 8) and 1.55 (ss, code 4) on both edges. But with trim 3
+   low the bottom plate floats, and the larger plates made a delay line's first edge after a rest
+   much longer: on the step from 0 to 21.25 at ss_cold bit 4's rising delay read 35.0 ns against
+   20.7 ns (scratch step runs at trim 4 on both layouts, each with the present hold). The CI run of
+   a06d400 then read step_settle 94.3 ns at ss_cold and 88.0 ns at ss_hot (80.9 and 80.7 before),
+   ramp_1us_update 113.5 ns at ss_cold against 100, and the staircase at ff_cold stopped with a
+   time step too small. The search at the ff process kept code 4 in place of 5. A switch that
+   keeps the bottom plate at the ramp's level while trim 3 is low (a p device across the plates)
+   would remove the floating plate; it has not been tried.
 
 Steps slower with the extracted slice (open)
    With the slice extracted in all six positions, the worst step of the step set takes 83.9 ns at

@@ -32,7 +32,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
      - A multiplicative trim DAC: three bits scale the ramp current and one adds a capacitor.
-     - slice_trim on the drawn slice (``make trim-curve`` on the sources of f9bc75e): every step 1.23 to 1.55 on both edges at the tt, ss and ff processes, against 1.35 to 1.4 (R35). cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met. The model's landing-code prediction (``make model-yield`` on the parameters fitted on the sources of 3a6f895): the part without mismatch first runs clean at code 7 at the tt and ss processes and 8 at ff, and over 1,000 mismatched parts the first clean codes land from 5 to 10, with most parts at 8 and 9 (``doc/model.rst``).
+     - slice_trim on the drawn slice: code 8 falls to 0.41 to 0.46 of code 7 at the tt, ss and ff processes, against 1.35 to 1.4 (R35, open). cleanup_delay in the CI run of 4350b72: 1.44 at tt, 1.42 at ss_hot, 1.89 at ss_cold, 1.66 at ff_cold, met. The model's landing-code prediction (``make model-yield`` on the parameters fitted on the sources of 3a6f895): the part without mismatch first runs clean at code 7 at the tt and ss processes and 8 at ff, and over 1,000 mismatched parts the first clean codes land from 5 to 10, with most parts at 8 and 9 (``doc/model.rst``).
    * - R4
      - A starved delay does not track the comparators' inter-bit delay over temperature.
      - Serious
@@ -189,7 +189,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Quiet time after rests, once per hold; a returning glitch opens the latches.
      - step_out_of_path in the CI run of 97c3cc3: 12.0 ns at tt, 15.5 at ss_hot, 0 at ss_cold, 13.0 at ff_cold; the step to the centre of code 30 shows no code off its path at any corner.
    * - R35
-     - Drawn, trim code 8 was shorter than code 7: the trim 3 capacitor was sized without the ramps' wiring.
+     - Drawn, code 8 is shorter than code 7: the trim 3 capacitor was sized without the ramps' wiring.
      - Medium
-     - Trim 3 capacitors sized on the drawn ramps.
-     - trim_monotonic (slice_trim): steps 1.23 to 1.55 at tt, ss and ff.
+     - Open: larger capacitors lengthened first edges after rests.
+     - trim_monotonic (slice_trim): code 8 at 0.41 to 0.46 of code 7 (pending).
