@@ -142,17 +142,17 @@ are from the whole converter with the extracted slice at tt and trim code 4.
    the input's path, the longest for 15.16 ns, and the longest code held under 1 ns lasted 0.27 ns.
 
 Time from each step to the settled code, from the trimmed bench's step set at tt in the CI run
-of 97c3cc3 (trim code 4, extracted slice). Two steps showed a code off the input's path, 0 to
+of bbfd5b0 (trim code 4, extracted slice). Two steps showed a code off the input's path, 0 to
 30.75 LSB (31 for 11.4 ns) and 63 to 33.25 LSB (32 for 12.0 ns):
 
 ============== ============= ============== =============
 Step (LSB)     Settled after Step (LSB)     Settled after
 ============== ============= ============== =============
-0 to 21.25     63.0 ns       21.25 to 0     22.6 ns
-0 to 30.75     32.8 ns       30.75 to 0     23.8 ns
-0 to 30.5      30.6 ns       30.5 to 0      23.8 ns
-0 to 33.25     44.3 ns       33.25 to 0     21.6 ns
-0 to 42.75     65.2 ns       42.75 to 63    22.5 ns
+0 to 21.25     66.2 ns       21.25 to 0     22.7 ns
+0 to 30.75     32.7 ns       30.75 to 0     23.8 ns
+0 to 30.5      30.7 ns       30.5 to 0      23.8 ns
+0 to 33.25     44.4 ns       33.25 to 0     21.6 ns
+0 to 42.75     65.2 ns       42.75 to 63    22.6 ns
 63 to 21.25    67.2 ns       21.25 to 63    22.6 ns
 63 to 30.75    45.6 ns       30.75 to 63    21.6 ns
 63 to 33.25    33.6 ns       33.25 to 63    23.5 ns
@@ -160,11 +160,11 @@ Step (LSB)     Settled after Step (LSB)     Settled after
 ============== ============= ============== =============
 
 A level of 30.5 LSB is the centre of code 30, half-way between the transitions that the run's
-triangle found. In the same run the slowest step took 80.7 ns at ss_hot, 80.9 ns at ss_cold (both
-0 to 42.75 LSB) and 60.1 ns at ff_cold (63 to 21.25 LSB). The step from 0 to the centre of code 30
-settled after 36.0, 43.3 and 28.9 ns there with no code off its path. At ss_cold no step showed a
-code off its path. At ss_hot 63 to 33.25, 0 to 30.75 and 0 to 42.75 LSB showed 32, 31 and 43 for
-15.5, 14.9 and 12.5 ns, and at ff_cold 0 to 30.75 LSB showed 31 for 13.0 ns.
+triangle found. In the same run the slowest step took 80.7 ns at ss_hot, 80.9 ns at ss_cold and
+60.9 ns at ff_cold (each 0 to 42.75 LSB). The step from 0 to the centre of code 30 settled after
+36.0, 43.3 and 31.3 ns there with no code off its path. At ss_cold no step showed a code off its
+path. At ss_hot 63 to 33.25, 0 to 30.75 and 0 to 42.75 LSB showed 32, 31 and 43 for 15.5, 14.9 and
+12.5 ns, and at ff_cold 63 to 21.25 LSB showed 20 for 1.6 ns.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -229,8 +229,7 @@ lets through reaches D and the search sees it.
 The project starts the search's triangle just below the carry to code 32 (code 30 rising), where
 a code that is too short shows its false code within about 100 ns.
 
-Codes kept, trimmed bench in the CI run of 97c3cc3, whole converter with the extracted slice (at
-ff_cold as the bench printed it after a repeat at a shorter step, which the sign-off did not take):
+Codes kept, trimmed bench in the CI run of bbfd5b0, whole converter with the extracted slice:
 
 ======= ======= ================ ========= ============================= ===================== ============================
 Corner  Process First clean code Kept code Delay ratio at trim condition Delay ratio at corner Largest inter-bit delay (ns)
@@ -301,10 +300,7 @@ whole-converter benches (staircase, trimmed, fast, pd) simulate the extracted sl
 positions with the networks, bias tree, hold and decoder from their schematics. The
 threshold-setting benches (ramp, hysteresis) hold the schematic comparators and cleanup gates.
 
-Binding rows, CI run of 97c3cc3, whose other benches read the same figures as the CI run of
-c941e16. At ff_cold the trimmed figures are those that the bench printed after a repeat at a
-shorter step, which the sign-off did not take; ``signoff sim`` of the trimmed bench at ff_cold on
-5a5589c, which starts that piece at the shorter step, took the same values without a stop:
+Binding rows, CI run of bbfd5b0:
 
 .. list-table::
    :header-rows: 1
@@ -399,12 +395,12 @@ Stretch rows, printed and never gating, CI run of c941e16:
      - met
    * - power_down
      - VDD current below 1 uA in power-down at 125 C
-     - 2.89 (tt process, 1.2 V), 0.90 (ss, 1.08 V), 10.07 uA (ff, 1.32 V); best 0.90 uA
+     - 2.89 (tt process, 1.2 V), 0.90 (ss, 1.08 V), 10.04 uA (ff, 1.32 V); best 0.90 uA
      - pd, extracted slice
      - not met
 
 The project's own rows, held beside the specification's in ``signoff/rotac.toml``, CI run of
-97c3cc3 (ff_cold as above), except pd_release_path from the CI run of c941e16, extracted slice:
+bbfd5b0, extracted slice:
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +412,11 @@ The project's own rows, held beside the specification's in ``signoff/rotac.toml`
      - Status
    * - step_out_of_path
      - no code off the input's path held over 0.5 ns on the step set
-     - 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 13.0 ns (ff_cold)
+     - 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 1.6 ns (ff_cold)
+     - not met
+   * - trim_monotonic
+     - each trim code's delay at least the code below's on both edges, drawn slice at the trim condition
+     - code 8 at 0.44 (tt), 0.46 (ss_hot, ss_cold), 0.41 (ff_cold) of code 7, falling edge
      - not met
    * - ramp_1us_update
      - a new code at least every 100 ns on a 1 us full-scale ramp
@@ -424,11 +424,11 @@ The project's own rows, held beside the specification's in ``signoff/rotac.toml`
      - met
    * - ramp_1us_path
      - no code off the path held over 0.5 ns on that ramp
-     - 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.06 ns (ff_cold)
+     - 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 ns (ff_cold)
      - met
    * - pd_release_path
      - no code off the path held over 0.5 ns after power-down is released
-     - 0.002 (tt), 0.002 (ss_hot), 0.001 (ss_cold), 0.0006 ns (ff_cold)
+     - 0.001 (tt), 0.005 (ss_hot), 0.001 (ss_cold), 0.0007 ns (ff_cold)
      - met
 
 Because of step_out_of_path, a step that ends just past a carry can leave the code next to the
@@ -495,7 +495,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - comparator_speed
      - 6.3 and 6.5 ns at 1 LSB and 11.3 ns after overload at ss_hot, 0.96 mV of offset sigma at tt over ten samples (schematic, comparator and comparator_dc benches on the sources of 74e2da1, ``make comparator-samples`` on those of 4350b72)
    * - delay_tracking
-     - the delay ratio falls from 1.45 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice, CI run of 97c3cc3)
+     - the delay ratio falls from 1.45 at the trim condition to 1.23 at ss_hot (trimmed bench, extracted slice, CI run of bbfd5b0)
    * - network_overshoot
      - the network nodes overshoot by 2.2 to 19.7 mV after a carry (schematic, ``make blocks`` on the sources of 4350b72)
    * - end_transitions
@@ -503,7 +503,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter misses cleanup_delay at typical transistors, 1.08 V and 125 C, and has not been run at the other crossings
    * - ci_time
-     - the whole CI took 11.89 CPU hours and 132 minutes on 8 cores (CI run of 97c3cc3, with a repeat at ff_cold and partly shared with other runs), against 4 CPU hours and 30 minutes
+     - the whole CI took 6.94 CPU hours and 63 minutes on 8 cores (CI run of bbfd5b0), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------
@@ -561,10 +561,9 @@ Sources of the figures
 =================================== ========================================================================================
 Run                                 What it is
 =================================== ========================================================================================
-CI run of 97c3cc3                   the whole ``.ci/run`` in a clean clone of commit 97c3cc3 (``signoff run`` of
+CI run of bbfd5b0                   the whole ``.ci/run`` in a clean clone of commit bbfd5b0 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
-                                    ended ``SIGNOFF FAIL``: at ff_cold a period piece was repeated at a shorter step,
-                                    so the sign-off took no trimmed figure there
+                                    ended ``SIGNOFF OPEN``
 CI run of c941e16                   the whole ``.ci/run`` in a clean clone of commit c941e16 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
                                     ended ``SIGNOFF FAIL`` at the trimmed bench's time-out at ss_hot, ss_cold and
@@ -572,12 +571,13 @@ CI run of c941e16                   the whole ``.ci/run`` in a clean clone of co
 CI run of 3a6f895                   the same on commit 3a6f895, with the hold released on agreement alone
 CI run of daf263a                   the same on commit daf263a, with the hold's former quiet time
 CI run of 49fec08                   the same on commit 49fec08, before the drawn slice replaced the schematic one
-``make plots`` on 07213b6           the runs that ``make plots`` makes, each run once on the sources of 07213b6 (the
-                                    ramp bench at tt, the delay bench at every corner, ``make triangle`` and ``make
-                                    steps CORNER=tt TRIM=4``), from which ``scripts/plots.py`` draws every plot in
-                                    this document but the layout picture
-``signoff sim`` on c941e16          ``signoff sim signoff/rotac.toml hold`` and ``model`` at every corner on the
-                                    sources of c941e16
+``make plots`` on 07213b6           the runs that ``make plots`` then made, each run once on the sources of 07213b6
+                                    (the ramp bench at tt, ``make triangle`` and ``make steps CORNER=tt TRIM=4``),
+                                    from which ``scripts/plots.py`` drew the ramp, triangle and step plots
+``make trim-curve`` on 05b6468      the slice_trim bench at tt, ss_hot and ff_cold on the sources of 05b6468, from
+                                    which ``scripts/plots.py --only delay`` drew the trim curve
+``signoff sim`` on bbfd5b0          ``signoff sim signoff/rotac.toml hold`` at every corner on the sources of bbfd5b0
+``signoff sim`` on c941e16          ``signoff sim signoff/rotac.toml model`` at every corner on the sources of c941e16
 ``make blocks`` and others          the block benches recorded in the README, each with the commit it ran on
 CI run of 3fdaae6                   the whole ``.ci/run`` in a clean clone of commit 3fdaae6, the first with the model
                                     bench; its other figures equal those of the CI run of daf263a, except the

@@ -533,6 +533,13 @@ The quiet time ran out during a step's ripple
    30.75 turns 3.4 ns after agreement, where the quiet time ends after 2.9 ns, and at ss_hot 6.1 ns
    after, against about 4 ns.
 
+   The CI run of bbfd5b0 reads step_out_of_path 12.0, 15.5, 0 and 1.6 ns at tt, ss_hot, ss_cold and
+   ff_cold, the last from 63 to 21.25 showing 20. Every search stops codes 0 to 2 on D at the tt
+   and ss processes (false codes of 3.4 to 7.0 ns) and 0 to 3 at ff, and keeps 4, 4, 4 and 5, with
+   cleanup_delay 1.43, 1.23, 1.75 and 1.89. The slowest steps take 67.2, 80.7 and 80.9 ns at tt,
+   ss_hot and ss_cold as before, and 60.9 ns at ff_cold (0 to 42.75, 58.5 ns before), where the
+   quiet time now runs after the last agreement.
+
 Code 63 after power-down
    After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at
    tt, 125 C, circuits of commit 4350b72). Every comparator comes out of power-down reading high,
@@ -705,8 +712,8 @@ Code 8 shorter than code 7 on the drawn slice (open)
    much longer: on the step from 0 to 21.25 at ss_cold bit 4's rising delay read 35.0 ns against
    20.7 ns (scratch step runs at trim 4 on both layouts, each with the present hold). The CI run of
    a06d400 then read step_settle 94.3 ns at ss_cold and 88.0 ns at ss_hot (80.9 and 80.7 before),
-   ramp_1us_update 113.5 ns at ss_cold against 100, and the staircase at ff_cold stopped with a
-   time step too small. The search at the ff process kept code 4 in place of 5. A switch that
+   ramp_1us_update 113.5 ns at ss_cold against 100 (a scratch ramp on the 131 fF layout with the
+   same hold read 72.6 ns), and the staircase at ff_cold stopped with a time step too small. The search at the ff process kept code 4 in place of 5. A switch that
    keeps the bottom plate at the ramp's level while trim 3 is low (a p device across the plates)
    would remove the floating plate; it has not been tried.
 

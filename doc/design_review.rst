@@ -27,7 +27,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The step ripple is a chain of six network crossings and decisions, so a step takes too long.
      - Serious
      - Fast networks and comparators, the whole step set in the trimmed bench.
-     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice and the hold released on agreement (R33), CI run of 3a6f895: 80.04 ns at ss_hot, not met (pending), 79.2 ns at ss_cold and 66.6 ns at tt; the slice's wiring slows every ripple stage. With the present hold (R34), CI run of 97c3cc3: 80.7 ns at ss_hot and 80.9 ns at ss_cold, not met (pending), 67.2 ns at tt. The comparator is slower than its budget (R20).
+     - step_settle on the schematic in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met after the third attempt (a shorter quiet time, R24); 64 ns at tt. With the extracted slice and the hold released on agreement (R33), CI run of 3a6f895: 80.04 ns at ss_hot, not met (pending), 79.2 ns at ss_cold and 66.6 ns at tt; the slice's wiring slows every ripple stage. With the present hold (R34), CI run of bbfd5b0: 80.7 ns at ss_hot and 80.9 ns at ss_cold, not met (pending), 67.2 ns at tt. The comparator is slower than its budget (R20).
    * - R3
      - First clean code plus one with a DAC that is linear in current gives too little margin over the largest inter-bit delay.
      - Serious
@@ -52,7 +52,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Independent delays release Gray bits in a mismatched order on a step, showing codes outside the input's path.
      - Serious
      - A common hold freezes every cleaned bit while any Gray bit differs from its delayed copy.
-     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice and no quiet time (CI run of 3a6f895): 15.1 ns at tt, 19.8 at ss_hot, 17.1 at ss_cold, 12.9 at ff_cold. With the present hold (R34, CI run of 97c3cc3): 12.0 ns at tt, 15.5 at ss_hot, 0 at ss_cold, 13.0 at ff_cold (pending).
+     - project row step_out_of_path in the CI run of 4350b72: 0 at tt, ss_hot and ff_cold, 29.8 ns at ss_cold (pending). With the extracted slice and no quiet time (CI run of 3a6f895): 15.1 ns at tt, 19.8 at ss_hot, 17.1 at ss_cold, 12.9 at ff_cold. With the present hold (R34, CI run of bbfd5b0): 12.0 ns at tt, 15.5 at ss_hot, 0 at ss_cold, 1.6 at ff_cold (pending).
    * - R8
      - VF of 0.35 V needs a negative offset leg for bit 0.
      - Minor
@@ -101,8 +101,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R17
      - The hold opens inside a step's last stage: 0 to 30.75 shows 31.
      - Serious
-     - A quiet time after agreement covers the late edge: 3.8 to 5.5 ns at tt, ss_hot and ss_cold, 2.7 ns at ff_cold (hold bench on the sources of c941e16), armed after a rest and started once per hold (R34). A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
-     - hold bench on the sources of c941e16: the step case does not release before its late G0 edge, and releases 0.39 to 0.94 ns after that edge's copy, at every corner. step_out_of_path as R7.
+     - A quiet time after agreement covers the late edge: 3.8 to 5.5 ns at tt, ss_hot and ss_cold, 2.7 ns at ff_cold (hold bench on the sources of bbfd5b0), armed after a rest and started once per hold (R34). A quiet time from every G edge would need an edge detector on every Gray bit, and has no room on the triangle (R28).
+     - hold bench on the sources of bbfd5b0: the step case, whose bits agree for 0.2 ns between its first ripple stages, does not release before its late G0 edge, and releases 0.39 to 0.95 ns after that edge's copy, at every corner. step_out_of_path as R7.
    * - R18
      - A 70 ns release limit has about 6 % margin over ripple plus delay.
      - Serious
@@ -112,7 +112,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - CI exceeds 4 CPU hours.
      - Serious
      - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, each period and the step set in two pieces side by side, the corner's runs started during the search, the KLU solver, D-pin loads, a 30-transistor delay. Each corner runs its own trim search.
-     - CI time in the README: 42806 CPU s and 7892 s wall on 8 cores for the run of 97c3cc3, which ended with SIGNOFF FAIL on a printed time step too small at ff_cold (design notes); each period and the step set now run as two pieces side by side and the corner's runs start during the search. Open (ci_time pending).
+     - CI time in the README: 24971 CPU s and 3778 s wall on 8 cores for the run of bbfd5b0, which ended with SIGNOFF OPEN. Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.
      - Serious
@@ -137,7 +137,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The quiet time is counted after agreement, so every step pays the cleanup delay and then the quiet time; the steps took 82.2 and 84.6 ns at ss_hot and ss_cold.
      - Serious
      - A shorter last stage, so the quiet time after agreement shrinks to a margin.
-     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice and no quiet time (R33, CI run of 3a6f895): 80.04 ns at ss_hot, not met (pending), and 79.2 ns at ss_cold; 80.7 and 80.9 ns on the present hold (R34, CI run of 97c3cc3).
+     - The last stage was not shortened (R22); the quiet time was cut from 10.9 to 4.6 ns at ss_hot (26 kOhm) as the third attempt on the steps. step_settle in the CI run of 49fec08: 75.8 ns at ss_hot and 77.9 ns at ss_cold, met (82.2 and 84.6 before); 64 ns at tt. With the extracted slice and no quiet time (R33, CI run of 3a6f895): 80.04 ns at ss_hot, not met (pending), and 79.2 ns at ss_cold; 80.7 and 80.9 ns on the present hold (R34, CI run of bbfd5b0).
    * - R25
      - After power-down, D showed code 63 for 28 to 74 ns before the input's code, and the pd bench dropped the codes off the path.
      - Serious
@@ -157,7 +157,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - A quiet time restarted by every G edge has almost no room on the triangle at ss_hot.
      - Serious
      - The quiet time stays after agreement and shrinks to a margin.
-     - Kept after agreement (2.7 to 5.5 ns, hold bench on the sources of c941e16) and skipped where the hold was released less than the rest time before (R34). After the triangle codes of the hold bench's stimulus the hold releases at every corner. triangle_codes in the CI run of 97c3cc3: 0 at every corner, false codes at most 0.16 ns.
+     - Kept after agreement (2.7 to 5.5 ns, hold bench on the sources of bbfd5b0) and skipped where the hold was released less than the rest time before (R34). After the triangle codes of the hold bench's stimulus the hold releases at every corner. triangle_codes in the CI run of bbfd5b0: 0 at every corner, false codes at most 0.16 ns.
    * - R29
      - Agreement plus a quiet time hides only codes shorter than about 24 ns, and the release limit then lets the wrong code through.
      - Serious
@@ -187,7 +187,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Released on agreement, a step's late decision showed 31 for 14.3 ns at ss_hot.
      - Serious
      - Quiet time after rests, once per hold; a returning glitch opens the latches.
-     - step_out_of_path in the CI run of 97c3cc3: 12.0 ns at tt, 15.5 at ss_hot, 0 at ss_cold, 13.0 at ff_cold; the step to the centre of code 30 shows no code off its path at any corner.
+     - step_out_of_path in the CI run of bbfd5b0: 12.0 ns at tt, 15.5 at ss_hot, 0 at ss_cold, 1.6 at ff_cold, each on a step that the 26 kOhm quiet time showed off its path too; the step to the centre of code 30 shows no code off its path at any corner.
    * - R35
      - Drawn, code 8 is shorter than code 7: the trim 3 capacitor was sized without the ramps' wiring.
      - Medium

@@ -71,15 +71,10 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 
 ## Results
 
-The converter rows come from the whole `.ci/run` in a clean clone of commit 97c3cc3 (`signoff run
+The converter rows come from the whole `.ci/run` in a clean clone of commit bbfd5b0 (`signoff run
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below, on the
-same circuits as today. It ended with `SIGNOFF FAIL`: at ff_cold the later piece of the trimmed
-bench's period stopped with a time step too small and was repeated at 0.05 ns, so the sign-off
-took no trimmed figure there (that piece now starts at 0.05 ns), and the rows step_settle and inl
-are not met. The ff_cold figures below are those that the bench printed after the repeat, and
-the same values that `signoff sim signoff/rotac.toml trimmed --corner ff_cold` on commit 5a5589c,
-which starts that piece at 0.05 ns, took without a stop. The other benches' figures equal those of
-the CI run of c941e16. None of this is a sign-off. The whole-converter benches
+same circuits as today. It ended with `SIGNOFF OPEN`: the rows step_settle, inl, step_out_of_path
+and trim_monotonic are not met and stand in `signoff/pending`. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
 networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
 holds the slice as "extracted by the project", and the sign-off lists every other cell as
@@ -100,25 +95,26 @@ slice was drawn.
 | triangle_codes | 0 | 0 at every corner | trimmed | met |
 | false_codes | at most 0.5 ns | 0.11 (tt), 0.16 (ss_hot), 0.15 (ss_cold), 0.07 (ff_cold) | trimmed | met |
 | cleanup_delay | at least 1.2 | 1.43 (tt), 1.23 (ss_hot), 1.75 (ss_cold), 1.89 (ff_cold), the trim judged on D alone | trimmed | met at tt, ss_hot, ss_cold and ff_cold; not met at typical transistors, 1.08 V and 125 C |
-| step_settle | at most 80 ns | 80.7 (ss_hot), 80.9 (ss_cold); 67.2 (tt), 60.1 (ff_cold) | trimmed | not met (pending) |
+| step_settle | at most 80 ns | 80.7 (ss_hot), 80.9 (ss_cold); 67.2 (tt), 60.9 (ff_cold) | trimmed | not met (pending) |
 | supply_current | at most 750 uA | 578 uA from VDD (VREF and IBIAS under Supply current in the datasheet) (tt) | trimmed | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
 | route_violations | 0 | 0 | flow | met |
 | slack_slow | at least 0 ns | 0.375 | flow | met |
 | slack_fast | at least 0 ns | 0.095 | flow | met |
-| power_down (stretch) | below 1 uA at 125 C | 2.89 (tt), 0.90 (ss_hot, ss_cold), 10.07 (ff_cold) | pd | printed only |
-| triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns (CI run of c941e16; 0.096 ns with KLU, `signoff sim` of the fast bench on 5a5589c with the KLU decks); in the CI run of 97c3cc3 the deck had not finished after 30 minutes | fast | met, printed only |
+| power_down (stretch) | below 1 uA at 125 C | 2.89 (tt), 0.90 (ss_hot, ss_cold), 10.04 (ff_cold) | pd | printed only |
+| triangle_500k (stretch) | 0 | 0 codes missing at trim 4, the code tt trims to (tt), false codes at most 0.10 ns | fast | met, printed only |
 | model_delay | at most 25 % | 5.9 (tt), 4.2 (ss_hot), 4.4 (ss_cold), 7.0 (ff_cold); the model against the threshold-setting part's transistors, schematic blocks | model | met |
 
 Project rows, held in `signoff/rotac.toml` outside the locked limits:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| step_out_of_path | at most 0.5 ns | 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 13.0 (ff_cold) | not met (pending) |
+| step_out_of_path | at most 0.5 ns | 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 1.6 (ff_cold) | not met (pending) |
+| trim_monotonic | at least 1 | 0.44 (tt), 0.46 (ss_hot, ss_cold), 0.41 (ff_cold): code 8 over code 7, falling edge, drawn slice at the trim condition | not met (pending) |
 | ramp_1us_update | at most 100 ns | 48.5 (tt), 64.6 (ss_hot), 72.6 (ss_cold), 47.3 (ff_cold) | met |
-| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.15 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
-| pd_release_path | at most 0.5 ns | 0.002 (tt), 0.002 (ss_hot), 0.001 (ss_cold), 0.0006 (ff_cold) | met |
+| ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
+| pd_release_path | at most 0.5 ns | 0.001 (tt), 0.005 (ss_hot), 0.001 (ss_cold), 0.0007 (ff_cold) | met |
 
 The rows that the extracted slice moved, in the CI run of commit daf263a against the schematic's
 figures of the CI run of commit 49fec08, both with the hold's former quiet time after agreement.
@@ -153,11 +149,11 @@ input pair's well. Their figures moved by 0.05 LSB or mV at most, except the fir
 Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V, and
 judges each code on D alone, as a part in test is trimmed. With the extracted slice it keeps trim
 code 4 at tt, ss_hot and ss_cold (first clean code 3) and trim code 5 (first clean code 4) at
-ff_cold, where the schematic kept 8 and 9. At the trim condition the kept code's delay is 1.42
+ff_cold, where the schematic kept 8 and 9. At the trim condition the kept code's delay is 1.43
 times the largest inter-bit delay at tt, 1.45 at the ss process and 1.76 at the ff process. At the
-corners the largest inter-bit delay is 9.5 ns at tt, 11.9 ns at ss_hot, 11.3 ns at ss_cold and
+corners the largest inter-bit delay is 9.5 ns at tt, 12.0 ns at ss_hot, 11.3 ns at ss_cold and
 8.0 ns at ff_cold (8.0, 9.6, 9.3 and 6.9 ns on the schematic). VREF draws 207 uA and IBIAS 10.1 uA
-beside the supply current at tt. Steps settle in 66.6 ns at tt and 60.3 ns at ff_cold. After
+beside the supply current at tt. Steps settle in 67.2 ns at tt and 60.9 ns at ff_cold. After
 power-down is released, D goes from 000000 to the input's code and shows no other code for longer
 than 0.004 ns (pd bench).
 
@@ -165,8 +161,8 @@ Block figures at every corner, from `signoff sim` on the schematic, before the b
 wire loads were dropped for the drawn slice (not rerun since): the comparator and
 comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
 delay has not changed since), and the network bench on those of 4350b72 (`make blocks`, not rerun
-since). The hold bench (schematic hold) ran on the sources of c941e16 (`signoff sim
-signoff/rotac.toml hold`), and the pd bench (whole converter, extracted slice) in the CI run of
+since). The hold bench (schematic hold) ran on the sources of bbfd5b0 (`signoff sim
+signoff/rotac.toml hold` at every corner), and the pd bench (whole converter, extracted slice) in the CI run of
 c941e16. The offset sigma over samples is from `make
 comparator-samples` on the sources of 4350b72; the power-down clamps added since do not act while
 the comparator runs.
@@ -188,9 +184,9 @@ the comparator runs.
 | delay at code 14, rise (ns) | 73.9 | 80.4 | 126.9 | 55.7 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
 | hold quiet time after agreement, after a rest (ns) | 3.8 | 5.3 | 5.5 | 2.7 |
-| hold agreement that starts the quiet time (ns) | 0.9 | 1.6 | 1.4 | 0.6 |
+| hold agreement that starts the quiet time (ns) | 1.0 | 1.6 | 1.5 | 0.6 |
 | hold rest that arms the quiet time (ns) | 9.7 | 12.5 | 13.4 | 7.4 |
-| hold release after a late decision's copy (ns) | 0.59 | 0.94 | 0.94 | 0.39 |
+| hold release after a late decision's copy (ns) | 0.59 | 0.95 | 0.94 | 0.39 |
 | hold release limit (ns) | 72 | 91 | 97 | 56 |
 | wake-up, PD falling to the latches' release (ns, hold bench) | 212 | 229 | 226 | 193 |
 | first valid code after PD falls, release at code 2 (ns, pd bench) | 214 | 232 | 229 | 194 |
@@ -251,23 +247,16 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit 97c3cc3 with an empty HOME and a copy of `shared/`
-beside it, on 8 cores: 7892 s wall (2 h 11 min 32 s), 42558 s CPU user and 247 s system (42806 s,
-11.89 CPU hours). It ended with `SIGNOFF FAIL` (see Results), after `SIGNOFF PASS` for the slice,
-with every fault caught (399 s). Two things stretched its wall time beyond what the present
-commit needs. At ff_cold the later piece of the period ran twice, at 0.1 ns until it stopped at
-1.70 us and again at 0.05 ns, and the step set waited for it. For its last 50 minutes the cores
-were shared with two sign-off runs outside CI (the trimmed bench at ff_cold, and the staircase,
-pd and fast decks with KLU), whose CPU time is not in these figures. Since that run the later
-piece at ff_cold starts at 0.05 ns, the corner's runs at ss_hot, ss_cold and ff_cold start while
-the search's clean code still runs, and the staircase, pd and fast decks run with KLU, which
-together take about 3,600 CPU s and the wait for each search's whole period off the run. The
-present commit has not been run as a whole CI. The trimmed bench sets the wall time. At ff_cold
-it waits on four codes that stop on D, one after the other, before the period of the first clean
-code. A 2-core machine would need about 5.5 hours, against the 4 CPU hours that CI may take and
-the 30 minutes it aims at. Earlier whole runs: c941e16 took 6635 s wall and 36097 s CPU and
-stopped at the trimmed bench's 90-minute time-out, 3a6f895 4562 s and 20396 s, 819f4a4 4138 s and
-18508 s, daf263a 3377 s and 14156 s. The `ci_time` row stays in `signoff/pending`.
+The whole `.ci/run` in a clean clone of commit bbfd5b0 with an empty HOME and a copy of `shared/`
+beside it, on 8 cores: 3778 s wall (1 h 2 min 58 s), 24816 s CPU user and 156 s system (24971 s,
+6.94 CPU hours). It ended with `SIGNOFF OPEN` (see Results), after `SIGNOFF PASS` for the slice,
+with every fault caught (180 s). The trimmed bench sets the wall time: at ff_cold it waits on four
+codes that stop on D, one after the other, before the period of the first clean code. A 2-core
+machine would need about 3.5 hours, against the 4 CPU hours that CI may take and the 30 minutes it
+aims at. Earlier whole runs: 97c3cc3 took 7892 s wall and 42806 s CPU (a repeat at ff_cold, its
+last 50 minutes shared with other runs), c941e16 6635 s and 36097 s (stopped at the trimmed bench's
+90-minute time-out), 3a6f895 4562 s and 20396 s, 819f4a4 4138 s and 18508 s, daf263a 3377 s and
+14156 s. The `ci_time` row stays in `signoff/pending`.
 
 ## Benches
 
