@@ -29,7 +29,7 @@ xinvn inb in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.4
 * so the switch stays off, and it is clamped by the switch only after the trip.
 xrisesink rise nline vss vss sg13_lv_nmos w=5.5u l=1u ng=11 as=1.87p ad=1.87p ps=18.48u pd=18.48u $ 11 units, equal to the diode
 xrisepre rise in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, also takes the sink current while the ramp waits
-xrisetrimcap rise risex cap_cmim w=9.35u l=9.35u $ 131 fF, 12 times the schematic ramp's own capacitance, a step of 1.37 from code 7 to 8 on the schematic; the drawn ramps' wiring leaves code 8 shorter than code 7 (design notes)
+xrisetrimcap rise risex cap_cmim w=9.35u l=9.35u $ 131 fF, 12 times the schematic ramp's own capacitance, sized for a step of 1.37 from code 7 to 8 there; the drawn ramps' wiring leaves code 8 shorter than code 7 (design notes)
 xrisetrimsw risex trim3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static switch
 
 * discharge the falling ramp while in is low
