@@ -117,7 +117,7 @@ def delays(time, g, gd, vdd, code):
     """Rising and falling G to GD delay of the second rise and fall of G."""
     inputs = transitions(time, g, vdd)
     states = [rising for _, rising in inputs]
-    if len(states) != 4 or states[0] == states[1] or states[1:] != [not states[0], states[0], not states[0]]:
+    if len(states) != 4 or states != [states[0], not states[0]] * 2:
         raise MeasureError(f"code {code}: G does not change four times, turning each time")
     measured = paired_delays(inputs, transitions(time, gd, vdd), f"code {code}")
     return (measured[2], measured[3]) if states[2] else (measured[3], measured[2])

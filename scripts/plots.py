@@ -23,7 +23,6 @@ from rotac import codes, linearity  # noqa: E402
 from rotac.waves import MeasureError, read_wrdata  # noqa: E402
 
 RUNS = ROOT / "build" / "datasheet"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TRIM_CODES = 16
 TRIM_CORNERS = (("tt", "tt"), ("ss_hot", "ss"), ("ff_cold", "ff"))  # one corner of each process
 TRIM = 4  # the code that the trim search keeps at tt on the extracted slice
