@@ -89,9 +89,7 @@ vpd pd_level 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vsource) v(b)
-* At a 0.5 ns step the run at ff_cold stopped with a time step too small at 0.83 us once the
-* trim capacitors were sized on the drawn ramps.
-tran 0.25n 1437n
+tran 0.5n 1437n
 wrdata slice.txt v(vsource) v(b)
 .endc
 .end

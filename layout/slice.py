@@ -24,9 +24,7 @@ SUPPLY_WIDTH = 1.0    # vdd and vss spine columns
 SUPPLY_SPACE = 0.5
 S_BAR = -0.6          # source bar centre below the active area
 
-# devices: name, kind, w, l, ng, drain, gate, source (resistor: a, b; capacitor: top, bottom, side)
-# A space entry leaves room in a row, so that each ramp's p devices stand over its n devices and its
-# capacitor's plates, which keeps the ramp wiring short.
+# devices: name, kind, w, l, ng, drain, gate, source (resistor: a, b; capacitor: top, bottom)
 # A flipped p row faces the n row below it, so the gates and drains of a gate's two halves meet in
 # one channel. The input pair stands as a 2 x 2 common-centroid quad in its own well at the tail,
 # with dummies at the row ends and the neutralising devices beside it in the same well.
@@ -62,14 +60,14 @@ ROWS = [
         ("ntap", "vdd"),
     ]),
     ("delay_caps", "c", None, [
-        ("xrisetrimcap", "cmim", 30, 10.5, 1, "rise", "risex", "left"),
-        ("xfalltrimcap", "cmim", 30, 10.5, 1, "fall", "fallx", "right"),
+        ("xrisetrimcap", "cmim", 9.35, 9.35, 1, "rise", "risex"),
+        ("xfalltrimcap", "cmim", 9.35, 9.35, 1, "fall", "fallx"),
     ]),
     ("delay_logic", "n", None, [
         ("ptap", "vss"),
-        ("xrisetrimsw", "nmos", 1, 0.13, 1, "risex", "trim3", "vss"),
         ("xrisesink", "nmos", 5.5, 1, 11, "rise", "nline", "vss"),
         ("xriseload", "nmos", 0.5, 1, 1, "set", "nline", "vss"),
+        ("xrisetrimsw", "nmos", 1, 0.13, 1, "risex", "trim3", "vss"),
         ("xriserestore", "nmos", 0.5, 0.13, 1, "set", "inb", "vss"),
         ("xsetn", "nmos", 1, 0.13, 1, "stateb", "set", "vss"),
         ("xdelayinvn", "nmos", 0.4, 0.13, 1, "inb", "g", "vss"),
@@ -77,23 +75,20 @@ ROWS = [
         ("xresetn", "nmos", 1, 0.13, 1, "gd", "reset", "vss"),
         ("xpdclamp", "nmos", 0.5, 0.13, 1, "gd", "pd", "vss"),
         ("xfallrestore", "nmos", 0.5, 0.13, 1, "reset", "g", "vss"),
+        ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
         ("xfallload", "nmos", 0.5, 1, 1, "reset", "nline", "vss"),
         ("xfallsink", "nmos", 5.5, 1, 11, "fall", "nline", "vss"),
-        ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
         ("ptap", "vss"),
     ]),
     ("delay_switch", "p flipped", "vdd", [
         ("ntap", "vdd"),
-        ("xrisetie", "pmos", 0.5, 0.13, 1, "risex", "trim3", "rise"),
         ("xrisepre", "pmos", 1, 0.13, 1, "rise", "g", "vdd"),
         ("xrisedet", "pmos", 0.6, 0.2, 1, "set", "rise", "vdd"),
         ("xstatebp", "pmos", 0.3, 0.3, 1, "stateb", "gd", "vdd"),
         ("xdelayoutp", "pmos", 1, 0.13, 1, "gd", "stateb", "vdd"),
         ("ntap", "vdd"),
         ("xdelayinvp", "pmos", 0.6, 0.13, 1, "inb", "g", "vdd"),
-        ("space", 32.0),
         ("xfallpre", "pmos", 1, 0.13, 1, "fall", "inb", "vdd"),
-        ("xfalltie", "pmos", 0.5, 0.13, 1, "fallx", "trim3", "fall"),
         ("xfalldet", "pmos", 0.6, 0.2, 1, "reset", "fall", "vdd"),
         ("ntap", "vdd"),
     ]),
@@ -398,34 +393,24 @@ def resistor(slice_, name, w, l, upper, lower):
     return part
 
 
-def capacitor(slice_, name, w, l, top_plate, bottom_plate, side="right"):
-    """Both plates are taken out at one end, on the left or the right, near the devices of their net."""
+def capacitor(slice_, name, w, l, top_plate, bottom_plate):
     cell = slice_.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"})
     part = Part(name)
     part.cells.append((cell, cell.dbbox()))
 
-    # drawn for the right end, turned about the plate's centre for the left
-    def x_(x):
-        return x if side == "right" else w - x
-
-    def box(layer, x0, y0, x1, y1):
-        part.box(layer, x_(x0), y0, x_(x1), y1)
-
     # take the top plate out to its own Metal5 island
     middle = l / 2
     island = w + 1.85
-    box("topmetal1", w - 0.85, middle - 0.82, island + 0.8, middle + 0.82)
-    box("metal5", island - 0.6, middle - 1.1, island + 0.6, middle + 0.6)
-    part.square("topvia1", x_(island), middle, 0.42)
-    part.via(x_(island), middle - 0.83, [("metal4", "via4", "metal5")])
-    part.terminals.append((top_plate, x_(island), middle - 0.83, "down"))
+    part.box("topmetal1", w - 0.85, middle - 0.82, island + 0.8, middle + 0.82)
+    part.box("metal5", island - 0.6, middle - 1.1, island + 0.6, middle + 0.6)
+    part.square("topvia1", island, middle, 0.42)
+    part.via(island, middle - 0.83, [("metal4", "via4", "metal5")])
+    part.terminals.append((top_plate, island, middle - 0.83, "down"))
 
-    # take the bottom plate out on a Metal5 strip above the island
-    tab = w + 3.4
-    box("metal5", w + 0.5, middle + 2.2, tab + 0.5, middle + 2.8)
-    box("metal5", tab - 0.5, middle + 2.0, tab + 0.5, middle + 3.0)
-    part.via(x_(tab), middle + 2.5, [("metal4", "via4", "metal5")])
-    part.terminals.append((bottom_plate, x_(tab), middle + 2.5, "down"))
+    # take the bottom plate out on a Metal5 tab
+    part.box("metal5", -2.0, middle - 0.5, -0.5, middle + 0.5)
+    part.via(-1.4, middle, [("metal4", "via4", "metal5")])
+    part.terminals.append((bottom_plate, -1.4, middle, "down"))
     return part
 
 
@@ -440,7 +425,7 @@ def make_part(slice_, entry, flipped):
     if kind == "rppd":
         return resistor(slice_, name, entry[2], entry[3], entry[5], entry[6])
     if kind == "cmim":
-        return capacitor(slice_, name, entry[2], entry[3], entry[5], entry[6], *entry[7:])
+        return capacitor(slice_, name, entry[2], entry[3], entry[5], entry[6])
     raise LayoutError(f"{name}: unknown device kind {kind}")
 
 
@@ -468,9 +453,6 @@ def build(output):
         cursor = 0.0
         parts = []
         for entry in entries:
-            if entry[0] == "space":
-                cursor += entry[1]
-                continue
             part = make_part(slice_, entry, flipped)
             left, right, top, bottom = part.extent()
             part.x = cursor - left
