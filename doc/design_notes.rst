@@ -713,9 +713,34 @@ Code 8 shorter than code 7 on the drawn slice (open)
    20.7 ns (scratch step runs at trim 4 on both layouts, each with the present hold). The CI run of
    a06d400 then read step_settle 94.3 ns at ss_cold and 88.0 ns at ss_hot (80.9 and 80.7 before),
    ramp_1us_update 113.5 ns at ss_cold against 100 (a scratch ramp on the 131 fF layout with the
-   same hold read 72.6 ns), and the staircase at ff_cold stopped with a time step too small. The search at the ff process kept code 4 in place of 5. A switch that
-   keeps the bottom plate at the ramp's level while trim 3 is low (a p device across the plates)
-   would remove the floating plate; it has not been tried.
+   same hold read 72.6 ns), and the staircase at ff_cold stopped with a time step too small. The
+   search at the ff process kept code 4 in place of 5. Its staircase also missed at ss_hot (5 LSB)
+   and ss_cold (7 LSB), found later by reading that run's staircase logs.
+
+   Attempt 2, left out (commit 7169b6e, reverted in the next): 30 x 10.5 um (476 fF) on both
+   ramps, a 0.5 um p switch gated by trim3 that ties each lower plate to its ramp while trim 3 is
+   low, both plates taken out at the capacitor's end nearest its ramp's devices, and the falling
+   ramp's p devices moved over its sink. The ramps then carry 22 and 21 fF of wiring, plate
+   included, and the slice is 162.63 um high. On slice_trim every step over all codes and both
+   edges is at least 1.30 at tt, 1.31 at the ss process and 1.25 at the ff process, and a scratch
+   step from 0 to 21.25 at ss_cold, trim 4, settled in 72.8 ns against 76.7 ns on the present
+   layout. The CI run of 7169b6e, stopped after its spec stage, read:
+
+   * step_settle 90.5 ns at ss_hot and 92.0 ns at ss_cold, more than a tenth over 80.7 and 80.9.
+     With less wiring the falling delay at code 4 fell from 13.7 to 11.8 ns at tt, code 3 no
+     longer hid the widest low pulses (a false code of 8.4 ns at tt), and every corner kept code
+     5, where tt and ss kept 4.
+   * function 2 LSB at ss_hot and 5 LSB at ss_cold, against 1. The staircase runs at trim code 8,
+     which now reads 53 to 55 ns at the ss trim condition against 17 to 19 ns, and a step no longer
+     settles within its 100 ns plateau.
+   * step_out_of_path 0 at tt, ss_hot and ss_cold and 2.9 ns at ff_cold, against 12.0, 15.5, 0
+     and 1.6 ns; inl as before.
+
+   A trim in which code 8 is at least code 7 puts at least 34 ns at code 8 at the ss trim
+   condition (code 7 on the present slice), twice the present code 8. Both attempts, at about 45
+   to 55 ns, missed the staircase at the slow corners, so a fix is likely to miss it while the
+   staircase runs at trim code 8. The staircase, pd and network benches run at code 8, which no
+   corner's search keeps; the fast bench runs at code 4, the code that tt trims to.
 
 Steps slower with the extracted slice (open)
    With the slice extracted in all six positions, the worst step of the step set takes 83.9 ns at

@@ -189,7 +189,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Quiet time after rests, once per hold; a returning glitch opens the latches.
      - step_out_of_path in the CI run of bbfd5b0: 12.0 ns at tt, 15.5 at ss_hot, 0 at ss_cold, 1.6 at ff_cold, each on a step that the 26 kOhm quiet time showed off its path too; the step to the centre of code 30 shows no code off its path at any corner.
    * - R35
-     - Drawn, code 8 is shorter than code 7: the trim 3 capacitor was sized without the ramps' wiring.
+     - Drawn, code 8 is shorter than code 7: trim 3 capacitor sized without ramp wiring.
      - Medium
-     - Open: larger capacitors lengthened first edges after rests.
-     - trim_monotonic (slice_trim): code 8 at 0.41 to 0.46 of code 7 (pending).
+     - Open: two larger-capacitor attempts slowed steps, and code 8 outlasted the staircase's plateaus.
+     - trim_monotonic: code 8 at 0.41 to 0.46 of code 7 (pending).
