@@ -503,7 +503,7 @@ Besides the rows above, ``signoff/pending`` lists these items, none of which is 
    * - crossings
      - the delay's adjacent ratios spread to 1.22 to 1.55 and the hysteresis reads 2.05 mV at slow transistors with fast passives and 125 C (schematic, ``make crossings`` on the circuits of 4350b72); the converter misses cleanup_delay at typical transistors, 1.08 V and 125 C, and has not been run at the other crossings
    * - ci_time
-     - the whole CI took 6.94 CPU hours and 63 minutes on 8 cores (CI run of bbfd5b0), against 4 CPU hours and 30 minutes
+     - the whole CI took 8.54 CPU hours and 80 minutes on 8 cores (CI run of 870d8a5; 6.94 hours and 63 minutes for the same circuits in the CI run of bbfd5b0), against 4 CPU hours and 30 minutes
 
 Supply current
 --------------

@@ -247,13 +247,14 @@ coupling (Magic, C only), against the estimates that the schematic carried:
 
 ### CI time
 
-The whole `.ci/run` in a clean clone of commit bbfd5b0 with an empty HOME and a copy of `shared/`
-beside it, on 8 cores: 3778 s wall (1 h 2 min 58 s), 24816 s CPU user and 156 s system (24971 s,
-6.94 CPU hours). It ended with `SIGNOFF OPEN` (see Results), after `SIGNOFF PASS` for the slice,
-with every fault caught (180 s). The trimmed bench sets the wall time: at ff_cold it waits on four
-codes that stop on D, one after the other, before the period of the first clean code. A 2-core
-machine would need about 3.5 hours, against the 4 CPU hours that CI may take and the 30 minutes it
-aims at. Earlier whole runs: 97c3cc3 took 7892 s wall and 42806 s CPU (a repeat at ff_cold, its
+The whole `.ci/run` in a clean clone of commit 870d8a5 with an empty HOME and a copy of `shared/`
+beside it, on 8 cores: 4813 s wall (1 h 20 min 13 s), 30530 s CPU user and 212 s system (30742 s,
+8.54 CPU hours). It ended with `SIGNOFF OPEN` (see Results), after `SIGNOFF PASS` for the slice,
+with every fault caught (283 s). Its circuits are those of bbfd5b0, whose run took 3778 s wall and
+24971 s CPU; the cause of the difference was not looked into. The trimmed bench sets the wall time:
+at ff_cold it waits on four codes that stop on D, one after the other, before the period of the
+first clean code. A 2-core machine would need about 4.3 hours, against the 4 CPU hours that CI may
+take and the 30 minutes it aims at. Earlier whole runs: 97c3cc3 took 7892 s wall and 42806 s CPU (a repeat at ff_cold, its
 last 50 minutes shared with other runs), c941e16 6635 s and 36097 s (stopped at the trimmed bench's
 90-minute time-out), 3a6f895 4562 s and 20396 s, 819f4a4 4138 s and 18508 s, daf263a 3377 s and
 14156 s. The `ci_time` row stays in `signoff/pending`.
