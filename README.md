@@ -254,8 +254,8 @@ with every fault caught (283 s). Its circuits are those of bbfd5b0, whose run to
 24971 s CPU; the cause of the difference was not looked into. The trimmed bench sets the wall time:
 at ff_cold it waits on four codes that stop on D, one after the other, before the period of the
 first clean code. A 2-core machine would need about 4.3 hours, against the 4 CPU hours that CI may
-take and the 30 minutes it aims at. Earlier whole runs: 97c3cc3 took 7892 s wall and 42806 s CPU (a repeat at ff_cold, its
-last 50 minutes shared with other runs), c941e16 6635 s and 36097 s (stopped at the trimmed bench's
+take and the 30 minutes it aims at. Earlier whole runs: 97c3cc3 took 7892 s wall and 42806 s CPU
+(a repeat at ff_cold, its last 50 minutes shared with other runs), c941e16 6635 s and 36097 s (stopped at the trimmed bench's
 90-minute time-out), 3a6f895 4562 s and 20396 s, 819f4a4 4138 s and 18508 s, daf263a 3377 s and
 14156 s. The `ci_time` row stays in `signoff/pending`.
 
