@@ -25,20 +25,18 @@ xinvp inb in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 xinvn inb in vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ logic
 
 * discharge the rising ramp while in is high
-* With trim3 low a p switch ties the capacitor's lower plate to the ramp. Left floating, the plate
-* leaks to vss during a rest and couples the whole capacitor into the next ramp.
+* With trim3 low the capacitor's lower plate floats. It stays positive while the ramp falls to the trip,
+* so the switch stays off, and it is clamped by the switch only after the trip.
 xrisesink rise nline vss vss sg13_lv_nmos w=5.5u l=1u ng=11 as=1.87p ad=1.87p ps=18.48u pd=18.48u $ 11 units, equal to the diode
 xrisepre rise in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, also takes the sink current while the ramp waits
-xrisetrimcap rise risex cap_cmim w=20u l=11.7u $ 352 fF, sized on the drawn slice for a step just over 1 from code 7 to 8 at the ff process; a larger one lengthens code 8, at which the staircase runs
+xrisetrimcap rise risex cap_cmim w=9.35u l=9.35u $ 131 fF, 12 times the schematic ramp's own capacitance, sized for a step of 1.37 from code 7 to 8 there; the drawn ramps' wiring leaves code 8 shorter than code 7 (design notes)
 xrisetrimsw risex trim3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static switch
-xrisetie risex trim3 rise vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the plate while trim3 is low; small, since it moves only the plate's wiring
 
 * discharge the falling ramp while in is low
-xfallsink fall nline vss vss sg13_lv_nmos w=6.76u l=1u ng=13 as=2.298p ad=2.298p ps=22.36u pd=22.36u $ 13.5 units, for the falling ramp's larger drawn capacitance
+xfallsink fall nline vss vss sg13_lv_nmos w=5.5u l=1u ng=11 as=1.87p ad=1.87p ps=18.48u pd=18.48u $ 11 units
 xfallpre fall inb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge, also takes the sink current while the ramp waits
-xfalltrimcap fall fallx cap_cmim w=20u l=17.3u $ 521 fF, as the rising one; larger, since the falling ramp carries more wiring
+xfalltrimcap fall fallx cap_cmim w=9.35u l=9.35u $ matches the rising ramp
 xfalltrimsw fallx trim3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static switch
-xfalltie fallx trim3 fall vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as on the rising ramp
 
 * detect each ramp
 * The threshold current scales with the ramp current, which lowers every current step by about nVt ln(step)

@@ -22,12 +22,7 @@ SETTLE = 100e-9
 SPACING_FLOOR = 400e-9
 DELAY_FIRST = 5e-9
 DELAY_GROWTH = 1.37
-# With the trim 3 capacitors sized on the drawn ramps, code 15 at the ss process stopped with a time
-# step too small at 3.35 us at 4,000 points and ran through at 8,000. The sign-off counts a bench
-# that printed such a stop as a run without figures, so a repeat at more points only gives figures
-# to read.
-POINTS = 8000
-FINER = (1, 2, 4)
+POINTS = 4000
 
 DECK = """ROTAC drawn slice trim curve, code {code}
 .include {header}
@@ -107,14 +102,14 @@ def trim_header(text, vdd, temp):
     return text
 
 
-def deck_text(code, header, netlist, vdd, ibias, finer=1):
+def deck_text(code, header, netlist, vdd, ibias):
     gap = spacing(code)
     edge = 0.1e-9
     moments = {f"t{k + 1}e": SETTLE + k * gap for k in range(4)}
     moments.update({f"t{k + 1}f": SETTLE + k * gap + edge for k in range(4)})
     levels = {f"t{bit}": "high" if code >> bit & 1 else "low" for bit in range(4)}
     return DECK.format(code=code, header=header, netlist=netlist, vdd=f"{vdd:g}", ibias=f"{ibias:g}",
-                       step=f"{gap / (POINTS * finer):.4g}", stop=f"{run_length(code):.12g}",
+                       step=f"{gap / POINTS:.4g}", stop=f"{run_length(code):.12g}",
                        **{name: f"{value:.6g}" for name, value in moments.items()}, **levels)
 
 
@@ -162,17 +157,9 @@ def read_curve(path):
 
 
 def run(code, folder, header, netlist, vdd, ibias):
-    """One code's delays, repeated at a finer maximum step where a run stops with a time step too small."""
-    for attempt, finer in enumerate(FINER):
-        deck = folder / (f"trim{code}.sp" if finer == 1 else f"trim{code}_finer{finer}.sp")
-        deck.write_text(deck_text(code, header, netlist, vdd, ibias, finer))
-        try:
-            time, vectors, _ = ngspice.transient(deck, run_length(code))
-            break
-        except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or finer == FINER[-1]:
-                raise
-            print(f"{str(error).split('; see')[0]}; again at {FINER[attempt + 1]} times the points", flush=True)
+    deck = folder / f"trim{code}.sp"
+    deck.write_text(deck_text(code, header, netlist, vdd, ibias))
+    time, vectors, _ = ngspice.transient(deck, run_length(code))
     return delays(time, vector(vectors, "g"), vector(vectors, "gd"), vdd, code)
 
 

@@ -24,10 +24,8 @@ BENCH_OPTIONS = "klu"  # the same figures as the default solver for about a quar
 # the repeat at a shorter step ran through.
 SHORT_STEP = "0.1n"
 # At ff_cold the period's later piece stopped with a time step too small at 1.70 us at 0.1 ns
-# (trim 5, CI run of 97c3cc3) and its repeat at 0.05 ns ran through. With the trim 3 capacitors
-# sized on the drawn ramps the first piece stopped at 0.82 us at 0.1 ns (trim 4, a CI run of
-# 58931fd that was stopped there), so every ff_cold run starts at 0.05 ns.
-FAST_COLD_STEP = "0.05n"
+# (trim 5, CI run of 97c3cc3) and its repeat at 0.05 ns ran through, so it starts there.
+FAST_COLD_LATER_STEP = "0.05n"
 
 
 def conditions(environment):
@@ -38,7 +36,7 @@ def conditions(environment):
     corner = dataclasses.replace(corner, step=SHORT_STEP)
     trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
     if environment["SIGNOFF_PROCESS"] == "ff" and corner.temp < 0:
-        corner = dataclasses.replace(corner, step=FAST_COLD_STEP)
+        corner = dataclasses.replace(corner, later_step=FAST_COLD_LATER_STEP)
     return corner, trimming
 
 

@@ -60,8 +60,8 @@ ROWS = [
         ("ntap", "vdd"),
     ]),
     ("delay_caps", "c", None, [
-        ("xrisetrimcap", "cmim", 20, 11.7, 1, "rise", "risex"),
-        ("xfalltrimcap", "cmim", 20, 17.3, 1, "fall", "fallx"),
+        ("xrisetrimcap", "cmim", 9.35, 9.35, 1, "rise", "risex"),
+        ("xfalltrimcap", "cmim", 9.35, 9.35, 1, "fall", "fallx"),
     ]),
     ("delay_logic", "n", None, [
         ("ptap", "vss"),
@@ -77,12 +77,11 @@ ROWS = [
         ("xfallrestore", "nmos", 0.5, 0.13, 1, "reset", "g", "vss"),
         ("xfalltrimsw", "nmos", 1, 0.13, 1, "fallx", "trim3", "vss"),
         ("xfallload", "nmos", 0.5, 1, 1, "reset", "nline", "vss"),
-        ("xfallsink", "nmos", 6.76, 1, 13, "fall", "nline", "vss"),
+        ("xfallsink", "nmos", 5.5, 1, 11, "fall", "nline", "vss"),
         ("ptap", "vss"),
     ]),
     ("delay_switch", "p flipped", "vdd", [
         ("ntap", "vdd"),
-        ("xrisetie", "pmos", 0.5, 0.13, 1, "risex", "trim3", "rise"),
         ("xrisepre", "pmos", 1, 0.13, 1, "rise", "g", "vdd"),
         ("xrisedet", "pmos", 0.6, 0.2, 1, "set", "rise", "vdd"),
         ("xstatebp", "pmos", 0.3, 0.3, 1, "stateb", "gd", "vdd"),
@@ -90,7 +89,6 @@ ROWS = [
         ("ntap", "vdd"),
         ("xdelayinvp", "pmos", 0.6, 0.13, 1, "inb", "g", "vdd"),
         ("xfallpre", "pmos", 1, 0.13, 1, "fall", "inb", "vdd"),
-        ("xfalltie", "pmos", 0.5, 0.13, 1, "fallx", "trim3", "fall"),
         ("xfalldet", "pmos", 0.6, 0.2, 1, "reset", "fall", "vdd"),
         ("ntap", "vdd"),
     ]),

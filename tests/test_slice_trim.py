@@ -117,47 +117,6 @@ def test_deck_sets_the_code_and_the_run_length():
     assert stop == pytest.approx(bench.SETTLE + 4 * bench.spacing(9), abs=1e-12)
 
 
-def maximum_step(deck):
-    return float(next(line for line in deck.read_text().splitlines() if line.startswith(".tran")).split()[1])
-
-
-def failing_runs(failures, message):
-    """A stand-in for ngspice.transient that fails its first runs with message, then gives a code 4 run."""
-    steps = []
-
-    def transient(deck, tstop):
-        steps.append(maximum_step(deck))
-        if len(steps) <= failures:
-            raise MeasureError(f"{deck.name}: ngspice reported: {message}; see {deck.stem}.log")
-        time, g, gd = waves(10.0, 13.0)
-        return time, {"v(g)": g, "v(gd)": gd}, False
-    return transient, steps
-
-
-def test_a_run_with_a_time_step_too_small_is_repeated_finer(tmp_path, monkeypatch):
-    transient, steps = failing_runs(1, "doAnalyses: TRAN:  Timestep too small; time = 3.35e-06")
-    monkeypatch.setattr(bench.ngspice, "transient", transient)
-    rise, fall = bench.run(4, tmp_path, "h.spice", "n.spice", VDD, 10e-6)
-    assert (rise, fall) == (pytest.approx(10 * NS, abs=0.02 * NS), pytest.approx(13 * NS, abs=0.02 * NS))
-    assert steps[1] == pytest.approx(steps[0] / 2, rel=1e-3)
-
-
-def test_a_run_that_fails_at_the_finest_step_fails(tmp_path, monkeypatch):
-    transient, steps = failing_runs(3, "doAnalyses: TRAN:  Timestep too small; time = 3.35e-06")
-    monkeypatch.setattr(bench.ngspice, "transient", transient)
-    with pytest.raises(MeasureError, match="Timestep too small"):
-        bench.run(4, tmp_path, "h.spice", "n.spice", VDD, 10e-6)
-    assert steps == [pytest.approx(steps[0] / k, rel=1e-3) for k in bench.FINER]
-
-
-def test_another_failure_is_not_repeated(tmp_path, monkeypatch):
-    transient, steps = failing_runs(1, "no such vector g")
-    monkeypatch.setattr(bench.ngspice, "transient", transient)
-    with pytest.raises(MeasureError, match="no such vector"):
-        bench.run(4, tmp_path, "h.spice", "n.spice", VDD, 10e-6)
-    assert len(steps) == 1
-
-
 def test_spacing_grows_with_the_code():
     assert bench.spacing(0) == bench.SPACING_FLOOR
     assert bench.spacing(15) > 5 * 560e-9

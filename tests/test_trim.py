@@ -100,21 +100,23 @@ def test_without_the_kept_run_the_search_stops_at_the_first_clean_code():
     assert [code for code, _ in outcome.tried] == [0, 1, 2, 3, 4, 5]
 
 
-def test_every_run_starts_at_the_shorter_step_and_ff_cold_at_the_shortest():
+def test_every_run_starts_at_the_shorter_step():
     import benches.trimmed as trimmed
 
     environment = {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "netlist", "SIGNOFF_VDD": "1.32", "SIGNOFF_TEMP": "-40",
                    "SIGNOFF_PROCESS": "ff", "SIGNOFF_VREF": "0.8", "SIGNOFF_IBIAS": "1e-5", "SIGNOFF_RSRC": "1000",
                    "SIGNOFF_VINLO": "0.1", "SIGNOFF_VINHI": "0.9", "SIGNOFF_TRIMTEMP": "27", "SIGNOFF_TRIMVDD": "1.2"}
     corner, trimming = trimmed.conditions(environment)
-    assert (corner.step, corner.vdd, corner.temp) == ("0.05n", 1.32, -40.0)
+    assert (corner.step, corner.vdd, corner.temp) == ("0.1n", 1.32, -40.0)
     assert (trimming.step, trimming.vdd, trimming.temp) == ("0.1n", 1.2, 27.0)
+    assert (corner.later_step, trimming.later_step) == ("0.05n", "")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
+    assert corner.later_step == ""
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
