@@ -738,9 +738,60 @@ Code 8 shorter than code 7 on the drawn slice (open)
 
    A trim in which code 8 is at least code 7 puts at least 34 ns at code 8 at the ss trim
    condition (code 7 on the present slice), twice the present code 8. Both attempts, at about 45
-   to 55 ns, missed the staircase at the slow corners, so a fix is likely to miss it while the
-   staircase runs at trim code 8. The staircase, pd and network benches run at code 8, which no
-   corner's search keeps; the fast bench runs at code 4, the code that tt trims to.
+   to 55 ns, missed the staircase at the slow corners. The staircase, pd and network benches run
+   at code 8, which no corner's search keeps; the fast bench runs at code 4, the code that tt
+   trims to.
+
+   Attempt 3, left out (commits 58931fd and bd370c5, reverted in the next): a step just over 1.
+   On the present layout a scratch staircase at trim 7 (34.1 ns rising and 41.7 ns falling at the
+   ss trim condition) still read every plateau within 1 LSB at ss_cold and ss_hot; its latest
+   code change came 91.8 ns into a 100 ns plateau at ss_cold, 2.7 ns before the bench reads it,
+   against 62.3 ns at code 8. So code 8 was sized just over code 7 at the ff process, where the
+   step is smallest:
+
+   * capacitors of 20 x 11.7 um (352 fF, rising) and 20 x 17.3 um (521 fF, falling), each lower
+     plate tied to its ramp by a 0.5 um p switch while trim 3 is low, in the same row, the layout
+     generator otherwise unchanged (slice 78.44 by 169.43 um);
+   * the larger plates cover the Metal4 columns that cross their row, and with both sinks at 11
+     units the falling delays of codes 2 to 5 were 12 to 20 % longer than on the present layout
+     (two scratch layouts), so the falling sink went to 13.5 units. That put them 0.6 to 4.7 %
+     longer and the rising ones 0.5 to 9.6 % shorter (slice_trim at tt, ss_hot and ff_cold,
+     ``signoff sim`` on the sources of 3466efc and 58931fd);
+   * slice_trim ran at 8,000 points, as code 15 at the ss process stopped with a time step too
+     small at 4,000, and the trimmed bench's runs at ff_cold at 0.05 ns, as the first piece of
+     that corner's period stopped at 0.82 us at 0.1 ns (trim 4, CI run of 58931fd, stopped there).
+
+   The CI run of bd370c5, stopped after its spec stage (86 minutes), read:
+
+   * trim_monotonic met: 1.097 at tt, 1.179 at ss_hot and ss_cold, 1.013 at ff_cold, each the
+     step from code 7 to 8; function within 1 LSB at every corner, as before, the staircase's
+     latest change at ss_cold 89.6 ns into a plateau;
+   * every corner's search kept code 4 (first clean code 3), where ff_cold kept 5;
+   * cleanup_delay 1.12 at tt, 1.00 at ss_hot, 1.38 at ss_cold and 1.05 at ff_cold, against at
+     least 1.2 and 1.43, 1.23, 1.75 and 1.89 before. At tt every bit's rising delay read 10.6 ns
+     and its falling delay 13.9 ns; a bit's median over its edges lands on one or the other, or
+     between, by how many of each its pieces hold (bit 1 of the first piece: nine rising, eight
+     falling), and the smallest median over the bits was a rising one. Before, it read 13.6 ns,
+     a falling one (see The cleanup delay reads one edge);
+   * step_settle 81.8 ns at ss_hot and 86.1 ns at ss_cold (80.7 and 80.9), step_out_of_path 12.0,
+     15.4, 0 and 11.9 ns (12.0, 15.5, 0 and 1.6: ff_cold now keeps the shorter code 4), inl and
+     the ramp rows as before.
+
+   cleanup_delay, a row that held, was missed at three corners, so the change was left out. A
+   trim 3 step just over 1 holds the staircase, so the bound that the staircase puts on code 8
+   is not what stops the fix; the rows that the first clean code and the edge that each bit's
+   median reads move are. Three attempts are recorded; trim_monotonic stays pending.
+
+The cleanup delay reads one edge (open)
+   cleanup_delay takes each bit's median G to GD delay over the edges of a triangle period and
+   the smallest of these over the six bits. The rising and falling delays of a bit differ by about
+   a quarter (10.9 and 13.7 ns at code 4 and tt on the present slice, slice_trim), and a Gray bit's
+   edges alternate, so its median lands on its rising delay, its falling delay or their mean by
+   whether its pieces hold one edge more of one kind. On the present design it reads 13.6 ns at tt
+   (CI run of bbfd5b0), the falling delay; with the rising delay, 10.9 ns, the row would read about
+   1.15 there. The other corners were not taken apart by edge. In attempt 3 above, which moved
+   each edge by a few percent, it read a rising delay. The row is met as measured, and the
+   measurement is not changed here.
 
 Steps slower with the extracted slice (open)
    With the slice extracted in all six positions, the worst step of the step set takes 83.9 ns at

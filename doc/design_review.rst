@@ -191,5 +191,5 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R35
      - Drawn, code 8 is shorter than code 7: trim 3 capacitor sized without ramp wiring.
      - Medium
-     - Open: two larger-capacitor attempts slowed steps, and code 8 outlasted the staircase's plateaus.
+     - Open: two larger-capacitor attempts slowed steps, and code 8 outlasted the staircase's plateaus; a third, with a step just over 1, held the staircase but cost cleanup_delay at tt, ss_hot and ff_cold.
      - trim_monotonic: code 8 at 0.41 to 0.46 of code 7 (pending).
