@@ -774,8 +774,9 @@ Code 8 shorter than code 7 on the drawn slice (open)
      falling), and the smallest median over the bits was a rising one. Before, it read 13.6 ns,
      a falling one (see The cleanup delay reads one edge);
    * step_settle 81.8 ns at ss_hot and 86.1 ns at ss_cold (80.7 and 80.9), step_out_of_path 12.0,
-     15.4, 0 and 11.9 ns (12.0, 15.5, 0 and 1.6: ff_cold now keeps the shorter code 4), inl and
-     the ramp rows as before.
+     15.4, 0 and 11.9 ns (12.0, 15.5, 0 and 1.6: ff_cold now keeps the shorter code 4),
+     ramp_1us_update 35.9, 59.2, 72.5 and 34.5 ns (48.5, 64.6, 72.6 and 47.3); inl, dnl and
+     missing_codes as before.
 
    cleanup_delay, a row that held, was missed at three corners, so the change was left out. A
    trim 3 step just over 1 holds the staircase, so the bound that the staircase puts on code 8
