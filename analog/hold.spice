@@ -39,6 +39,25 @@ xlowern1 lower differ2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 xlowern2 lower differ1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 xlowern3 lower differ0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 
+* note whether bit 0 alone differed last
+* lone is set while bit 0 differs and no bit above it does, and reset as soon as a bit above it
+* differs. Bit 0 is the last stage of the ripple, so an agreement reached with lone set comes after
+* its comparator has answered the final upper bits, and the hold needs no quiet time after it.
+xmiddlep1 middlem differ2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xmiddlep2 middle differ1 middlem vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xmiddlen1 middle differ2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xmiddlen2 middle differ1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+xlonebp1 loneb upper vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset edge
+xlonebp2 loneb middle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset edge
+xlonebp3 lonebm differ0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xlonebp4 loneb lone lonebm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, logic drive
+xlonebn1 loneb upper lonebn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xlonebn2 lonebn1 middle lonebn2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xlonebn3 lonebn2 differ0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xlonebn4 lonebn2 lone vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ keeps lone set, three in series
+xlonep lone loneb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xlonen lone loneb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
+
 * flag any difference, and its complement
 xdifferp1 differ upper vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
 xdifferp2 differ lower vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
@@ -180,15 +199,25 @@ xarmbn4 armbn2 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xarmedp armed armedb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
 xarmedn armed armedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic drive
 
-* request the hold while a bit differs, and keep it through an armed quiet time
-xrequestp1 requestm differ vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with the three
+* skip the quiet time once an agreement reached with lone set has lasted the arm time
+* The agreements between ripple stages, with lone set by a glitch of G0, end before started rises, so
+* they neither release the hold nor disarm the step's quiet time.
+xskipbp1 skipb lone vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xskipbp2 skipb started vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic drive
+xskipbn1 skipb lone skipbm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
+xskipbn2 skipbm started vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, doubled
+
+* request the hold while a bit differs, and keep it through an armed quiet time unless it is skipped
+xrequestp1 requestm differ vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in series with the four
 xrequestp2 requestb hold requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
 xrequestp3 requestb busy requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
 xrequestp4 requestb armed requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
+xrequestp5 requestb skipb requestm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the hold driver's gates
 xrequestn1 requestb differ vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ assert edge
-xrequestn2 requestb hold requestn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
-xrequestn3 requestn1 busy requestn2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
-xrequestn4 requestn2 armed vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three in series
+xrequestn2 requestb hold requestn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ four in series
+xrequestn3 requestn1 busy requestn2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ four in series
+xrequestn4 requestn2 armed requestn3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ four in series
+xrequestn5 requestn3 skipb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ four in series
 
 * drive the hold net: requested, no bit turned back, not timed out, not powered down
 xdrivep1 drive1 requestb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.48p ad=2.48p ps=16.62u pd=16.62u $ four in series, six latches and a long net
@@ -237,6 +266,10 @@ xcw1 differ1 vss cparasitic c=1f
 xcw0 differ0 vss cparasitic c=1f
 xcwu upper vss cparasitic c=1f
 xcwl lower vss cparasitic c=1f
+xcwm middle vss cparasitic c=1f
+xcwlb loneb vss cparasitic c=1f
+xcwln lone vss cparasitic c=1f
+xcwsk skipb vss cparasitic c=1f
 xcwd differ vss cparasitic c=2f
 xcwa agree vss cparasitic c=3f
 xcwch5 changed5 vss cparasitic c=1f

@@ -16,7 +16,9 @@ GRAY = [f"v(g{bit})" for bit in range(6)]
 DELAYED = [f"v(gd{bit})" for bit in range(6)]
 
 # windows of the bench's events, in seconds
-LONE = [(95 * NS, 190 * NS), (195 * NS, 290 * NS)]
+LONE_LSB = (95 * NS, 145 * NS, 0)  # a lone edge of G0, released once the agreement has lasted the arm time
+LONE_UPPER = (195 * NS, 245 * NS, 1)  # a lone edge of G1, released after the quiet time
+LONE = [LONE_LSB, LONE_UPPER]
 STEP = (295 * NS, 355 * NS)
 TRIANGLE = (395 * NS, 535 * NS)
 POWER_DOWN = (555 * NS, 605 * NS)
@@ -37,26 +39,26 @@ def gray_edges(time, columns, names, vdd, start, end):
     return np.sort(np.concatenate([crossings(time, columns[name], vdd, start, end)[0] for name in names]))
 
 
-def lone_edge(time, columns, vdd, start, end):
-    """Assertion delay and quiet time of the hold around a lone G0 edge and its delayed copy."""
-    gray = crossings(time, columns["v(g0)"], vdd, start, end)[0]
-    copy = crossings(time, columns["v(gd0)"], vdd, start, end)[0]
+def lone_edge(time, columns, vdd, start, end, bit):
+    """Assertion delay of the hold around a lone edge of one Gray bit, and its release after the copy."""
+    gray = crossings(time, columns[f"v(g{bit})"], vdd, start, end)[0]
+    copy = crossings(time, columns[f"v(gd{bit})"], vdd, start, end)[0]
     times, states = crossings(time, columns["v(hold)"], vdd, start, end)
     rises, falls = times[states], times[~states]
     if gray.size != 1 or copy.size != 1 or rises.size != 1 or falls.size != 1:
-        raise MeasureError(f"the lone edge near {start / NS:.0f} ns shows {gray.size} G0, {copy.size} GD0, "
+        raise MeasureError(f"the lone edge near {start / NS:.0f} ns shows {gray.size} G{bit}, {copy.size} GD{bit}, "
                            f"{rises.size} hold rises and {falls.size} hold falls, not one each")
     return rises[0] - gray[0], falls[0] - copy[0]
 
 
-def arm_and_rest(time, columns, vdd, start, end):
+def arm_and_rest(time, columns, vdd, start, end, bit):
     """Around a lone edge: from its copy to started rising, and from the hold's fall to armed rising."""
-    copy = crossings(time, columns["v(gd0)"], vdd, start, end)[0]
+    copy = crossings(time, columns[f"v(gd{bit})"], vdd, start, end)[0]
     fall = releases(time, columns, vdd, start, end)
     started_times, started_states = crossings(time, columns["v(xdut.started)"], vdd, start, end)
     armed_times, armed_states = crossings(time, columns["v(xdut.armed)"], vdd, start, end)
     if copy.size != 1 or fall.size != 1:
-        raise MeasureError(f"the lone edge near {start / NS:.0f} ns needs one GD0 edge and one hold fall")
+        raise MeasureError(f"the lone edge near {start / NS:.0f} ns needs one GD{bit} edge and one hold fall")
     started = started_times[started_states & (started_times > copy[0])]
     armed = armed_times[armed_states & (armed_times > fall[0])]
     if started.size == 0 or armed.size == 0:
@@ -97,10 +99,11 @@ def measure(folder, vdd):
     time, columns = read_wrdata(folder / "hold.txt", names)
 
     # lone edges
-    lone = [lone_edge(time, columns, vdd, start, end) for start, end in LONE]
+    lone = [lone_edge(time, columns, vdd, *window) for window in LONE]
     figure("assert_ns", max(delay for delay, _ in lone) / NS)
-    figure("quiet_ns", min(quiet for _, quiet in lone) / NS)
-    timers = [arm_and_rest(time, columns, vdd, start, end) for start, end in LONE]
+    figure("lsb_release_ns", lone[0][1] / NS)
+    figure("quiet_ns", lone[1][1] / NS)
+    timers = [arm_and_rest(time, columns, vdd, *window) for window in LONE]
     figure("arm_ns", max(arm for arm, _ in timers) / NS)
     figure("rest_ns", max(rest for _, rest in timers) / NS)
 

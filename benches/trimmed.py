@@ -99,6 +99,14 @@ def print_steps(steps):
         print(f"step {start} -> {final} LSB: {took:.1f} ns", flush=True)
 
 
+def centre_settling(steps):
+    """The settling times of the steps that end at the centre of a code."""
+    settled = [took for (_, final), took in zip(steps.moves, steps.settle_ns) if final % 1 == 0.5]
+    if not settled:
+        raise MeasureError("the step set holds no step to the centre of a code")
+    return settled
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, trimming = conditions(os.environ)
@@ -164,6 +172,7 @@ def report(result, steps, ramp):
 
     print_steps(steps)
     figure("step_ns", max(steps.settle_ns))
+    figure("centre_step_ns", max(centre_settling(steps)))
     figure("unsettled_steps", steps.unsettled)
     figure("out_of_path_codes", steps.outside)
     figure("step_set_outside_ns", steps.outside_ns)

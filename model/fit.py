@@ -205,10 +205,10 @@ def trim_delays(folder, vdd):
 def hold_times(folder, vdd):
     time, columns = read_wrdata(folder / "hold_times.txt",
                                 [*hold_post.GRAY, *hold_post.DELAYED, "v(hold)", "v(xdut.started)", "v(xdut.armed)"])
-    lone = [hold_post.lone_edge(time, columns, vdd, start, end) for start, end in hold_post.LONE]
-    timers = [hold_post.arm_and_rest(time, columns, vdd, start, end) for start, end in hold_post.LONE]
+    lone = [hold_post.lone_edge(time, columns, vdd, *window) for window in hold_post.LONE]
+    timers = [hold_post.arm_and_rest(time, columns, vdd, *window) for window in hold_post.LONE]
     limit, _ = hold_post.release_limit(time, columns, vdd, *HOLD_STUCK)
-    return {"quiet": float(min(quiet for _, quiet in lone)), "assert": float(max(delay for delay, _ in lone)),
+    return {"quiet": float(lone[1][1]), "assert": float(max(delay for delay, _ in lone)),
             "release_limit": float(limit), "arm": float(max(arm for arm, _ in timers)),
             "rest": float(max(rest for _, rest in timers))}
 

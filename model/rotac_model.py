@@ -318,7 +318,9 @@ def cleanup(initial, events, delay, parameters, end):
     The common hold is asserted while any Gray bit differs from its delayed copy and for the quiet
     time after they all agree, where the hold was last released at least the rest time before it
     rose. An agreement that lasts the arm time starts the quiet time for the rest of the hold, so a
-    bit that decides later holds the latches until it agrees but does not start it again.
+    bit that decides later holds the latches until it agrees but does not start it again. Where bit
+    0 alone differed last, the last stage has answered the final upper bits, and the hold falls once
+    the agreement has lasted the arm time.
     A bit that turns back while its delayed copy differs from the latch opens the latches at once,
     then the hold is asserted again. Held longer than the release limit, the hold lets go until
     every bit agrees. The latches follow the delayed bits while the hold is low.
@@ -332,7 +334,7 @@ def cleanup(initial, events, delay, parameters, end):
 
     now_gray, now_delayed, latch = list(gray), list(gray), list(gray)
     differ = 0
-    hold, timeout, started, quiet_done, armed = False, False, False, False, False
+    hold, timeout, started, quiet_done, armed, lone = False, False, False, False, False, False
     quiet_end, start_at, limit_at, released_at = math.inf, math.inf, math.inf, -math.inf
     shown = [(0.0, code_of(latch))]
     position = 0
@@ -362,6 +364,8 @@ def cleanup(initial, events, delay, parameters, end):
         # quiet time, its start and the release limit
         if moment == start_at:
             started, start_at = True, math.inf
+            if lone and not differ:
+                release(moment)
             continue
         if moment == quiet_end:
             quiet_done, quiet_end = True, math.inf
@@ -383,6 +387,8 @@ def cleanup(initial, events, delay, parameters, end):
             now_delayed[bit] = not now_delayed[bit]
         after = now_gray[bit] != now_delayed[bit]
         differ += int(after) - int(before)
+        upper = any(now_gray[other] != now_delayed[other] for other in range(1, BITS))
+        lone = not upper and (now_gray[0] != now_delayed[0] or lone)
         if timeout:
             follow(moment)
             timeout = differ > 0
@@ -394,7 +400,7 @@ def cleanup(initial, events, delay, parameters, end):
             if not started:
                 quiet_end, start_at = math.inf, math.inf
         elif before and not differ and hold:
-            if quiet_done or not armed:
+            if quiet_done or not armed or (started and lone):
                 release(moment)
             elif not started:
                 quiet_end, start_at = moment + quiet, moment + arm

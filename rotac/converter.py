@@ -37,7 +37,8 @@ PAIR_WINDOW = 25e-9  # an edge of the bit below further away than this is anothe
 
 # step set in LSB, each level a step from the one before (0 and 63 mean the range ends, and a level
 # of x.5 the centre of code x)
-STEP_LEVELS = [0, 21.25, 0, 30.75, 0, 30.5, 0, 33.25, 0, 42.75, 63, 21.25, 63, 30.75, 63, 33.25, 63, 0, 63, 0]
+STEP_LEVELS = [0, 21.25, 0, 30.75, 0, 30.5, 0, 33.25, 0, 42.75, 63, 21.25, 63, 21.5, 63, 30.75, 63, 33.25, 63, 0, 63, 0,
+               42.5, 0]
 STEP_WINDOW = 100e-9
 # a step to just below 48 that keeps rising at the triangle's slope
 RISING_STEP = (47.75, 8)
@@ -486,7 +487,7 @@ def _transition(up, down, code):
     return 0.5 * (up[code] + down[code])
 
 
-STEP_RUNS = (slice(0, 13), slice(12, 20))  # STEP_LEVELS side by side, each from an end of the range
+STEP_RUNS = (slice(0, 15), slice(14, 24))  # STEP_LEVELS side by side, each from an end of the range
 
 
 @dataclasses.dataclass

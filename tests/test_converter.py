@@ -14,11 +14,13 @@ CONDITION = converter.Condition("header", "netlist", VDD, 27.0, {"vinlo": LOW, "
 
 
 def test_step_levels_sit_a_quarter_lsb_from_the_transitions():
-    up = {21: 0.3700, 30: 0.4770, 31: 0.4900, 33: 0.5150, 43: 0.6400, 48: 0.7000}
-    down = {21: 0.3600, 30: 0.4670, 31: 0.4800, 33: 0.5050, 43: 0.6300, 48: 0.6900}
+    up = {21: 0.3700, 22: 0.3830, 30: 0.4770, 31: 0.4900, 33: 0.5150, 42: 0.6260, 43: 0.6400, 48: 0.7000}
+    down = {21: 0.3600, 22: 0.3720, 30: 0.4670, 31: 0.4800, 33: 0.5050, 42: 0.6180, 43: 0.6300, 48: 0.6900}
     levels = converter.step_levels(CONDITION, up, down)
     assert levels[21.25] == pytest.approx(0.3650 + 0.25 * LSB)
     assert levels[30.5] == pytest.approx(0.5 * (0.4720 + 0.4850))
+    assert levels[21.5] == pytest.approx(0.5 * (0.3650 + 0.3775))
+    assert levels[42.5] == pytest.approx(0.5 * (0.6220 + 0.6350))
     assert levels[42.75] == pytest.approx(0.6350 - 0.25 * LSB)
     assert levels[30.75] == pytest.approx(0.4850 - 0.25 * LSB)
     assert levels[47.75] == pytest.approx(0.6950 - 0.25 * LSB)
@@ -443,7 +445,7 @@ def test_steps_keep_the_order_of_the_step_set(tmp_path, monkeypatch):
     monkeypatch.setattr(converter, "measure_steps", measure_steps)
     result = converter.steps(CONDITION, tmp_path, 4, levels)
     assert result.moves == list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
-    assert result.settle_ns == [10.0] * 12 + [20.0] * 7
+    assert result.settle_ns == [10.0] * 14 + [20.0] * 9
     assert (result.outside, result.outside_ns, result.rising_outside_ns) == (3, 2.0, 5.0)
 
 

@@ -197,15 +197,17 @@ def test_trim_delays_without_a_code_fail(tmp_path):
 
 
 def hold_record(folder, lone=((1.0, 5.0), (1.0, 5.0)), limit=80.0, end=500.0):
-    """G0 and GD0 lone edges at 100/105 and 200/205 ns, then G5 from 300 ns with its copy at 450 ns."""
+    """A lone G0 edge at 100 ns and back at 150 ns, a lone G1 edge at 200 ns and back at 250 ns, each
+    copy 5 ns later, then G5 from 300 ns with its copy at 450 ns."""
     time = np.arange(0, end * 1e-9, 0.05e-9)
     columns = {}
     for bit in range(6):
-        edges = {0: [100.0, 200.0], 5: [300.0, 455.0]}.get(bit, [])
-        copies = {0: [105.0, 205.0], 5: [450.0, 460.0]}.get(bit, [])
+        edges = {0: [100.0, 150.0], 1: [200.0, 250.0], 5: [300.0, 455.0]}.get(bit, [])
+        copies = {0: [105.0, 155.0], 1: [205.0, 255.0], 5: [450.0, 460.0]}.get(bit, [])
         columns[f"v(g{bit})"] = VDD * (np.searchsorted(np.sort(edges), time * 1e9, side="right") % 2)
         columns[f"v(gd{bit})"] = VDD * (np.searchsorted(np.sort(copies), time * 1e9, side="right") % 2)
-    intervals = [(100 + lone[0][0], 105 + lone[0][1]), (200 + lone[1][0], 205 + lone[1][1]), (301.0, 300 + limit)]
+    intervals = [(100 + lone[0][0], 105 + lone[0][1]), (151.0, 156.0), (200 + lone[1][0], 205 + lone[1][1]),
+                 (251.0, 256.0), (301.0, 300 + limit)]
     hold = np.zeros(time.shape)
     for rise, fall in intervals:
         hold[(time >= rise * 1e-9) & (time < fall * 1e-9)] = VDD
@@ -219,13 +221,13 @@ def hold_record(folder, lone=((1.0, 5.0), (1.0, 5.0)), limit=80.0, end=500.0):
     write(folder / "hold_times.txt", time, columns)
 
 
-@pytest.mark.parametrize("lone", [((1.0, 5.0), (1.5, 3.0)), ((1.5, 3.0), (1.0, 5.0))])
-def test_hold_times_take_the_longer_assertion_and_the_shorter_quiet(tmp_path, lone):
+@pytest.mark.parametrize("lone, quiet", [(((1.0, 1.2), (1.5, 3.0)), 3.0), (((1.5, 1.2), (1.0, 5.0)), 5.0)])
+def test_hold_times_take_the_longer_assertion_and_the_quiet_of_the_g1_edge(tmp_path, lone, quiet):
     print(f"hold times with lone edges {lone}")
     hold_record(tmp_path, lone=lone, limit=72.0)
     result = fit.hold_times(tmp_path, VDD)
     assert result["assert"] == pytest.approx(1.5e-9, abs=0.1e-9)
-    assert result["quiet"] == pytest.approx(3.0e-9, abs=0.1e-9)
+    assert result["quiet"] == pytest.approx(quiet * 1e-9, abs=0.1e-9)
     assert result["release_limit"] == pytest.approx(72e-9, abs=0.1e-9)
     assert result["arm"] == pytest.approx(0.8e-9, abs=0.1e-9)
     assert result["rest"] == pytest.approx(12e-9, abs=0.1e-9)

@@ -12,9 +12,9 @@ NS = 1e-9
 RAMP_STEP = 15.625
 
 # bit: edge times in ns of G and of GD, as the bench makes them before its ramp
-GRAY = {0: [100, 200, 300, 300.5, 318.8, 360, 400, 462], 1: [300.7, 301.5, 431, 540], 2: [301.5, 303, 493, 540],
+GRAY = {0: [100, 150, 300, 300.5, 318.8, 360, 400, 462], 1: [200, 250, 300.7, 301.5, 431, 540], 2: [301.5, 303, 493, 540],
         3: [303, 305.6, 570, 700], 4: [305.6, 360], 5: [880, 994]}
-DELAYED = {0: [105, 205, 330.8, 372, 424, 486], 1: [455, 552], 2: [517, 552], 3: [650, 712], 4: [317.6, 372],
+DELAYED = {0: [105, 155, 330.8, 372, 424, 486], 1: [205, 255, 455, 552], 2: [517, 552], 3: [650, 712], 4: [317.6, 372],
            5: [990, 999]}
 
 
@@ -64,10 +64,12 @@ def hold_file(folder, intervals, quiet_ns=5.0, limit_ns=80.0, frozen_ns=31.0, pd
     write(folder / "hold.txt", time, columns)
 
 
-def good_intervals(assert_ns=1.0, quiet_ns=5.0, step_gap=None, lone=None):
-    """Hold intervals of a good hold; lone gives the two lone edges their own (assert, quiet) times."""
-    first, second = lone if lone is not None else ((assert_ns, quiet_ns), (assert_ns, quiet_ns))
-    intervals = [(100 + first[0], 105 + first[1]), (200 + second[0], 205 + second[1])]
+def good_intervals(assert_ns=1.0, quiet_ns=5.0, step_gap=None, lone=None, lsb_ns=1.5):
+    """Hold intervals of a good hold; lone gives the lone G0 and G1 edges their own (assert, release) times,
+    and otherwise the G0 edge is released lsb_ns after its copy."""
+    first, second = lone if lone is not None else ((assert_ns, lsb_ns), (assert_ns, quiet_ns))
+    intervals = [(100 + first[0], 105 + first[1]), (150 + assert_ns, 155 + lsb_ns),
+                 (200 + second[0], 205 + second[1]), (250 + assert_ns, 255 + quiet_ns)]
     if step_gap is None:
         intervals.append((300 + assert_ns, 330.8 + quiet_ns))
     else:
@@ -85,6 +87,7 @@ def test_hold_figures_of_a_good_hold(tmp_path, capsys):
     out = capsys.readouterr().out
     assert figures(out, "assert_ns") == [pytest.approx(1.5, abs=0.1)]
     assert figures(out, "quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+    assert figures(out, "lsb_release_ns") == [pytest.approx(1.5, abs=0.1)]
     assert figures(out, "arm_ns") == [pytest.approx(0.8, abs=0.1)]
     assert figures(out, "rest_ns") == [pytest.approx(12.0, abs=0.1)]
     assert figures(out, "step_releases") == [0]
@@ -125,13 +128,21 @@ def test_a_hold_left_high_in_power_down_shows(tmp_path, capsys):
     assert figures(capsys.readouterr().out, "pd_hold_mv") == [pytest.approx(1200, abs=1e-3)]
 
 
-@pytest.mark.parametrize("lone", [((1.0, 4.0), (2.5, 6.0)), ((2.5, 6.0), (1.0, 4.0))])
-def test_assert_time_is_the_longer_and_quiet_time_the_shorter_lone_edge(tmp_path, capsys, lone):
+@pytest.mark.parametrize("lone", [((1.0, 1.7), (2.5, 6.0)), ((2.5, 1.7), (1.0, 6.0))])
+def test_assert_time_is_the_longer_lone_edge_and_each_release_its_own(tmp_path, capsys, lone):
     hold_file(tmp_path, good_intervals(lone=lone))
     post.measure(tmp_path, VDD)
     out = capsys.readouterr().out
     assert figures(out, "assert_ns") == [pytest.approx(2.5, abs=0.1)]
-    assert figures(out, "quiet_ns") == [pytest.approx(4.0, abs=0.1)]
+    assert figures(out, "lsb_release_ns") == [pytest.approx(1.7, abs=0.1)]
+    assert figures(out, "quiet_ns") == [pytest.approx(6.0, abs=0.1)]
+
+
+def test_a_g0_edge_held_for_the_quiet_time_shows(tmp_path, capsys):
+    hold_file(tmp_path, good_intervals(lone=((1.0, 5.0), (1.0, 5.0))))
+    post.measure(tmp_path, VDD)
+    out = capsys.readouterr().out
+    assert figures(out, "lsb_release_ns") == [pytest.approx(5.0, abs=0.1)]
 
 
 @pytest.mark.parametrize("timers", [((0.6, 10.0), (1.2, 14.0)), ((1.2, 14.0), (0.6, 10.0))])

@@ -148,6 +148,31 @@ def test_step_settle_is_the_slowest_step_in_either_order(capsys):
     assert corner_figures(capsys, [40.0] + [20.0] * 16)["step_ns"] == 40.0
 
 
+def test_centre_step_settle_is_the_slowest_step_to_a_code_centre_in_either_order(capsys):
+    from rotac import converter
+
+    moves = list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
+    centres = [number for number, (_, final) in enumerate(moves) if final % 1 == 0.5]
+    assert [moves[number][1] for number in centres] == [30.5, 21.5, 42.5]
+    settle = [50.0] * len(moves)
+    settle[0] = 95.0
+    settle[centres[1]], settle[centres[2]] = 80.8, 79.0
+    assert corner_figures(capsys, settle)["centre_step_ns"] == 80.8
+    settle[centres[1]], settle[centres[2]] = 79.0, 80.8
+    assert corner_figures(capsys, settle)["centre_step_ns"] == 80.8
+    assert corner_figures(capsys, settle)["step_ns"] == 95.0
+
+
+def test_centre_step_settle_fails_without_a_step_to_a_code_centre(capsys):
+    import benches.trimmed as trimmed
+    from rotac import converter
+    from rotac.waves import MeasureError
+
+    steps = converter.Steps([(0, 21.25), (21.25, 0)], [60.0, 70.0], 0, 0.0, 0, 0.0)
+    with pytest.raises(MeasureError, match="centre"):
+        trimmed.centre_settling(steps)
+
+
 def test_out_of_path_figures_take_the_longer_of_two_in_either_order(capsys):
     printed = corner_figures(capsys, [60.0] * 17, outside=(2.5, 0.3), ramp_outside=(0.2, 1.5))
     assert (printed["out_of_path_ns"], printed["ramp_outside_ns"]) == (2.5, 1.5)

@@ -34,20 +34,20 @@ xgd2 gd2 gd2_level vbench 0 sg13g2_buf_1
 xgd1 gd1 gd1_level vbench 0 sg13g2_buf_1
 xgd0 gd0 gd0_level vbench 0 sg13g2_buf_1
 
-* lone edges of G0 at 100 and 200 ns, each copy 5 ns later
+* a lone edge of G0 at 100 ns and back at 150 ns, then of G1 at 200 ns and back at 250 ns, each copy 5 ns later
 * 300 ns: G5 differs from its copy for 150 ns, so only the release limit lets the latches follow
 vg5_steps g5_level 0 pwl(0 0 300n 0 300.1n {vdd} 455n {vdd} 455.1n 0)
 vg4_steps g4_level 0 0
 vg3_steps g3_level 0 0
 vg2_steps g2_level 0 0
-vg1_steps g1_level 0 0
-vg0_steps g0_level 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
+vg1_steps g1_level 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0)
+vg0_steps g0_level 0 pwl(0 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0)
 vgd5_steps gd5_level 0 pwl(0 0 450n 0 450.1n {vdd} 460n {vdd} 460.1n 0)
 vgd4_steps gd4_level 0 0
 vgd3_steps gd3_level 0 0
 vgd2_steps gd2_level 0 0
-vgd1_steps gd1_level 0 0
-vgd0_steps gd0_level 0 pwl(0 0 105n 0 105.1n {vdd} 205n {vdd} 205.1n 0)
+vgd1_steps gd1_level 0 pwl(0 0 205n 0 205.1n {vdd} 255n {vdd} 255.1n 0)
+vgd0_steps gd0_level 0 pwl(0 0 105n 0 105.1n {vdd} 155n {vdd} 155.1n 0)
 vpd pd_level 0 0
 
 .control
