@@ -23,9 +23,10 @@ BENCH_OPTIONS = "klu"  # the same figures as the default solver for about a quar
 # 2.01 us. The sign-off counts a bench that printed such a stop as one without figures, even where
 # the repeat at a shorter step ran through.
 SHORT_STEP = "0.1n"
-# At ff_cold the period's later piece stopped with a time step too small at 1.70 us at 0.1 ns
-# (trim 5, CI run of 97c3cc3) and its repeat at 0.05 ns ran through, so it starts there.
-FAST_COLD_LATER_STEP = "0.05n"
+# The period's later piece stopped with a time step too small at 0.1 ns at ff_cold, at 1.70 us
+# (trim 5, CI run of 97c3cc3), and in the tt search, at 185 ns (trim 3, CI run of 427035f), and
+# each repeat at 0.05 ns ran through, so the later pieces of these runs start there.
+LATER_STEP = "0.05n"
 
 
 def conditions(environment):
@@ -36,7 +37,10 @@ def conditions(environment):
     corner = dataclasses.replace(corner, step=SHORT_STEP)
     trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
     if environment["SIGNOFF_PROCESS"] == "ff" and corner.temp < 0:
-        corner = dataclasses.replace(corner, later_step=FAST_COLD_LATER_STEP)
+        corner = dataclasses.replace(corner, later_step=LATER_STEP)
+    if environment["SIGNOFF_PROCESS"] == "tt":
+        corner = dataclasses.replace(corner, later_step=LATER_STEP)
+        trimming = dataclasses.replace(trimming, later_step=LATER_STEP)
     return corner, trimming
 
 

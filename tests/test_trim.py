@@ -120,6 +120,7 @@ def test_every_run_starts_at_the_shorter_step():
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
+    assert (corner.later_step, trimming.later_step) == ("0.05n", "0.05n")
 
 
 def corner_figures(capsys, settle, outside=(0.0, 0.0), ramp_outside=(0.0, 0.0)):
