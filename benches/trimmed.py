@@ -27,6 +27,10 @@ SHORT_STEP = "0.1n"
 # (trim 5, CI run of 97c3cc3), and in the tt search, at 185 ns (trim 3, CI run of 427035f), and
 # each repeat at 0.05 ns ran through, so the later pieces of these runs start there.
 LATER_STEP = "0.05n"
+# The ff search's trim 4 stopped at 0.1 ns in its first piece at 1.55 us and, with the later
+# piece's 0.1 ns, in that piece at 2.64 us (CI run of d14e7b3), so the runs at the ff process's trim
+# condition start at 0.05 ns.
+FAST_TRIM_STEP = "0.05n"
 
 
 def conditions(environment):
@@ -36,6 +40,8 @@ def conditions(environment):
                                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), params, BENCH_OPTIONS)
     corner = dataclasses.replace(corner, step=SHORT_STEP)
     trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
+    if environment["SIGNOFF_PROCESS"] == "ff":
+        trimming = dataclasses.replace(trimming, step=FAST_TRIM_STEP)
     if environment["SIGNOFF_PROCESS"] == "ff" and corner.temp < 0:
         corner = dataclasses.replace(corner, later_step=LATER_STEP)
     if environment["SIGNOFF_PROCESS"] == "tt":

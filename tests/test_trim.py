@@ -108,7 +108,7 @@ def test_every_run_starts_at_the_shorter_step():
                    "SIGNOFF_VINLO": "0.1", "SIGNOFF_VINHI": "0.9", "SIGNOFF_TRIMTEMP": "27", "SIGNOFF_TRIMVDD": "1.2"}
     corner, trimming = trimmed.conditions(environment)
     assert (corner.step, corner.vdd, corner.temp) == ("0.1n", 1.32, -40.0)
-    assert (trimming.step, trimming.vdd, trimming.temp) == ("0.1n", 1.2, 27.0)
+    assert (trimming.step, trimming.vdd, trimming.temp) == ("0.05n", 1.2, 27.0)
     assert (corner.later_step, trimming.later_step) == ("0.05n", "")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08"})
