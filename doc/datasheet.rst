@@ -32,7 +32,7 @@ codes are removed after the comparators:
 * Each Gray bit passes an inertial delay, set by TRIM[3:0], that lets an edge through only once
   it has stayed put for longer than the slowest bit below can take to settle.
 * A common hold keeps all six latches closed until the bits agree after a step, and for a short
-  quiet time after that, then releases them together.
+  quiet time after that unless bit 0 alone differed last, then releases them together.
 * A decoder of equal depth on every output turns the cleaned Gray code back into binary.
 
 The input VIN is specified at the source, ahead of a 1 kOhm source resistance, and the code is
@@ -117,10 +117,13 @@ Normal operation
 With PD low the macro converts continuously. A code change on a slow input reaches D once the
 inertial delay and the hold have passed, and a step of the input settles in the times listed under
 Specification limits (step_settle). After every Gray bit agrees with its delayed copy, the hold
-keeps the latches closed for a quiet time of 2.7 to 5.5 ns (hold bench, ff_cold to ss_cold), so a
-last comparator that decides just then does not show the code beside the final one. The quiet time
-is skipped where the hold was released less than 7.4 to 13.4 ns before (the rest time, hold bench),
-as on a fast ramp, so each of its codes reaches D as soon as its bits agree. The two plots below
+keeps the latches closed for a quiet time of 2.8 to 5.6 ns (hold bench, ff_cold to ss_cold), so a
+last comparator that decides just then does not show the code beside the final one. Where bit 0,
+the last stage, alone differed last, it has already answered the final upper bits, and the hold
+opens once the agreement has lasted 0.7 to 1.7 ns (the arm time), 0.9 to 2.3 ns after the last
+copy (hold bench). The quiet time is skipped too where the hold was released less than 7.4 to
+13.4 ns before (the rest time, hold bench), as on a fast ramp, so each of its codes reaches D as
+soon as its bits agree. The two plots below
 are from the whole converter with the extracted slice at tt and trim code 4.
 
 .. figure:: triangle.png
@@ -267,7 +270,8 @@ How many parts show every code on the 200 kHz triangle once trimmed comes from t
 model (``doc/model.rst``), fitted from the schematic blocks at each corner by the model bench on
 the sources of c941e16. Each of 1,000 fixed-seed parts draws its comparator offsets and network
 weights, is trimmed on D at its process at 27 C and 1.2 V and then runs at the corner with its own
-kept code (``make model-yield``).
+kept code (``make model-yield``). The model then held every hold for the quiet time, also where bit
+0 alone differed last; the sweep has not been run again since the hold skips it there.
 
 ======= ===================== ============================== ====================================
 Corner  Every code after trim Also no false code over 0.5 ns No clean code at the trim condition
@@ -358,7 +362,7 @@ Binding rows, CI run of bbfd5b0:
      - met at tt, ss_hot, ss_cold and ff_cold; not met at typical transistors, 1.08 V and 125 C
    * - step_settle
      - settled code within 80 ns of a step after trim, slow corners
-     - 80.7 (ss_hot) and 80.9 ns (ss_cold), 0 to 42.75 LSB (67.2 ns at tt); the schematic slice reached 75.8 and 77.9 ns
+     - 80.7 (ss_hot) and 80.9 ns (ss_cold), 0 to 42.75 LSB (67.2 ns at tt); the schematic slice reached 75.8 and 77.9 ns; on the present hold 80.8 (ss_hot) and 79.9 ns (ss_cold) in scratch runs of the step set
      - trimmed, extracted slice
      - not met
    * - supply_current
@@ -400,7 +404,7 @@ Stretch rows, printed and never gating, CI run of c941e16:
      - not met
 
 The project's own rows, held beside the specification's in ``signoff/rotac.toml``, CI run of
-bbfd5b0, extracted slice:
+bbfd5b0, extracted slice, except centre_step_settle, which that run did not hold:
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +418,10 @@ bbfd5b0, extracted slice:
      - no code off the input's path held over 0.5 ns on the step set
      - 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 1.6 ns (ff_cold)
      - not met
+   * - centre_step_settle
+     - the slowest step to the centre of a code settled within 80 ns, slow corners
+     - 78.2 (ss_hot), 77.6 ns (ss_cold), 63 to 21.5 LSB; scratch runs on the sources of 427035f, not the CI run
+     - met in those runs
    * - trim_monotonic
      - each trim code's delay at least the code below's on both edges, drawn slice at the trim condition
      - code 8 at 0.44 (tt), 0.46 (ss_hot, ss_cold), 0.41 (ff_cold) of code 7, falling edge
@@ -563,7 +571,10 @@ Run                                 What it is
 =================================== ========================================================================================
 CI run of bbfd5b0                   the whole ``.ci/run`` in a clean clone of commit bbfd5b0 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
-                                    ended ``SIGNOFF OPEN``
+                                    ended ``SIGNOFF OPEN``; the hold still kept the quiet time where bit 0 alone
+                                    differed last
+scratch runs on 427035f             the step set at trim 4 (5 at ff_cold) on the present hold, placed by each
+                                    corner's triangle period, run outside the sign-off (``doc/design_notes.rst``)
 CI run of c941e16                   the whole ``.ci/run`` in a clean clone of commit c941e16 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
                                     ended ``SIGNOFF FAIL`` at the trimmed bench's time-out at ss_hot, ss_cold and

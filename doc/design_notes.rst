@@ -540,6 +540,70 @@ The quiet time ran out during a step's ripple
    ss_hot and ss_cold as before, and 60.9 ns at ff_cold (0 to 42.75, 58.5 ns before), where the
    quiet time now runs after the last agreement.
 
+The quiet time ran after steps whose last stage had already decided
+   The slowest step to the centre of a code settled after 81.2 ns at ss_hot and 81.0 ns at ss_cold
+   (63 to 21.5 LSB), against 80 ns. In that step bit 0 turns last, 12 ns after bit 1, and the
+   agreement that its copy brings starts the whole quiet time: at ss_hot every bit agreed at
+   74.6 ns, the hold fell at 79.4 ns and D settled at 81.2 ns. These figures, and those below, are
+   from scratch runs of the step set (not committed) at trim 4 (5 at ff_cold), each level placed by
+   the same corner's triangle period at that trim, with the hold's nodes saved.
+
+   A shorter quiet time was tried first, the quiet resistor at 30 um in place of 50 um. The
+   code-centre steps settled after 79.97 ns at ss_hot and 79.57 ns at ss_cold, but 63 to 21.25
+   LSB at ss_hot then showed 20 for 12.65 ns: its bit 0 turned 3.3 ns after every bit agreed, and
+   the hold fell 0.25 ns after that. The other steps off their path at ss_hot showed their codes
+   1.3 ns longer. At ss_hot the quiet time that covers 63 to 21.25 leaves 63 to 21.5 over 80 ns, so
+   no resistor serves both, and this attempt was left out.
+
+   In the saved waves of every step at the four corners, a bit that turned after agreement was bit
+   0, and a bit above it had been the last to agree. Where bit 0 alone had differed last, no Gray
+   edge followed the agreement within 25 ns, in the step sets and in each corner's triangle period
+   (the rule applied to the saved G and GD waves). Bit 0 is the last stage of the ripple, so its
+   own last edge comes after it has answered the final upper bits. The hold now keeps a latch, lone,
+   set while bit 0 differs and no bit above it does and reset as soon as one does, and skips the
+   quiet time where an agreement reached with lone set has lasted the arm time. Released at once
+   instead, the hold would have fallen on the tt step from 0 to 63, where a G0 glitch set lone and
+   every bit agreed for 0.5 ns between ripple stages, and the step would have lost its quiet time.
+
+   With the hold changed (scratch runs as above, on the sources of 427035f):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Slowest step to a code centre (ns)
+        - Slowest other step (ns)
+        - Codes off the path (ns)
+      * - tt
+        - 65.5 (63 to 21.5), 67.9 before
+        - 67.2 (63 to 21.25), 67.2 before
+        - 11.5 and 12.0, as before
+      * - ss_hot
+        - 78.2 (63 to 21.5), 81.2 before
+        - 80.8 (0 to 42.75), 80.7 before
+        - 14.9, 12.6 and 15.5, as before
+      * - ss_cold
+        - 77.6 (63 to 21.5), 81.0 before
+        - 79.9 (63 to 21.25), 80.9 before
+        - none, as before
+      * - ff_cold
+        - 58.7 (63 to 21.5), 60.5 before
+        - 60.1 (63 to 21.25), 60.9 before
+        - 1.5, 1.6 before
+
+   Every step to a code centre stays on its path at every corner. The hold bench reads the lone
+   G0 edge released 1.42, 2.33, 2.18 and 0.91 ns after its copy at tt, ss_hot, ss_cold and ff_cold,
+   and the quiet time after a lone G1 edge 3.85, 5.41, 5.59 and 2.78 ns (``signoff sim
+   signoff/rotac.toml hold`` on the sources of 427035f).
+
+   On the changed hold the trimmed bench's runs stopped with a time step too small where they had
+   run through before: the tt search's trim 3 in its later piece at 185 ns, and the ff search's
+   trim 4 in its first piece at 1.55 us and its later piece at 2.64 us, all at 0.1 ns (CI runs of
+   427035f and d14e7b3, each stopped before it ended). The sign-off counts such a bench as one
+   without figures, so the tt later pieces and the whole ff search start at 0.05 ns. In the run of
+   d14e7b3 the ss search stopped codes 0 to 2 on D and kept 4, as before; no whole CI run of the
+   present sources has ended.
+
 Code 63 after power-down
    After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at
    tt, 125 C, circuits of commit 4350b72). Every comparator comes out of power-down reading high,

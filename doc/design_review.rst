@@ -193,3 +193,8 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - Medium
      - Open: two larger-capacitor attempts slowed steps, and code 8 outlasted the staircase's plateaus; a third, with a step just over 1, held the staircase but cost cleanup_delay at tt, ss_hot and ff_cold.
      - trim_monotonic: code 8 at 0.41 to 0.46 of code 7 (pending).
+   * - R36
+     - The quiet time held code-centre steps past 80 ns at both slow corners.
+     - Medium
+     - Quiet time skipped where bit 0 alone differed last.
+     - Scratch runs: 78.2 ns (ss_hot), 77.6 (ss_cold), every code-centre step on its path.

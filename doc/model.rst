@@ -47,7 +47,9 @@ trimmed delay, and a shorter pulse never reaches GD_k. The hold is asserted whil
 from its GD_k. Once they all agree it stays asserted for the quiet time, where the hold rose at
 least the rest time after its last release, and falls at once otherwise. An agreement that lasts
 the arm time starts the quiet time for the rest of that hold, so a bit that decides during the
-quiet time keeps the hold until its own copy agrees and is then released at once. A bit whose
+quiet time keeps the hold until its own copy agrees and is then released at once. Where G_0 alone
+differed last, the last stage has answered the final upper bits, and the hold falls once the
+agreement has lasted the arm time, without the quiet time. A bit whose
 GD_k has left the latched code and whose G_k turns back opens the latches at once, and the hold
 is then asserted again. A hold asserted for longer than the release limit lets go until they
 agree. The latches follow GD while the hold is low, and D is their Gray code decoded, 1 ns later
@@ -80,7 +82,7 @@ Fitted parameters
    * - inertial delay at each trim code
      - ``delay_codes.sp``: mean of the rising and falling delay
    * - quiet time, arm time, rest time, release limit
-     - ``hold_times.sp``: two lone edges of G0, then G5 left apart from its copy past the limit
+     - ``hold_times.sp``: a lone edge of G0, a lone edge of G1 (the quiet time), then G5 left apart from its copy past the limit
    * - weight sigma
      - the kit's rppd mismatch data through each resistor's share of every weight
    * - noise rms and bandwidth
@@ -209,7 +211,8 @@ counts when every code appears; the next column also asks that no false code las
 
 Model, 1,000 parts at each corner, on the parameters that the model bench fitted on the sources
 of commit c941e16 (``scripts/model_sweeps.py yield`` on that run's folders, as ``make model-yield``
-runs it):
+runs it). That model held every hold for the quiet time, also where G_0 alone differed last; the
+sweep has not been run again on the present rule:
 
 .. list-table::
    :header-rows: 1

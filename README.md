@@ -72,8 +72,13 @@ trim-yield and long-ramp sweeps on its fitted parameters (`doc/model.rst`).
 ## Results
 
 The converter rows come from the whole `.ci/run` in a clean clone of commit bbfd5b0 (`signoff run
-signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below, on the
-same circuits as today. It ended with `SIGNOFF OPEN`: the rows step_settle, inl, step_out_of_path
+signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. Since then
+the hold skips its quiet time where bit 0 alone differed last (commit 427035f) and the step set
+holds steps to the centres of codes 21 and 42 with the project row centre_step_settle; no whole CI
+run of these has ended yet. Scratch runs of the step set on the present hold are in
+`doc/design_notes.rst` (The quiet time ran after steps whose last stage had already decided): the
+slowest step to a code centre takes 78.2 ns at ss_hot and 77.6 ns at ss_cold, the slowest step
+80.8 ns at ss_hot and 79.9 ns at ss_cold, and the codes off the path are as below. It ended with `SIGNOFF OPEN`: the rows step_settle, inl, step_out_of_path
 and trim_monotonic are not met and stand in `signoff/pending`. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
 networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
@@ -111,6 +116,7 @@ Project rows, held in `signoff/rotac.toml` outside the locked limits:
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | step_out_of_path | at most 0.5 ns | 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 1.6 (ff_cold) | not met (pending) |
+| centre_step_settle | at most 80 ns at ss_hot and ss_cold | 78.2 (ss_hot), 77.6 (ss_cold); 65.5 (tt), 58.7 (ff_cold), scratch runs of the step set on the sources of 427035f, not a CI run | met in those runs; no CI run yet |
 | trim_monotonic | at least 1 | 0.44 (tt), 0.46 (ss_hot, ss_cold), 0.41 (ff_cold): code 8 over code 7, falling edge, drawn slice at the trim condition | not met (pending) |
 | ramp_1us_update | at most 100 ns | 48.5 (tt), 64.6 (ss_hot), 72.6 (ss_cold), 47.3 (ff_cold) | met |
 | ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
@@ -161,7 +167,7 @@ Block figures at every corner, from `signoff sim` on the schematic, before the b
 wire loads were dropped for the drawn slice (not rerun since): the comparator and
 comparator_dc benches on the sources of commit 67c59d9, the delay bench on those of 9781535 (the
 delay has not changed since), and the network bench on those of 4350b72 (`make blocks`, not rerun
-since). The hold bench (schematic hold) ran on the sources of bbfd5b0 (`signoff sim
+since). The hold bench (schematic hold) ran on the sources of 427035f (`signoff sim
 signoff/rotac.toml hold` at every corner), and the pd bench (whole converter, extracted slice) in the CI run of
 c941e16. The offset sigma over samples is from `make
 comparator-samples` on the sources of 4350b72; the power-down clamps added since do not act while
@@ -183,10 +189,11 @@ the comparator runs.
 | delay at code 8, rise (ns) | 11.5 | 13.5 | 17.3 | 8.4 |
 | delay at code 14, rise (ns) | 73.9 | 80.4 | 126.9 | 55.7 |
 | delay current (uA) | 18.5 | 16.5 | 16.1 | 20.2 |
-| hold quiet time after agreement, after a rest (ns) | 3.8 | 5.3 | 5.5 | 2.7 |
-| hold agreement that starts the quiet time (ns) | 1.0 | 1.6 | 1.5 | 0.6 |
+| hold quiet time after agreement, after a rest, lone G1 edge (ns) | 3.85 | 5.41 | 5.59 | 2.78 |
+| hold release after a lone G0 edge's copy, no quiet time (ns) | 1.42 | 2.33 | 2.18 | 0.91 |
+| hold agreement that starts the quiet time (ns) | 1.0 | 1.7 | 1.6 | 0.7 |
 | hold rest that arms the quiet time (ns) | 9.7 | 12.5 | 13.4 | 7.4 |
-| hold release after a late decision's copy (ns) | 0.59 | 0.95 | 0.94 | 0.39 |
+| hold release after a late decision's copy (ns) | 0.60 | 0.96 | 0.97 | 0.40 |
 | hold release limit (ns) | 72 | 91 | 97 | 56 |
 | wake-up, PD falling to the latches' release (ns, hold bench) | 212 | 229 | 226 | 193 |
 | first valid code after PD falls, release at code 2 (ns, pd bench) | 214 | 232 | 229 | 194 |
@@ -266,14 +273,14 @@ take and the 30 minutes it aims at. Earlier whole runs: 97c3cc3 took 7892 s wall
 | staircase | deck, whole converter, extracted slice | 16 code centres, 100 ns each; codes read at the end of each step |
 | ramp | deck, threshold-setting part, schematic comparators | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
 | hysteresis | deck, threshold-setting part, schematic comparators | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
-| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes). Away from the trim condition the corner's runs of the next code start as soon as a search code passes the carry to 32, and stop if that code fails later |
+| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions (levels 0.25 LSB from a transition, and the centres of codes 21, 30 and 42) with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes). Away from the trim condition the corner's runs of the next code start as soon as a search code passes the carry to 32, and stop if that code fails later |
 | fast | deck, whole converter, extracted slice | 500 kHz triangle at trim code 4, the code that tt trims to (trim code 8 until commit daf263a) |
 | pd | deck, whole converter, extracted slice | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
 | comparator_dc | deck, schematic | one comparator alone, swept up and down at DC: offset, hysteresis, decision tail level, and each matched device's share of the offset sigma from a 2 mV threshold shift and the kit's threshold mismatch |
 | delay | deck, schematic | every trim code's delay, adjacent ratios, glitch rejection, release from power-down |
 | slice_trim | command, one slice, extracted | the extracted slice in the bit 3 position at the trim condition of the corner's process (27 C, 1.2 V), BUP from a standard-cell inverter, G, GD and C loaded as in the top level: every trim code's rising and falling G to GD delay, and the smallest step from a code to the next |
-| hold | deck, schematic | assertion, quiet, arm and rest times around lone edges, a step's late last decision, triangle codes, the release limit on a bit held apart from its copy, a fast ramp, power-down and the wake-up timer |
+| hold | deck, schematic | assertion, quiet, arm and rest times around lone edges of G0 and G1 (a lone G0 edge released without the quiet time), a step's late last decision, triangle codes, the release limit on a bit held apart from its copy, a fast ramp, power-down and the wake-up timer |
 | logic | command | the control logic's self-checking Icarus testbench around a behavioural converter, and its reset test |
 | flow | command | the kit's stock OpenROAD flow on the control logic through detailed route, then timing at the slow and fast library corners with a 5 % derate |
 | network, network_bare | deck, schematic | time constants and the settling after the carries 16, 32 and 48, with the comparators and with capacitors in their place |
