@@ -117,37 +117,33 @@ def test_a_late_decision_after_a_short_quiet_time_shows_on_d():
     assert shown[1].duration == pytest.approx(9.6e-9, abs=0.01e-9)
 
 
-def test_the_quiet_time_follows_a_rest_and_not_a_fast_code():
+def shown_after_quiet_time(events):
+    """Codes and their start times (ns) that an ideal part shows with a 3 ns quiet time and a 7 ns delay."""
     parameters = ideal()
     parameters.cleanup.quiet = 3e-9
-    # code 2 (G1 and G0) after a long rest, then code 4 only 5 ns after code 2 was released, within the 10 ns rest time
-    events = [(100e-9, 1, True), (115e-9, 2, True), (115e-9, 1, False)]
     shown = model.cleanup(np.zeros(6, bool), events, 7e-9, parameters, 300e-9)
     print(f"codes and starts: {[(interval.code, round(interval.start * 1e9, 2)) for interval in shown]}")
-    assert [interval.code for interval in shown] == [0, 2, 4]
+    return [interval.code for interval in shown], [interval.start * 1e9 for interval in shown]
+
+
+def test_the_quiet_time_follows_a_rest_and_not_a_fast_code():
+    # code 2 (G1 and G0) after a long rest, then code 4 only 5 ns after code 2 was released, within the 10 ns rest time
+    shown, starts = shown_after_quiet_time([(100e-9, 1, True), (115e-9, 2, True), (115e-9, 1, False)])
+    assert shown == [0, 2, 4]
     # code 2 after its copies (107 ns), the quiet time and the output; code 4 right after its copies (122 ns)
-    assert shown[1].start == pytest.approx(111e-9, abs=0.01e-9)
-    assert shown[2].start == pytest.approx(123e-9, abs=0.01e-9)
+    assert starts[1:] == [pytest.approx(111.0, abs=0.01), pytest.approx(123.0, abs=0.01)]
 
 
 def test_the_quiet_time_is_skipped_where_g0_alone_differed_last():
-    parameters = ideal()
-    parameters.cleanup.quiet = 3e-9
     # codes 2 (G1 and G0) and then 3 (G0 alone), each after a rest: code 3 shows after its copy (132 ns),
     # the arm time and the output
-    events = [(100e-9, 1, True), (125e-9, 0, True)]
-    shown = model.cleanup(np.zeros(6, bool), events, 7e-9, parameters, 300e-9)
-    print(f"codes and starts: {[(interval.code, round(interval.start * 1e9, 2)) for interval in shown]}")
-    assert [interval.code for interval in shown] == [0, 2, 3]
-    assert shown[1].start == pytest.approx(111e-9, abs=0.01e-9)
-    assert shown[2].start == pytest.approx(133.6e-9, abs=0.01e-9)
+    shown, starts = shown_after_quiet_time([(100e-9, 1, True), (125e-9, 0, True)])
+    assert shown == [0, 2, 3]
+    assert starts[1:] == [pytest.approx(111.0, abs=0.01), pytest.approx(133.6, abs=0.01)]
     # codes 1 (G0 alone) and then 2 (G1 alone): code 1 skips the quiet time and code 2 waits it out
-    events = [(100e-9, 0, True), (120e-9, 1, True), (120e-9, 0, False)]
-    shown = model.cleanup(np.zeros(6, bool), events, 7e-9, parameters, 300e-9)
-    print(f"codes and starts: {[(interval.code, round(interval.start * 1e9, 2)) for interval in shown]}")
-    assert [interval.code for interval in shown] == [0, 1, 2]
-    assert shown[1].start == pytest.approx(108.6e-9, abs=0.01e-9)
-    assert shown[2].start == pytest.approx(131e-9, abs=0.01e-9)
+    shown, starts = shown_after_quiet_time([(100e-9, 0, True), (120e-9, 1, True), (120e-9, 0, False)])
+    assert shown == [0, 1, 2]
+    assert starts[1:] == [pytest.approx(108.6, abs=0.01), pytest.approx(131.0, abs=0.01)]
 
 
 def test_interbit_delays_take_the_nearest_lower_edge_either_way():
