@@ -362,7 +362,7 @@ Binding rows, CI run of bbfd5b0:
      - met at tt, ss_hot, ss_cold and ff_cold; not met at typical transistors, 1.08 V and 125 C
    * - step_settle
      - settled code within 80 ns of a step after trim, slow corners
-     - 80.7 (ss_hot) and 80.9 ns (ss_cold), 0 to 42.75 LSB (67.2 ns at tt); the schematic slice reached 75.8 and 77.9 ns; on the present hold 80.8 (ss_hot) and 79.9 ns (ss_cold) in scratch runs of the step set
+     - 80.7 (ss_hot) and 80.9 ns (ss_cold), 0 to 42.75 LSB (67.2 ns at tt); the schematic slice reached 75.8 and 77.9 ns; on the present hold 80.8 (ss_hot) and 79.9 ns (ss_cold), trimmed bench in the CI run of d14e7b3, which did not end
      - trimmed, extracted slice
      - not met
    * - supply_current
@@ -420,8 +420,8 @@ bbfd5b0, extracted slice, except centre_step_settle, which that run did not hold
      - not met
    * - centre_step_settle
      - the slowest step to the centre of a code settled within 80 ns, slow corners
-     - 78.2 (ss_hot), 77.6 ns (ss_cold), 63 to 21.5 LSB; scratch runs on the sources of 427035f, not the CI run
-     - met in those runs
+     - 78.2 (ss_hot), 77.6 ns (ss_cold), 63 to 21.5 LSB; trimmed bench in the CI run of d14e7b3, which did not end
+     - met
    * - trim_monotonic
      - each trim code's delay at least the code below's on both edges, drawn slice at the trim condition
      - code 8 at 0.44 (tt), 0.46 (ss_hot, ss_cold), 0.41 (ff_cold) of code 7, falling edge
@@ -573,8 +573,9 @@ CI run of bbfd5b0                   the whole ``.ci/run`` in a clean clone of co
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
                                     ended ``SIGNOFF OPEN``; the hold still kept the quiet time where bit 0 alone
                                     differed last
-scratch runs on 427035f             the step set at trim 4 (5 at ff_cold) on the present hold, placed by each
-                                    corner's triangle period, run outside the sign-off (``doc/design_notes.rst``)
+CI run of d14e7b3                   the whole ``.ci/run`` in a clean clone of commit d14e7b3, stopped before the
+                                    ff_cold trimmed bench ended; the trimmed bench at tt, ss_hot and ss_cold ran
+                                    to its end
 CI run of c941e16                   the whole ``.ci/run`` in a clean clone of commit c941e16 (``signoff run`` of
                                     ``signoff/slice.toml`` and ``signoff/rotac.toml``), recorded in the README, which
                                     ended ``SIGNOFF FAIL`` at the trimmed bench's time-out at ss_hot, ss_cold and

@@ -601,8 +601,11 @@ The quiet time ran after steps whose last stage had already decided
    trim 4 in its first piece at 1.55 us and its later piece at 2.64 us, all at 0.1 ns (CI runs of
    427035f and d14e7b3, each stopped before it ended). The sign-off counts such a bench as one
    without figures, so the tt later pieces and the whole ff search start at 0.05 ns. In the run of
-   d14e7b3 the ss search stopped codes 0 to 2 on D and kept 4, as before; no whole CI run of the
-   present sources has ended.
+   d14e7b3 the trimmed bench at tt, ss_hot and ss_cold ran to its end: each search stopped codes 0 to
+   2 on D and kept 4, as before, and it read the slowest step to a code centre at 65.5, 78.2 and
+   77.6 ns, the slowest step at 67.2, 80.8 and 79.9 ns, and codes off the path for 12.0, 15.5 and
+   0 ns. That run was stopped before its ff_cold bench ended, and no whole CI run of the present
+   sources has ended.
 
 Code 63 after power-down
    After PD fell, D read 000000 for 71.5 ns and then 63 for 73.6 ns before code 21 (pd bench at

@@ -197,4 +197,4 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
      - The quiet time held code-centre steps past 80 ns at both slow corners.
      - Medium
      - Quiet time skipped where bit 0 alone differed last.
-     - Scratch runs: 78.2 ns (ss_hot), 77.6 (ss_cold), every code-centre step on its path.
+     - centre_step_settle, trimmed bench, CI run of d14e7b3: 78.2 ns (ss_hot), 77.6 (ss_cold).

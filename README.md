@@ -75,10 +75,11 @@ The converter rows come from the whole `.ci/run` in a clean clone of commit bbfd
 signoff/rotac.toml`, the benches that `make test` runs), recorded under CI time below. Since then
 the hold skips its quiet time where bit 0 alone differed last (commit 427035f) and the step set
 holds steps to the centres of codes 21 and 42 with the project row centre_step_settle; no whole CI
-run of these has ended yet. Scratch runs of the step set on the present hold are in
-`doc/design_notes.rst` (The quiet time ran after steps whose last stage had already decided): the
-slowest step to a code centre takes 78.2 ns at ss_hot and 77.6 ns at ss_cold, the slowest step
-80.8 ns at ss_hot and 79.9 ns at ss_cold, and the codes off the path are as below. It ended with `SIGNOFF OPEN`: the rows step_settle, inl, step_out_of_path
+run of these has ended yet. In the CI run of d14e7b3, stopped before its ff_cold trimmed bench
+ended, the trimmed bench at tt, ss_hot and ss_cold kept trim 4 as before and read: the slowest step
+to a code centre 65.5, 78.2 and 77.6 ns, the slowest step 67.2, 80.8 and 79.9 ns (step_settle met
+at ss_cold, still missed at ss_hot), codes off the path 12.0, 15.5 and 0 ns, cleanup_delay 1.43,
+1.23 and 1.72, and the 1 us ramp's longest code 48.4, 64.7 and 72.5 ns. It ended with `SIGNOFF OPEN`: the rows step_settle, inl, step_out_of_path
 and trim_monotonic are not met and stand in `signoff/pending`. None of this is a sign-off. The whole-converter benches
 (staircase, trimmed, fast, pd) simulate the drawn slice, extracted, in all six positions, with the
 networks, bias tree, hold and decoder from their schematics. Each of their runs' `cells.spice`
@@ -116,7 +117,7 @@ Project rows, held in `signoff/rotac.toml` outside the locked limits:
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | step_out_of_path | at most 0.5 ns | 12.0 (tt), 15.5 (ss_hot), 0 (ss_cold), 1.6 (ff_cold) | not met (pending) |
-| centre_step_settle | at most 80 ns at ss_hot and ss_cold | 78.2 (ss_hot), 77.6 (ss_cold); 65.5 (tt), 58.7 (ff_cold), scratch runs of the step set on the sources of 427035f, not a CI run | met in those runs; no CI run yet |
+| centre_step_settle | at most 80 ns at ss_hot and ss_cold | 78.2 (ss_hot), 77.6 (ss_cold); 65.5 (tt): trimmed bench in the CI run of d14e7b3, which did not end (ff_cold 58.7 in a scratch run) | met at ss_hot and ss_cold in that bench; the whole run did not end |
 | trim_monotonic | at least 1 | 0.44 (tt), 0.46 (ss_hot, ss_cold), 0.41 (ff_cold): code 8 over code 7, falling edge, drawn slice at the trim condition | not met (pending) |
 | ramp_1us_update | at most 100 ns | 48.5 (tt), 64.6 (ss_hot), 72.6 (ss_cold), 47.3 (ff_cold) | met |
 | ramp_1us_path | at most 0.5 ns | 0.10 (tt), 0.14 (ss_hot), 0.14 (ss_cold), 0.06 (ff_cold) | met |
