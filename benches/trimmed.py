@@ -1,9 +1,13 @@
 """ROTAC trimmed bench"""
 
 import dataclasses
+import fcntl
+import hashlib
+import json
 import os
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,14 +27,15 @@ BENCH_OPTIONS = "klu"  # the same figures as the default solver for about a quar
 # 2.01 us. The sign-off counts a bench that printed such a stop as one without figures, even where
 # the repeat at a shorter step ran through.
 SHORT_STEP = "0.1n"
-# The period's later piece stopped with a time step too small at 0.1 ns at ff_cold, at 1.70 us
-# (trim 5, CI run of 97c3cc3), and in the tt search, at 185 ns (trim 3, CI run of 427035f), and
-# each repeat at 0.05 ns ran through, so the later pieces of these runs start there.
-LATER_STEP = "0.05n"
-# The ff search's trim 4 stopped at 0.1 ns in its first piece at 1.55 us and, with the later
-# piece's 0.1 ns, in that piece at 2.64 us (CI run of d14e7b3), so the runs at the ff process's trim
-# condition start at 0.05 ns.
-FAST_TRIM_STEP = "0.05n"
+# The period's later piece stopped with a time step too small at 0.1 ns at ff_cold at 1.70 us
+# (trim 5, CI run of 97c3cc3) and in the tt search at 185 ns (trim 3, CI run of 427035f), and the
+# ff search's trim 4 at 1.55 us in its first piece and at 2.64 us in its later one (CI run of
+# d14e7b3). Each ran through at 0.05 ns, which takes 2.4 times the CPU time of 0.1 ns. These runs
+# now keep 0.1 ns with a truncation error tolerance of 3 in place of 7, which shortens the steps
+# where a node moves fast. Their eleven decks ran through that way in scratch runs, at about 1.1
+# times the CPU time. A 10 GOhm shunt from every node (rshunt) ran the first two stops through but
+# stopped the ff search's trim 4 at 1.02 us and the tt search's at 2.82 us.
+TIGHT = f"{BENCH_OPTIONS} trtol=3"
 
 
 def conditions(environment):
@@ -41,12 +46,12 @@ def conditions(environment):
     corner = dataclasses.replace(corner, step=SHORT_STEP)
     trimming = dataclasses.replace(corner, vdd=params["trimvdd"], temp=params["trimtemp"])
     if environment["SIGNOFF_PROCESS"] == "ff":
-        trimming = dataclasses.replace(trimming, step=FAST_TRIM_STEP)
+        trimming = dataclasses.replace(trimming, options=TIGHT)
     if environment["SIGNOFF_PROCESS"] == "ff" and corner.temp < 0:
-        corner = dataclasses.replace(corner, later_step=LATER_STEP)
+        corner = dataclasses.replace(corner, later_options=TIGHT)
     if environment["SIGNOFF_PROCESS"] == "tt":
-        corner = dataclasses.replace(corner, later_step=LATER_STEP)
-        trimming = dataclasses.replace(trimming, later_step=LATER_STEP)
+        corner = dataclasses.replace(corner, later_options=TIGHT)
+        trimming = dataclasses.replace(trimming, later_options=TIGHT)
     return corner, trimming
 
 
@@ -58,16 +63,16 @@ def print_triangle(label, result):
 
 
 class Ahead:
-    """The corner's runs of a code, started while the search still runs the code below it.
+    """The corner's period of a code, started while the search still runs the code below it.
 
     Once a code passes the carry to 32 on D at the trim condition it is most likely the first clean
-    code, so the period, the 1 us ramp and the kept window of the next code start at once. A code
-    that then fails drops the runs started for it.
+    code, so the corner's period of the next code starts at once. A code that then fails drops the
+    period started for it.
     """
 
-    def __init__(self, corner, trimming, folder):
-        self.corner, self.trimming, self.folder = corner, trimming, folder
-        self.pool = ThreadPoolExecutor(max_workers=3 * 4)
+    def __init__(self, corner, folder):
+        self.corner, self.folder = corner, folder
+        self.pool = ThreadPoolExecutor(max_workers=4)
         self.lock = threading.Lock()
         self.runs = {}
 
@@ -77,13 +82,9 @@ class Ahead:
             if code in self.runs:
                 return self.runs[code][1]
             cancel = threading.Event()
-            points, _ = converter.triangle_points(self.trimming)
-            futures = {"corner": self.pool.submit(converter.triangle, self.corner, self.folder / "corner", code, False, cancel),
-                       "ramp": self.pool.submit(converter.ramp, self.corner, self.folder / "ramp", code, cancel),
-                       "kept": self.pool.submit(converter.triangle, self.trimming, self.folder / "kept", code, False, cancel,
-                                                converter.truncate(points, converter.SETTLE + KEPT_WINDOW))}
-            self.runs[code] = (cancel, futures)
-            return futures
+            future = self.pool.submit(converter.triangle, self.corner, self.folder / "corner", code, False, cancel)
+            self.runs[code] = (cancel, future)
+            return future
 
     def drop(self, code):
         with self.lock:
@@ -92,16 +93,130 @@ class Ahead:
             cancel.set()
 
     def take(self, code):
-        """The runs of the kept code; every other code's runs are stopped."""
-        futures = self.start(code)
+        """The period of the kept code; every other code's period is stopped."""
+        future = self.start(code)
         for other in [other for other in list(self.runs) if other != code]:
             self.drop(other)
-        return futures
+        return future
 
     def close(self):
         for code in list(self.runs):
             self.runs[code][0].set()
         self.pool.shutdown(wait=True)
+
+
+@dataclasses.dataclass
+class Found:
+    """What the search at the trim condition found."""
+
+    kept: int
+    first_clean: int
+    first_interbit_ns: float
+    lines: list  # the search's report, as printed where it ran
+    searched_at: str  # the corner whose bench ran the search
+
+
+def found(outcome, lines, corner_name):
+    if outcome.kept is None:
+        raise MeasureError("no trim code runs clean on the triangle at the trim condition")
+    first = dict(outcome.tried)[outcome.first_clean]
+    return Found(outcome.kept, outcome.first_clean, first.interbit_ns, lines, corner_name)
+
+
+SOURCES = ("analog/rotac.spice", "benches/fixture.spice", "benches/trimmed.py", "rotac/converter.py", "trim/trim.py")
+
+
+def condition_key(condition):
+    """A digest of everything that makes up a search at the condition, so that equal keys mean equal runs."""
+    digest = hashlib.sha256()
+    texts = [condition.header_text(), Path(condition.netlist).read_text(),
+             repr((condition.vdd, condition.temp, sorted(condition.params.items()), condition.options,
+                   condition.step, condition.later_options))]
+    for text in texts + [(converter.ROOT / source).read_text() for source in SOURCES]:
+        digest.update(text.encode())
+    return digest.hexdigest()[:16]
+
+
+class SharedSearch:
+    """One trim search for every corner of a process, which share the trim condition.
+
+    The corner's bench that first takes the lock runs the search and records each code that it
+    screens or drops, and then what it found. The others follow that record, so their own periods
+    of the next code start and stop as the searching bench's do, and take what it found. ss_hot
+    and ss_cold share one search this way.
+    """
+
+    OUTCOME, FAILED, EVENTS, LOCK = "outcome.json", "failed.txt", "events.txt", "lock"
+    POLL = 2.0
+
+    def __init__(self, folder, condition):
+        self.folder = folder.parent / f"search_{condition_key(condition)}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.handle = open(self.folder / self.LOCK, "a")
+
+    def take_lock(self):
+        try:
+            fcntl.flock(self.handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return True
+        except BlockingIOError:
+            return False
+
+    def record(self, verb, code):
+        with open(self.folder / self.EVENTS, "a") as events:
+            events.write(f"{verb} {code}\n")
+
+    def finished(self):
+        """What an earlier search found; None while none has ended. A failed search raises."""
+        failed = self.folder / self.FAILED
+        if failed.exists():
+            raise MeasureError(f"the shared trim search failed: {failed.read_text().strip()}")
+        outcome = self.folder / self.OUTCOME
+        if not outcome.exists():
+            return None
+        return Found(**json.loads(outcome.read_text()))
+
+    def run(self, searcher, ahead, corner_name):
+        """searcher(record) runs the search here and returns its Found; ahead mirrors it elsewhere."""
+        if not self.take_lock():
+            return self.follow(ahead)
+        earlier = self.finished()
+        if earlier is not None:
+            return earlier
+        try:
+            result = searcher(self.record)
+        except BaseException as error:
+            (self.folder / self.FAILED).write_text(f"at {corner_name}: {error}\n")
+            raise
+        partial = self.folder / f"{self.OUTCOME}.partial"
+        partial.write_text(json.dumps(dataclasses.asdict(result)))
+        os.replace(partial, self.folder / self.OUTCOME)
+        self.handle.close()
+        return result
+
+    def follow(self, ahead):
+        print(f"trim search: following the search in {self.folder.name}", flush=True)
+        done = 0
+        while True:
+            events = self.folder / self.EVENTS
+            lines = events.read_text().split("\n")[:-1] if events.exists() else []
+            for line in lines[done:]:
+                verb, code = line.split()
+                if verb == "start":
+                    ahead.start(int(code))
+                elif verb == "drop":
+                    ahead.drop(int(code))
+                else:
+                    raise MeasureError(f"the shared trim search recorded an unknown event: {line}")
+            done = len(lines)
+            result = self.finished()
+            if result is not None:
+                return result
+            if self.take_lock():
+                result = self.finished()
+                if result is None:
+                    raise MeasureError("the bench that ran the shared trim search ended without an outcome")
+                return result
+            time.sleep(self.POLL)
 
 
 def print_steps(steps):
@@ -119,54 +234,80 @@ def centre_settling(steps):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner_name = os.environ.get("SIGNOFF_CORNER", folder.name)
     corner, trimming = conditions(os.environ)
     same = (trimming.vdd, trimming.temp) == (corner.vdd, corner.temp)
 
     # search at the trim condition
     # Where the corner is the trim condition, the kept code's period there is the corner's own, so
     # the search runs two codes at a time and keeps that run. Elsewhere it runs one code at a time,
-    # and the corner's runs of the next code start as soon as a code passes the carry to 32.
+    # once for every corner of the process, and each corner's period of the next code starts as soon
+    # as a code passes the carry to 32.
     workers = SEARCH_WORKERS if same else 1
-    ahead = None if same else Ahead(corner, trimming, folder)
+    ahead = None if same else Ahead(corner, folder)
+    heading = f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time"
+    lines = []
 
-    def run(code, cancel):
-        screened = None if same else (lambda: ahead.start(code + 1))
-        result = converter.triangle(trimming, folder / "search", code, cancel=cancel, screened=screened)
-        if ahead is not None and not result.clean:
-            ahead.drop(code + 1)
-        return result
+    def report_line(line):
+        lines.append(line)
+        print(line, flush=True)
 
-    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
+    def searcher(record):
+        def run(code, cancel):
+            def screened():
+                ahead.start(code + 1)
+                record("start", code + 1)
+            result = converter.triangle(trimming, folder / "search", code, cancel=cancel, screened=screened)
+            if not result.clean:
+                ahead.drop(code + 1)
+                record("drop", code + 1)
+            return result
+
+        report_line(heading)
+        return found(search(run, report=report_line, workers=workers, run_kept=False), lines, corner_name)
+
     try:
-        outcome = search(run, report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
-        if outcome.kept is None:
-            raise MeasureError("no trim code runs clean on the triangle at the trim condition")
-        first = dict(outcome.tried)[outcome.first_clean]
-        figure("first_clean_code", outcome.first_clean)
-        figure("trim_code", outcome.kept)
-        figure("trim_interbit_ns", first.interbit_ns)
+        if same:
+            report_line(heading)
+            outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
+                             report=report_line, workers=workers, run_kept=True)
+            result = found(outcome, lines, corner_name)
+        else:
+            result = SharedSearch(folder, trimming).run(searcher, ahead, corner_name)
+            if result.searched_at != corner_name:
+                print(f"trim search ran in the bench at {result.searched_at}:", flush=True)
+                for line in result.lines:
+                    print(f"  {line}", flush=True)
+        figure("first_clean_code", result.first_clean)
+        figure("trim_code", result.kept)
+        figure("trim_interbit_ns", result.first_interbit_ns)
 
-        # hold the code at the corner: its period, the fast ramp, then the steps placed by its transitions
-        print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {outcome.kept}", flush=True)
-        with ThreadPoolExecutor(max_workers=1) as pool:
+        # hold the code at the corner: its period, then the steps placed by its transitions, beside
+        # the fast ramp and the kept code's run at the trim condition
+        print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {result.kept}", flush=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ramp = pool.submit(converter.ramp, corner, folder / "ramp", result.kept)
             if same:
-                ramp = pool.submit(converter.ramp, corner, folder / "ramp", outcome.kept)
-                kept, result = outcome.kept_result, outcome.kept_result
+                kept = outcome.kept_result
+                period = outcome.kept_result
             else:
-                runs = ahead.take(outcome.kept)
-                ramp, kept, result = runs["ramp"], runs["kept"].result(), runs["corner"].result()
-            levels = converter.step_levels(corner, result.transitions_up, result.transitions_down)
-            steps = converter.steps(corner, folder / "steps", outcome.kept, levels)
+                points, _ = converter.triangle_points(trimming)
+                kept = pool.submit(converter.triangle, trimming, folder / "kept", result.kept, False, None,
+                                   converter.truncate(points, converter.SETTLE + KEPT_WINDOW))
+                period = ahead.take(result.kept).result()
+            levels = converter.step_levels(corner, period.transitions_up, period.transitions_down)
+            steps = converter.steps(corner, folder / "steps", result.kept, levels)
             ramp = ramp.result()
+            kept = kept if same else kept.result()
     finally:
         if ahead is not None:
             ahead.close()
     if kept.halted or kept.false_ns > converter.FALSE_LIMIT_NS:
-        raise MeasureError(f"the kept code {outcome.kept} shows a false code at the trim condition")
-    print(f"trim {outcome.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
-    figure("trim_ratio", kept.cleanup_ns / first.interbit_ns)
+        raise MeasureError(f"the kept code {result.kept} shows a false code at the trim condition")
+    print(f"trim {result.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
+    figure("trim_ratio", kept.cleanup_ns / result.first_interbit_ns)
 
-    report(result, steps, ramp)
+    report(period, steps, ramp)
 
 
 def report(result, steps, ramp):

@@ -600,7 +600,8 @@ The quiet time ran after steps whose last stage had already decided
    run through before: the tt search's trim 3 in its later piece at 185 ns, and the ff search's
    trim 4 in its first piece at 1.55 us and its later piece at 2.64 us, all at 0.1 ns (CI runs of
    427035f and d14e7b3, each stopped before it ended). The sign-off counts such a bench as one
-   without figures, so the tt later pieces and the whole ff search start at 0.05 ns. In the run of
+   without figures, so the tt later pieces and the whole ff search started at 0.05 ns (now trtol=3,
+   see "CI ran past its two hours again"). In the run of
    d14e7b3 the trimmed bench at tt, ss_hot and ss_cold ran to its end: each search stopped codes 0 to
    2 on D and kept 4, as before, and it read the slowest step to a code centre at 65.5, 78.2 and
    77.6 ns, the slowest step at 67.2, 80.8 and 79.9 ns, and codes off the path for 12.0, 15.5 and
@@ -1097,6 +1098,21 @@ A refused halt hid a time step too small
    that printed a stop as one without figures, so ff_cold again had no value. The trim search at
    the ff process now starts at 0.1 ns, as the cold corners' own runs do; that change has not been
    through a whole CI run.
+
+CI ran past its two hours again
+   The CI of commit 0496fa5 did not finish within the 7,200 s that a landing allows. The runs that
+   had stopped with a time step too small at 0.1 ns ran at 0.05 ns, which costs 2.4 times the CPU
+   time (a scratch run of the tt step set at both steps), and the two slow corners each ran the same
+   trim search. The runs at 0.05 ns (the tt search's later pieces, the whole ff search and the
+   ff_cold period's later piece) now run at 0.1 ns with trtol=3 in place of 7. Their eleven decks,
+   taken from the CI run of d14e7b3, ran through that way in scratch runs, where the same decks at
+   0.1 ns with a 10 GOhm shunt from every node stopped twice (ff search trim 4 at 1.02 us, tt search
+   trim 4 at 2.82 us), and gmin=1e-10 or itl4=30 still stopped the tt search at 185 ns. ss_hot and
+   ss_cold now share one search at the ss trim condition: the bench that first takes its lock
+   searches and records each code that it screens or drops, and the other corner starts and stops
+   its own periods from that record (``benches/trimmed.py``). The corner's ramp and the kept code's
+   run at the trim condition no longer start during the search, so a code that fails late wastes
+   only its period. These changes have not been through a whole CI run.
 
 The hysteresis sweeps missed transitions that moved
    At the slow corners the transitions near mid-scale move by up to 14 mV and at ff_cold by 8 mV,

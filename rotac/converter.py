@@ -57,7 +57,7 @@ class Condition:
     params: dict
     options: str = ""
     step: str = "0.2n"  # the first maximum step of every run
-    later_step: str = ""  # the first maximum step of a period's later piece, where it differs
+    later_options: str = ""  # the options of a period's later piece, where they differ
 
     def header_text(self):
         text = Path(self.header).read_text()
@@ -348,7 +348,7 @@ def triangle(condition, folder, trim, early_stop=True, cancel=None, points=None,
         turns, rising = shape(part.points, part.moving)
         stop = TriangleStop(condition.vdd, turns, rising, part.start, part.end, part.moving) if early_stop else None
         try:
-            own = dataclasses.replace(condition, step=condition.later_step) if index > 0 and condition.later_step else condition
+            own = dataclasses.replace(condition, options=condition.later_options) if index > 0 and condition.later_options else condition
             time, vectors, halted = simulate(own, folder, f"triangle_trim{trim}_{index + 1}", trim, part.points, saves,
                                              stop, _Either(cancel, halt), watch if index == 0 else report, 5.0 if index == 0 else 60.0)
             if halted:

@@ -449,17 +449,19 @@ def test_steps_keep_the_order_of_the_step_set(tmp_path, monkeypatch):
     assert (result.outside, result.outside_ns, result.rising_outside_ns) == (3, 2.0, 5.0)
 
 
-def test_a_later_step_applies_to_the_later_piece_alone(tmp_path, monkeypatch):
-    steps = {}
+def test_later_options_apply_to_the_later_piece_alone(tmp_path, monkeypatch):
+    options = {}
 
     def simulate(condition, folder, name, trim, points, saves, stop=None, cancel=None, report=None, every=60.0):
-        steps[name[-1]] = condition.step
+        options[name[-1]] = (condition.step, condition.options)
         return "time", "vectors", False
 
     monkeypatch.setattr(converter, "simulate", simulate)
     monkeypatch.setattr(converter, "measure_piece", fake_part)
-    condition = converter.Condition("header", "netlist", VDD, -40.0, {"vinlo": LOW, "vinhi": HIGH}, step="0.1n", later_step="0.05n")
+    condition = converter.Condition("header", "netlist", VDD, -40.0, {"vinlo": LOW, "vinhi": HIGH}, "klu", step="0.1n",
+                                    later_options="klu trtol=3")
     converter.triangle(condition, tmp_path, 5, early_stop=False)
-    assert steps == {"1": "0.1n", "2": "0.05n"}
-    converter.triangle(converter.Condition("header", "netlist", VDD, 27.0, {"vinlo": LOW, "vinhi": HIGH}, step="0.1n"), tmp_path, 5, early_stop=False)
-    assert steps == {"1": "0.1n", "2": "0.1n"}
+    assert options == {"1": ("0.1n", "klu"), "2": ("0.1n", "klu trtol=3")}
+    converter.triangle(converter.Condition("header", "netlist", VDD, 27.0, {"vinlo": LOW, "vinhi": HIGH}, "klu", step="0.1n"),
+                       tmp_path, 5, early_stop=False)
+    assert options == {"1": ("0.1n", "klu"), "2": ("0.1n", "klu")}

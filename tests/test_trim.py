@@ -100,27 +100,31 @@ def test_without_the_kept_run_the_search_stops_at_the_first_clean_code():
     assert [code for code, _ in outcome.tried] == [0, 1, 2, 3, 4, 5]
 
 
-def test_every_run_starts_at_the_shorter_step():
+def test_every_run_starts_at_the_shorter_step_and_the_runs_that_stopped_there_tighten_it():
     import benches.trimmed as trimmed
 
     environment = {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "netlist", "SIGNOFF_VDD": "1.32", "SIGNOFF_TEMP": "-40",
                    "SIGNOFF_PROCESS": "ff", "SIGNOFF_VREF": "0.8", "SIGNOFF_IBIAS": "1e-5", "SIGNOFF_RSRC": "1000",
                    "SIGNOFF_VINLO": "0.1", "SIGNOFF_VINHI": "0.9", "SIGNOFF_TRIMTEMP": "27", "SIGNOFF_TRIMVDD": "1.2"}
+    tight = "klu trtol=3"
     corner, trimming = trimmed.conditions(environment)
     assert (corner.step, corner.vdd, corner.temp) == ("0.1n", 1.32, -40.0)
-    assert (trimming.step, trimming.vdd, trimming.temp) == ("0.05n", 1.2, 27.0)
-    assert (corner.later_step, trimming.later_step) == ("0.05n", "")
+    assert (trimming.step, trimming.vdd, trimming.temp) == ("0.1n", 1.2, 27.0)
+    assert (corner.options, corner.later_options) == ("klu", tight)
+    assert (trimming.options, trimming.later_options) == (tight, "")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
+    assert (corner.options, corner.later_options, trimming.options, trimming.later_options) == ("klu", "", "klu", "")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
-    assert corner.later_step == ""
+    assert (corner.options, corner.later_options) == ("klu", "")
 
     corner, trimming = trimmed.conditions({**environment, "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"})
     assert (corner.step, trimming.step) == ("0.1n", "0.1n")
-    assert (corner.later_step, trimming.later_step) == ("0.05n", "0.05n")
+    assert (corner.options, trimming.options) == ("klu", "klu")
+    assert (corner.later_options, trimming.later_options) == (tight, tight)
 
 
 def corner_figures(capsys, settle, outside=(0.0, 0.0), ramp_outside=(0.0, 0.0)):
@@ -189,42 +193,203 @@ def test_corner_figures_name_the_supply_current_and_ratio(capsys):
     assert printed["interbit_ns"] == 9.5
 
 
-def test_the_corner_runs_start_once_a_code_and_the_kept_code_stops_the_others(tmp_path, monkeypatch):
+def test_the_corner_periods_start_once_a_code_and_the_kept_code_stops_the_others(tmp_path, monkeypatch):
     import threading
     import benches.trimmed as trimmed
     from rotac import converter
 
-    started, stopped = [], []
+    started, stopped, finished = [], [], set()
 
-    def blocking(kind):
-        def run(condition, folder, code, *args, **kwargs):
-            cancel = kwargs.get("cancel") if "cancel" in kwargs else next(arg for arg in args if isinstance(arg, threading.Event))
-            started.append((kind, code))
-            for _ in range(500):
-                if cancel.is_set():
-                    stopped.append((kind, code))
-                    raise converter.ngspice.Cancelled(kind)
-                if (kind, code) in finished:
-                    return (kind, code)
-                threading.Event().wait(0.01)
-            raise AssertionError("a run was neither finished nor stopped")
-        return run
+    def period(condition, folder, code, early_stop, cancel):
+        started.append(code)
+        for _ in range(500):
+            if cancel.is_set():
+                stopped.append(code)
+                raise converter.ngspice.Cancelled("period")
+            if code in finished:
+                return code
+            threading.Event().wait(0.01)
+        raise AssertionError("a run was neither finished nor stopped")
 
-    finished = set()
-    monkeypatch.setattr(converter, "triangle", blocking("triangle"))
-    monkeypatch.setattr(converter, "ramp", blocking("ramp"))
-    params = {"vinlo": 0.1, "vinhi": 0.9}
-    condition = converter.Condition("header", "netlist", 1.08, 125.0, params)
-    ahead = trimmed.Ahead(condition, condition, tmp_path)
+    monkeypatch.setattr(converter, "triangle", period)
+    condition = converter.Condition("header", "netlist", 1.08, 125.0, {"vinlo": 0.1, "vinhi": 0.9})
+    ahead = trimmed.Ahead(condition, tmp_path)
     first = ahead.start(4)
     assert ahead.start(4) is first
     ahead.start(5)
     ahead.start(16)
-    finished.update({("triangle", 4), ("ramp", 4)})
-    runs = ahead.take(4)
-    assert runs is first
-    assert runs["corner"].result() == ("triangle", 4) and runs["ramp"].result() == ("ramp", 4)
-    assert runs["kept"].result() == ("triangle", 4)
+    finished.add(4)
+    assert ahead.take(4) is first
+    assert first.result() == 4
     ahead.close()
-    assert sorted({code for _, code in stopped}) == [5, 15]
-    assert sorted(started) == sorted([(kind, code) for code in (4, 5, 15) for kind in ("triangle", "ramp", "triangle")])
+    assert sorted(set(stopped)) == [5, 15]
+    assert sorted(started) == [4, 5, 15]
+
+
+class Mirror:
+    """Stands in for a corner's Ahead and notes what it was told."""
+
+    def __init__(self):
+        self.told = []
+
+    def start(self, code):
+        self.told.append(("start", code))
+
+    def drop(self, code):
+        self.told.append(("drop", code))
+
+
+def shared_condition(tmp_path, monkeypatch, temp=125.0, process="ss"):
+    import benches.trimmed as trimmed
+    from rotac import converter
+
+    header = tmp_path / f"{process}.header.spice"
+    header.write_text(f"* {process}\n.temp {temp}\n.param vdd=1.08\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    condition = converter.Condition(str(header), str(netlist), 1.08, temp, {"vinlo": 0.1, "vinhi": 0.9})
+    monkeypatch.setattr(trimmed.SharedSearch, "POLL", 0.01)
+    return dataclasses.replace(condition, vdd=1.2, temp=27.0)
+
+
+def test_corners_with_one_trim_condition_share_one_search(tmp_path, monkeypatch):
+    import threading
+    import benches.trimmed as trimmed
+
+    hot = shared_condition(tmp_path, monkeypatch, 125.0)
+    cold = shared_condition(tmp_path, monkeypatch, -40.0)
+    (tmp_path / "ss_hot").mkdir()
+    (tmp_path / "ss_cold").mkdir()
+    searched, go = [], threading.Event()
+
+    def searcher(record):
+        searched.append(1)
+        record("start", 4)
+        record("drop", 4)
+        record("start", 5)
+        go.wait(5)
+        return trimmed.Found(5, 4, 9.25, ["trim 4: clean"], "ss_hot")
+
+    owner = trimmed.SharedSearch(tmp_path / "ss_hot", hot)
+    follower = trimmed.SharedSearch(tmp_path / "ss_cold", cold)
+    assert owner.folder == follower.folder
+    results, mirror = {}, Mirror()
+    thread = threading.Thread(target=lambda: results.update(hot=owner.run(searcher, Mirror(), "ss_hot")))
+    thread.start()
+    while not (owner.folder / trimmed.SharedSearch.EVENTS).exists():
+        time.sleep(0.01)
+    follow = threading.Thread(target=lambda: results.update(cold=follower.run(searcher, mirror, "ss_cold")))
+    follow.start()
+    time.sleep(0.1)
+    go.set()
+    thread.join(5)
+    follow.join(5)
+    assert searched == [1]
+    assert results["hot"] == results["cold"] == trimmed.Found(5, 4, 9.25, ["trim 4: clean"], "ss_hot")
+    assert mirror.told == [("start", 4), ("drop", 4), ("start", 5)]
+
+
+def test_a_corner_that_comes_after_the_search_takes_its_outcome(tmp_path, monkeypatch):
+    import benches.trimmed as trimmed
+
+    condition = shared_condition(tmp_path, monkeypatch)
+    found = trimmed.Found(6, 5, 8.5, [], "ss_hot")
+    assert trimmed.SharedSearch(tmp_path / "ss_hot", condition).run(lambda record: found, Mirror(), "ss_hot") == found
+    late = trimmed.SharedSearch(tmp_path / "ss_cold", condition).run(lambda record: pytest.fail("searched again"), Mirror(), "ss_cold")
+    assert late == found
+
+
+def test_other_trim_conditions_search_apart(tmp_path, monkeypatch):
+    import benches.trimmed as trimmed
+
+    slow = shared_condition(tmp_path, monkeypatch, process="ss")
+    fast = shared_condition(tmp_path, monkeypatch, process="ff")
+    assert trimmed.SharedSearch(tmp_path / "ss_hot", slow).folder != trimmed.SharedSearch(tmp_path / "ff_cold", fast).folder
+    warmer = dataclasses.replace(slow, temp=28.0)
+    assert trimmed.SharedSearch(tmp_path / "ss_hot", slow).folder != trimmed.SharedSearch(tmp_path / "ss_cold", warmer).folder
+
+
+def test_a_failed_shared_search_fails_every_corner(tmp_path, monkeypatch):
+    import benches.trimmed as trimmed
+    from rotac.waves import MeasureError
+
+    condition = shared_condition(tmp_path, monkeypatch)
+
+    def failing(record):
+        raise MeasureError("triangle_trim3_1.sp: ngspice died")
+
+    with pytest.raises(MeasureError, match="ngspice died"):
+        trimmed.SharedSearch(tmp_path / "ss_hot", condition).run(failing, Mirror(), "ss_hot")
+    with pytest.raises(MeasureError, match="failed: at ss_hot: triangle_trim3_1.sp: ngspice died"):
+        trimmed.SharedSearch(tmp_path / "ss_cold", condition).run(failing, Mirror(), "ss_cold")
+
+
+def test_a_follower_fails_where_the_searching_bench_ended_without_an_outcome(tmp_path, monkeypatch):
+    import benches.trimmed as trimmed
+    from rotac.waves import MeasureError
+
+    condition = shared_condition(tmp_path, monkeypatch)
+    owner = trimmed.SharedSearch(tmp_path / "ss_hot", condition)
+    assert owner.take_lock()
+    owner.record("start", 4)
+    follower = trimmed.SharedSearch(tmp_path / "ss_cold", condition)
+    mirror = Mirror()
+    owner.handle.close()
+    with pytest.raises(MeasureError, match="without an outcome"):
+        follower.follow(mirror)
+    assert mirror.told == [("start", 4)]
+
+
+def test_a_garbled_shared_record_fails(tmp_path, monkeypatch):
+    import benches.trimmed as trimmed
+    from rotac.waves import MeasureError
+
+    condition = shared_condition(tmp_path, monkeypatch)
+    owner = trimmed.SharedSearch(tmp_path / "ss_hot", condition)
+    assert owner.take_lock()
+    owner.record("begin", 4)
+    with pytest.raises(MeasureError, match="unknown event: begin 4"):
+        trimmed.SharedSearch(tmp_path / "ss_cold", condition).follow(Mirror())
+
+
+def test_the_second_slow_corner_reuses_the_first_ones_search(tmp_path, monkeypatch, capsys):
+    import benches.trimmed as trimmed
+    from rotac import converter
+
+    header = tmp_path / "ss.header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=1.08\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    searched = []
+
+    def triangle(condition, folder, code, early_stop=True, cancel=None, points=None, report=None, screened=None):
+        if folder.name == "search":
+            searched.append((folder.parent.name, code))
+            if screened is not None and code >= 3:
+                screened()
+            clean = code >= 4
+            return converter.Triangle(code, not clean, 0.1 if clean else 3.0, [], 8.0 + code, 0.0, {}, {}, {})
+        return converter.Triangle(code, False, 0.1, [], 9.0, 2.0 * code, {"idd": 600.0}, {}, {})
+
+    monkeypatch.setattr(converter, "triangle", triangle)
+    monkeypatch.setattr(converter, "ramp", lambda condition, folder, code, cancel=None: converter.Ramp(66.0, 0.0, 0.0, []))
+    monkeypatch.setattr(converter, "step_levels", lambda condition, up, down: {})
+    moves = list(zip(converter.STEP_LEVELS[:-1], converter.STEP_LEVELS[1:]))
+    monkeypatch.setattr(converter, "steps", lambda condition, folder, code, levels: converter.Steps(moves, [70.0] * len(moves), 0, 0.0, 0, 0.0))
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.08",
+                   "SIGNOFF_PROCESS": "ss", "SIGNOFF_VREF": "0.8", "SIGNOFF_IBIAS": "1e-5", "SIGNOFF_RSRC": "1000",
+                   "SIGNOFF_VINLO": "0.1", "SIGNOFF_VINHI": "0.9", "SIGNOFF_TRIMTEMP": "27", "SIGNOFF_TRIMVDD": "1.2"}
+    printed = []
+    for name, temp in (("ss_hot", "125"), ("ss_cold", "-40")):
+        (tmp_path / name).mkdir()
+        monkeypatch.setattr(trimmed.os, "environ", {**environment, "SIGNOFF_DIR": str(tmp_path / name),
+                                                    "SIGNOFF_CORNER": name, "SIGNOFF_TEMP": temp})
+        trimmed.main()
+        out = capsys.readouterr().out
+        printed.append({name: float(value) for name, equals, value in (line.partition(" = ") for line in out.splitlines()) if equals})
+    assert {folder for folder, _ in searched} == {"ss_hot"}
+    assert [code for _, code in searched][:5] == [0, 1, 2, 3, 4] and len(set(searched)) == len(searched)
+    for figures in printed:
+        assert (figures["first_clean_code"], figures["trim_code"], figures["trim_interbit_ns"]) == (4, 5, 12.0)
+        assert figures["trim_ratio"] == pytest.approx(10.0 / 12.0)
+    assert "trim search ran in the bench at ss_hot:" in out
