@@ -1,13 +1,9 @@
 """ROTAC trimmed bench"""
 
 import dataclasses
-import fcntl
-import hashlib
-import json
 import os
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -123,102 +119,6 @@ def found(outcome, lines, corner_name):
     return Found(outcome.kept, outcome.first_clean, first.interbit_ns, lines, corner_name)
 
 
-SOURCES = ("analog/rotac.spice", "benches/fixture.spice", "benches/trimmed.py", "rotac/converter.py", "trim/trim.py")
-
-
-def condition_key(condition):
-    """A digest of everything that makes up a search at the condition, so that equal keys mean equal runs."""
-    digest = hashlib.sha256()
-    texts = [condition.header_text(), Path(condition.netlist).read_text(),
-             repr((condition.vdd, condition.temp, sorted(condition.params.items()), condition.options,
-                   condition.step, condition.later_options))]
-    for text in texts + [(converter.ROOT / source).read_text() for source in SOURCES]:
-        digest.update(text.encode())
-    return digest.hexdigest()[:16]
-
-
-class SharedSearch:
-    """One trim search for every corner of a process, which share the trim condition.
-
-    The corner's bench that first takes the lock runs the search and records each code that it
-    screens or drops, and then what it found. The others follow that record, so their own periods
-    of the next code start and stop as the searching bench's do, and take what it found. ss_hot
-    and ss_cold share one search this way.
-    """
-
-    OUTCOME, FAILED, EVENTS, LOCK = "outcome.json", "failed.txt", "events.txt", "lock"
-    POLL = 2.0
-
-    def __init__(self, folder, condition):
-        self.folder = folder.parent / f"search_{condition_key(condition)}"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.handle = open(self.folder / self.LOCK, "a")
-
-    def take_lock(self):
-        try:
-            fcntl.flock(self.handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            return True
-        except BlockingIOError:
-            return False
-
-    def record(self, verb, code):
-        with open(self.folder / self.EVENTS, "a") as events:
-            events.write(f"{verb} {code}\n")
-
-    def finished(self):
-        """What an earlier search found; None while none has ended. A failed search raises."""
-        failed = self.folder / self.FAILED
-        if failed.exists():
-            raise MeasureError(f"the shared trim search failed: {failed.read_text().strip()}")
-        outcome = self.folder / self.OUTCOME
-        if not outcome.exists():
-            return None
-        return Found(**json.loads(outcome.read_text()))
-
-    def run(self, searcher, ahead, corner_name):
-        """searcher(record) runs the search here and returns its Found; ahead mirrors it elsewhere."""
-        if not self.take_lock():
-            return self.follow(ahead)
-        earlier = self.finished()
-        if earlier is not None:
-            return earlier
-        try:
-            result = searcher(self.record)
-        except BaseException as error:
-            (self.folder / self.FAILED).write_text(f"at {corner_name}: {error}\n")
-            raise
-        partial = self.folder / f"{self.OUTCOME}.partial"
-        partial.write_text(json.dumps(dataclasses.asdict(result)))
-        os.replace(partial, self.folder / self.OUTCOME)
-        self.handle.close()
-        return result
-
-    def follow(self, ahead):
-        print(f"trim search: following the search in {self.folder.name}", flush=True)
-        done = 0
-        while True:
-            events = self.folder / self.EVENTS
-            lines = events.read_text().split("\n")[:-1] if events.exists() else []
-            for line in lines[done:]:
-                verb, code = line.split()
-                if verb == "start":
-                    ahead.start(int(code))
-                elif verb == "drop":
-                    ahead.drop(int(code))
-                else:
-                    raise MeasureError(f"the shared trim search recorded an unknown event: {line}")
-            done = len(lines)
-            result = self.finished()
-            if result is not None:
-                return result
-            if self.take_lock():
-                result = self.finished()
-                if result is None:
-                    raise MeasureError("the bench that ran the shared trim search ended without an outcome")
-                return result
-            time.sleep(self.POLL)
-
-
 def print_steps(steps):
     for (start, final), took in zip(steps.moves, steps.settle_ns):
         print(f"step {start} -> {final} LSB: {took:.1f} ns", flush=True)
@@ -241,8 +141,7 @@ def main():
     # search at the trim condition
     # Where the corner is the trim condition, the kept code's period there is the corner's own, so
     # the search runs two codes at a time and keeps that run. Elsewhere it runs one code at a time,
-    # once for every corner of the process, and each corner's period of the next code starts as soon
-    # as a code passes the carry to 32.
+    # and the corner's period of the next code starts as soon as a code passes the carry to 32.
     workers = SEARCH_WORKERS if same else 1
     ahead = None if same else Ahead(corner, folder)
     heading = f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time"
@@ -252,15 +151,13 @@ def main():
         lines.append(line)
         print(line, flush=True)
 
-    def searcher(record):
+    def searcher():
         def run(code, cancel):
             def screened():
                 ahead.start(code + 1)
-                record("start", code + 1)
             result = converter.triangle(trimming, folder / "search", code, cancel=cancel, screened=screened)
             if not result.clean:
                 ahead.drop(code + 1)
-                record("drop", code + 1)
             return result
 
         report_line(heading)
@@ -273,11 +170,7 @@ def main():
                              report=report_line, workers=workers, run_kept=True)
             result = found(outcome, lines, corner_name)
         else:
-            result = SharedSearch(folder, trimming).run(searcher, ahead, corner_name)
-            if result.searched_at != corner_name:
-                print(f"trim search ran in the bench at {result.searched_at}:", flush=True)
-                for line in result.lines:
-                    print(f"  {line}", flush=True)
+            result = searcher()
         figure("first_clean_code", result.first_clean)
         figure("trim_code", result.kept)
         figure("trim_interbit_ns", result.first_interbit_ns)

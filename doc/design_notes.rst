@@ -1102,16 +1102,13 @@ A refused halt hid a time step too small
 CI ran past its two hours again
    The CI of commit 0496fa5 did not finish within the 7,200 s that a landing allows. The runs that
    had stopped with a time step too small at 0.1 ns ran at 0.05 ns, which costs 2.4 times the CPU
-   time (a scratch run of the tt step set at both steps), and the two slow corners each ran the same
-   trim search. The runs at 0.05 ns (the tt search's later pieces, the whole ff search and the
+   time (a scratch run of the tt step set at both steps). The runs at 0.05 ns (the tt search's later pieces, the whole ff search and the
    ff_cold period's later piece) now run at 0.1 ns with trtol=3 in place of 7. Their eleven decks,
    taken from the CI run of d14e7b3, ran through that way in scratch runs, where the same decks at
    0.1 ns with a 10 GOhm shunt from every node stopped twice (ff search trim 4 at 1.02 us, tt search
-   trim 4 at 2.82 us), and gmin=1e-10 or itl4=30 still stopped the tt search at 185 ns. ss_hot and
-   ss_cold now share one search at the ss trim condition: the bench that first takes its lock
-   searches and records each code that it screens or drops, and the other corner starts and stops
-   its own periods from that record (``benches/trimmed.py``). The corner's ramp and the kept code's
-   run at the trim condition no longer start during the search, so a code that fails late wastes
+   trim 4 at 2.82 us), and gmin=1e-10 or itl4=30 still stopped the tt search at 185 ns. Each corner
+   still runs its own trim search, so that no bench reads another's files. The corner's ramp and
+   the kept code's run at the trim condition no longer start during the search, so a code that fails late wastes
    only its period. These changes have not been through a whole CI run.
 
 The hysteresis sweeps missed transitions that moved

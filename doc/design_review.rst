@@ -111,7 +111,7 @@ run that covers it, with that run's result. Figures are from the schematic. "CI"
    * - R19
      - CI exceeds 4 CPU hours.
      - Serious
-     - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, each period and the step set in two pieces side by side, the corner's runs started during the search, the KLU solver, D-pin loads, a 30-transistor delay. The slow corners share one trim search, and the runs that stopped at 0.1 ns use trtol=3 in place of a 0.05 ns step.
+     - Staircase centres of 100 ns, two trim codes at a time only at the trim condition, each period and the step set in two pieces side by side, the corner's runs started during the search, the KLU solver, D-pin loads, a 30-transistor delay. Each corner runs its own trim search; the runs that stopped at 0.1 ns use trtol=3 in place of a 0.05 ns step.
      - CI time in the README: 30742 CPU s and 4813 s wall on 8 cores for the run of 870d8a5 (24971 s and 3778 s for the same circuits in the run of bbfd5b0), which ended with SIGNOFF OPEN. Open (ci_time pending).
    * - R20
      - The offset and delay budgets of the comparator cannot both be met at 60 uA.

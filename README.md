@@ -153,8 +153,8 @@ input pair's well. Their figures moved by 0.05 LSB or mV at most, except the fir
 1.13 LSB against 0.94. Step settling, codes off the path and the trim are discussed in
 `doc/design_notes.rst` (Steps slower with the extracted slice).
 
-The trimmed bench runs one trim search for each process at 27 C and 1.2 V, which ss_hot and ss_cold
-share, and judges each code on D alone, as a part in test is trimmed. With the extracted slice it keeps trim
+Each corner of the trimmed bench runs its own trim search at its process, 27 C and 1.2 V, and
+judges each code on D alone, as a part in test is trimmed. With the extracted slice it keeps trim
 code 4 at tt, ss_hot and ss_cold (first clean code 3) and trim code 5 (first clean code 4) at
 ff_cold, where the schematic kept 8 and 9. At the trim condition the kept code's delay is 1.43
 times the largest inter-bit delay at tt, 1.45 at the ss process and 1.76 at the ff process. At the
@@ -274,7 +274,7 @@ take and the 30 minutes it aims at. Earlier whole runs: 97c3cc3 took 7892 s wall
 | staircase | deck, whole converter, extracted slice | 16 code centres, 100 ns each; codes read at the end of each step |
 | ramp | deck, threshold-setting part, schematic comparators | 0.1 to 0.9 V at 50 ns a code, read at B[5:0]; code density gives DNL, endpoint INL, missing codes and the first and last transitions in ideal LSB |
 | hysteresis | deck, threshold-setting part, schematic comparators | sweeps from 20 mV below to 14 mV above the transitions that bits 5, 0, 1, 2, 3 and 4 decide (codes 32, 33, 34, 36, 40, 48) at 80 and 160 uV/ns through the 1 kOhm source, trips taken back to zero rate; also the comparators' tail headroom |
-| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions (levels 0.25 LSB from a transition, and the centres of codes 21, 30 and 42) with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes). The corners of one process share one search (ss_hot and ss_cold). Away from the trim condition the corner's period of the next code starts as soon as a search code passes the carry to 32, and stops if that code fails later. The ramp and the kept code's 600 ns run at the trim condition start after the search, beside the step set |
+| trimmed | command, whole converter, extracted slice | trim search at the corner's process, 27 C and 1.2 V; then at the corner one 200 kHz triangle period from code 30 rising and on to code 31, the step set placed by that period's transitions (levels 0.25 LSB from a transition, and the centres of codes 21, 30 and 42) with a step to 47.75 LSB that keeps rising, and a 1 us full-scale ramp. Each period and the step set run as two pieces side by side. The second piece first steps to code 42, where every Gray bit is high, then to its own start, where it settles for 250 ns, so that each delay line has seen an edge (design notes). Away from the trim condition the corner's period of the next code starts as soon as a search code passes the carry to 32, and stops if that code fails later. The ramp and the kept code's 600 ns run at the trim condition start after the search, beside the step set |
 | fast | deck, whole converter, extracted slice | 500 kHz triangle at trim code 4, the code that tt trims to (trim code 8 until commit daf263a) |
 | pd | deck, whole converter, extracted slice | runs at code 21, holds power-down for 1 us and releases it at code 2, then again at code 21; every code D shows after each release with its length, the time to the first valid code, and the supply, VREF and IBIAS currents at the end of the held power-down |
 | comparator | deck, schematic | one comparator behind its own network: delays, hysteresis, offset, current, input capacitance, kickback |
