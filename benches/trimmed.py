@@ -101,24 +101,6 @@ class Ahead:
         self.pool.shutdown(wait=True)
 
 
-@dataclasses.dataclass
-class Found:
-    """What the search at the trim condition found."""
-
-    kept: int
-    first_clean: int
-    first_interbit_ns: float
-    lines: list  # the search's report, as printed where it ran
-    searched_at: str  # the corner whose bench ran the search
-
-
-def found(outcome, lines, corner_name):
-    if outcome.kept is None:
-        raise MeasureError("no trim code runs clean on the triangle at the trim condition")
-    first = dict(outcome.tried)[outcome.first_clean]
-    return Found(outcome.kept, outcome.first_clean, first.interbit_ns, lines, corner_name)
-
-
 def print_steps(steps):
     for (start, final), took in zip(steps.moves, steps.settle_ns):
         print(f"step {start} -> {final} LSB: {took:.1f} ns", flush=True)
@@ -134,7 +116,6 @@ def centre_settling(steps):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    corner_name = os.environ.get("SIGNOFF_CORNER", folder.name)
     corner, trimming = conditions(os.environ)
     same = (trimming.vdd, trimming.temp) == (corner.vdd, corner.temp)
 
@@ -144,63 +125,49 @@ def main():
     # and the corner's period of the next code starts as soon as a code passes the carry to 32.
     workers = SEARCH_WORKERS if same else 1
     ahead = None if same else Ahead(corner, folder)
-    heading = f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time"
-    lines = []
 
-    def report_line(line):
-        lines.append(line)
-        print(line, flush=True)
+    def run(code, cancel):
+        screened = None if same else (lambda: ahead.start(code + 1))
+        result = converter.triangle(trimming, folder / "search", code, cancel=cancel, screened=screened)
+        if ahead is not None and not result.clean:
+            ahead.drop(code + 1)
+        return result
 
-    def searcher():
-        def run(code, cancel):
-            def screened():
-                ahead.start(code + 1)
-            result = converter.triangle(trimming, folder / "search", code, cancel=cancel, screened=screened)
-            if not result.clean:
-                ahead.drop(code + 1)
-            return result
-
-        report_line(heading)
-        return found(search(run, report=report_line, workers=workers, run_kept=False), lines, corner_name)
-
+    print(f"trim search at {trimming.vdd} V, {trimming.temp} C, {workers} code(s) at a time", flush=True)
     try:
-        if same:
-            report_line(heading)
-            outcome = search(lambda code, cancel: converter.triangle(trimming, folder / "search", code, cancel=cancel),
-                             report=report_line, workers=workers, run_kept=True)
-            result = found(outcome, lines, corner_name)
-        else:
-            result = searcher()
-        figure("first_clean_code", result.first_clean)
-        figure("trim_code", result.kept)
-        figure("trim_interbit_ns", result.first_interbit_ns)
+        outcome = search(run, report=lambda line: print(line, flush=True), workers=workers, run_kept=same)
+        if outcome.kept is None:
+            raise MeasureError("no trim code runs clean on the triangle at the trim condition")
+        first = dict(outcome.tried)[outcome.first_clean]
+        figure("first_clean_code", outcome.first_clean)
+        figure("trim_code", outcome.kept)
+        figure("trim_interbit_ns", first.interbit_ns)
 
         # hold the code at the corner: its period, then the steps placed by its transitions, beside
         # the fast ramp and the kept code's run at the trim condition
-        print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {result.kept}", flush=True)
+        print(f"at the corner, {corner.vdd} V, {corner.temp} C, trim {outcome.kept}", flush=True)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            ramp = pool.submit(converter.ramp, corner, folder / "ramp", result.kept)
+            ramp = pool.submit(converter.ramp, corner, folder / "ramp", outcome.kept)
             if same:
-                kept = outcome.kept_result
-                period = outcome.kept_result
+                kept = result = outcome.kept_result
             else:
                 points, _ = converter.triangle_points(trimming)
-                kept = pool.submit(converter.triangle, trimming, folder / "kept", result.kept, False, None,
+                kept = pool.submit(converter.triangle, trimming, folder / "kept", outcome.kept, False, None,
                                    converter.truncate(points, converter.SETTLE + KEPT_WINDOW))
-                period = ahead.take(result.kept).result()
-            levels = converter.step_levels(corner, period.transitions_up, period.transitions_down)
-            steps = converter.steps(corner, folder / "steps", result.kept, levels)
+                result = ahead.take(outcome.kept).result()
+            levels = converter.step_levels(corner, result.transitions_up, result.transitions_down)
+            steps = converter.steps(corner, folder / "steps", outcome.kept, levels)
             ramp = ramp.result()
             kept = kept if same else kept.result()
     finally:
         if ahead is not None:
             ahead.close()
     if kept.halted or kept.false_ns > converter.FALSE_LIMIT_NS:
-        raise MeasureError(f"the kept code {result.kept} shows a false code at the trim condition")
-    print(f"trim {result.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
-    figure("trim_ratio", kept.cleanup_ns / result.first_interbit_ns)
+        raise MeasureError(f"the kept code {outcome.kept} shows a false code at the trim condition")
+    print(f"trim {outcome.kept} at the trim condition: cleanup delay {kept.cleanup_ns:.2f} ns", flush=True)
+    figure("trim_ratio", kept.cleanup_ns / first.interbit_ns)
 
-    report(period, steps, ramp)
+    report(result, steps, ramp)
 
 
 def report(result, steps, ramp):
